@@ -3,5 +3,6 @@
 .include circuits/pixel.spice
 .include circuits/channel.spice
 
-Xch in vth vinj inject trim0 trim1 trim2 trim3 trim4 trim_sign out vdd 0 channel
+* the CSA's input gate is tied to IN here, and only the loop bench breaks it
+Xch in in vth vinj inject trim0 trim1 trim2 trim3 trim4 trim_sign out vdd 0 channel
 Xnext out_next out bench_vdd 0 sg13g2_inv_1

@@ -1,9 +1,9 @@
 * leotimingfrontend pixel: csa, discriminator, trim DAC, injection and output inverter
 
-.subckt pixel IN VTH VINJ INJECT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN OUT
+.subckt pixel IN IN_GATE VTH VINJ INJECT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN OUT
 + VBP VBN VCP VCN VBK VBL VDD VSS
 
-Xcsa IN IN CSAOUT VBL VBP VBN VCP VCN VBK VDD VSS csa
+Xcsa IN IN_GATE CSAOUT VBL VBP VBN VCP VCN VBK VDD VSS csa
 Xdisc CSAOUT VTH ITRIM_P ITRIM_N DISC VBP VBN VCP VCN VDD VSS discriminator
 Xdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN ITRIM_P ITRIM_N VBN VCN VDD VSS trim_dac
 Xinj INJECT VINJ IN VDD VSS injection
