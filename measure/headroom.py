@@ -1,0 +1,192 @@
+"""Headroom bench: Vds minus Vdsat of every current source and cascode at the balanced operating point."""
+
+import os
+import re
+import sys
+
+from . import bias
+from . import threshold
+from . import waveform as wf
+from .waveform import MeasureError
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# gates of the current sources and cascodes, by block
+BIAS_GATES = {
+    "bias": {"vbp", "vbn", "vcp", "vcn"},
+    "csa": {"vbp_f", "vbn_f", "vcp", "vbk"},
+    "discriminator": {"vbp", "vbn", "vcp", "vcn"},
+    "trim_dac": {"vbp", "vbn", "unit_gate"},
+}
+# The start-up sink pulls its drain to VSS once the reference runs, so it sits in triode by design.
+TRIODE_BY_DESIGN = {("bias", "su_gate")}
+# devices below this current are switched off at the operating point (DAC bits, hysteresis)
+OFF_CURRENT = 0.5e-9
+# trim codes at which the headroom is read: rest, and full scale on either side
+CODES = (0, 31, -31)
+
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(texts):
+    """Subcircuits by lower-case name: (ports, [(instance, nodes, model)])."""
+    subcircuits = {}
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            fields = line.split()
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1].lower()
+                ports = [field.lower() for field in fields[2:] if "=" not in field]
+                subcircuits[current] = (ports, [])
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                words = [field.lower() for field in fields[1:] if "=" not in field]
+                if not words:
+                    raise MeasureError(f"instance {fields[0]} has no model")
+                subcircuits[current][1].append((keyword, words[:-1], words[-1]))
+    return subcircuits
+
+
+def transistors(subcircuits, top, path, block=None, mapping=None):
+    """Every MOS under a subcircuit, with its path, block and local drain, gate and source nets."""
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top}")
+    found = []
+    for instance, nodes, model in subcircuits[top][1]:
+        if model in MOS_MODELS:
+            if len(nodes) != 4:
+                raise MeasureError(f"{path}.{instance} has {len(nodes)} terminals")
+            drain, gate, source, _ = nodes
+            found.append({"path": f"{path}.{instance}", "block": block or top, "model": model,
+                          "drain": drain, "gate": gate, "source": source})
+        elif model in subcircuits:
+            inner = model if model in BIAS_GATES else block
+            found += transistors(subcircuits, model, f"{path}.{instance}", inner)
+    return found
+
+
+def current_sources(devices):
+    """Devices whose gate is a bias net, less diodes, start-up sinks and the lower members of stacks."""
+    chosen = []
+    for device in devices:
+        gates = BIAS_GATES.get(device["block"], set())
+        if device["gate"] not in gates or device["drain"] == device["gate"]:
+            continue
+        if (device["block"], device["drain"]) in TRIODE_BY_DESIGN:
+            continue
+        stacked_above = any(other is not device and other["block"] == device["block"]
+                            and other["path"].rsplit(".", 1)[0] == device["path"].rsplit(".", 1)[0]
+                            and other["gate"] == device["gate"] and other["source"] == device["drain"]
+                            for other in devices)
+        if not stacked_above:
+            chosen.append(device)
+    if not chosen:
+        raise MeasureError("no current source or cascode found in the netlist")
+    return chosen
+
+
+def probe(device, quantity):
+    return f"@n.{device['path']}.n{device['model']}[{quantity}]"
+
+
+def smallest(listing, devices, codes):
+    """(margin, device path, code) of the smallest Vds - Vdsat among the devices that conduct."""
+    worst = None
+    for code in codes:
+        for index, device in enumerate(devices):
+            keys = [f"c{code}_d{index}_{name}" for name in ("vds", "vdss", "ids")]
+            missing = [key for key in keys if key not in listing]
+            if missing:
+                raise MeasureError(f"no {missing[0]} for {device['path']}")
+            vds, vdss, ids = (listing[key] for key in keys)
+            if abs(ids) < OFF_CURRENT:
+                continue
+            margin = vds - vdss
+            if worst is None or margin < worst[0]:
+                worst = (margin, device["path"], code)
+    if worst is None:
+        raise MeasureError("no device conducts at the operating point")
+    return worst
+
+
+def control(devices, supply, centre):
+    lines = ['echo "" > headroom.txt']
+    for code in CODES:
+        tag = threshold.code_tag(code)
+        lines.append(threshold.trip_search(code, supply, centre))
+        lines.append(f"""reset
+{threshold.alter_trim(code, supply)}
+let sweep_top = ${tag} + 0.02
+let balanced = ${tag} + 1m
+dc vthreshold $&sweep_top $&balanced -0.5m""")
+        for index, device in enumerate(devices):
+            for quantity in ("vds", "vdss", "ids"):
+                lines.append(f"let q = {probe(device, quantity)}")
+                lines.append(f'echo "c{code}_d{index}_{quantity} $&q" >> headroom.txt')
+    return "\n".join(lines)
+
+
+def run(folder, supply):
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not os.path.isfile(netlist):
+        raise MeasureError("SIGNOFF_NETLIST is not set or missing")
+    texts = []
+    for name in (netlist, "circuits/pixel.spice", "circuits/channel.spice"):
+        with open(name) as handle:
+            texts.append(handle.read())
+    devices = current_sources(transistors(read_subcircuits(texts), "channel", "xch"))
+    body = ""
+    setup = """op
+set baseline = "$&v(xch.xpix.csaout)"
+let reference_drop = v(xch.xbias.nref)
+let replica_current = -i(vreplica)
+echo "supply_level {supply:.6g}" > setup.txt
+echo "reference_drop $&reference_drop" >> setup.txt
+echo "replica_current $&replica_current" >> setup.txt
+""".replace("{supply:.6g}", f"{supply:.6g}")
+    threshold.simulate(folder, "headroom", threshold.deck(body, setup + control(devices, supply, "$baseline")))
+    listing = wf.read_values(os.path.join(folder, "headroom.txt"))
+    margin, path, code = smallest(listing, devices, CODES)
+    return margin, path, code, len(devices)
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if len(argv) != 1 or not folder or not supply or not temperature:
+        print("usage: SIGNOFF_DIR=... SIGNOFF_VDD=... SIGNOFF_TEMP=... python3 -m measure.headroom",
+              file=sys.stderr)
+        return 2
+    try:
+        margin, path, code, count = run(folder, float(supply))
+        values = wf.read_values(os.path.join(folder, "setup.txt"))
+        print(f"iref_ua = {bias.check_reference(values, float(temperature)) * 1e6:.6g}")
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"devices = {count}")
+    print(f"headroom_mv = {margin * 1e3:.6g}")
+    print(f"smallest: {path} at code {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
