@@ -6,7 +6,7 @@ BENCH ?= channel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel bench unit test signoff pending clean
+.PHONY: channel bench unit test signoff pending crossings clean
 
 # the main job: one 10 ke- hit through the whole channel
 channel:
@@ -32,6 +32,10 @@ signoff:
 	done; exit $$status
 
 test: unit pending signoff
+
+# outside CI: the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
