@@ -56,6 +56,10 @@ def pulse_after(rises, falls, start):
     return rise - start, later[0] - rise
 
 
+# the CSA's peak for a 10 ke- hit lies within this time of the hit
+EDGE_WINDOW = 50e-9
+
+
 def channel(folder):
     values = setup(folder)
     level = values["supply_level"] / 2
@@ -69,6 +73,31 @@ def channel(folder):
     emit("hole_hits", len(hole))
     injected, _, _, _ = out_edges(folder, "channel_wave", level, 1.5e-6, 2.2e-6)
     emit("injected_hits", len(injected))
+    for name, value in csa_edge(folder, values, 200e-9).items():
+        emit(name, value)
+
+
+def csa_edge(folder, values, start):
+    """Rise of CSAOUT, its slope at the 1 ke- level, and the delay from its VTH crossing to DISC."""
+    wave = wf.read_table(path(folder, "channel_wave"))
+    time = wf.column(wave, "time")
+    csaout = wf.column(wave, "v(xch.xpix.csaout)")
+    disc = wf.column(wave, "v(xch.xpix.disc)")
+    base = wf.value_at(time, csaout, start)
+    window = (time >= start) & (time <= start + EDGE_WINDOW)
+    peak = float(np.max(csaout[window]))
+    if peak - base < 1000 * values["gain"]:
+        raise MeasureError(f"CSAOUT rises by only {(peak - base) * 1e3:.1f} mV")
+    low = wf.first_crossing(time, csaout, base + 0.1 * (peak - base), "rise", after=start)
+    high = wf.first_crossing(time, csaout, base + 0.9 * (peak - base), "rise", after=start)
+    one_ke = wf.first_crossing(time, csaout, base + 1000 * values["gain"], "rise", after=start)
+    crossing = wf.first_crossing(time, csaout, values["threshold"], "rise", after=start)
+    decision = wf.first_crossing(time, disc, values["supply_level"] / 2, "fall", after=start)
+    return {
+        "csa_rise_ns": (high - low) * 1e9,
+        "csa_slope_mv_per_ns": wf.slope_at(time, csaout, one_ke, 50e-12) * 1e-6,
+        "disc_delay_ns": (decision - crossing) * 1e9,
+    }
 
 
 def walk(folder):

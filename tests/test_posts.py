@@ -19,7 +19,7 @@ def write_setup(folder, **extra):
 
 
 def write_out(folder, name, edges, stop, columns=None):
-    """OUT as a list of (rise, fall) pulses with 0.1 ns edges."""
+    """OUT as a list of (rise, fall) pulses with 0.1 ns edges, and optional columns as functions of time."""
     time = [0.0]
     level = [0.0]
     for rise, fall in edges:
@@ -27,7 +27,30 @@ def write_out(folder, name, edges, stop, columns=None):
         level += [0.0, SUPPLY, SUPPLY, 0.0]
     time.append(stop)
     level.append(0.0)
-    (folder / name).write_text("time v(out)\n" + "".join(f"{t:.6e} {v}\n" for t, v in zip(time, level)))
+    columns = columns or {}
+    if columns:
+        # 1 ns steps, with 10 ps steps around the hit's edge
+        dense = np.unique(np.concatenate([time, np.arange(0.0, stop, 1e-9), np.arange(195e-9, 215e-9, 10e-12)]))
+        level = list(np.interp(dense, time, level))
+        time = list(dense)
+    extra = {name: [function(t) for t in time] for name, function in columns.items()}
+    header = "time v(out)" + "".join(f" {name}" for name in extra) + "\n"
+    (folder / name).write_text(header + "".join(
+        f"{t:.6e} {v}" + "".join(f" {extra[name][index]:.6e}" for name in extra) + "\n"
+        for index, (t, v) in enumerate(zip(time, level))))
+
+
+def csa_ramp(t, start=200e-9, rise=5e-9, step=0.27):
+    """CSAOUT from 0.4 V, a linear 270 mV rise over 5 ns, then flat."""
+    return 0.4 + step * min(max((t - start) / rise, 0.0), 1.0)
+
+
+def disc_falling_at(when):
+    return lambda t: SUPPLY if t < when else 0.0
+
+
+def channel_columns(disc_fall=202.5e-9):
+    return {"v(xch.xpix.csaout)": csa_ramp, "v(xch.xpix.disc)": disc_falling_at(disc_fall)}
 
 
 @pytest.fixture
@@ -46,7 +69,7 @@ def figures(capsys):
 
 
 def test_channel_counts_hit_and_injection(folder, capsys):
-    write_out(folder, "channel_wave", [(205e-9, 365e-9), (1.505e-6, 1.66e-6)], 2.2e-6)
+    write_out(folder, "channel_wave", [(205e-9, 365e-9), (1.505e-6, 1.66e-6)], 2.2e-6, channel_columns())
     posts.channel(str(folder))
     result = figures(capsys)
     assert result["hits"] == 1 and result["injected_hits"] == 1 and result["hole_hits"] == 0
@@ -55,17 +78,43 @@ def test_channel_counts_hit_and_injection(folder, capsys):
 
 
 def test_channel_counts_a_split_pulse_as_two(folder, capsys):
-    write_out(folder, "channel_wave", [(205e-9, 300e-9), (310e-9, 365e-9)], 2.2e-6)
+    write_out(folder, "channel_wave", [(205e-9, 300e-9), (310e-9, 365e-9)], 2.2e-6, channel_columns())
     posts.channel(str(folder))
     result = figures(capsys)
     assert result["hits"] == 2 and result["injected_hits"] == 0
 
 
 def test_channel_with_no_hit_reports_zero(folder, capsys):
-    write_out(folder, "channel_wave", [], 2.2e-6)
+    write_out(folder, "channel_wave", [], 2.2e-6, channel_columns())
     posts.channel(str(folder))
     result = figures(capsys)
     assert result["hits"] == 0 and "toa_ns" not in result
+
+
+def test_channel_edge_of_a_known_ramp(folder, capsys):
+    write_out(folder, "channel_wave", [(205e-9, 365e-9)], 2.2e-6, channel_columns())
+    posts.channel(str(folder))
+    result = figures(capsys)
+    # 10 to 90 % of a 5 ns ramp, 270 mV over 5 ns, VTH 0.428 V crossed at 200.519 ns
+    assert result["csa_rise_ns"] == pytest.approx(4.0, abs=0.02)
+    assert result["csa_slope_mv_per_ns"] == pytest.approx(54.0, rel=0.01)
+    assert result["disc_delay_ns"] == pytest.approx(1.981, abs=0.02)
+
+
+def test_channel_delay_keeps_its_sign(folder, capsys):
+    write_out(folder, "channel_wave", [(205e-9, 365e-9)], 2.2e-6, channel_columns(disc_fall=200.3e-9))
+    posts.channel(str(folder))
+    assert figures(capsys)["disc_delay_ns"] == pytest.approx(-0.219, abs=0.02)
+
+
+def test_channel_without_csa_or_disc_fails(folder):
+    write_out(folder, "channel_wave", [(205e-9, 365e-9)], 2.2e-6)
+    with pytest.raises(MeasureError):
+        posts.channel(str(folder))
+    write_out(folder, "channel_wave", [(205e-9, 365e-9)], 2.2e-6,
+              {"v(xch.xpix.csaout)": lambda t: 0.4, "v(xch.xpix.disc)": disc_falling_at(202e-9)})
+    with pytest.raises(MeasureError):
+        posts.channel(str(folder))
 
 
 def test_channel_with_dead_bias_fails(tmp_path, monkeypatch):
