@@ -1,16 +1,16 @@
-* discriminator: folded-cascode OTA into a class-AB current comparator
+* discriminator: folded-cascode OTA into a Traff current comparator, decision from the followers' currents
 
-.subckt discriminator CSAOUT VTH ITRIM_P ITRIM_N DISC VBP VBN VCP VCN VDD VSS
+.subckt discriminator CSAOUT VTH ITRIM_P ITRIM_N DISC FB_OUT FB_IN VBP VBN VCP VCN VDD VSS
 
 * tail, two VBP units
 XMP0A tail VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ VBP unit, 2 uA for the pair's gm
 XMP0B tail VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-* input pair, common centroid, wells on the tail
-XMP1A ITRIM_P CSAOUT tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 8u/1u a side, moderate inversion at 1 uA, Cgs small for the CSA
-XMP2A ITRIM_N VTH tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMP2B ITRIM_N VTH tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMP1B ITRIM_P CSAOUT tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* input pair, ABBA, wells on the tail
+XMP1A ITRIM_P CSAOUT tail tail sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 1 um2 fingers, 2 um2 a side keeps CSAOUT near 10 fF
+XMP2A ITRIM_N VTH tail tail sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMP2B ITRIM_N VTH tail tail sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMP1B ITRIM_P CSAOUT tail tail sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * folded sinks, two VBN units a side
 XMN1A ITRIM_P VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 1 uA of the tail plus a 1 uA cascode branch
@@ -29,8 +29,7 @@ XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58
 XMP6 cmp VCP output_source VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2u/0.5u per uA
 
 * hysteresis, sunk from ITRIM_P while fired
-* The current is about 12 mV times the pair's gm, so release sits about 11 mV below firing.
-* Series stacks of the VBN unit make the small currents, as in the bias block.
+* The current is about 12 mV times the pair's gm. Series stacks of the VBN unit make it.
 XMNHA1 hysteresis_source VBN mnha_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two stacks of seven VBN units, 0.29 uA
 XMNHA2 mnha_1 VBN mnha_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHA3 mnha_2 VBN mnha_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -47,46 +46,38 @@ XMNHB6 mnhb_5 VBN mnhb_6 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.
 XMNHB7 mnhb_6 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ switch
 
-* class-AB feedback loop around cmp
-* MP8 is twice MP7, so cmp balances at middle and the loop gain stays near one half.
-* Each follower stands at about 0.11 uA, which keeps cmp near 60 to 90 kOhm with its pole above 100 MHz.
-XMP7 drive_high cmp VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ long, so Vsg sits above the NMOS follower's Vgs
-XMP8A middle middle VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ replica of MP7
-XMP8B middle middle VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMN7 drive_high drive_high middle VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ replica of MN9
-XMP9A drive_low drive_low middle middle sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ replica of MP10, one per standing current
-XMP9B drive_low drive_low middle middle sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMP9C drive_low drive_low middle middle sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMN81 drive_low VBN mn8_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ three units in series, 0.33 uA for three standing currents
+* loop amplifier around cmp
+* middle copies the level of cmp. MP7 is twice MP8, so the loop gain is about 2.5 and cmp balances
+* near middle, between the OTA's cascodes at every corner.
+XMP7A FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ narrow, so cmp sits about 0.45 V below VDD, and small, since its gate loads cmp
+XMP7B FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMP8 middle middle VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ unit of MP7
+XMN7 FB_IN FB_IN middle VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ replica of MN9
+XMP9A drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ three replicas of an MP10 finger
+XMP9B drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP9C drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMN81 drive_low VBN mn8_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four VBN units in series, 0.25 uA
 XMN82 mn8_1 VBN mn8_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMN83 mn8_2 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMN83 mn8_2 VBN mn8_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMN84 mn8_3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* followers
-XMN9 VDD drive_high cmp VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ weak inversion for low Vgs
-XMP10 VSS drive_low cmp cmp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well on cmp to drop the body effect
+* followers, about 0.17 uA each at balance
+XMN9 follower_n FB_IN cmp VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ weak inversion
+XMP10A follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two fingers, well on VDD as in MP9
+XMP10B follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* decision pair, cmp against middle
-XMN10 decision_mirror cmp decision_tail VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small, to keep cmp light
-XMN11 decision middle decision_tail VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMN121 decision_tail VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ one VBN unit, 1 uA for the decision speed
-* diode loads, two a side
-* There is no mirror here on purpose. A mirrored load slammed decision to VDD at idle and cost
-* 10 to 15 ns of slew on every hit, while diodes keep both nodes within a Vsg of VDD.
-XMP11 decision_mirror decision_mirror VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small and short, so the node stays fast at 0.25 uA
-XMP16 decision_mirror decision_mirror VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMP12 decision decision VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMP17 decision decision VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-
-* second stage
-XMP13A amplified decision VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ four copies of a load diode, 2x current gain for the edge
-XMP13B amplified decision VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMP13C amplified decision VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMP13D amplified decision VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMN131 amplified VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ one unit, equal to the MP13 current at balance
+* decision: copy of each follower's drain current, against each other
+* KCL at cmp makes the two copies differ by the OTA's output current, so they cross where it is zero.
+XMP11 follower_n follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small, so the mirror pole stays near 1 ns at 0.17 uA
+XMP12A decision follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ two copies, twice the current into decision
+XMP12B decision follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * output inverters
-XMN14 DISC amplified VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ low trip level, amplified rises on a hit
-XMP14 DISC amplified VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ low trip level, decision rises on a hit
+XMP14 DISC decision VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XMN15 fire DISC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives only the hysteresis switch
 XMP15 fire DISC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
@@ -95,5 +86,6 @@ XW1 ITRIM_P VSS cparasitic c=2f
 XW2 ITRIM_N VSS cparasitic c=2f
 XW3 cmp VSS cparasitic c=1f
 XW4 DISC VSS cparasitic c=2f
+XW5 decision VSS cparasitic c=0.5f
 
 .ends discriminator

@@ -1,10 +1,10 @@
 * leotimingfrontend pixel: csa, discriminator, trim DAC, injection and output inverter
 
-.subckt pixel IN IN_GATE VTH VINJ INJECT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN OUT
+.subckt pixel IN IN_GATE FB_OUT FB_IN VTH VINJ INJECT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN OUT
 + VBP VBN VCP VCN VBK VBL VDD VSS
 
 Xcsa IN IN_GATE CSAOUT VBL VBP VBN VCP VCN VBK VDD VSS csa
-Xdisc CSAOUT VTH ITRIM_P ITRIM_N DISC VBP VBN VCP VCN VDD VSS discriminator
+Xdisc CSAOUT VTH ITRIM_P ITRIM_N DISC FB_OUT FB_IN VBP VBN VCP VCN VDD VSS discriminator
 Xdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN ITRIM_P ITRIM_N VBN VCN VDD VSS trim_dac
 Xinj INJECT VINJ IN VDD VSS injection
 Xout OUT DISC VDD VSS sg13g2_inv_1

@@ -223,6 +223,30 @@ def loop(folder):
     emit("unity_gain_mhz", crossing * 1e-6)
 
 
+def comparator_loop(folder):
+    values = setup(folder)
+    point = wf.read_values(path(folder, "comparator_loop.txt"))
+    # inside the hysteresis band the fired state is a solution too, and it is not the balance
+    for name in ("disc_balance", "disc_after"):
+        if point[name] < 0.9 * values["supply_level"]:
+            raise MeasureError(f"the probe point landed in the fired state ({name} {point[name]:.3f} V)")
+    voltage_run = wf.read_table(path(folder, "comparator_loop_voltage"))
+    current_run = wf.read_table(path(folder, "comparator_loop_current"))
+    frequency = wf.column(voltage_run, "frequency")
+    if not np.array_equal(frequency, wf.column(current_run, "frequency")):
+        raise MeasureError("the two probe runs have different frequencies")
+    forward = wf.column(voltage_run, "forward_re") + 1j * wf.column(voltage_run, "forward_im")
+    current = wf.column(current_run, "current_re") + 1j * wf.column(current_run, "current_im")
+    gain = loopgain.loop_gain(forward, current)
+    margin, crossing = loopgain.phase_margin(frequency, gain)
+    emit("phase_margin_deg", margin)
+    emit("unity_gain_mhz", crossing * 1e-6)
+    emit("dc_loop_gain", abs(gain[0]))
+    emit("follower_n_ua", point["follower_n"] * 1e6)
+    emit("follower_p_ua", point["follower_p"] * 1e6)
+    emit("vth_above_trip_mv", point["offset"] * 1e3)
+
+
 # bias lines as a pixel sees them: unit loads on VBP and VBN carry IU, the Krummenacher copy IU/50
 STARTUP_LOADS = {"i(vup)": 1.0, "i(vun)": 1.0, "i(vuk)": 1 / 50}
 STARTUP_HOLD = 10e-6
@@ -307,6 +331,7 @@ BENCHES = {
     "enc": enc,
     "jitter": jitter,
     "loop": loop,
+    "comparator_loop": comparator_loop,
     "startup": startup,
     "retrigger": retrigger,
 }
