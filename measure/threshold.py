@@ -215,18 +215,26 @@ def count_hits(folder, name, level, start, stop):
     return int(((rises >= start) & (rises < stop)).sum())
 
 
+FOLLOWERS = {
+    "follower_n": ["@n.xch.xpix.xdisc.xmn9.nsg13_lv_nmos[ids]"],
+    "follower_p": ["@n.xch.xpix.xdisc.xmp10a.nsg13_lv_pmos[ids]", "@n.xch.xpix.xdisc.xmp10b.nsg13_lv_pmos[ids]"],
+}
+
+
 def hits(folder, supply, code, threshold):
     """0.5 and 1.5 ke- hits alone, and 1 us after a 29 ke- hit."""
     def pulse(charge, start):
         return f"[ 0 {charge * ELECTRON / 1e-9:.6g} {start} 100p 100p 900p 40u ]"
 
+    currents = [name for names in FOLLOWERS.values() for name in names]
+    body = ".save all " + " ".join(currents)
     control = f"""
 {alter_trim(code, supply)}
 alter vthreshold dc = 0.6
 alter @vthreshold[pwl] = [ 0 0.6 20n 0.6 60n {threshold:.6f} 1 {threshold:.6f} ]
 alter @isignal[pulse] = {pulse(1500, "100n")}
 tran 0.2n 700n 0 10n
-wrdata hit_1p5ke v(out) v(xch.xpix.csaout) v(xch.xpix.disc)
+wrdata hit_1p5ke v(out) v(xch.xpix.csaout) v(xch.xpix.disc) {" ".join(currents)}
 alter @isignal[pulse] = {pulse(500, "100n")}
 tran 0.2n 700n 0 10n
 wrdata hit_0p5ke v(out)
@@ -238,14 +246,32 @@ alter @isignal[pulse] = {pulse(500, "1.1u")}
 tran 0.2n 1.8u 0 10n
 wrdata pileup_0p5ke v(out)
 """
-    simulate(folder, "hits", deck("", control))
+    simulate(folder, "hits", deck(body, control))
     level = supply / 2
-    return {
+    result = {
         "hits_1p5ke": count_hits(folder, "hit_1p5ke", level, 100e-9, 700e-9),
         "hits_0p5ke": count_hits(folder, "hit_0p5ke", level, 100e-9, 700e-9),
         "pileup_hits_1p5ke": count_hits(folder, "pileup_1p5ke", level, 1.1e-6, 1.8e-6),
         "pileup_hits_0p5ke": count_hits(folder, "pileup_0p5ke", level, 1.1e-6, 1.8e-6),
     }
+    # a missed hit fails its own row; its arrival has nothing to measure
+    if result["hits_1p5ke"]:
+        result.update(arrival(folder, "hit_1p5ke", supply, threshold, 100e-9))
+    return result
+
+
+def arrival(folder, name, supply, threshold, start):
+    """ToA after CSAOUT crosses VTH, and the followers' currents where DISC leaves its upper rail."""
+    table = wf.read_table(os.path.join(folder, name))
+    time = wf.column(table, "time")
+    crossing = wf.first_crossing(time, wf.column(table, "v(xch.xpix.csaout)"), threshold, "rise", after=start)
+    rise = wf.first_crossing(time, wf.column(table, "v(out)"), supply / 2, "rise", after=start)
+    trip = wf.first_crossing(time, wf.column(table, "v(xch.xpix.disc)"), 0.9 * supply, "fall", after=start)
+    result = {"toa_1p5ke_ns": (rise - crossing) * 1e9}
+    for figure, names in FOLLOWERS.items():
+        current = sum(abs(wf.value_at(time, wf.column(table, column), trip)) for column in names)
+        result[f"{figure}_ua"] = current * 1e6
+    return result
 
 
 def emit(name, value):

@@ -265,3 +265,48 @@ def test_retrigger_without_sizing_fails(folder):
     write_out(folder, "retrigger_wave", [], 3.2e-6)
     with pytest.raises(MeasureError):
         posts.retrigger(str(folder))
+
+
+def write_comparator_loop(folder, second_pole, disc=1.2):
+    """Probe records of T = 10 / ((1 + jf/1 MHz)(1 + jf/p2)), with equal voltage and current ratios."""
+    frequency = np.logspace(3, 10, 141)
+    loop = 10 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / second_pole))
+    # T = (x^2 - 1) / (2x + 2) when both ratios equal x, so x = 2T + 1
+    ratio = 2 * loop + 1
+    forward = 1 / (1 + ratio)
+    current = -ratio / (1 + ratio)
+    (folder / "comparator_loop_voltage").write_text("frequency forward_re forward_im\n" + "".join(
+        f"{f:.9e} {v.real:.12e} {v.imag:.12e}\n" for f, v in zip(frequency, forward)))
+    (folder / "comparator_loop_current").write_text("frequency current_re current_im\n" + "".join(
+        f"{f:.9e} {c.real:.12e} {c.imag:.12e}\n" for f, c in zip(frequency, current)))
+    (folder / "comparator_loop.txt").write_text(
+        f"offset 0.001\ndisc_balance {disc}\ncmp_balance 0.75\nfollower_n 1.5e-07\n"
+        f"follower_p 1.7e-07\ndisc_after {disc}\n")
+
+
+def test_comparator_loop_margin_of_a_two_pole_loop(folder, capsys):
+    write_comparator_loop(folder, 100e6)
+    posts.comparator_loop(str(folder))
+    result = figures(capsys)
+    # crossing near 9.95 MHz: 180 - atan(9.95) - atan(0.0995) in degrees
+    assert result["phase_margin_deg"] == pytest.approx(90.0, abs=0.5)
+    assert result["unity_gain_mhz"] == pytest.approx(9.95, rel=0.03)
+    assert result["dc_loop_gain"] == pytest.approx(10, rel=0.01)
+    assert result["follower_n_ua"] == pytest.approx(0.15) and result["follower_p_ua"] == pytest.approx(0.17)
+    # second pole at 3 MHz: crossing at 5.03 MHz, 180 - atan(5.03) - atan(1.68)
+    write_comparator_loop(folder, 3e6)
+    posts.comparator_loop(str(folder))
+    assert figures(capsys)["phase_margin_deg"] == pytest.approx(42.08, abs=0.3)
+
+
+def test_comparator_loop_in_the_fired_state_fails(folder):
+    write_comparator_loop(folder, 100e6, disc=0.0)
+    with pytest.raises(MeasureError):
+        posts.comparator_loop(str(folder))
+
+
+def test_comparator_loop_without_the_current_run_fails(folder):
+    write_comparator_loop(folder, 100e6)
+    (folder / "comparator_loop_current").unlink()
+    with pytest.raises(Exception):
+        posts.comparator_loop(str(folder))

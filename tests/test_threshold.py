@@ -140,3 +140,45 @@ def test_run_that_stops_twice_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(threshold, "run_deck", fake_run)
     with pytest.raises(MeasureError):
         threshold.simulate(str(tmp_path), "search", "tran 10n 18.6u 0 10n\n")
+
+
+def write_hit(folder, name, csaout_cross, disc_fall, out_rise, currents=(0.3e-6, 0.1e-6, 0.05e-6)):
+    """CSAOUT, DISC and OUT ramps around given times, with constant follower currents."""
+    rows = []
+    for step in range(0, 701):
+        t = step * 1e-9
+        csaout = 0.4 + 0.05 * min(max((t - csaout_cross) / 4e-9 + 0.5, 0), 1)
+        disc = 1.2 * min(max((disc_fall - t) / 1e-9 + 0.9, 0), 1)
+        out = 1.2 * min(max((t - out_rise) / 1e-9 + 0.5, 0), 1)
+        rows.append(f"{t:.6e} {out} {csaout} {disc} " + " ".join(str(c) for c in currents))
+    names = ["time", "v(out)", "v(xch.xpix.csaout)", "v(xch.xpix.disc)"] + [
+        name for names in threshold.FOLLOWERS.values() for name in names]
+    (folder / name).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_arrival_after_the_csaout_crossing(tmp_path):
+    write_hit(tmp_path, "hit", 110e-9, 117e-9, 119e-9)
+    result = threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9)
+    assert result["toa_1p5ke_ns"] == pytest.approx(9.0, abs=0.05)
+    # the PMOS follower is the sum of its two fingers, whatever the sign ngspice gives them
+    assert result["follower_n_ua"] == pytest.approx(0.3, abs=1e-6)
+    assert result["follower_p_ua"] == pytest.approx(0.15, abs=1e-6)
+    write_hit(tmp_path, "hit", 110e-9, 117e-9, 125e-9, currents=(0.1e-6, -0.2e-6, -0.2e-6))
+    result = threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9)
+    assert result["toa_1p5ke_ns"] == pytest.approx(15.0, abs=0.05)
+    assert result["follower_n_ua"] == pytest.approx(0.1, abs=1e-6)
+    assert result["follower_p_ua"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_arrival_without_an_out_edge_fails(tmp_path):
+    write_hit(tmp_path, "hit", 110e-9, 117e-9, 900e-9)
+    with pytest.raises(MeasureError):
+        threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9)
+
+
+def test_arrival_with_a_missing_column_fails(tmp_path):
+    write_hit(tmp_path, "hit", 110e-9, 117e-9, 119e-9)
+    text = (tmp_path / "hit").read_text().replace("v(xch.xpix.disc)", "v(disc)")
+    (tmp_path / "hit").write_text(text)
+    with pytest.raises(MeasureError):
+        threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9)
