@@ -4,7 +4,7 @@ leotimingfrontend CSA loop gain: Tian probe at the input gate, 110 fF sensor, di
 .include circuits/channel.spice
 
 * the channel of every other bench, with its input gate taken to the probe instead of IN
-Xch in gate vth vinj inject trim0 trim1 trim2 trim3 trim4 trim_sign out vdd 0 channel
+Xch in gate follower_gate follower_gate vth vinj inject trim0 trim1 trim2 trim3 trim4 trim_sign out vdd 0 channel
 Xnext out_next out bench_vdd 0 sg13g2_inv_1
 
 * probe: forward side the gate, return side the summing node with the sensor, Cf and the reset
