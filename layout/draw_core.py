@@ -101,14 +101,46 @@ class Drawing:
 
 
 # trim DAC
-# Unit sinks, the reference diodes and dummies share one two-row array of 1u/2u NMOS. Both rows
-# are symmetric about the array's centre column, with eight units of bit 4 on each side of it in
-# each row. D is a reference diode, digits are bits, X a dummy.
-DAC_ROWS = ("X14D3424D34043D4243D4DX",
-            "XD4D3424D34143D4243D4XX")
+# Unit sinks, the reference diodes and dummies share one two-row array of 1u/2u NMOS. Each row is
+# symmetric about the centre column, with eight units of bit 4 on each side in each row, and bit 0
+# and bit 1 in the centre. D is a reference diode, digits are bits, X a dummy.
 DAC_UNIT = (1.0, 2.0)
 DAC_PITCH = 3.0
-DAC_STACK = 8
+DAC_STACK = 6
+DAC_DIODES = 7
+PAIR_ORDER = "43D42D43D4"
+
+
+def dac_rows(diodes):
+    """Two rows of roles, mirrored about their centre, padded with dummies to one length."""
+    rows = []
+    for row, centre in enumerate("01"):
+        items = list("4" * 8 + "3" * 4 + "2" * 2 + "D" * ((diodes + 1 - row) // 2))
+        if row == 1:
+            items.append("1")
+        left, right, singles = [], [], []
+        for kind in PAIR_ORDER + "4321D" * 4:
+            if items.count(kind) >= 2:
+                items.remove(kind)
+                items.remove(kind)
+                left.insert(0, kind)
+                right.append(kind)
+        singles = items
+        for index, kind in enumerate(singles):
+            if index % 2:
+                right.append(kind)
+            else:
+                left.insert(0, kind)
+        rows.append(left + [centre] + right)
+    width = max(len(row) for row in rows)
+    padded = []
+    for row in rows:
+        extra = width - len(row)
+        padded.append("X" + "X" * (extra // 2) + "".join(row) + "X" * (extra - extra // 2) + "X")
+    return tuple(padded)
+
+
+DAC_ROWS = dac_rows(DAC_DIODES)
 
 
 def dac_bus(bit, row):

@@ -130,7 +130,9 @@ echo "shifted_noise $&shifted_noise" >> jitter.txt
 
 def run(folder):
     root = os.getcwd()
-    body = f".include {root}/benches/noise.inc\n.include {root}/benches/threshold_setup.inc\n"
+    # The shot-noise network stays out of the first run. Its 1 nF coupling capacitor on IN upset
+    # the gain measurement of the threshold set-up at ss_cold (1.1 mV/ke- instead of 21).
+    body = f".include {root}/benches/threshold_setup.inc\n"
     threshold.run_deck(folder, "sweep", threshold.deck(body, sweep_control()))
     swept = posts.wf.read_values(os.path.join(folder, "sweep.txt"))
     supply = posts.wf.read_values(os.path.join(folder, "setup.txt"))["supply_level"]
