@@ -5,8 +5,11 @@ CORNER ?= tt
 BENCH ?= channel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+# KLayout's Python, with the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+DRAWN := discriminator trim_dac
 
-.PHONY: channel bench unit test signoff pending crossings clean
+.PHONY: channel bench unit test signoff pending crossings layout plots clean
 
 # the main job: one 10 ke- hit through the whole channel
 channel:
@@ -31,7 +34,15 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: unit pending signoff
+# the drawn core, built from the script; GDS stays under build/
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_core.py --out build/gds $(DRAWN)
+
+# pictures of the drawn blocks for doc/
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py --out doc $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
+
+test: unit pending layout signoff
 
 # outside CI: the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 crossings:

@@ -351,6 +351,9 @@ def draw_trim_dac(path):
     drawing.wire("metal2", drains[-1], route_y, reference_x, route_y)
     drawing.wire("metal2", reference_x, route_y, reference_x, 1.87)
     drawing.via1(reference_x, 1.87)
+    # VBN is a port with no device in this block
+    drawing.rect("metal1", -2.2, 4.0, -1.6, 4.6)
+    drawing.label("metal1", -1.9, 4.3, "VBN")
     drawing.write(path)
     return drawing
 
