@@ -39,6 +39,8 @@ echo "cmp_balance $&cmp_balance" >> comparator_loop.txt
 echo "follower_n $&follower_n" >> comparator_loop.txt
 echo "follower_p $&follower_p" >> comparator_loop.txt
 
+* the sensor source carries ac 1 for the noise benches and must be silent here
+alter isignal ac = 0
 alter vprobe ac = 1
 ac dec 20 1k 10G
 let forward_re = real(v(follower_gate))
