@@ -256,7 +256,7 @@ def comparator_loop(folder):
     values = setup(folder)
     point = wf.read_values(path(folder, "comparator_loop.txt"))
     # inside the hysteresis band the fired state is a solution too, and it is not the balance
-    for name in ("disc_balance", "disc_after"):
+    for name in ("disc_voltage_run", "disc_current_run"):
         if point[name] < 0.9 * values["supply_level"]:
             raise MeasureError(f"the probe point landed in the fired state ({name} {point[name]:.3f} V)")
     voltage_run = wf.read_table(path(folder, "comparator_loop_voltage"))

@@ -316,7 +316,7 @@ def test_retrigger_without_sizing_fails(folder):
         posts.retrigger(str(folder))
 
 
-def write_comparator_loop(folder, second_pole, disc=1.2):
+def write_comparator_loop(folder, second_pole, disc_voltage=1.2, disc_current=1.2):
     """Probe records of T = 10 / ((1 + jf/1 MHz)(1 + jf/p2)), with equal voltage and current ratios."""
     frequency = np.logspace(3, 10, 141)
     loop = 10 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / second_pole))
@@ -329,8 +329,8 @@ def write_comparator_loop(folder, second_pole, disc=1.2):
     (folder / "comparator_loop_current").write_text("frequency current_re current_im\n" + "".join(
         f"{f:.9e} {c.real:.12e} {c.imag:.12e}\n" for f, c in zip(frequency, current)))
     (folder / "comparator_loop.txt").write_text(
-        f"offset 0.001\ndisc_balance {disc}\ncmp_balance 0.75\nfollower_n 1.5e-07\n"
-        f"follower_p 1.7e-07\ndisc_after {disc}\n")
+        f"offset 0.001\ndisc_voltage_run {disc_voltage}\ndisc_current_run {disc_current}\nfollower_n 1.5e-07\n"
+        f"follower_p 1.7e-07\n")
 
 
 def test_comparator_loop_margin_of_a_two_pole_loop(folder, capsys):
@@ -348,8 +348,23 @@ def test_comparator_loop_margin_of_a_two_pole_loop(folder, capsys):
     assert figures(capsys)["phase_margin_deg"] == pytest.approx(42.08, abs=0.3)
 
 
-def test_comparator_loop_in_the_fired_state_fails(folder):
-    write_comparator_loop(folder, 100e6, disc=0.0)
+@pytest.mark.parametrize("fired", ["disc_voltage", "disc_current"])
+def test_comparator_loop_in_the_fired_state_fails(folder, fired):
+    write_comparator_loop(folder, 100e6, **{fired: 0.0})
+    with pytest.raises(MeasureError):
+        posts.comparator_loop(str(folder))
+
+
+def test_comparator_loop_below_unity_gain_fails(folder):
+    # T = 0.5 / ((1 + jf/1 MHz)(1 + jf/100 MHz)) never reaches 1, so there is no margin to read
+    frequency = np.logspace(3, 10, 141)
+    loop = 0.5 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 100e6))
+    write_comparator_loop(folder, 100e6)
+    ratio = 2 * loop + 1
+    (folder / "comparator_loop_voltage").write_text("frequency forward_re forward_im\n" + "".join(
+        f"{f:.9e} {v.real:.12e} {v.imag:.12e}\n" for f, v in zip(frequency, 1 / (1 + ratio))))
+    (folder / "comparator_loop_current").write_text("frequency current_re current_im\n" + "".join(
+        f"{f:.9e} {c.real:.12e} {c.imag:.12e}\n" for f, c in zip(frequency, -ratio / (1 + ratio))))
     with pytest.raises(MeasureError):
         posts.comparator_loop(str(folder))
 
