@@ -104,7 +104,7 @@ class Drawing:
 # Unit sinks, the reference diodes and dummies share one two-row array of 1u/2u NMOS. Each row is
 # symmetric about the centre column, with eight units of bit 4 on each side in each row, and bit 0
 # and bit 1 in the centre. D is a reference diode, digits are bits, X a dummy.
-DAC_UNIT = (1.0, 2.0)
+DAC_UNIT = (2.0, 2.0)
 DAC_PITCH = 3.0
 DAC_STACK = 6
 DAC_DIODES = 7
@@ -145,16 +145,20 @@ DAC_ROWS = dac_rows(DAC_DIODES)
 
 def dac_bus(bit, row):
     """y of the Metal3 line of one bit, below row A or above row B."""
-    return -0.95 - 0.6 * bit if row == 0 else 4.15 + 0.6 * bit
+    top = 2 * DAC_UNIT[0] + 1.2
+    return -0.95 - 0.6 * bit if row == 0 else top + 0.95 + 0.6 * bit
 
 
 def draw_trim_dac(path):
     drawing = Drawing("trim_dac")
     width, length = DAC_UNIT
     columns = len(DAC_ROWS[0])
-    row_edge = {0: 0.0, 1: 3.2}
-    gate_bus = {0: (1.20, 1.46), 1: (1.74, 2.00)}
-    supply_bus = {0: (-0.50, -0.24), 1: (3.44, 3.70)}
+    # row A faces up from y = 0 and row B down from its top edge, with their gate lines between
+    top = 2 * width + 1.2
+    row_edge = {0: 0.0, 1: top}
+    gate_bus = {0: (width + 0.20, width + 0.46), 1: (width + 0.74, width + 1.00)}
+    gate_via = (width + 0.33, width + 0.87)
+    supply_bus = {0: (-0.50, -0.24), 1: (top + 0.24, top + 0.50)}
     right = columns * DAC_PITCH
 
     for row, pattern in enumerate(DAC_ROWS):
@@ -193,14 +197,14 @@ def draw_trim_dac(path):
 
     # the two gate lines are one net
     join_x = DAC_ROWS[0].index("D") * DAC_PITCH + 1.34
-    for y in (1.33, 1.87):
+    for y in gate_via:
         drawing.via1(join_x, y)
-    drawing.rect("metal2", join_x - 0.19, 1.14, join_x + 0.19, 2.06)
+    drawing.rect("metal2", join_x - 0.19, gate_via[0] - 0.19, join_x + 0.19, gate_via[1] + 0.19)
     # dummies facing each other across the gate lines share one Metal2 block, to avoid a notch
     for column in range(columns):
         if DAC_ROWS[0][column] == "X" and DAC_ROWS[1][column] == "X":
             x = column * DAC_PITCH + 1.34
-            drawing.rect("metal2", x - 0.19, 1.14, x + 0.19, 2.06)
+            drawing.rect("metal2", x - 0.19, gate_via[0] - 0.19, x + 0.19, gate_via[1] + 0.19)
 
     # bit lines: below row A and above row B, joined at the right and run on to the switches
     switch_y = -5.2
@@ -309,7 +313,7 @@ def draw_trim_dac(path):
     drawing.label("metal1", -0.47, 1.6, "VSS")
 
     # reference: eight VBP units in series above the array, the last drain onto the gate lines
-    stack_y = 7.6
+    stack_y = dac_bus(4, 1) + 1.2
     stack_x = 0.0
     previous_drain = None
     drains = []
@@ -349,8 +353,8 @@ def draw_trim_dac(path):
     drawing.strip(drains[-1], stack_y, route_y)
     drawing.via1(drains[-1], route_y)
     drawing.wire("metal2", drains[-1], route_y, reference_x, route_y)
-    drawing.wire("metal2", reference_x, route_y, reference_x, 1.87)
-    drawing.via1(reference_x, 1.87)
+    drawing.wire("metal2", reference_x, route_y, reference_x, gate_via[1])
+    drawing.via1(reference_x, gate_via[1])
     # VBN is a port with no device in this block
     drawing.rect("metal1", -2.2, 4.0, -1.6, 4.6)
     drawing.label("metal1", -1.9, 4.3, "VBN")
