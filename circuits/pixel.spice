@@ -5,7 +5,7 @@
 
 Xcsa IN IN_GATE CSAOUT VBL VBP VBN VCP VCN VBK VDD VSS csa
 Xdisc CSAOUT VTH ITRIM_P ITRIM_N DISC VBP VBN VCP VCN VDD VSS discriminator
-Xdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN ITRIM_P ITRIM_N VBN VCN VDD VSS trim_dac
+Xdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN ITRIM_P ITRIM_N VBP VBN VDD VSS trim_dac
 Xinj INJECT VINJ IN VDD VSS injection
 Xout OUT DISC VDD VSS sg13g2_inv_1
 

@@ -1,5 +1,6 @@
 """Threshold and dispersion benches: trip levels over trim codes, the chosen code, and hits around it."""
 
+import math
 import os
 import subprocess
 import sys
@@ -10,10 +11,34 @@ from .waveform import MeasureError
 
 ELECTRON = 1.602176634e-19
 FULL_CODE = 31
-# codes that give the LSB, small enough to stay inside the pair's linear range at any offset
-PROBE_CODE = 8
-SEARCH_ROUNDS = 4
+SEARCH_ROUNDS = 3
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# VTH ramp rates (V/s) and the fixed times of the search transients (s)
+COARSE_RATE = 40e3
+FULL_SCALE_RATE = 50e3
+FINE_RATE = 10e3
+MOVE = 0.1e-6
+HOLD = 0.1e-6
+SETTLE = 0.2e-6
+GAIN_HIT = 0.1e-6
+GAIN_END = 0.3e-6
+
+# VTH levels: the quiet level of the bench frame, and windows in volts
+QUIET_LEVEL = 0.6
+COARSE_SPAN = 0.06
+FULL_SCALE_SPAN = (0.01, 0.12)
+# a level this far above a trip lies clear of the hysteresis band, so the comparator is released
+CLEAR = 0.03
+# fine window around a predicted trip: a fixed part, and a share of the distance in codes
+FINE_WINDOW = 0.003
+FINE_WINDOW_PER_CODE = 0.05
+
+DISC = "v(xch.xpix.disc)"
+SAVED = ("v(vth) v(xch.xpix.disc) v(xch.xpix.csaout) v(xch.vbl) v(xch.xbias.nref) vreplica#branch "
+         "@n.xch.xpix.xdisc.xmn3.nsg13_lv_nmos[ids] @n.xch.xpix.xdisc.xmn4.nsg13_lv_nmos[ids]")
+# folded cascode branches: a positive code sinks from ITRIM_N, under the mirror's cascode
+BRANCH_OF_SIGN = {1: "@n.xch.xpix.xdisc.xmn3.nsg13_lv_nmos[ids]", -1: "@n.xch.xpix.xdisc.xmn4.nsg13_lv_nmos[ids]"}
 
 
 def trim_levels(code, supply):
@@ -31,34 +56,195 @@ def alter_trim(code, supply):
     return "\n".join(f"alter {name} dc = {level:.6g}" for name, level in zip(names, trim_levels(code, supply)))
 
 
-def trip_search(code, supply, centre, listing="trips.txt"):
-    """Control lines that append 'trip_<code> value' to a listing, searched in the firing direction.
-
-    centre: a number or a control variable (such as $baseline). VTH ramps down at 10 mV/us from
-    80 mV above it to 100 mV below it in a transient, which crosses the fold of the hysteresis loop
-    cleanly where DC sweeps stopped with convergence errors. DISC leaves its upper rail at the fold,
-    so the trip is taken at 90 % of the supply. Each search starts with a reset, because ngspice
-    starts an analysis from the last solution and fails to converge from the fired state.
-    """
-    tag = f"m{-code}" if code < 0 else f"p{code}"
-    return f"""
-let top = {centre} + 0.08
-let bottom = {centre} - 0.1
-set ramp_top = "$&top"
-set ramp_bottom = "$&bottom"
-reset
-{alter_trim(code, supply)}
-alter vthreshold dc = $ramp_top
-alter @vthreshold[pwl] = [ 0 $ramp_top 0.5u $ramp_top 18.5u $ramp_bottom 1 $ramp_bottom ]
-tran 10n 18.6u 0 10n
-meas tran trip_{tag} find v(vth) when v(xch.xpix.disc)={0.9 * supply:.6f} fall=1
-set trip_{tag} = "$&trip_{tag}"
-echo "trip_{tag} $trip_{tag}" >> {listing}
-"""
-
-
 def code_tag(code):
-    return f"trip_m{-code}" if code < 0 else f"trip_p{code}"
+    return f"m{-code}" if code < 0 else f"p{code}"
+
+
+class Ramp:
+    """The VTH waveform of one search transient, built piece by piece.
+
+    Levels are numbers or control variables ($name) that the deck sets before it uses them. The
+    transient stops at the end of each piece that the next one depends on, the deck measures, and
+    the whole waveform is altered again before the run resumes.
+    """
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    @property
+    def time(self):
+        return self.points[-1][0]
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    def hold(self, duration):
+        self.points.append((self.time + duration, self.level))
+
+    def move(self, level, duration=MOVE):
+        self.points.append((self.time + duration, level))
+
+    def slope(self, level, span, rate):
+        """Ramp to a level that lies span volts away, at rate V/s."""
+        if span <= 0 or rate <= 0:
+            raise MeasureError("a ramp needs a positive span and rate")
+        self.move(level, span / rate)
+
+    def alter(self):
+        def text(level):
+            return f"{level:.6f}" if isinstance(level, (int, float)) else level
+        pairs = " ".join(f"{time * 1e6:.6g}u {text(level)}" for time, level in self.points)
+        return f"alter @vthreshold[pwl] = [ {pairs} 1 {text(self.level)} ]"
+
+
+def resume_at(time):
+    """Control lines that run the transient on to the given time and stop there."""
+    return f"delete all\nstop when time > {time * 1e6:.6g}u\nresume"
+
+
+def level(name, expression):
+    """Control lines that set the control variable $name from a vector expression."""
+    return f"let {name} = {expression}\nset {name} = \"$&{name}\""
+
+
+def crossing(name, after, listing):
+    """Control lines that measure the VTH level at DISC's first fall after a time, and list it."""
+    return (f"meas tran {name} find v(vth) when {DISC}=$upper_level fall=1 td={after * 1e6:.6g}u\n"
+            f"set {name} = \"$&{name}\"\necho \"{name} ${name}\" >> {listing}")
+
+
+def released(name, time, listing):
+    return (f"meas tran {name} find {DISC} at={time * 1e6:.6g}u\n"
+            f"echo \"{name} $&{name}\" >> {listing}")
+
+
+def first_round(supply, listing="search.txt"):
+    """Control lines of the first search transient.
+
+    It reads the bias and the baseline at rest, measures the gain from a 2 ke- hit, finds the trip
+    of code 0 by a coarse ramp and then a fine one, and the trips of codes +31 and -31 at a faster
+    rate, with the folded branch currents there. Each search ends with VTH back above the band, and
+    DISC is listed there, so that a search that did not release can be refused.
+    """
+    ramp = Ramp(QUIET_LEVEL)
+    ramp.hold(SETTLE)
+    lines = [
+        f"save {SAVED}",
+        alter_trim(0, supply),
+        f"let upper = {0.9 * supply:.6f}",
+        "set upper_level = \"$&upper\"",
+        f"echo \"supply_level {supply:.6g}\" > {listing}",
+        ramp.alter(),
+        f"stop when time > {SETTLE * 1e6:.6g}u",
+        f"tran 10n {{end}}u 0 10n",
+    ]
+    for name, vector in (("baseline", "v(xch.xpix.csaout)"), ("vbl", "v(xch.vbl)"),
+                         ("reference_drop", "v(xch.xbias.nref)"), ("replica_current", "i(vreplica)")):
+        sign = "-" if name == "replica_current" else ""
+        lines += [f"meas tran {name}_at find {vector} at={SETTLE * 1e6:.6g}u",
+                  level(name, f"{sign}{name}_at"), f"echo \"{name} ${name}\" >> {listing}"]
+    lines += [level("coarse_top", f"{COARSE_SPAN} + $baseline"),
+              level("coarse_bottom", f"$baseline - {COARSE_SPAN}")]
+
+    # coarse code 0
+    ramp.move("$coarse_top")
+    start = ramp.time
+    ramp.slope("$coarse_bottom", 2 * COARSE_SPAN, COARSE_RATE)
+    ramp.move("$coarse_top")
+    ramp.hold(HOLD)
+    lines += [ramp.alter(), resume_at(ramp.time), crossing("coarse_p0", start, listing), released("released_coarse", ramp.time - HOLD / 2, listing)]
+
+    # fine code 0, in a window that holds the coarse ramp's lag
+    lines += [level("fine_top", "$coarse_p0 + 0.006"), level("fine_bottom", "$coarse_p0 - 0.003"),
+              level("fine_clear", f"$coarse_p0 + {CLEAR}")]
+    ramp.move("$fine_top")
+    start = ramp.time
+    ramp.slope("$fine_bottom", 0.009, FINE_RATE)
+    ramp.move("$fine_clear")
+    ramp.hold(HOLD)
+    lines += [ramp.alter(), resume_at(ramp.time), crossing("trip_p0", start, listing),
+              f"meas tran branch_p0 find {BRANCH_OF_SIGN[-1]} when {DISC}=$upper_level fall=1 td={start * 1e6:.6g}u",
+              f"echo \"branch_p0 $&branch_p0\" >> {listing}",
+              released("released_p0", ramp.time - HOLD / 2, listing)]
+
+    # full scale, +31 first because its trip lies below code 0
+    far_top, far_bottom = FULL_SCALE_SPAN
+    for code in (FULL_CODE, -FULL_CODE):
+        sign = 1 if code > 0 else -1
+        tag = code_tag(code)
+        high, low = ((f"$trip_p0 + {far_top}", f"$trip_p0 - {far_bottom}") if sign > 0
+                     else (f"$trip_p0 + {far_bottom}", f"$trip_p0 - {far_top}"))
+        lines += [level(f"top_{tag}", high), level(f"bottom_{tag}", low),
+                  level(f"clear_{tag}", f"$top_{tag} + {CLEAR}"), alter_trim(code, supply)]
+        ramp.hold(HOLD)
+        ramp.move(f"$top_{tag}")
+        start = ramp.time
+        ramp.slope(f"$bottom_{tag}", far_top + far_bottom, FULL_SCALE_RATE)
+        ramp.move(f"$clear_{tag}")
+        ramp.hold(HOLD)
+        lines += [ramp.alter(), resume_at(ramp.time), crossing(f"coarse_{tag}", start, listing),
+                  f"meas tran branch_{tag} find {BRANCH_OF_SIGN[sign]} when {DISC}=$upper_level fall=1 "
+                  f"td={start * 1e6:.6g}u",
+                  f"echo \"branch_{tag} $&branch_{tag}\" >> {listing}",
+                  released(f"released_{tag}", ramp.time - HOLD / 2, listing)]
+    lines += ["delete all", "resume"]
+    end = ramp.time + HOLD
+
+    # gain from a 2 ke- hit, in a run of its own with a fine step so that the peak is resolved
+    lines += [alter_trim(0, supply), f"alter vthreshold dc = {QUIET_LEVEL}",
+              f"alter @vthreshold[pwl] = [ 0 {QUIET_LEVEL} 1 {QUIET_LEVEL} ]",
+              f"alter @isignal[pulse] = [ 0 {2000 * ELECTRON / 1e-9:.6g} {GAIN_HIT * 1e6:.6g}u 100p 100p 900p 40u ]",
+              f"tran 0.2n {GAIN_END * 1e6:.6g}u 0 1n",
+              f"meas tran gain_base find v(xch.xpix.csaout) at={(GAIN_HIT - 1e-9) * 1e6:.6g}u",
+              f"meas tran gain_peak max v(xch.xpix.csaout) from={GAIN_HIT * 1e6:.6g}u to={GAIN_END * 1e6:.6g}u",
+              "let gain = (gain_peak - gain_base) / 2000",
+              f"echo \"gain $&gain\" >> {listing}"]
+    return "\n".join(lines).replace("{end}", f"{end * 1e6:.6g}")
+
+
+def fine_window(code, step):
+    return FINE_WINDOW + FINE_WINDOW_PER_CODE * abs(code * step)
+
+
+def code_round(supply, predictions, listing):
+    """Control lines of one fine search transient over several codes.
+
+    predictions: the predicted trip of each code, in volts. Each code starts from a level clear of
+    its band, so the code is switched with the comparator released, and its ramp runs at the fine
+    rate through a window around the prediction.
+    """
+    if not predictions:
+        raise MeasureError("no codes to search")
+    ramp = Ramp(QUIET_LEVEL)
+    ramp.hold(SETTLE)
+    lines = [f"save {SAVED}", f"let upper = {0.9 * supply:.6f}", "set upper_level = \"$&upper\"",
+             f"echo \"\" > {listing}"]
+    first = True
+    for code, (predicted, window) in predictions.items():
+        clear = predicted + window + CLEAR
+        ramp.move(clear)
+        ramp.hold(HOLD)
+        if first:
+            lines += [alter_trim(code, supply)]
+        else:
+            lines += [ramp.alter(), resume_at(ramp.time), alter_trim(code, supply)]
+        ramp.hold(HOLD)
+        ramp.move(predicted + window)
+        start = ramp.time
+        ramp.slope(predicted - window, 2 * window, FINE_RATE)
+        ramp.move(clear)
+        ramp.hold(HOLD)
+        if first:
+            lines += [ramp.alter(), f"stop when time > {ramp.time * 1e6:.6g}u", "tran 10n {end}u 0 10n"]
+            first = False
+        else:
+            lines += [ramp.alter(), resume_at(ramp.time)]
+        tag = code_tag(code)
+        lines += [crossing(f"trip_{tag}", start, listing), released(f"released_{tag}", ramp.time - HOLD / 2, listing)]
+    lines += ["delete all", "resume"]
+    end = ramp.time + HOLD
+    return "\n".join(lines).replace("{end}", f"{end * 1e6:.6g}")
 
 
 def deck(body, control):
@@ -115,92 +301,131 @@ def run_deck(folder, name, text):
         raise MeasureError(f"ngspice failed on {name}: {errors[:3] or result.returncode}")
 
 
+def check_released(values, supply, names):
+    """Every search must end with DISC back at its upper rail."""
+    for name in names:
+        key = f"released_{name}"
+        if key not in values:
+            raise MeasureError(f"no level of DISC after search {name}")
+        if values[key] < 0.9 * supply:
+            raise MeasureError(f"search {name} did not end unfired (DISC at {values[key]:.3g} V)")
+
+
+def check_window(trip, predicted, window, code):
+    """A trip is trusted only inside the fine window; outside it the coarse part of the ramp read it."""
+    return predicted - window <= trip <= predicted + window
+
+
 def operating_point(folder, supply):
-    """Bias, baseline, the trips at codes -8, 0 and +8, and the gain from a 2 ke- hit."""
-    control = f"""
-op
-let reference_drop = v(xch.xbias.nref)
-let replica_current = -i(vreplica)
-set baseline = "$&v(xch.xpix.csaout)"
-set vbl = "$&v(xch.vbl)"
-echo "supply_level {supply:.6g}" > setup.txt
-echo "reference_drop $&reference_drop" >> setup.txt
-echo "replica_current $&replica_current" >> setup.txt
-echo "baseline $baseline" >> setup.txt
-echo "vbl $vbl" >> setup.txt
-echo "" > trips.txt
-{trip_search(0, supply, "$baseline")}
-{trip_search(-PROBE_CODE, supply, "$baseline")}
-{trip_search(PROBE_CODE, supply, "$baseline")}
-reset
-{alter_trim(0, supply)}
-let quiet = $trip_p0 + 0.2
-alter vthreshold dc = $&quiet
-alter @vthreshold[pwl] = [ 0 $&quiet 1 $&quiet ]
-alter @isignal[pulse] = [ 0 {2000 * ELECTRON / 1e-9:.6g} 100n 100p 100p 900p 40u ]
-tran 0.2n 500n
-meas tran gain_base find v(xch.xpix.csaout) at=99n
-meas tran gain_peak max v(xch.xpix.csaout) from=100n to=500n
-let gain = (gain_peak - gain_base) / 2000
-echo "gain $&gain" >> setup.txt
-"""
-    simulate(folder, "search", deck("", control))
-    values = wf.read_values(os.path.join(folder, "setup.txt"))
-    trips = wf.read_values(os.path.join(folder, "trips.txt"))
-    for code in (0, -PROBE_CODE, PROBE_CODE):
-        if code_tag(code) not in trips:
-            raise MeasureError(f"no trip level at code {code}")
-    if values.get("gain", 0) <= 0:
+    """Bias, baseline, gain, the fine trip of code 0 and the coarse trips of codes +31 and -31."""
+    simulate(folder, "search", deck("", first_round(supply)))
+    values = wf.read_values(os.path.join(folder, "search.txt"))
+    for key in ("baseline", "vbl", "reference_drop", "replica_current", "gain", "trip_p0",
+                "coarse_p31", "coarse_m31", "branch_p0", "branch_p31", "branch_m31"):
+        if key not in values:
+            raise MeasureError(f"the first search gave no {key}")
+    check_released(values, supply, ("coarse", "p0", "p31", "m31"))
+    if values["gain"] <= 0:
         raise MeasureError("the CSA gives no gain")
-    return values, trips
+    return values
 
 
-
-def choose_code(target, measured, search):
-    """The code whose trip level lies closest to the target, as (code, trip, step).
-
-    measured: trip levels already known, by code (0, -8 and +8 at least)
-    search: a function that returns the trip levels of a list of codes
-
-    The DAC bends at large codes, so the prediction is refined from the nearest measured codes
-    until the best code has a measured neighbour on each side (or sits at the end of the range).
-    """
-    measured = dict(measured)
-    step = (measured[PROBE_CODE] - measured[-PROBE_CODE]) / (2 * PROBE_CODE)
+def full_scale_step(values):
+    """Volts per code from the full-scale trips, which share the ramp's lag, so it cancels."""
+    step = (values["coarse_p31"] - values["coarse_m31"]) / (2 * FULL_CODE)
     if step == 0:
         raise MeasureError("the trim DAC does not move the trip level")
-    for _ in range(SEARCH_ROUNDS):
-        best = min(measured, key=lambda code: abs(measured[code] - target))
-        neighbours = [code for code in (best - 1, best + 1) if -FULL_CODE <= code <= FULL_CODE]
-        if all(code in measured for code in neighbours):
-            return best, measured[best], step
-        nearest = min((code for code in measured if code != best), key=lambda code: abs(code - best))
-        slope = (measured[best] - measured[nearest]) / (best - nearest)
+    return step
+
+
+def bracket_codes(target, measured, step):
+    """The two neighbouring codes whose trips should lie on either side of the target.
+
+    measured: fine trips by code; the prediction runs from the measured code nearest the target,
+    with the slope between the two measured codes nearest it, or the full-scale step with one.
+    """
+    if not measured:
+        raise MeasureError("no measured trip to predict from")
+    nearest = sorted(measured, key=lambda code: abs(measured[code] - target))
+    base = nearest[0]
+    slope = step
+    if len(nearest) > 1 and nearest[1] != base:
+        slope = (measured[nearest[1]] - measured[base]) / (nearest[1] - base)
         if slope * step <= 0:
-            raise MeasureError(f"the trip level does not move monotonically near code {best}")
-        predicted = max(-FULL_CODE, min(FULL_CODE, best + round((target - measured[best]) / slope)))
-        wanted = {max(-FULL_CODE, min(FULL_CODE, predicted + offset)) for offset in (-1, 0, 1)}
-        codes = sorted((wanted | set(neighbours)) - set(measured))
-        found = search(codes)
-        for code in codes:
+            raise MeasureError(f"the trip level does not move monotonically near code {base}")
+    position = base + (target - measured[base]) / slope
+    low = max(-FULL_CODE, min(FULL_CODE - 1, math.floor(position)))
+    return [low, low + 1]
+
+
+def settled_code(target, measured, step):
+    """The chosen code once the measured trips allow a choice, else None.
+
+    A choice needs the target between the trips of two neighbouring measured codes, or beyond the
+    trip of a measured end of the range in the direction that the codes move it.
+    """
+    for code in sorted(measured):
+        if code + 1 in measured:
+            low, high = measured[code], measured[code + 1]
+            if min(low, high) <= target <= max(low, high):
+                return min((code, code + 1), key=lambda pick: abs(measured[pick] - target))
+    for end in (FULL_CODE, -FULL_CODE):
+        if end in measured:
+            beyond = (target - measured[end]) / step * (1 if end > 0 else -1)
+            if beyond >= 0:
+                return end
+    return None
+
+
+def choose_code(target, measured, step, search):
+    """The code whose trip level lies closest to the target, as (code, trip).
+
+    measured: fine trips already known, by code (code 0 at least)
+    step: volts per code from the full-scale trips
+    search: a function that returns the fine trips of a dict {code: (predicted, window)}
+    """
+    measured = dict(measured)
+    for _ in range(SEARCH_ROUNDS):
+        code = settled_code(target, measured, step)
+        if code is not None:
+            return code, measured[code]
+        wanted = [code for code in bracket_codes(target, measured, step) if code not in measured]
+        if not wanted:
+            raise MeasureError(f"the trips do not bracket the target near code {min(measured)}")
+        predictions = {}
+        for code in wanted:
+            nearest = min(measured, key=lambda known: abs(known - code))
+            predicted = measured[nearest] + step * (code - nearest)
+            predictions[code] = (predicted, fine_window(code - nearest, step))
+        found = search(predictions)
+        for code, (predicted, window) in predictions.items():
             if code not in found:
                 raise MeasureError(f"no trip level at code {code}")
+            if not check_window(found[code], predicted, window, code):
+                # read on the fast part of the ramp: search it again around what it read
+                again = search({code: (found[code], fine_window(0, step))})
+                if code not in again or not check_window(again[code], found[code], fine_window(0, step), code):
+                    raise MeasureError(f"the trip of code {code} lies outside its search window")
+                found[code] = again[code]
             measured[code] = found[code]
-    raise MeasureError(f"no trim code settled after {SEARCH_ROUNDS} rounds")
+    code = settled_code(target, measured, step)
+    if code is None:
+        raise MeasureError(f"no trim code settled after {SEARCH_ROUNDS} rounds")
+    return code, measured[code]
 
 
-def trip_searcher(folder, supply, target):
-    """A search function for choose_code that simulates each list of codes in one ngspice run."""
+def trip_searcher(folder, supply):
+    """A search function for choose_code that simulates each set of codes in one ngspice run."""
     rounds = []
 
-    def search(codes):
-        rounds.append(codes)
+    def search(predictions):
+        rounds.append(predictions)
         listing = f"trips_trim{len(rounds)}.txt"
-        control = f"op\necho \"\" > {listing}\n" + "".join(
-            trip_search(code, supply, f"{target:.6f}", listing) for code in codes)
-        simulate(folder, f"trim{len(rounds)}", deck("", control))
+        simulate(folder, f"trim{len(rounds)}", deck("", code_round(supply, predictions, listing)))
         found = wf.read_values(os.path.join(folder, listing))
-        return {code: found[code_tag(code)] for code in codes if code_tag(code) in found}
+        check_released(found, supply, [code_tag(code) for code in predictions])
+        return {code: found[f"trip_{code_tag(code)}"] for code in predictions
+                if f"trip_{code_tag(code)}" in found}
 
     return search
 
@@ -259,18 +484,22 @@ def run(kind):
     if not folder or not supply or not temperature:
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
     supply = float(supply)
-    values, trips = operating_point(folder, supply)
+    values = operating_point(folder, supply)
     emit("iref_ua", bias.check_reference(values, float(temperature)) * 1e6)
     gain = values["gain"]
     target = values["vbl"]
-    untrimmed = trips[code_tag(0)]
-    measured = {code: trips[code_tag(code)] for code in (0, -PROBE_CODE, PROBE_CODE)}
-    code, trimmed, step = choose_code(target, measured, trip_searcher(folder, supply, target))
+    untrimmed = values["trip_p0"]
+    step = full_scale_step(values)
+    code, trimmed = choose_code(target, {0: untrimmed}, step, trip_searcher(folder, supply))
     emit("gain_mv_per_ke", gain * 1e6)
+    emit("lsb_mv", abs(step) * 1e3)
     emit("lsb_e", abs(step) / gain)
     emit("code", code)
     emit("untrimmed_e", (untrimmed - target) / gain)
     emit("trimmed_e", (trimmed - target) / gain)
+    emit("branch_ua", values["branch_p0"] * 1e6)
+    emit("branch_p31_ua", values["branch_p31"] * 1e6)
+    emit("branch_m31_ua", values["branch_m31"] * 1e6)
     if kind == "dispersion":
         return
     threshold = target + 1000 * gain
