@@ -19,21 +19,73 @@ def test_trim_code_out_of_range_fails(code):
 
 
 def test_code_tags_differ_by_sign():
-    assert threshold.code_tag(3) != threshold.code_tag(-3)
-    assert threshold.code_tag(0) == "trip_p0"
+    assert threshold.code_tag(3) == "p3"
+    assert threshold.code_tag(-3) == "m3"
+    assert threshold.code_tag(0) == "p0"
 
 
-def test_trip_search_resets_then_ramps_down_from_above():
-    lines = threshold.trip_search(-7, 1.2, "$baseline")
-    assert "let top = $baseline + 0.08" in lines
-    assert "let bottom = $baseline - 0.1" in lines
-    steps = lines.splitlines()
-    ramp = [line for line in steps if line.startswith("alter @vthreshold[pwl]")][0]
-    assert ramp.split("[")[2].split() == ["0", "$ramp_top", "0.5u", "$ramp_top", "18.5u", "$ramp_bottom",
-                                          "1", "$ramp_bottom", "]"]
-    # the reset comes before the trim code is set, because a reset undoes every alter
-    assert steps.index("reset") < steps.index("alter vtrim_sign dc = 0")
-    assert "fall=1" in lines and "trip_m7" in lines and "=1.08" in lines
+def test_ramp_times_follow_spans_and_rates():
+    ramp = threshold.Ramp(0.6)
+    ramp.hold(0.2e-6)
+    ramp.move("$top")
+    ramp.slope("$bottom", 0.12, 40e3)
+    assert ramp.time == pytest.approx(0.2e-6 + 0.1e-6 + 3e-6)
+    text = ramp.alter()
+    assert text.startswith("alter @vthreshold[pwl] = [ 0u 0.600000 0.2u 0.600000 0.3u $top 3.3u $bottom")
+    assert text.endswith("1 $bottom ]")
+
+
+@pytest.mark.parametrize("span, rate", [(0, 10e3), (-0.01, 10e3), (0.01, 0)])
+def test_ramp_without_span_or_rate_fails(span, rate):
+    with pytest.raises(MeasureError):
+        threshold.Ramp(0.6).slope(0.5, span, rate)
+
+
+def stops(text):
+    return [float(line.split(">")[1].strip().rstrip("u")) for line in text.splitlines()
+            if line.startswith("stop when time >")]
+
+
+def test_first_round_stops_in_order_and_releases_every_search():
+    text = threshold.first_round(1.2)
+    times = stops(text)
+    assert times == sorted(times) and len(times) == 5
+    for name in ("coarse", "p0", "p31", "m31"):
+        assert f"meas tran released_{name} find v(xch.xpix.disc)" in text
+    # +31 lowers the trip, so its window reaches below code 0, and -31 reaches above
+    assert "let bottom_p31 = $trip_p0 - 0.12" in text and "let top_p31 = $trip_p0 + 0.01" in text
+    assert "let top_m31 = $trip_p0 + 0.12" in text and "let bottom_m31 = $trip_p0 - 0.01" in text
+    assert text.index("alter vtrim_sign dc = 1.2") < text.index("alter vtrim_sign dc = 0\n", text.index("top_m31"))
+    assert "=1.080000 fall=1" not in text and "set upper_level" in text
+
+
+def test_code_round_switches_codes_while_released():
+    text = threshold.code_round(1.2, {5: (0.390, 0.004), 6: (0.389, 0.004)}, "trips.txt")
+    lines = text.splitlines()
+    assert stops(text) == [1.6, 1.8, 3.0]
+    # the second code is set once the first search has ended and VTH stands clear of its band
+    second = lines.index("alter vtrim1 dc = 1.2")
+    assert lines.index("meas tran released_p5 find v(xch.xpix.disc) at=1.55u") < second
+    assert lines.index("stop when time > 1.8u") < second
+    ramp = [line for line in lines if line.startswith("alter @vthreshold[pwl]")][-1]
+    assert "0.394000" in ramp and "0.386000" in ramp and "0.393000" in ramp and "0.385000" in ramp
+    with pytest.raises(MeasureError):
+        threshold.code_round(1.2, {}, "trips.txt")
+
+
+def test_released_search_passes_and_a_fired_one_fails():
+    threshold.check_released({"released_p0": 1.19, "released_m31": 1.1}, 1.2, ["p0", "m31"])
+    with pytest.raises(MeasureError):
+        threshold.check_released({"released_p0": 1.19, "released_m31": 0.02}, 1.2, ["p0", "m31"])
+    with pytest.raises(MeasureError):
+        threshold.check_released({"released_p0": 1.19}, 1.2, ["p0", "m31"])
+
+
+def test_full_scale_step_and_a_dead_dac():
+    assert threshold.full_scale_step({"coarse_p31": 0.370, "coarse_m31": 0.432}) == pytest.approx(-0.001)
+    assert threshold.full_scale_step({"coarse_p31": 0.432, "coarse_m31": 0.370}) == pytest.approx(0.001)
+    with pytest.raises(MeasureError):
+        threshold.full_scale_step({"coarse_p31": 0.4, "coarse_m31": 0.4})
 
 
 def test_count_hits(tmp_path):
@@ -65,58 +117,108 @@ def dac(offset, lsb, bend=0.0):
     return trip
 
 
-def run_choice(trip, target):
+def run_choice(trip, target, step=None):
     searched = []
 
-    def search(codes):
-        searched.append(list(codes))
-        return {code: trip(code) for code in codes}
+    def search(predictions):
+        searched.append(dict(predictions))
+        return {code: trip(code) for code in predictions}
 
-    measured = {code: trip(code) for code in (0, -threshold.PROBE_CODE, threshold.PROBE_CODE)}
-    return threshold.choose_code(target, measured, search), searched
+    if step is None:
+        step = (trip(threshold.FULL_CODE) - trip(-threshold.FULL_CODE)) / (2 * threshold.FULL_CODE)
+    return threshold.choose_code(target, {0: trip(0)}, step, search), searched
 
 
-def test_linear_dac_gets_the_exact_code():
-    trip = dac(0.400, 0.0008)
-    (code, level, step), _ = run_choice(trip, 0.400 - 0.0008 * 11.2)
-    assert code == 11
-    assert level == pytest.approx(trip(11))
-    assert step == pytest.approx(-0.0008)
-    (code, _, _), _ = run_choice(trip, 0.400 + 0.0008 * 6.8)
+def test_linear_dac_gets_the_exact_code_in_one_round():
+    trip = dac(0.400, 0.001)
+    (code, level), searched = run_choice(trip, 0.400 - 0.001 * 11.2)
+    assert code == 11 and level == pytest.approx(trip(11))
+    assert len(searched) == 1 and sorted(searched[0]) == [11, 12]
+    (code, _), _ = run_choice(trip, 0.400 + 0.001 * 6.8)
     assert code == -7
 
 
+def test_rising_dac_gets_the_exact_code():
+    trip = dac(0.400, -0.001)
+    (code, _), _ = run_choice(trip, 0.400 + 0.001 * 4.4)
+    assert code == 4
+    (code, _), _ = run_choice(trip, 0.400 - 0.001 * 4.6)
+    assert code == -5
+
+
 def test_bent_dac_is_refined_past_the_first_guess():
-    trip = dac(0.380, 0.0008, bend=0.4)
+    trip = dac(0.380, 0.001, bend=0.4)
     target = trip(-24) + 0.0001
-    (code, _, _), searched = run_choice(trip, target)
+    (code, _), searched = run_choice(trip, target, step=-0.001)
     assert code == -24
     assert len(searched) >= 2
 
 
+def test_prediction_windows_grow_with_the_distance_in_codes():
+    trip = dac(0.400, 0.001)
+    _, searched = run_choice(trip, 0.400 - 0.001 * 20.5)
+    predicted, window = searched[0][20]
+    assert predicted == pytest.approx(0.380)
+    assert window == pytest.approx(threshold.FINE_WINDOW + threshold.FINE_WINDOW_PER_CODE * 0.020)
+
+
 def test_code_beyond_the_range_stops_at_full_scale():
-    (code, _, _), _ = run_choice(dac(0.400, 0.0008), 0.400 - 0.0008 * 40)
+    (code, _), _ = run_choice(dac(0.400, 0.001), 0.400 - 0.001 * 40)
     assert code == threshold.FULL_CODE
+    (code, _), _ = run_choice(dac(0.400, 0.001), 0.400 + 0.001 * 40)
+    assert code == -threshold.FULL_CODE
 
 
-def test_dac_that_does_not_move_fails():
+def test_bracket_codes_in_both_directions():
+    assert threshold.bracket_codes(0.3955, {0: 0.400}, -0.001) == [4, 5]
+    assert threshold.bracket_codes(0.4045, {0: 0.400}, 0.001) == [4, 5]
+    assert threshold.bracket_codes(0.4045, {0: 0.400}, -0.001) == [-5, -4]
+    assert threshold.bracket_codes(0.300, {0: 0.400}, -0.001) == [30, 31]
+    assert threshold.bracket_codes(0.500, {0: 0.400}, -0.001) == [-31, -30]
+
+
+def test_settled_code_picks_the_closer_neighbour_in_either_order():
+    assert threshold.settled_code(0.3953, {0: 0.4, 4: 0.3960, 5: 0.3950}, -0.001) == 5
+    assert threshold.settled_code(0.3957, {0: 0.4, 4: 0.3960, 5: 0.3950}, -0.001) == 4
+    assert threshold.settled_code(0.3957, {0: 0.4, 4: 0.3950, 5: 0.3960}, 0.001) == 5
+    assert threshold.settled_code(0.3940, {0: 0.4, 4: 0.3960, 5: 0.3950}, -0.001) is None
+
+
+def test_dac_that_does_not_move_near_the_target_fails():
+    def trip(code):
+        return 0.400 - 0.001 * code if code < 5 else 0.396 + 0.001 * (code - 5)
     with pytest.raises(MeasureError):
-        run_choice(lambda code: 0.4, 0.41)
+        run_choice(trip, 0.3935, step=-0.001)
 
 
 def test_missing_trip_fails():
-    trip = dac(0.400, 0.0008)
-    measured = {code: trip(code) for code in (0, -8, 8)}
     with pytest.raises(MeasureError):
-        threshold.choose_code(0.39, measured, lambda codes: {})
+        threshold.choose_code(0.39, {0: 0.4}, -0.001, lambda predictions: {})
 
 
-def test_dac_that_folds_back_gives_its_closest_code():
-    def trip(code):
-        return 0.400 - 0.0008 * (code if code <= 9 else 18 - code)
-    # the target lies beyond what the folded DAC reaches, and code 9 comes closest
-    (code, _, _), _ = run_choice(trip, 0.400 - 0.0008 * 11)
-    assert code == 9
+def test_trip_outside_its_window_is_searched_again():
+    trip = dac(0.400, 0.001)
+    calls = []
+
+    def search(predictions):
+        calls.append(dict(predictions))
+        # code 11 trips 10 mV above its prediction, on the fast part of its first ramp
+        return {code: trip(code) + (0.01 if code == 11 else 0) for code in predictions}
+
+    code, level = threshold.choose_code(0.400 - 0.001 * 11.2, {0: 0.4}, -0.001, search)
+    assert list(calls[1]) == [11]
+    assert calls[1][11][0] == pytest.approx(trip(11) + 0.01)
+    assert code == 12 and level == pytest.approx(trip(12))
+
+
+def test_trip_that_stays_outside_its_window_fails():
+    calls = []
+
+    def search(predictions):
+        calls.append(predictions)
+        return {code: 0.300 - 0.1 * len(calls) for code in predictions}
+    with pytest.raises(MeasureError):
+        threshold.choose_code(0.390, {0: 0.4}, -0.001, search)
 
 
 def test_stopped_run_is_repeated_with_a_finer_step(monkeypatch, tmp_path):
@@ -140,3 +242,25 @@ def test_run_that_stops_twice_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(threshold, "run_deck", fake_run)
     with pytest.raises(MeasureError):
         threshold.simulate(str(tmp_path), "search", "tran 10n 18.6u 0 10n\n")
+
+
+def test_first_round_without_a_figure_fails(monkeypatch, tmp_path):
+    def fake_simulate(folder, name, text):
+        (tmp_path / "search.txt").write_text("supply_level 1.2\nbaseline 0.4\nvbl 0.39\n")
+
+    monkeypatch.setattr(threshold, "simulate", fake_simulate)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(threshold, "deck", lambda body, control: control)
+    with pytest.raises(MeasureError):
+        threshold.operating_point(str(tmp_path), 1.2)
+
+
+def test_garbled_listing_fails(monkeypatch, tmp_path):
+    def fake_simulate(folder, name, text):
+        (tmp_path / "search.txt").write_text("trip_p0 none\n")
+
+    monkeypatch.setattr(threshold, "simulate", fake_simulate)
+    monkeypatch.setattr(threshold, "deck", lambda body, control: control)
+    with pytest.raises(MeasureError):
+        threshold.operating_point(str(tmp_path), 1.2)
