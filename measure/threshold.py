@@ -166,6 +166,8 @@ def first_round(supply, listing="search.txt"):
     lines += [ramp.alter(), resume_at(ramp.time), crossing("trip_p0", start, listing),
               f"meas tran branch_p0 find {BRANCH_OF_SIGN[-1]} when {DISC}=$upper_level fall=1 td={start * 1e6:.6g}u",
               f"echo \"branch_p0 $&branch_p0\" >> {listing}",
+              f"meas tran branch_n0 find {BRANCH_OF_SIGN[1]} when {DISC}=$upper_level fall=1 td={start * 1e6:.6g}u",
+              f"echo \"branch_n0 $&branch_n0\" >> {listing}",
               released("released_p0", ramp.time - HOLD / 2, listing)]
 
     # full scale, +31 first because its trip lies below code 0
@@ -321,7 +323,7 @@ def operating_point(folder, supply):
     simulate(folder, "search", deck("", first_round(supply)))
     values = wf.read_values(os.path.join(folder, "search.txt"))
     for key in ("baseline", "vbl", "reference_drop", "replica_current", "gain", "trip_p0",
-                "coarse_p31", "coarse_m31", "branch_p0", "branch_p31", "branch_m31"):
+                "coarse_p31", "coarse_m31", "branch_p0", "branch_n0", "branch_p31", "branch_m31"):
         if key not in values:
             raise MeasureError(f"the first search gave no {key}")
     check_released(values, supply, ("coarse", "p0", "p31", "m31"))
@@ -497,7 +499,8 @@ def run(kind):
     emit("code", code)
     emit("untrimmed_e", (untrimmed - target) / gain)
     emit("trimmed_e", (trimmed - target) / gain)
-    emit("branch_ua", values["branch_p0"] * 1e6)
+    # the two branches differ at the trip, so the smaller one is the design value
+    emit("branch_ua", min(values["branch_p0"], values["branch_n0"]) * 1e6)
     emit("branch_p31_ua", values["branch_p31"] * 1e6)
     emit("branch_m31_ua", values["branch_m31"] * 1e6)
     if kind == "dispersion":
