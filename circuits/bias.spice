@@ -33,14 +33,14 @@ XMPN VCN VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 XMNCD VCN VCN ncd VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half a cascode device
 * A resistor keeps the cascode source near 0.25 V at every corner. The triode device that was here
 * followed the reference current, from 0.17 V at ss_cold to 0.36 V at ff_hot.
-XRCN ncd VSS VSS rhigh w=0.5u l=150u $ about 0.5 MOhm, 0.26 V at 0.5 uA
+XRCN ncd VSS VSS rhigh w=0.5u l=165u $ about 0.55 MOhm, 0.28 V at 0.5 uA
 
 * PMOS cascode gate, 0.5 uA
-XRCP ncp VDD VSS rhigh w=0.5u l=150u $ as XRCN, cascode source near VDD-0.25 V
+XRCP ncp VDD VSS rhigh w=0.5u l=165u $ as XRCN, cascode source near VDD-0.25 V
 XMPCD VCP VCP ncp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a cascode device
 * copy of the VCN stack, so this branch follows VBP alone at start-up
 XMNS1 VCP VCN ns VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRCS ns VSS VSS rhigh w=0.5u l=150u
+XRCS ns VSS VSS rhigh w=0.5u l=165u
 
 * CSA baseline, 0.5 uA
 XMPL pl VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half unit

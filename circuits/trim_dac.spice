@@ -2,15 +2,16 @@
 
 .subckt trim_dac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_SIGN ITRIM_P ITRIM_N VBP VBN VDD VSS
 
-* reference, 5 tail units in series give IU/5
+* reference, 6 tail units in series give IU/6
 * The stack uses the tail's own 2u/2u device, so the unit follows the pair's current over the corners.
 XMR1 stack1 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ VBP unit as in the tail
 XMR2 stack2 VBP stack1 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMR3 stack3 VBP stack2 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMR4 stack4 VBP stack3 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMR5 reference VBP stack4 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMR5 stack5 VBP stack4 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMR6 reference VBP stack5 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* 8 unit diodes share IU/5, so a unit carries IU/40, about 25 nA at tt
+* 7 unit diodes share IU/6, so a unit carries about IU/40, 26 nA at tt
 XMD0 reference reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same device as a unit
 XMD1 reference reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMD2 reference reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -18,7 +19,6 @@ XMD3 reference reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p p
 XMD4 reference reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMD5 reference reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMD6 reference reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD7 reference reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * bit 0, 1 unit
 XMU0 bit0 reference VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 um2, about 8 % unit mismatch in weak inversion
