@@ -33,6 +33,9 @@ CLEAR = 0.03
 # fine window around a predicted trip: a fixed part, and a share of the distance in codes
 FINE_WINDOW = 0.003
 FINE_WINDOW_PER_CODE = 0.05
+# The CSA has a second DC state with CSAOUT about 66 mV below VBL at ss_cold, which a transient's
+# operating point can land in. A baseline this far from VBL is refused rather than measured.
+BASELINE_LIMIT = 0.03
 
 DISC = "v(xch.xpix.disc)"
 SAVED = ("v(vth) v(xch.xpix.disc) v(xch.xpix.csaout) v(xch.vbl) v(xch.xbias.nref) vreplica#branch "
@@ -327,6 +330,9 @@ def operating_point(folder, supply):
         if key not in values:
             raise MeasureError(f"the first search gave no {key}")
     check_released(values, supply, ("coarse", "p0", "p31", "m31"))
+    offset = values["baseline"] - values["vbl"]
+    if abs(offset) > BASELINE_LIMIT:
+        raise MeasureError(f"CSAOUT rests {offset * 1e3:.1f} mV from VBL, so the CSA is not at its operating point")
     if values["gain"] <= 0:
         raise MeasureError("the CSA gives no gain")
     return values

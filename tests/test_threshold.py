@@ -264,3 +264,38 @@ def test_garbled_listing_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(threshold, "deck", lambda body, control: control)
     with pytest.raises(MeasureError):
         threshold.operating_point(str(tmp_path), 1.2)
+
+
+FIRST_ROUND = {"supply_level": 1.2, "baseline": 0.40, "vbl": 0.392, "reference_drop": 0.06,
+               "replica_current": 1.6e-6, "gain": 23e-6, "trip_p0": 0.389, "coarse_p31": 0.37,
+               "coarse_m31": 0.41, "branch_p0": 1e-6, "branch_n0": 0.9e-6, "branch_p31": 1.2e-6,
+               "branch_m31": 1.3e-6, "released_coarse": 1.2, "released_p0": 1.2, "released_p31": 1.2,
+               "released_m31": 1.2}
+
+
+def fake_first_round(monkeypatch, tmp_path, **changes):
+    values = dict(FIRST_ROUND, **changes)
+
+    def fake_simulate(folder, name, text):
+        (tmp_path / "search.txt").write_text("".join(f"{key} {value}\n" for key, value in values.items()))
+
+    monkeypatch.setattr(threshold, "simulate", fake_simulate)
+    monkeypatch.setattr(threshold, "deck", lambda body, control: control)
+    return threshold.operating_point(str(tmp_path), 1.2)
+
+
+def test_first_round_reads_its_figures(monkeypatch, tmp_path):
+    values = fake_first_round(monkeypatch, tmp_path)
+    assert values["trip_p0"] == pytest.approx(0.389)
+    assert threshold.full_scale_step(values) == pytest.approx(-0.04 / 62)
+
+
+@pytest.mark.parametrize("baseline", [0.392 - 0.066, 0.392 + 0.031])
+def test_baseline_far_from_vbl_fails(monkeypatch, tmp_path, baseline):
+    with pytest.raises(MeasureError):
+        fake_first_round(monkeypatch, tmp_path, baseline=baseline)
+
+
+def test_search_that_stayed_fired_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError):
+        fake_first_round(monkeypatch, tmp_path, released_p31=0.01)
