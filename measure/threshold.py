@@ -33,6 +33,7 @@ CLEAR = 0.03
 # fine window around a predicted trip: a fixed part, and a share of the distance in codes
 FINE_WINDOW = 0.003
 FINE_WINDOW_PER_CODE = 0.05
+RETRY_WINDOW = 0.008
 # The CSA has a second DC state with CSAOUT about 66 mV below VBL at ss_cold, which a transient's
 # operating point can land in. A baseline this far from VBL is refused rather than measured.
 BASELINE_LIMIT = 0.03
@@ -151,8 +152,8 @@ def first_round(supply, listing="search.txt"):
               level("coarse_bottom", f"$baseline - {COARSE_SPAN}")]
 
     # coarse code 0
-    ramp.move("$coarse_top")
     start = ramp.time
+    ramp.move("$coarse_top")
     ramp.slope("$coarse_bottom", 2 * COARSE_SPAN, COARSE_RATE)
     ramp.move("$coarse_top")
     ramp.hold(HOLD)
@@ -161,8 +162,8 @@ def first_round(supply, listing="search.txt"):
     # fine code 0, in a window that holds the coarse ramp's lag
     lines += [level("fine_top", "$coarse_p0 + 0.006"), level("fine_bottom", "$coarse_p0 - 0.003"),
               level("fine_clear", f"$coarse_p0 + {CLEAR}")]
-    ramp.move("$fine_top")
     start = ramp.time
+    ramp.move("$fine_top")
     ramp.slope("$fine_bottom", 0.009, FINE_RATE)
     ramp.move("$fine_clear")
     ramp.hold(HOLD)
@@ -183,8 +184,8 @@ def first_round(supply, listing="search.txt"):
         lines += [level(f"top_{tag}", high), level(f"bottom_{tag}", low),
                   level(f"clear_{tag}", f"$top_{tag} + {CLEAR}"), alter_trim(code, supply)]
         ramp.hold(HOLD)
-        ramp.move(f"$top_{tag}")
         start = ramp.time
+        ramp.move(f"$top_{tag}")
         ramp.slope(f"$bottom_{tag}", far_top + far_bottom, FULL_SCALE_RATE)
         ramp.move(f"$clear_{tag}")
         ramp.hold(HOLD)
@@ -208,8 +209,9 @@ def first_round(supply, listing="search.txt"):
     return "\n".join(lines).replace("{end}", f"{end * 1e6:.6g}")
 
 
-def fine_window(code, step):
-    return FINE_WINDOW + FINE_WINDOW_PER_CODE * abs(code * step)
+def fine_window(distance):
+    """Half width of a fine window around a prediction that lies distance volts from a measured trip."""
+    return FINE_WINDOW + FINE_WINDOW_PER_CODE * abs(distance)
 
 
 def code_round(supply, predictions, listing):
@@ -235,8 +237,8 @@ def code_round(supply, predictions, listing):
         else:
             lines += [ramp.alter(), resume_at(ramp.time), alter_trim(code, supply)]
         ramp.hold(HOLD)
-        ramp.move(predicted + window)
         start = ramp.time
+        ramp.move(predicted + window)
         ramp.slope(predicted - window, 2 * window, FINE_RATE)
         ramp.move(clear)
         ramp.hold(HOLD)
@@ -325,7 +327,7 @@ def operating_point(folder, supply):
     """Bias, baseline, gain, the fine trip of code 0 and the coarse trips of codes +31 and -31."""
     simulate(folder, "search", deck("", first_round(supply)))
     values = wf.read_values(os.path.join(folder, "search.txt"))
-    for key in ("baseline", "vbl", "reference_drop", "replica_current", "gain", "trip_p0",
+    for key in ("baseline", "vbl", "reference_drop", "replica_current", "gain", "trip_p0", "coarse_p0",
                 "coarse_p31", "coarse_m31", "branch_p0", "branch_n0", "branch_p31", "branch_m31"):
         if key not in values:
             raise MeasureError(f"the first search gave no {key}")
@@ -339,38 +341,53 @@ def operating_point(folder, supply):
 
 
 def full_scale_step(values):
-    """Volts per code from the full-scale trips, which share the ramp's lag, so it cancels."""
+    """Mean volts per code from the full-scale trips, which share the ramp's lag, so it cancels."""
     step = (values["coarse_p31"] - values["coarse_m31"]) / (2 * FULL_CODE)
     if step == 0:
         raise MeasureError("the trim DAC does not move the trip level")
     return step
 
 
-def bracket_codes(target, measured, step):
+def dac_model(values):
+    """Predicted trip shift of a code from code 0, with its own step on each side.
+
+    The two signs load different folded nodes and bend apart at large codes (at ss_cold one side's
+    step was 1.6 times the other's), so one mean step mispredicted codes near full scale.
+    """
+    positive = (values["coarse_p31"] - values["coarse_p0"]) / FULL_CODE
+    negative = (values["coarse_p0"] - values["coarse_m31"]) / FULL_CODE
+    if positive * negative <= 0:
+        raise MeasureError("the trim DAC does not move the trip level the same way for both signs")
+
+    def shift(code):
+        return code * (positive if code > 0 else negative)
+    return shift
+
+
+def bracket_codes(target, measured, shift):
     """The two neighbouring codes whose trips should lie on either side of the target.
 
-    measured: fine trips by code; the prediction runs from the measured code nearest the target,
-    with the slope between the two measured codes nearest it, or the full-scale step with one.
+    measured: fine trips by code; shift: the DAC model, applied from the measured code nearest the
+    target.
     """
     if not measured:
         raise MeasureError("no measured trip to predict from")
-    nearest = sorted(measured, key=lambda code: abs(measured[code] - target))
-    base = nearest[0]
-    slope = step
-    if len(nearest) > 1 and nearest[1] != base:
-        slope = (measured[nearest[1]] - measured[base]) / (nearest[1] - base)
-        if slope * step <= 0:
-            raise MeasureError(f"the trip level does not move monotonically near code {base}")
-    position = base + (target - measured[base]) / slope
-    low = max(-FULL_CODE, min(FULL_CODE - 1, math.floor(position)))
-    return [low, low + 1]
+    base = min(measured, key=lambda code: abs(measured[code] - target))
+    model = {code: measured[base] + shift(code) - shift(base) for code in range(-FULL_CODE, FULL_CODE + 1)}
+    rising = shift(FULL_CODE) > shift(-FULL_CODE)
+    for low in range(-FULL_CODE, FULL_CODE):
+        a, b = model[low], model[low + 1]
+        if min(a, b) <= target <= max(a, b):
+            return [low, low + 1]
+    beyond_top = (target > model[FULL_CODE]) == rising
+    return [FULL_CODE - 1, FULL_CODE] if beyond_top else [-FULL_CODE, -FULL_CODE + 1]
 
 
-def settled_code(target, measured, step):
+def settled_code(target, measured, rising):
     """The chosen code once the measured trips allow a choice, else None.
 
     A choice needs the target between the trips of two neighbouring measured codes, or beyond the
-    trip of a measured end of the range in the direction that the codes move it.
+    trip of a measured end of the range (rising: trips grow with the code).
     """
     for code in sorted(measured):
         if code + 1 in measured:
@@ -378,45 +395,59 @@ def settled_code(target, measured, step):
             if min(low, high) <= target <= max(low, high):
                 return min((code, code + 1), key=lambda pick: abs(measured[pick] - target))
     for end in (FULL_CODE, -FULL_CODE):
-        if end in measured:
-            beyond = (target - measured[end]) / step * (1 if end > 0 else -1)
-            if beyond >= 0:
-                return end
+        if end in measured and (target - measured[end]) * (1 if rising else -1) * end >= 0:
+            return end
     return None
 
 
-def choose_code(target, measured, step, search):
+def closest_settled(target, measured):
+    """With a non-monotonic DAC: the closest measured code whose neighbours are both measured."""
+    best = min(measured, key=lambda code: abs(measured[code] - target))
+    neighbours = [code for code in (best - 1, best + 1) if -FULL_CODE <= code <= FULL_CODE]
+    return best if all(code in measured for code in neighbours) else None
+
+
+def choose_code(target, measured, shift, search):
     """The code whose trip level lies closest to the target, as (code, trip).
 
     measured: fine trips already known, by code (code 0 at least)
-    step: volts per code from the full-scale trips
+    shift: the DAC model, trip shift by code
     search: a function that returns the fine trips of a dict {code: (predicted, window)}
     """
     measured = dict(measured)
+    rising = shift(FULL_CODE) > shift(-FULL_CODE)
     for _ in range(SEARCH_ROUNDS):
-        code = settled_code(target, measured, step)
+        code = settled_code(target, measured, rising)
         if code is not None:
             return code, measured[code]
-        wanted = [code for code in bracket_codes(target, measured, step) if code not in measured]
+        wanted = [code for code in bracket_codes(target, measured, shift) if code not in measured]
         if not wanted:
-            raise MeasureError(f"the trips do not bracket the target near code {min(measured)}")
+            code = closest_settled(target, measured)
+            if code is not None:
+                return code, measured[code]
+            best = min(measured, key=lambda known: abs(measured[known] - target))
+            wanted = [code for code in (best - 1, best + 1)
+                      if -FULL_CODE <= code <= FULL_CODE and code not in measured]
         predictions = {}
         for code in wanted:
             nearest = min(measured, key=lambda known: abs(known - code))
-            predicted = measured[nearest] + step * (code - nearest)
-            predictions[code] = (predicted, fine_window(code - nearest, step))
+            predicted = measured[nearest] + shift(code) - shift(nearest)
+            predictions[code] = (predicted, fine_window(shift(code) - shift(nearest)))
         found = search(predictions)
         for code, (predicted, window) in predictions.items():
             if code not in found:
                 raise MeasureError(f"no trip level at code {code}")
             if not check_window(found[code], predicted, window, code):
-                # read on the fast part of the ramp: search it again around what it read
-                again = search({code: (found[code], fine_window(0, step))})
-                if code not in again or not check_window(again[code], found[code], fine_window(0, step), code):
+                # read on the fast part of the ramp, which lags: search again just above what it read
+                retry = (found[code] + RETRY_WINDOW / 2, RETRY_WINDOW)
+                again = search({code: retry})
+                if code not in again or not check_window(again[code], *retry, code):
                     raise MeasureError(f"the trip of code {code} lies outside its search window")
                 found[code] = again[code]
             measured[code] = found[code]
-    code = settled_code(target, measured, step)
+    code = settled_code(target, measured, rising)
+    if code is None:
+        code = closest_settled(target, measured)
     if code is None:
         raise MeasureError(f"no trim code settled after {SEARCH_ROUNDS} rounds")
     return code, measured[code]
@@ -498,7 +529,7 @@ def run(kind):
     target = values["vbl"]
     untrimmed = values["trip_p0"]
     step = full_scale_step(values)
-    code, trimmed = choose_code(target, {0: untrimmed}, step, trip_searcher(folder, supply))
+    code, trimmed = choose_code(target, {0: untrimmed}, dac_model(values), trip_searcher(folder, supply))
     emit("gain_mv_per_ke", gain * 1e6)
     emit("lsb_mv", abs(step) * 1e3)
     emit("lsb_e", abs(step) / gain)

@@ -117,16 +117,28 @@ def dac(offset, lsb, bend=0.0):
     return trip
 
 
-def run_choice(trip, target, step=None):
+def model_of(trip):
+    return threshold.dac_model({"coarse_p0": trip(0), "coarse_p31": trip(threshold.FULL_CODE),
+                                "coarse_m31": trip(-threshold.FULL_CODE)})
+
+
+def run_choice(trip, target, shift=None):
     searched = []
 
     def search(predictions):
         searched.append(dict(predictions))
         return {code: trip(code) for code in predictions}
 
-    if step is None:
-        step = (trip(threshold.FULL_CODE) - trip(-threshold.FULL_CODE)) / (2 * threshold.FULL_CODE)
-    return threshold.choose_code(target, {0: trip(0)}, step, search), searched
+    return threshold.choose_code(target, {0: trip(0)}, shift or model_of(trip), search), searched
+
+
+def test_dac_model_has_a_step_for_each_sign():
+    shift = threshold.dac_model({"coarse_p0": 0.40, "coarse_p31": 0.40 - 0.031 * 1.4, "coarse_m31": 0.40 + 0.031 * 0.9})
+    assert shift(10) == pytest.approx(-0.014)
+    assert shift(-10) == pytest.approx(0.009)
+    assert shift(0) == 0
+    with pytest.raises(MeasureError):
+        threshold.dac_model({"coarse_p0": 0.40, "coarse_p31": 0.38, "coarse_m31": 0.39})
 
 
 def test_linear_dac_gets_the_exact_code_in_one_round():
@@ -146,15 +158,24 @@ def test_rising_dac_gets_the_exact_code():
     assert code == -5
 
 
+def test_unequal_signs_are_predicted_from_their_own_step():
+    def trip(code):
+        return 0.400 - code * (0.0014 if code > 0 else 0.0009)
+    (code, _), searched = run_choice(trip, 0.400 + 0.0009 * 27.3)
+    assert code == -27 and len(searched) == 1
+    (code, _), searched = run_choice(trip, 0.400 - 0.0014 * 20.6)
+    assert code == 21 and len(searched) == 1
+
+
 def test_bent_dac_is_refined_past_the_first_guess():
     trip = dac(0.380, 0.001, bend=0.4)
     target = trip(-24) + 0.0001
-    (code, _), searched = run_choice(trip, target, step=-0.001)
+    (code, _), searched = run_choice(trip, target)
     assert code == -24
     assert len(searched) >= 2
 
 
-def test_prediction_windows_grow_with_the_distance_in_codes():
+def test_prediction_windows_grow_with_the_distance():
     trip = dac(0.400, 0.001)
     _, searched = run_choice(trip, 0.400 - 0.001 * 20.5)
     predicted, window = searched[0][20]
@@ -167,33 +188,45 @@ def test_code_beyond_the_range_stops_at_full_scale():
     assert code == threshold.FULL_CODE
     (code, _), _ = run_choice(dac(0.400, 0.001), 0.400 + 0.001 * 40)
     assert code == -threshold.FULL_CODE
+    (code, _), _ = run_choice(dac(0.400, -0.001), 0.400 - 0.001 * 40)
+    assert code == -threshold.FULL_CODE
+
+
+def shift_of(lsb):
+    return lambda code: -lsb * code
 
 
 def test_bracket_codes_in_both_directions():
-    assert threshold.bracket_codes(0.3955, {0: 0.400}, -0.001) == [4, 5]
-    assert threshold.bracket_codes(0.4045, {0: 0.400}, 0.001) == [4, 5]
-    assert threshold.bracket_codes(0.4045, {0: 0.400}, -0.001) == [-5, -4]
-    assert threshold.bracket_codes(0.300, {0: 0.400}, -0.001) == [30, 31]
-    assert threshold.bracket_codes(0.500, {0: 0.400}, -0.001) == [-31, -30]
+    assert threshold.bracket_codes(0.3955, {0: 0.400}, shift_of(0.001)) == [4, 5]
+    assert threshold.bracket_codes(0.4045, {0: 0.400}, shift_of(-0.001)) == [4, 5]
+    assert threshold.bracket_codes(0.4045, {0: 0.400}, shift_of(0.001)) == [-5, -4]
+    assert threshold.bracket_codes(0.300, {0: 0.400}, shift_of(0.001)) == [30, 31]
+    assert threshold.bracket_codes(0.500, {0: 0.400}, shift_of(0.001)) == [-31, -30]
+    assert threshold.bracket_codes(0.300, {0: 0.400}, shift_of(-0.001)) == [-31, -30]
 
 
 def test_settled_code_picks_the_closer_neighbour_in_either_order():
-    assert threshold.settled_code(0.3953, {0: 0.4, 4: 0.3960, 5: 0.3950}, -0.001) == 5
-    assert threshold.settled_code(0.3957, {0: 0.4, 4: 0.3960, 5: 0.3950}, -0.001) == 4
-    assert threshold.settled_code(0.3957, {0: 0.4, 4: 0.3950, 5: 0.3960}, 0.001) == 5
-    assert threshold.settled_code(0.3940, {0: 0.4, 4: 0.3960, 5: 0.3950}, -0.001) is None
+    assert threshold.settled_code(0.3953, {0: 0.4, 4: 0.3960, 5: 0.3950}, False) == 5
+    assert threshold.settled_code(0.3957, {0: 0.4, 4: 0.3960, 5: 0.3950}, False) == 4
+    assert threshold.settled_code(0.3957, {0: 0.4, 4: 0.3950, 5: 0.3960}, True) == 5
+    assert threshold.settled_code(0.3940, {0: 0.4, 4: 0.3960, 5: 0.3950}, False) is None
+    assert threshold.settled_code(0.3600, {0: 0.4, 31: 0.369}, False) == 31
+    assert threshold.settled_code(0.3600, {0: 0.4, -31: 0.369}, True) == -31
+    assert threshold.settled_code(0.3700, {0: 0.4, 31: 0.369}, False) is None
 
 
-def test_dac_that_does_not_move_near_the_target_fails():
+def test_non_monotonic_carry_gives_its_closest_code():
+    # the carry into bit 4 steps back by 0.2 LSB, and the target falls into that gap
     def trip(code):
-        return 0.400 - 0.001 * code if code < 5 else 0.396 + 0.001 * (code - 5)
-    with pytest.raises(MeasureError):
-        run_choice(trip, 0.3935, step=-0.001)
+        return 0.400 - 0.001 * (code if code < 16 else code - 1.2)
+    (code, level), _ = run_choice(trip, 0.400 - 0.001 * 14.9, shift=shift_of(0.001))
+    assert code in (15, 16)
+    assert abs(level - (0.400 - 0.0149)) <= 0.0004
 
 
 def test_missing_trip_fails():
     with pytest.raises(MeasureError):
-        threshold.choose_code(0.39, {0: 0.4}, -0.001, lambda predictions: {})
+        threshold.choose_code(0.39, {0: 0.4}, shift_of(0.001), lambda predictions: {})
 
 
 def test_trip_outside_its_window_is_searched_again():
@@ -205,9 +238,10 @@ def test_trip_outside_its_window_is_searched_again():
         # code 11 trips 10 mV above its prediction, on the fast part of its first ramp
         return {code: trip(code) + (0.01 if code == 11 else 0) for code in predictions}
 
-    code, level = threshold.choose_code(0.400 - 0.001 * 11.2, {0: 0.4}, -0.001, search)
+    code, level = threshold.choose_code(0.400 - 0.001 * 11.2, {0: 0.4}, shift_of(0.001), search)
     assert list(calls[1]) == [11]
-    assert calls[1][11][0] == pytest.approx(trip(11) + 0.01)
+    predicted, window = calls[1][11]
+    assert predicted - window <= trip(11) + 0.01 <= predicted + window
     assert code == 12 and level == pytest.approx(trip(12))
 
 
@@ -218,7 +252,7 @@ def test_trip_that_stays_outside_its_window_fails():
         calls.append(predictions)
         return {code: 0.300 - 0.1 * len(calls) for code in predictions}
     with pytest.raises(MeasureError):
-        threshold.choose_code(0.390, {0: 0.4}, -0.001, search)
+        threshold.choose_code(0.390, {0: 0.4}, shift_of(0.001), search)
 
 
 def test_stopped_run_is_repeated_with_a_finer_step(monkeypatch, tmp_path):
@@ -268,7 +302,7 @@ def test_garbled_listing_fails(monkeypatch, tmp_path):
 
 FIRST_ROUND = {"supply_level": 1.2, "baseline": 0.40, "vbl": 0.392, "reference_drop": 0.06,
                "replica_current": 1.6e-6, "gain": 23e-6, "trip_p0": 0.389, "coarse_p31": 0.37,
-               "coarse_m31": 0.41, "branch_p0": 1e-6, "branch_n0": 0.9e-6, "branch_p31": 1.2e-6,
+               "coarse_m31": 0.41, "coarse_p0": 0.388, "branch_p0": 1e-6, "branch_n0": 0.9e-6, "branch_p31": 1.2e-6,
                "branch_m31": 1.3e-6, "released_coarse": 1.2, "released_p0": 1.2, "released_p31": 1.2,
                "released_m31": 1.2}
 
