@@ -34,6 +34,12 @@ CLEAR = 0.03
 FINE_WINDOW = 0.003
 FINE_WINDOW_PER_CODE = 0.05
 RETRY_WINDOW = 0.008
+# Every fine ramp approaches its trip over at least this span. A trip reached after 5 mV of fine
+# ramp read 0.5 mV higher than after 12 mV or more (ss_cold), which biased code 0 against the rest.
+APPROACH = 0.012
+# each fine ramp runs on at the coarse rate past its window, so that a trip the model missed is
+# still read (and then searched again) instead of lost
+CATCH_SPAN = 0.02
 # The CSA has a second DC state with CSAOUT about 66 mV below VBL at ss_cold, which a transient's
 # operating point can land in. A baseline this far from VBL is refused rather than measured.
 BASELINE_LIMIT = 0.03
@@ -113,9 +119,14 @@ def level(name, expression):
 
 
 def crossing(name, after, listing):
-    """Control lines that measure the VTH level at DISC's first fall after a time, and list it."""
-    return (f"meas tran {name} find v(vth) when {DISC}=$upper_level fall=1 td={after * 1e6:.6g}u\n"
-            f"set {name} = \"$&{name}\"\necho \"{name} ${name}\" >> {listing}")
+    """Control lines that list the trip at DISC's first fall after a time, as VTH less CSAOUT there.
+
+    A firing kicks CSAOUT through the input pair, and the baseline recovers over microseconds, so
+    the trip is taken against CSAOUT at the crossing and referred to the baseline at rest ($baseline).
+    """
+    return ("let vth_over_csaout = v(vth) - v(xch.xpix.csaout)\n"
+            f"meas tran {name}_rel find vth_over_csaout when {DISC}=$upper_level fall=1 td={after * 1e6:.6g}u\n"
+            f"{level(name, f'{name}_rel + $baseline')}\necho \"{name} ${name}\" >> {listing}")
 
 
 def released(name, time, listing):
@@ -160,11 +171,11 @@ def first_round(supply, listing="search.txt"):
     lines += [ramp.alter(), resume_at(ramp.time), crossing("coarse_p0", start, listing), released("released_coarse", ramp.time - HOLD / 2, listing)]
 
     # fine code 0, in a window that holds the coarse ramp's lag
-    lines += [level("fine_top", "$coarse_p0 + 0.006"), level("fine_bottom", "$coarse_p0 - 0.003"),
+    lines += [level("fine_top", f"$coarse_p0 + {APPROACH}"), level("fine_bottom", "$coarse_p0 - 0.003"),
               level("fine_clear", f"$coarse_p0 + {CLEAR}")]
     start = ramp.time
     ramp.move("$fine_top")
-    ramp.slope("$fine_bottom", 0.009, FINE_RATE)
+    ramp.slope("$fine_bottom", APPROACH + 0.003, FINE_RATE)
     ramp.move("$fine_clear")
     ramp.hold(HOLD)
     lines += [ramp.alter(), resume_at(ramp.time), crossing("trip_p0", start, listing),
@@ -217,36 +228,37 @@ def fine_window(distance):
 def code_round(supply, predictions, listing):
     """Control lines of one fine search transient over several codes.
 
-    predictions: the predicted trip of each code, in volts. Each code starts from a level clear of
-    its band, so the code is switched with the comparator released, and its ramp runs at the fine
-    rate through a window around the prediction.
+    predictions: the predicted trip of each code and the half width of its window, in volts. The
+    run starts at code 0, because the operating point at some codes lands in a state that never
+    fires (seen at ss_cold). Each code is switched at a stop with VTH clear of its band, and its
+    ramp runs at the fine rate through its window.
     """
     if not predictions:
         raise MeasureError("no codes to search")
     ramp = Ramp(QUIET_LEVEL)
     ramp.hold(SETTLE)
     lines = [f"save {SAVED}", f"let upper = {0.9 * supply:.6f}", "set upper_level = \"$&upper\"",
-             f"echo \"\" > {listing}"]
-    first = True
-    for code, (predicted, window) in predictions.items():
-        clear = predicted + window + CLEAR
+             f"echo \"\" > {listing}", alter_trim(0, supply)]
+    for number, (code, (predicted, window)) in enumerate(predictions.items()):
+        top = predicted + max(window, APPROACH)
+        clear = top + CLEAR
         ramp.move(clear)
         ramp.hold(HOLD)
-        if first:
-            lines += [alter_trim(code, supply)]
-        else:
-            lines += [ramp.alter(), resume_at(ramp.time), alter_trim(code, supply)]
-        ramp.hold(HOLD)
-        start = ramp.time
-        ramp.move(predicted + window)
-        ramp.slope(predicted - window, 2 * window, FINE_RATE)
-        ramp.move(clear)
-        ramp.hold(HOLD)
-        if first:
-            lines += [ramp.alter(), f"stop when time > {ramp.time * 1e6:.6g}u", "tran 10n {end}u 0 10n"]
-            first = False
+        if number == 0:
+            lines += [ramp.alter(), f"stop when time > {ramp.time * 1e6:.6g}u", "tran 10n {end}u 0 10n",
+                      f"meas tran baseline_at find v(xch.xpix.csaout) at={SETTLE * 1e6:.6g}u",
+                      level("baseline", "baseline_at")]
         else:
             lines += [ramp.alter(), resume_at(ramp.time)]
+        lines.append(alter_trim(code, supply))
+        ramp.hold(HOLD)
+        start = ramp.time
+        ramp.move(top)
+        ramp.slope(predicted - window, top - predicted + window, FINE_RATE)
+        ramp.slope(predicted - window - CATCH_SPAN, CATCH_SPAN, COARSE_RATE)
+        ramp.move(clear)
+        ramp.hold(HOLD)
+        lines += [ramp.alter(), resume_at(ramp.time)]
         tag = code_tag(code)
         lines += [crossing(f"trip_{tag}", start, listing), released(f"released_{tag}", ramp.time - HOLD / 2, listing)]
     lines += ["delete all", "resume"]

@@ -62,15 +62,27 @@ def test_first_round_stops_in_order_and_releases_every_search():
 def test_code_round_switches_codes_while_released():
     text = threshold.code_round(1.2, {5: (0.390, 0.004), 6: (0.389, 0.004)}, "trips.txt")
     lines = text.splitlines()
-    assert stops(text) == [1.6, 1.8, 3.0]
-    # the second code is set once the first search has ended and VTH stands clear of its band
-    second = lines.index("alter vtrim1 dc = 1.2")
-    assert lines.index("meas tran released_p5 find v(xch.xpix.disc) at=1.55u") < second
-    assert lines.index("stop when time > 1.8u") < second
     ramp = [line for line in lines if line.startswith("alter @vthreshold[pwl]")][-1]
-    assert "0.394000" in ramp and "0.386000" in ramp and "0.393000" in ramp and "0.385000" in ramp
+    assert stops(text) == [0.4, 2.9, 3.1, 5.6]
+    # the run starts at code 0, and each code is set at a stop with VTH clear of its band
+    assert lines.index("alter vtrim_sign dc = 0") < lines.index("tran 10n 5.7u 0 10n")
+    first = lines.index("alter vtrim0 dc = 1.2")
+    assert lines.index("stop when time > 0.4u") < first
+    second = lines.index("alter vtrim1 dc = 1.2")
+    assert lines.index("meas tran released_p5 find v(xch.xpix.disc) at=2.85u") < second
+    assert lines.index("stop when time > 3.1u") < second
+    # a fine approach of 12 mV at 10 mV/us, then on past the window at the coarse rate
+    assert "0.6u 0.402000 2.2u 0.386000 2.7u 0.366000" in ramp
+    assert "0.401000" in ramp and "0.385000" in ramp
     with pytest.raises(MeasureError):
         threshold.code_round(1.2, {}, "trips.txt")
+
+
+def test_trip_is_taken_against_csaout_and_referred_to_the_baseline():
+    lines = threshold.crossing("trip_m4", 1e-6, "trips.txt").splitlines()
+    assert lines[0] == "let vth_over_csaout = v(vth) - v(xch.xpix.csaout)"
+    assert lines[1].startswith("meas tran trip_m4_rel find vth_over_csaout when v(xch.xpix.disc)=$upper_level fall=1 td=1u")
+    assert "let trip_m4 = trip_m4_rel + $baseline" in lines
 
 
 def test_released_search_passes_and_a_fired_one_fails():
