@@ -30,7 +30,7 @@ COARSE_SPAN = 0.06
 FULL_SCALE_SPAN = (0.01, 0.12)
 # a level this far above a trip lies clear of the hysteresis band, so the comparator is released
 CLEAR = 0.03
-# fine window around a predicted trip: a fixed part, and a share of the distance in codes
+# fine window around a predicted trip: a fixed part, and a share of its distance from a measured trip
 FINE_WINDOW = 0.003
 FINE_WINDOW_PER_CODE = 0.05
 RETRY_WINDOW = 0.008
@@ -330,7 +330,7 @@ def check_released(values, supply, names):
             raise MeasureError(f"search {name} did not end unfired (DISC at {values[key]:.3g} V)")
 
 
-def check_window(trip, predicted, window, code):
+def check_window(trip, predicted, window):
     """A trip is trusted only inside the fine window; outside it the coarse part of the ramp read it."""
     return predicted - window <= trip <= predicted + window
 
@@ -449,11 +449,11 @@ def choose_code(target, measured, shift, search):
         for code, (predicted, window) in predictions.items():
             if code not in found:
                 raise MeasureError(f"no trip level at code {code}")
-            if not check_window(found[code], predicted, window, code):
+            if not check_window(found[code], predicted, window):
                 # read on the fast part of the ramp, which lags: search again just above what it read
                 retry = (found[code] + RETRY_WINDOW / 2, RETRY_WINDOW)
                 again = search({code: retry})
-                if code not in again or not check_window(again[code], *retry, code):
+                if code not in again or not check_window(again[code], *retry):
                     raise MeasureError(f"the trip of code {code} lies outside its search window")
                 found[code] = again[code]
             measured[code] = found[code]
