@@ -16,7 +16,7 @@ BIAS_GATES = {
     "bias": {"vbp", "vbn", "vcp", "vcn"},
     "csa": {"vbp_f", "vbn_f", "vcp", "vbk"},
     "discriminator": {"vbp", "vbn", "vcp", "vcn"},
-    "trim_dac": {"vbp", "vbn", "unit_gate"},
+    "trim_dac": {"vbp", "reference"},
 }
 # The start-up sink pulls its drain to VSS once the reference runs, so it sits in triode by design.
 TRIODE_BY_DESIGN = {("bias", "su_gate")}
@@ -126,11 +126,32 @@ def smallest(listing, devices, codes):
     return worst
 
 
+def trip_ramp(code, supply, centre):
+    """Control lines that leave the trip level of one code in a control variable.
+
+    VTH ramps down at 10 mV/us from 80 mV above the centre to 100 mV below it, which crosses the
+    fold of the hysteresis loop cleanly, and the trip is where DISC leaves 90 % of the supply.
+    """
+    tag = threshold.code_tag(code)
+    return f"""let top = {centre} + 0.08
+let bottom = {centre} - 0.1
+set ramp_top = "$&top"
+set ramp_bottom = "$&bottom"
+reset
+{threshold.alter_trim(code, supply)}
+alter vthreshold dc = $ramp_top
+alter @vthreshold[pwl] = [ 0 $ramp_top 0.5u $ramp_top 18.5u $ramp_bottom 1 $ramp_bottom ]
+tran 10n 18.6u 0 10n
+meas tran {tag} find v(vth) when v(xch.xpix.disc)={0.9 * supply:.6f} fall=1
+set {tag} = "$&{tag}"
+"""
+
+
 def control(devices, supply, centre):
     lines = ['echo "" > headroom.txt']
     for code in CODES:
         tag = threshold.code_tag(code)
-        lines.append(threshold.trip_search(code, supply, centre))
+        lines.append(trip_ramp(code, supply, centre))
         lines.append(f"""reset
 {threshold.alter_trim(code, supply)}
 let sweep_top = ${tag} + 0.02
