@@ -4,10 +4,11 @@
 * reference core, 1 uA a branch, NMOS in weak inversion
 XMPA pa VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit PMOS, so VBP is exact
 XMPCA vgn VCP pa VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cascode as in the pixels
-XMNCA vgn VCN na VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode as in the pixels
-XMNA na vgn VSS VSS sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide for weak inversion
-XMPB pb VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit PMOS
-XMPCB VBP VCP pb VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cascode, PMOS diode side
+* XMNA is a plain diode. Its Vgs is only 0.12 to 0.25 V in weak inversion, so a cascode above it
+* sat in triode at every corner.
+XMNA vgn vgn VSS VSS sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide for weak inversion
+* plain diode; a cascode above it had only its Vsg less 0.27 V and sat in triode at ff_hot
+XMPB VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit PMOS
 XMNCB VBP VCN nb VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode
 * K = 8 copies of XMNA on the resistor
 XMNB1 nb vgn nref VSS sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -25,8 +26,9 @@ XRREF nref VSS VSS rppd w=0.5u l=124u $ 63.1 kOhm at tt
 * unit NMOS gate, 1 uA
 XMPV pv VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
 XMPVC VBN VCP pv VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cascode
-XMNVC VBN VCN nv VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode as in the pixels
-XMNV nv VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit NMOS, so VBN is exact
+* plain diode, Vds 0.29 to 0.38 V against the sinks' 0.24 to 0.29 V. A cascode above it had only
+* VBN minus 0.27 V and sat in triode.
+XMNV VBN VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit NMOS, so VBN is exact
 
 * NMOS cascode gate, 0.5 uA
 XMPN VCN VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half unit, uncascoded so it runs at start-up
