@@ -299,6 +299,47 @@ def retrigger(folder):
     emit("extra_edges", sum(max(count - 1, 0) for count in counts))
 
 
+# VDD steps of the supply bench: up at 1 us, down at 4 us, record to 7 us
+SUPPLY_EDGES = (1e-6, 4e-6)
+SUPPLY_STOP = 7e-6
+SUPPLY_SETTLE = 100e-9
+
+
+def supply(folder):
+    values = setup(folder)
+    if values["gain"] <= 0:
+        raise MeasureError(f"the CSA gain is {values['gain']:g} V per electron")
+    table = wf.read_table(path(folder, "supply_wave"))
+    time = wf.column(table, "time")
+    vdd = wf.column(table, "v(vdd)")
+    csaout = wf.column(table, "v(xch.xpix.csaout)")
+    if time[-1] < SUPPLY_STOP * 0.999:
+        raise MeasureError(f"supply_wave ends at {time[-1] * 1e6:.3g} us")
+
+    # each step is judged against the levels just before its edge
+    ends = SUPPLY_EDGES[1:] + (SUPPLY_STOP,)
+    coupling = {}
+    for name, edge, end in zip(("up", "down"), SUPPLY_EDGES, ends):
+        before = (time >= edge - SUPPLY_SETTLE) & (time < edge)
+        after = (time >= end - SUPPLY_SETTLE) & (time < end)
+        inside = (time >= edge) & (time < end)
+        if not before.any() or not after.any() or not inside.any():
+            raise MeasureError(f"supply_wave has no samples around the {name} step")
+        step_mv = (vdd[after].mean() - vdd[before].mean()) * 1e3
+        if abs(step_mv) < 1:
+            raise MeasureError(f"VDD moved by {step_mv:.3g} mV at the {name} step")
+        excursion = np.max(np.abs(csaout[inside] - csaout[before].mean()))
+        coupling[name] = excursion / values["gain"] / abs(step_mv)
+        emit(f"step_{name}_mv", step_mv)
+        emit(f"excursion_{name}_mv", excursion * 1e3)
+        emit(f"coupling_{name}_e_per_mv", coupling[name])
+    emit("coupling_e_per_mv", max(coupling.values()))
+
+    rises, _, _, _ = out_edges(folder, "supply_wave", values["supply_level"] / 2, SUPPLY_EDGES[0],
+                               SUPPLY_STOP)
+    emit("step_hits", len(rises))
+
+
 BENCHES = {
     "channel": channel,
     "walk": walk,
@@ -309,6 +350,7 @@ BENCHES = {
     "loop": loop,
     "startup": startup,
     "retrigger": retrigger,
+    "supply": supply,
 }
 
 

@@ -265,3 +265,50 @@ def test_retrigger_without_sizing_fails(folder):
     write_out(folder, "retrigger_wave", [], 3.2e-6)
     with pytest.raises(MeasureError):
         posts.retrigger(str(folder))
+
+
+def write_supply(folder, up_mv, down_mv, pulse=None, step=0.02):
+    """VDD up at 1 us and down at 4 us; CSAOUT dips after the first edge and rises after the second."""
+    time = np.linspace(0, 7e-6, 7001)
+    vdd = SUPPLY + step * ((time >= 1e-6) & (time < 4e-6))
+    bump = lambda edge: np.where(time >= edge, np.exp(-(time - edge) / 50e-9), 0.0)
+    csaout = 0.4 - up_mv * 1e-3 * bump(1e-6) + down_mv * 1e-3 * bump(4e-6)
+    out = np.zeros_like(time)
+    if pulse:
+        out[(time >= pulse[0]) & (time < pulse[1])] = SUPPLY
+    (folder / "supply_wave").write_text("time v(vdd) v(xch.xpix.csaout) v(out)\n" + "".join(
+        f"{t:.6e} {v:.6e} {c:.6e} {o:.6e}\n" for t, v, c, o in zip(time, vdd, csaout, out)))
+
+
+def test_supply_coupling_is_the_larger_step(folder, capsys):
+    # 2.7 mV at 27 uV per electron over 20 mV is 5 e- per mV
+    write_supply(folder, 2.7, 1.35)
+    posts.supply(str(folder))
+    result = figures(capsys)
+    assert result["step_up_mv"] == pytest.approx(20, abs=0.01)
+    assert result["step_down_mv"] == pytest.approx(-20, abs=0.01)
+    assert result["coupling_up_e_per_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert result["coupling_down_e_per_mv"] == pytest.approx(2.5, rel=1e-3)
+    assert result["coupling_e_per_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert result["step_hits"] == 0
+
+    write_supply(folder, 1.35, 2.7)
+    posts.supply(str(folder))
+    result = figures(capsys)
+    assert result["coupling_up_e_per_mv"] == pytest.approx(2.5, rel=1e-3)
+    assert result["coupling_down_e_per_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert result["coupling_e_per_mv"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_supply_counts_hits_after_the_step(folder, capsys):
+    write_supply(folder, 2.7, 30, pulse=(4.01e-6, 4.2e-6))
+    posts.supply(str(folder))
+    assert figures(capsys)["step_hits"] == 1
+
+
+def test_supply_without_record_or_step_fails(folder):
+    with pytest.raises(MeasureError):
+        posts.supply(str(folder))
+    write_supply(folder, 2.7, 1.35, step=0.0)
+    with pytest.raises(MeasureError):
+        posts.supply(str(folder))
