@@ -5,71 +5,87 @@
 * bias gate filters
 * The gates are low-passed here so that the noise of the shared bias is not mirrored
 * into the CSA (about 170 kHz at tt, 120 to 280 kHz over the corners).
-* 0.74 Mohm of rhigh, its drop from gate leakage stays below 0.2 mV
-XRBP VBP vbp_f VSS rhigh w=0.5u l=250u
-* 0.5 pF, plus 0.6 pF of the XMSRC gate
-XCBP VDD vbp_f VDD VDD sg13_lv_pmos w=10u l=5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* Filters of PMOS gates hold their capacitor to VDD and place the rhigh over an n-well on
+* VDD, so that the gate follows a supply step. On the substrate the resistor held vbp_f 1 %
+* short of the step, and the 23 uA source moved with it.
+XRBP VBP vbp_f VDD rhigh w=0.5u l=250u $ 0.74 Mohm, gate leakage drops below 0.2 mV
+XCBP VDD vbp_f cap_cmim w=18u l=18u $ 0.5 pF of MIM, a MOS capacitor near threshold added its channel noise
 XRBN VBN vbn_f VSS rhigh w=0.5u l=250u
-* 1 pF near threshold, the sink gate adds little
-XCBN VSS vbn_f VSS VSS sg13_lv_nmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XCBN VSS vbn_f VSS VSS sg13_lv_nmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 1 pF near threshold
 
 * input branch
 * The gate has its own pin, tied to IN in the pixel, so that a bench can break the loop there.
-* 18 uA, short L keeps Cgs near 15 fF against the 110 fF sensor
-XMIN xfold IN_GATE VSS VSS sg13_lv_nmos w=10u l=0.35u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-* 20 uA, 20 VBP units in 2 um fingers to match the unit
-XMSRC xfold vbp_f VDD VDD sg13_lv_pmos w=40u l=2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+XMIN xdrain IN_GATE VSS VSS sg13_lv_nmos w=14u l=0.2u ng=7 ad=2.38p as=3.06p pd=16.08u ps=20.4u $ weak inversion at 20 uA, short L for gm over Cgs
+* The input cascode keeps xdrain still while xfold follows VDD. Without it a supply step
+* reached IN through the input device's Cgd, and Cgd was multiplied by the fold's gain.
+XMINC xfold vcasn_f xdrain VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 1 uA per square, narrow for little Cgd on vcasn_f
+XMSRC xfold vbp_f VDD VDD sg13_lv_pmos w=46u l=2u ng=23 ad=8.74p as=9.4p pd=54.8u ps=60u $ 23 VBP units in 2 um fingers to match the unit
+
+* input cascode gate
+* XMCD runs at the density of XMINC, so xdrain sits near the drop of XMCR (0.2 V at ss_cold).
+XMCB1 mcb vbp_f VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ two VBP units in series, 0.5 uA
+XMCB2 vcasn vbp_f mcb VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMCD vcasn vcasn ncr VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ 1 uA per square as XMINC
+XMCR ncr vcasn VSS VSS sg13_lv_nmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long, in triode, sets the drop
+XRCN vcasn vcasn_f VSS rhigh w=0.5u l=250u
+XCCN VSS vcasn_f VSS VSS sg13_lv_nmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 100 um2 of gate against XMINC's Cgd from xfold
 
 * folded branch
-* 2 uA at the VCP density of 2u/0.5u per uA
-XMCAS CSAOUT VCP xfold VDD sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-* 2 uA, two VBN units in 1 um fingers. It has no cascode because that would leave
-* no headroom at the 0.40 V baseline.
-XMSNK CSAOUT vbn_f VSS VSS sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XRCP VCP vcp_f VDD rhigh w=0.5u l=250u
+XCCP vcp_f VDD cap_cmim w=20u l=20u $ 0.6 pF, so xfold follows VDD and XMSRC keeps its Vds
+XMCAS CSAOUT vcp_f xfold VDD sg13_lv_pmos w=6u l=0.5u ng=3 ad=1.14p as=1.52p pd=7.14u ps=9.52u $ 3 uA at the VCP density of 2u/0.5u per uA
+* Three VBN units. There is no cascode because it would leave no headroom at the 0.40 V baseline.
+XMSNK CSAOUT vbn_f VSS VSS sg13_lv_nmos w=3u l=2u ng=3 ad=0.57p as=0.76p pd=4.14u ps=5.52u $ 3 uA, keeps the fold pole well above 80 MHz
 
-* feedback capacitor, 6.0 fF with its edge
-XCF CSAOUT IN cap_cmim w=1.95u l=1.95u
+* feedback capacitor
+XCF CSAOUT IN cap_cmim w=1.95u l=1.95u $ 6.0 fF with its edge
 
 * Krummenacher tail
-* 20 nA, same device as the VBK reference
-XKT ktail VBK VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRBK VBK vbk_f VDD rhigh w=0.5u l=250u
+* The bias drives VBK from a 20 nA diode, which trails a supply step by a quarter for about
+* 150 ns. The filter keeps that out of the tail current.
+XCBK VDD vbk_f VDD VDD sg13_lv_pmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 100 um2 near threshold
+XKT ktail vbk_f VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 20 nA, same device as the VBK reference
+
+* baseline reference
+* VBL moves by 2 mV for about 100 ns after a supply step, and CSAOUT follows it.
+XRBL VBL vbl_f VSS rhigh w=0.5u l=250u
+XCBL VSS vbl_f VSS VSS sg13_lv_pmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ well on VSS, accumulated at 0.4 V
 
 * reference side, all drains into IN
-* 2 nA units, 5 um2 a side for the baseline offset, small enough for the CSAOUT load
-XKR1 IN VBL ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKR2 IN VBL ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKR3 IN VBL ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKR4 IN VBL ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKR5 IN VBL ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* All wells sit on ktail. On VDD the drain junctions on IN turned a supply step into about
+* 6 e- per mV.
+XKR1 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 2 nA units, short for little load on IN
+XKR2 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKR3 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKR4 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKR5 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * output side
 * Only one of the five units feeds lcomp and the other four are dumped to VSS. The
 * compensation diode then carries 2 nA, which divides its gm by five for a slow lcomp.
-XKO1 lcomp CSAOUT ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKO2 VSS CSAOUT ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKO3 VSS CSAOUT ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKO4 VSS CSAOUT ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKO5 VSS CSAOUT ktail VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The gate-to-well capacitance couples a hit into ktail, and ktail hands that charge to IN
+* through the reference side. This costs about 12 % of the gain, less the smaller these are.
+XKO1 lcomp CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XKR, 1.25 um2 a side for CSAOUT's load
+XKO2 VSS CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKO3 VSS CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKO4 VSS CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKO5 VSS CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * leakage compensation mirror, 1 to 5
 * The gate lgate is driven by a follower from lcomp, so XLD sees a Vds close to that of
 * the outputs on IN. As a plain diode at 2 nA it sat near 40 mV at ff_hot, which made the
 * mirror 50 % strong.
-* long unit for mirror matching at 2 nA
-XLD lcomp lgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* weak and long for about 0.1 V of shift at ff_hot
-XLF VDD lcomp lgate VSS sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* follower bias of a few nA, not matched
-XLB lgate lgate VSS VSS sg13_lv_nmos w=2.5u l=8u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-* five XLD units, 10 nA into IN at rest
-XLM1 IN lgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XLD lcomp lgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long unit for mirror matching at 2 nA
+XLF VDD lcomp lgate VSS sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak and long for about 0.1 V of shift at ff_hot
+XLB lgate lgate VSS VSS sg13_lv_nmos w=2.5u l=8u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ follower bias of a few nA, not matched
+XLM1 IN lgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ five XLD units, 10 nA into IN at rest
 XLM2 IN lgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XLM3 IN lgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XLM4 IN lgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XLM5 IN lgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 1.2 pF of MIM, 19 to 22 us over the corners with 2 nA in XLD. A MOS capacitor
-* here leaked 0.3 nA through its gate at tt, a sixth of the diode current.
-XCL lcomp VSS cap_cmim w=28u l=28u
+* A MOS capacitor here leaked 0.3 nA through its gate at tt, a sixth of the diode current.
+XCL lcomp VSS cap_cmim w=28u l=28u $ 1.2 pF, 19 to 22 us with 2 nA in XLD
 
 * wire loads
 XW1 IN VSS cparasitic c=3f
