@@ -15,18 +15,20 @@ XCBN VSS vbn_f VSS VSS sg13_lv_nmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u p
 
 * input branch
 * The gate has its own pin, tied to IN in the pixel, so that a bench can break the loop there.
-XMIN xdrain IN_GATE VSS VSS sg13_lv_nmos w=14u l=0.2u ng=7 ad=2.38p as=3.06p pd=16.08u ps=20.4u $ weak inversion at 20 uA, short L for gm over Cgs
+XMIN xdrain IN_GATE VSS VSS sg13_lv_nmos w=14u l=0.2u ng=7 ad=2.38p as=3.06p pd=16.08u ps=20.4u $ 20 uA, short L for gm over Cgs
 * The input cascode keeps xdrain still while xfold follows VDD. Without it a supply step
 * reached IN through the input device's Cgd, and Cgd was multiplied by the fold's gain.
 XMINC xfold vcasn_f xdrain VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 1 uA per square, narrow for little Cgd on vcasn_f
-XMSRC xfold vbp_f VDD VDD sg13_lv_pmos w=46u l=2u ng=23 ad=8.74p as=9.4p pd=54.8u ps=60u $ 23 VBP units in 2 um fingers to match the unit
+XMSRC xfold vbp_f VDD VDD sg13_lv_pmos w=48u l=2u ng=24 ad=9.12p as=9.78p pd=57.2u ps=62.4u $ 24 VBP units in 2 um fingers to match the unit
 
 * input cascode gate
-* XMCD runs at the density of XMINC, so xdrain sits near the drop of XMCR (0.2 V at ss_cold).
-XMCB1 mcb vbp_f VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ two VBP units in series, 0.5 uA
-XMCB2 vcasn vbp_f mcb VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMCD vcasn vcasn ncr VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ 1 uA per square as XMINC
-XMCR ncr vcasn VSS VSS sg13_lv_nmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long, in triode, sets the drop
+* XMCD runs at the density of XMINC, so xdrain sits near the drop of XMCR (0.19 V at ss_cold).
+XMCB1 mcb1 vbp_f VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ four VBP units in series, 0.25 uA
+XMCB2 mcb2 vbp_f mcb1 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMCB3 mcb3 vbp_f mcb2 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMCB4 vcasn vbp_f mcb3 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMCD vcasn vcasn ncr VSS sg13_lv_nmos w=0.3u l=1.2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ 1 uA per square as XMINC
+XMCR ncr vcasn VSS VSS sg13_lv_nmos w=0.5u l=60u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long, in triode, sets the drop
 XRCN vcasn vcasn_f VSS rhigh w=0.5u l=250u
 XCCN VSS vcasn_f VSS VSS sg13_lv_nmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 100 um2 of gate against XMINC's Cgd from xfold
 
@@ -52,25 +54,35 @@ XKT ktail vbk_f VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u
 XRBL VBL vbl_f VSS rhigh w=0.5u l=250u
 XCBL VSS vbl_f VSS VSS sg13_lv_pmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ well on VSS, accumulated at 0.4 V
 
+* Krummenacher wells
+* The pair's wells sit on kwell, a replica of ktail at rest held by a MOS capacitor. On VDD the
+* drain junctions on IN turned a supply step into about 6 e- per mV. On ktail itself the
+* gate-to-well capacitance of the output side pumped each hit into ktail, and the reference
+* side passed that charge to IN, which cost about 4 % of the gain and a point of ToT linearity.
+XKWT1 kw1 vbk_f VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ five tail units in series, 4 nA
+XKWT2 kw2 vbk_f kw1 VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKWT3 kw3 vbk_f kw2 VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKWT4 kw4 vbk_f kw3 VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKWT5 kwell vbk_f kw4 VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKWR1 VSS vbl_f kwell kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ two pair units at 2 nA each, so kwell equals ktail at rest
+XKWR2 VSS vbl_f kwell kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XCKW VSS kwell VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 50 um2 of gate
+
 * reference side, all drains into IN
-* All wells sit on ktail. On VDD the drain junctions on IN turned a supply step into about
-* 6 e- per mV.
-XKR1 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 2 nA units, short for little load on IN
-XKR2 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKR3 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKR4 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKR5 IN vbl_f ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKR1 IN vbl_f ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 2 nA units, 0.8 um2 a side for CSAOUT's load at 80 MHz
+XKR2 IN vbl_f ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XKR3 IN vbl_f ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XKR4 IN vbl_f ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XKR5 IN vbl_f ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * output side
 * Only one of the five units feeds lcomp and the other four are dumped to VSS. The
 * compensation diode then carries 2 nA, which divides its gm by five for a slow lcomp.
-* The gate-to-well capacitance couples a hit into ktail, and ktail hands that charge to IN
-* through the reference side. This costs about 12 % of the gain, less the smaller these are.
-XKO1 lcomp CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XKR, 1.25 um2 a side for CSAOUT's load
-XKO2 VSS CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKO3 VSS CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKO4 VSS CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKO5 VSS CSAOUT ktail ktail sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKO1 lcomp CSAOUT ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as XKR
+XKO2 VSS CSAOUT ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XKO3 VSS CSAOUT ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XKO4 VSS CSAOUT ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XKO5 VSS CSAOUT ktail kwell sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * leakage compensation mirror, 1 to 5
 * The gate lgate is driven by a follower from lcomp, so XLD sees a Vds close to that of
