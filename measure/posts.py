@@ -299,7 +299,7 @@ def retrigger(folder):
     emit("extra_edges", sum(max(count - 1, 0) for count in counts))
 
 
-# VDD steps of the supply bench: up at 1 us, down at 4 us, record to 7 us
+# the supply bench steps VDD up at 1 us and down at 4 us and records to 7 us
 SUPPLY_EDGES = (1e-6, 4e-6)
 SUPPLY_STOP = 7e-6
 SUPPLY_SETTLE = 100e-9
