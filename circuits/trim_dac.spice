@@ -72,8 +72,5 @@ XMSP ITRIM_P sign_bar sum VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.08
 XMNI sign_bar TRIM_SIGN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XMPI sign_bar TRIM_SIGN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
-* wire loads of the unit array and the reference gate
-XW1 sum VSS cparasitic c=2f
-XW2 reference VSS cparasitic c=2f
 
 .ends trim_dac
