@@ -21,22 +21,26 @@ Xdac trim0 trim1 trim2 trim3 trim4 trim_sign itrim_p itrim_n vbp vbn vdd 0 trim_
 alterparam low_bits = 1
 reset
 op
-set unit = "$&i(vp)"
+* the sources measure the sunk current as negative
+let sunk = -i(vp)
+set unit = "$&sunk"
 * code -31
 alterparam high_bits = 1
 reset
 op
-set minus_full = "$&i(vp)"
-set minus_other = "$&i(vn)"
+let sunk = -i(vp)
+let other = -i(vn)
+set minus_full = "$&sunk"
+set minus_other = "$&other"
 * code +31
 alterparam sign = 1
 reset
 op
 let unit_na = $unit * 1e9
 let fullscale_ratio = $minus_full / (31 * $unit)
-let sign_ratio = i(vn) / $minus_full
+let sign_ratio = -i(vn) / $minus_full
 let off_side_minus_pct = 100 * abs($minus_other) / $minus_full
-let off_side_plus_pct = 100 * abs(i(vp)) / i(vn)
+let off_side_plus_pct = 100 * abs(i(vp)) / abs(i(vn))
 print unit_na fullscale_ratio sign_ratio off_side_minus_pct off_side_plus_pct
 .endc
 .end
