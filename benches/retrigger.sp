@@ -10,7 +10,9 @@ set target = "$&onoise_total"
 
 * unit series noise of 1 mV rms behind the sensor, no hit
 * A 400 ps step puts the noise out to about 1 GHz, well beyond the CSA and the discriminator.
-alter @vsensor_noise[trrandom] = [ 2 400p 0 1m 0 ]
+* The noise starts 170 ps late, so that its steps never land on the corners of the threshold ramp
+* or the hit: coincident breakpoints stopped the solver at 20 ns at ss_cold.
+alter @vsensor_noise[trrandom] = [ 2 400p 170p 1m 0 ]
 tran 0.4n 1.1u
 meas tran unit_mean avg v(xch.xpix.csaout) from=100n to=1.1u
 let centred = v(xch.xpix.csaout) - unit_mean
@@ -21,7 +23,7 @@ echo "unit_rms $&unit_rms" >> retrigger.txt
 echo "sigma $&sigma" >> retrigger.txt
 
 * three 10 ke- hits 1 us apart, with the sized noise
-alter @vsensor_noise[trrandom] = [ 2 400p 0 $&sigma 0 ]
+alter @vsensor_noise[trrandom] = [ 2 400p 170p $&sigma 0 ]
 let charge_current = 10000 * $electron / 1n
 alter @isignal[pulse] = [ 0 $&charge_current 200n 100p 100p 900p 1u ]
 tran 0.4n 3.2u

@@ -1,9 +1,14 @@
 # Design notes
 
 Each entry is a failure met while building the channel, with its cause and the fix. Every figure is
-from the schematic. Figures of a single block (gain, hysteresis, LSB, noise shares) came from block
-testbenches run while the block was designed, which are not kept in the project; figures of the
-channel came from the project's own benches, named in the entry, at tt unless a corner is given.
+from the schematic unless it says extracted. Figures of a single block (gain, hysteresis, LSB, noise
+shares) came from block testbenches run while the block was designed, which are not kept in the
+project; figures of the channel came from the project's own benches, named in the entry, at tt
+unless a corner is given.
+
+The sections on the first cut come first. The second design (a faster CSA edge, the decision taken
+from the followers' currents, the DAC unit taken from the tail's own device) follows, and its
+attempts on missed budgets are counted afresh there.
 
 ## CSA
 
@@ -134,3 +139,97 @@ retrigger bench sizes it.
 **Vectors stay in their plot.** A `let` made after the operating point cannot be read once a DC or
 transient plot is current. The benches keep the values they carry between analyses (baseline, trip,
 gain, threshold) as control variables.
+
+# Second design
+
+## CSA edge, noise and supply
+
+**Supply step read as charge (fixed).** A 20 mV step of VDD at idle moved CSAOUT like 41 e- per mV
+at tt. A scratch step deck split the paths: the Miller-multiplied Cgd of the input device from the
+folded node (23.4 to 6.4 mV of excursion once an input cascode XMINC was added), VBK lagging the
+step by about 26 % for 150 ns (a local filter on the Krummenacher tail gate), VCP filtered to VSS
+(rejected, 10.7 mV the other way through XMSRC's output conductance), the Krummenacher pair's wells
+on VDD (about 6 e-/mV, now on `kwell`, a quiet replica of the tail node held by a MOS capacitor), and
+rhigh's substrate parasitic, which held vbp_f 1 % short of the step until its bulk went to VDD. Three
+filter MOS capacitors had first been drawn with their gate on VSS and did nothing. The supply bench
+now reads 4.2 to 4.7 e-/mV, with no hit for a 20 mV step.
+
+**Loop crossover (fixed).** At 2 um2 of discriminator input the old core crossed over at 42 to
+47 MHz. The input device went to 14u/0.2u under an input cascode, the source to 24 VBP units and
+the fold to 3 uA, and the crossover is 80 to 100 MHz with 64 to 66 deg (loop bench). A stacked sink,
+a 2 uA fold and Cf of 5.3 fF were tried and dropped. A cascode gate taken from VCN failed gmin and
+source stepping at ss_cold, so the cascode has a small local bias.
+
+**Gain lost through the Krummenacher wells (fixed).** With the pair's wells on its tail node, KO's
+gate-to-well capacitance pumped each hit into the tail and KR handed that charge to IN: 23.7
+mV/ke-, ToT deviation 5.09 % at ff_hot and walk 12 ns. A 60 fF tail capacitor gained 1.7 % and
+added noise, and an rhigh to the well made the baseline ring. The replica well cured it.
+
+**Noise and walk over budget (open).** ENC is 121 to 139 e- against the 120 e- budget (limit 200),
+CSAOUT noise 2.8 to 3.8 mV against 3 mV, walk 9.9 to 15.1 ns against the 10 ns stretch and ToT
+deviation about 3.7 % against 3.3 %, all with the scratch discriminator. XMSRC gives a third of the
+noise, and its gm/Id cannot fall further at ss_cold, where 1.08 V already holds its Vdsat, the
+cascode's and the 0.76 V swing. Noise over slope at CSAOUT stays at 44 to 48 ps.
+
+## Trim DAC and bias
+
+**Unit current against the pair (fixed).** The unit now comes from a stack of tail units (2u/2u on
+VBP) into unit diodes, so it follows the tail. IU/80 gave a 26 e- LSB at tt, IU/70 left one sample
+beyond range, and IU/40 drew 1.02 uA at full code. Six stacked units into seven diodes are kept.
+
+**Where the untrimmed spread comes from.** Mismatch was confined to one block by adding `mm_ok=0`
+to every MOS instance outside the group in a scratch copy of the cells (the kit's MOS subcircuit
+draws its offsets only where `mm_ok` is 1), with resistor and capacitor mismatch left on. On the
+first-cut discriminator at ss_cold, with 8 seeds: discriminator 447 e-, CSA 106 e-, bias 15 e-, DAC
+1 e-. Inside the discriminator, its old decision pair gave 310 e-, the folded sinks 167 e-, the
+decision loads 133 e-, and the input pair at 2 um2 a side 210 e-. The decision stage was replaced
+since, and the dispersion bench now reads about 265 e- untrimmed at tt and 245 e- at ff_hot with
+12 samples (dispersion bench).
+
+**Non-monotonic carry (fixed).** With 2 um2 units code -16 tripped 0.2 mV below code -15. The units
+are 4 um2 and the code choice accepts a carry that is not monotonic.
+
+**Branch current at full code.** The trim current is sunk from a folded node, so the loaded branch
+grows by about half of it: the lowest ratio of a full-scale branch to its design value is 1.31 at
+ss_cold, against the 0.6 floor. A first reading compared one branch at +31 with the other at 0
+and looked starved; the design value is now the smaller of the two at code 0.
+
+**VBP and VBN tracking.** In the discriminator the two unit currents tracked within 6 % before any
+change (tail XMP0A against sink XMN1A). The cascode sources of the bias followed the reference
+current (0.17 V at ss_cold, 0.36 V at ff_hot), because the lv NMOS carries 13 to 20 % more at
+0.6 V than at 0.25 V; rhigh resistors now set them near 0.27 to 0.29 V at every corner. After the
+diode-side cascodes were removed (below) the two track within 2.9 % at tt, 4.1 % at ss_cold and
+2.8 % at ff_hot (headroom bench's operating point).
+
+**Diode-side cascodes in triode (fixed).** The headroom bench found XMNCA at -171 mV, XMNVC at
+-73 mV and XMPCB at 22 mV (ff_hot). XMNA's Vgs in weak inversion is only 0.12 to 0.25 V and VBN's
+0.29 to 0.38 V, so a cascode above either diode had nothing left. They are plain diodes now, whose
+Vds differs from the mirrored devices' by about 60 mV.
+
+**VCP's sink at ss_cold (open).** XMNS1, the VCN copy that sinks the VCP branch, has only VCP less
+0.27 V, and VCP falls to 0.30 V at ss_cold: 66 mV above Vdsat at tt, -55 mV at ss_cold. A weaker,
+longer XMNS1 on a shorter resistor made it worse (-138 mV), and a resistor in its place raised VCP
+at ff_hot and put XMPCB at -130 mV. A sink on VBN would deadlock the start-up, because VBN needs VCP.
+
+**Solver stop on the start-up stack.** The stop at `su1` seen on the first cut's trip ramp at
+ss_cold did not come back in any run of this design; the stops met now are at `vdd` on a
+discriminator edge, and the searches rerun those with a 2 ns ceiling.
+
+## Benches
+
+**Shot-noise network in a transient.** With benches/noise.inc in the jitter bench's first run, the
+threshold set-up read a gain of 1.1 mV/ke- instead of 21 at ss_cold. The network stays out of that
+run, and only the noise run holds it.
+
+**The comparator loop looked singular.** The sensor's AC source stayed on under the probe runs, so
+1 A of AC went into IN and the probe read T = -1 at every frequency. The bench silences it, and it
+holds the unfired balance with a nodeset of every node, as the jitter bench does, and refuses a run
+whose own operating point is fired.
+
+**Retrigger stop at ss_cold (fixed).** The solver stopped at exactly 20 ns, where a 400 ps step of
+the noise source met the corner of the threshold ramp. The noise steps now start 170 ps late, so
+none meets the ramp's corners or the hit's edges.
+
+**Dispersion time.** Each round of the trim search is now one transient that changes code and ramp
+at stop points, and the codes searched are predicted from each sign's own step: 18 to 23 s a sample,
+where the first cut took about 70.
