@@ -1,6 +1,6 @@
 leotimingfrontend channel: a 10 ke- sensor hit, then a 10 ke- injection through the strobe buffer
 .include benches/frame.inc
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .include benches/threshold_setup.inc
 .control
 * sensor hit at 200 ns

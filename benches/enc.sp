@@ -1,7 +1,7 @@
 leotimingfrontend ENC: integrated noise at CSAOUT over the peak response to 1 e-
 .include benches/frame.inc
 .include benches/noise.inc
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .include benches/bias_check.inc
 .control
 * discriminator held quiet

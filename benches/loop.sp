@@ -11,7 +11,7 @@ Xnext out_next out bench_vdd 0 sg13g2_inv_1
 Vprobe gate in dc 0 ac 0
 Iprobe 0 gate dc 0 ac 0
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .include benches/bias_check.inc
 .control
 * discriminator held quiet

@@ -1,6 +1,6 @@
 leotimingfrontend idle power: mean channel supply power with no hit
 .include benches/frame.inc
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .include benches/threshold_setup.inc
 .control
 tran 1n 4u 0 10n

@@ -1,7 +1,7 @@
 leotimingfrontend retriggering: OUT edges of 10 ke- hits with series noise sized from .noise
 .include benches/frame.inc
 .include benches/noise.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .include benches/threshold_setup.inc
 .control
 * target: integrated noise at CSAOUT

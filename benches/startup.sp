@@ -9,13 +9,13 @@ Vup up_drain 0 0.6
 Vun un_drain 0 0.6
 Vuk uk_drain 0 0.6
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .include benches/bias_check.inc
 .control
 * A 20 ns ceiling on the step: with 100 ns the solver stalled on VDD at ss_cold once the bias ran.
 foreach ramp 1u 100u
   alter @vsupply[pwl] = [ 0 0 $ramp $supply_level 200u $supply_level ]
-  let stop = $ramp + 30u
+  let stop = $ramp + 60u
   tran 20n $&stop 0 20n uic
   wrdata startup_$ramp v(vdd) v(xch.xbias.nref) v(xch.xbias.su_gate) i(vup) i(vun) i(vuk) v(replica) i(vreplica)
 end

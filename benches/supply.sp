@@ -1,6 +1,6 @@
 leotimingfrontend supply coupling: VDD stepped by 20 mV at idle, CSAOUT excursion and OUT edges
 .include benches/frame.inc
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .include benches/threshold_setup.inc
 .control
 * VDD up by 20 mV at 1 us and back at 4 us, 1 ns edges, through Rsupply and Csupply

@@ -1,6 +1,6 @@
 leotimingfrontend ToT linearity: 2 to 20 ke- in steps of 2 ke-
 .include benches/frame.inc
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .include benches/threshold_setup.inc
 .control
 foreach kilo 2 4 6 8 10 12 14 16 18 20

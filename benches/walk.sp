@@ -1,6 +1,6 @@
 leotimingfrontend walk: ToA of a 2 ke- hit against a 29 ke- hit at OUT
 .include benches/frame.inc
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .include benches/threshold_setup.inc
 .control
 let charge_current = 2000 * $electron / 1n

@@ -107,3 +107,85 @@ comes with a part not built yet.
        so that CSAOUT carries the integrated ``.noise`` figure, and the rows retrigger_single and
        retrigger_fires count extra and missing OUT edges. The threshold and dispersion searches
        ramp VTH in the firing direction.
+   * - R11
+     - high
+     - 10 ke- at tt on the first cut. The decision pair on diode loads moved about 20 mV and the
+       current-mode second stage slewed for 6 ns, so DISC fell 11 ns after CSAOUT crossed VTH, a
+       1.5 ke- hit fired 20 to 40 ns late, and 1 us after a 29 ke- hit it was lost at ss_cold.
+     - The decision compares mirrored copies of both followers' drain currents (R17). Budgets of
+       3 ns at 10 ke- at tt and 15 ns for a 1.5 ke- hit at every corner.
+     - Now: the channel bench prints ``disc_delay_ns``, the threshold bench ``toa_1p5ke_ns``, and
+       pileup_fires runs at every corner.
+   * - R12
+     - high
+     - Jitter at 10 ke-. CSAOUT rose in 7.5 ns with its loop crossing over at 34 MHz and about
+       70 fF on it, so CSAOUT alone gave about 100 ps.
+     - CSAOUT at most 30 fF (the input pair is 2 um2 a side), crossover at 80 MHz or more with
+       60 deg, at least 50 mV/ns at the 1 ke- crossing. The CSA gained an input cascode and a
+       3 uA fold.
+     - Now: the channel bench prints ``csa_rise_ns`` and ``csa_slope_mv_per_ns``, the loop bench
+       ``unity_gain_mhz``, the jitter bench ``csaout_jitter_ps``.
+   * - R13
+     - high
+     - Dispersion at ss_cold. The DAC unit came from VBN by a fixed ratio while the tail followed
+       VBP, so the LSB was 26 e- there and 31 codes could not cover 654 e- of untrimmed spread.
+     - The unit comes from a stack of the tail's own VBP units; the untrimmed spread was split by
+       block with mismatch confined to one block at a time (design notes); the LSB covers
+       +-3.5 sigma at the corner with the smallest LSB.
+     - Now: the dispersion bench prints ``lsb_e`` and ``untrimmed_e``; dispersion_trimmed at
+       every corner.
+   * - R14
+     - high
+     - The jitter row was never measured: inside the hysteresis band the noise point landed in
+       the fired state, and at ss_cold the solver stopped on the trip ramp.
+     - The noise point is held unfired by a ``.nodeset`` of every node voltage from the last
+       point of a DC sweep that ends unfired, written by a first run of the bench.
+     - Now: the jitter bench is a command bench that does both runs; the row is measured at all
+       three corners in CI.
+   * - R15
+     - high
+     - A VDD step at idle acted like about 40 e- of charge per mV, so a few tens of mV on the
+       supply fired the discriminator at the 1 ke- threshold.
+     - Input cascode, local filters on every bias gate of the CSA, and the Krummenacher pair's
+       wells on a quiet replica of its tail.
+     - Now: the supply bench and the rows supply_coupling (at most 5 e-/mV) and
+       supply_step_quiet.
+   * - R16
+     - low
+     - The loop bench repeated the pixel and channel netlists, which drift apart once a block is
+       drawn or resized.
+     - The CSA's gate is a port of ``pixel`` and ``channel``, tied to IN in the bench frame.
+     - Now: the loop bench instantiates the same ``channel`` as every other bench.
+   * - R17
+     - high
+     - A decision stage on the followers' gate node trips at its own Vgs, which moves about
+       120 mV over supply and 90 mV over temperature, while that node moves only 16 mV for a
+       1.5 ke- hit.
+     - The decision node takes the copy of the NMOS follower's current against the copy of the
+       PMOS follower's, which cross exactly at zero OTA current.
+     - Now: the threshold bench prints the followers' currents at the trip; the threshold rows
+       run at every corner and at the crossings.
+   * - R18
+     - high
+     - Trim at full scale, ss_cold. With the DAC following the tail and the folded sinks VBN,
+       code 31 could leave the trimmed branch with 10 to 27 % of its design current.
+     - VBP and VBN currents track within 10 % (the bias's cascode sources on resistors and its
+       diode-side cascodes removed); the DAC sinks from a folded node, so the loaded branch grows.
+     - Now: the dispersion bench prints the branch current at codes -31 and +31 against its
+       design value.
+   * - R19
+     - medium
+     - Jitter split. At 120 e- ENC CSAOUT carries about 3.2 mV, so over a 45 mV/ns floor CSAOUT
+       alone reads 71 ps.
+     - CSAOUT noise at most 3 mV and slope at least 50 mV/ns at every corner; comparison node at
+       most 80 ps.
+     - Now: the jitter bench prints ``jitter_ps`` and ``csaout_jitter_ps`` at every corner.
+   * - R20
+     - medium
+     - The inverter and the followers form a loop around the comparison node once the followers
+       carry a standing current. With a starved inverter the damping can fall to 0.26 (29 deg)
+       at 245 MHz, which a 100 MHz gain check does not see.
+     - A Tian probe between the loop amplifier's output (FB_OUT) and the followers' gates (FB_IN),
+       both brought out of the discriminator and tied in the bench frame.
+     - Now: the comparator loop bench at the unfired balance, held by a nodeset of every node,
+       and the row comparator_phase_margin (at least 45 deg).

@@ -280,7 +280,7 @@ def deck(body, control):
 .include {netlist}
 .include {stdcells}
 .include {root}/benches/frame.inc
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 {body}
 .control
 set wr_vecnames

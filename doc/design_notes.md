@@ -230,6 +230,18 @@ whose own operating point is fired.
 the noise source met the corner of the threshold ramp. The noise steps now start 170 ps late, so
 none meets the ramp's corners or the hit's edges.
 
+**Solver stops on transients (worked round).** In the first whole run of the second design the
+solver stopped with "timestep too small" in four decks: the ToT bench at tt (node vinj), the
+start-up bench at ss_cold (vdd, at 83 us), the comparator loop's trip ramp at ff_hot (vdd) and the
+retrigger bench at ff_hot (vbench, at exactly 20 ns). Every deck now adds `rshunt=1e12`, a 1 pA/V
+path from each node to ground, and all four ran through. That is 0.3 pA on IN against the 1 nA
+leakage and the 20 nA Krummenacher tail, and its noise is 2e4 times below the leakage's shot
+noise, so no figure moves. The cause inside the solver was not found.
+
+**Slow start of the Krummenacher bias.** With the CSA's local filter on VBK, charged by the 20 nA
+of that branch, the bias currents settle 11 to 26 us after a 1 us supply ramp (5 us before), so the
+start-up bench, which needs them held for 10 us, now runs 60 us past each ramp instead of 30 us.
+
 **Dispersion time.** Each round of the trim search is now one transient that changes code and ramp
 at stop points, and the codes searched are predicted from each sign's own step: 18 to 23 s a sample,
 where the first cut took about 70.
