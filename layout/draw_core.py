@@ -80,6 +80,26 @@ class Drawing:
         self.rect("metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
         self.rect("metal3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
+    def via_stack(self, x, y):
+        self.via1(x, y)
+        self.via2(x, y)
+
+    def gate_bar(self, fingers, edge, up=True, contacts=None):
+        """One poly bar across the ends of several gate fingers, contacted under a Metal1 bus.
+
+        Returns the y of the bus centre.
+        """
+        sign = 1 if up else -1
+        left = min(finger[0] for finger in fingers)
+        right = max(finger[1] for finger in fingers)
+        self.rect("poly", left, edge + sign * 0.16, right, edge + sign * 0.52)
+        if contacts is None:
+            contacts = [(finger[0] + finger[1]) / 2 for finger in fingers]
+        for x in contacts:
+            self.rect("cont", x - 0.08, edge + sign * 0.25, x + 0.08, edge + sign * 0.41)
+        self.rect("metal1", min(contacts) - 0.18, edge + sign * 0.20, max(contacts) + 0.18, edge + sign * 0.46)
+        return edge + sign * 0.33
+
     def wire(self, layer, x1, y1, x2, y2, width=0.2):
         """A straight wire between two points, running half a width past each."""
         half = width / 2
@@ -362,13 +382,249 @@ def draw_trim_dac(path):
     return drawing
 
 
+# discriminator
+# The VBN units (folded sinks and the two hysteresis stacks) face each other in two rows across
+# one poly bar. The OTA's PMOS sit above them: the cascoded mirror and the tail in the VDD well on
+# the left, the input pair in its own well on the tail to the right.
+VBN_TOP = 2.68
+NMOS_Y = 4.6
+PMOS_Y = 7.0
+MIRROR_Y = 7.4
+CASCODE_Y = 9.0
+MIRROR_X = 5.8
+
+
+def draw_vbn_array(drawing, nets):
+    """Both rows of 1u/2u VBN units, their gate bar, the VSS rails and the sinks' outputs."""
+    hysteresis_a = drawing.device("nmos", 0.0, 0.0, 7.0, 2.0, ng=7)
+    sinks = drawing.device("nmos", 17.36, 0.0, 4.0, 2.0, ng=4)
+    hysteresis_b = drawing.device("nmos", 0.0, VBN_TOP, 7.0, 2.0, ng=7, flip=True)
+    fingers = hysteresis_a["fingers"] + sinks["fingers"]
+    bus_y = drawing.gate_bar(fingers + hysteresis_b["fingers"], 1.0)
+    drawing.label("metal1", fingers[0][0] + 1.0, bus_y, "VBN")
+
+    # VSS rails below and above, joined at the left
+    right = 27.5
+    drawing.rect("metal1", -0.6, -0.50, right, -0.24)
+    drawing.rect("metal1", -0.6, VBN_TOP + 0.24, right, VBN_TOP + 0.50)
+    drawing.rect("metal1", -0.6, -0.50, -0.35, VBN_TOP + 0.50)
+    drawing.label("metal1", -0.47, 1.3, "VSS")
+    drawing.strip(hysteresis_a["strips"][0], -0.50, 0.0)
+    drawing.strip(hysteresis_b["strips"][0], VBN_TOP, VBN_TOP + 0.50)
+    for x in (sinks["strips"][1], sinks["strips"][3]):
+        drawing.strip(x, -0.50, 0.0)
+
+    # hysteresis stacks meet at their top ends, and rise on Metal3 to the switch
+    source_x = hysteresis_a["strips"][-1]
+    drawing.via1(source_x, 0.5)
+    drawing.via_stack(source_x, VBN_TOP - 0.5)
+    drawing.wire("metal2", source_x, 0.5, source_x, VBN_TOP - 0.5)
+    nets["hysteresis_source"] = (source_x, VBN_TOP - 0.5)
+
+    # sinks, ABBA: ITRIM_P on the outer drains, ITRIM_N in the middle
+    p_left, p_right = sinks["strips"][0], sinks["strips"][4]
+    n_x = sinks["strips"][2]
+    drawing.via1(p_left, 0.21)
+    drawing.via1(p_right, 0.21)
+    drawing.wire("metal2", p_left, 0.21, p_right, 0.21)
+    drawing.via_stack(n_x, 0.80)
+    nets["ITRIM_N"] = (n_x, 0.80)
+    nets["sinks"] = sinks
+    return right
+
+
+def draw_folded_cascodes(drawing, nets):
+    """XMN4 on ITRIM_P and XMN3 on ITRIM_N, their sources on the two Metal3 lines from the sinks,
+    and the hysteresis switch XMN6."""
+    p_x, n_x = 20.51, nets["ITRIM_N"][0]
+    cmp_cascode = drawing.device("nmos", p_x - 0.15, NMOS_Y, 1.0, 0.5)
+    mirror_cascode = drawing.device("nmos", n_x - 0.15, NMOS_Y, 1.0, 0.5)
+    drawing.gate_bar(cmp_cascode["fingers"] + mirror_cascode["fingers"], NMOS_Y + 1.0)
+    drawing.label("metal1", cmp_cascode["fingers"][0][1], NMOS_Y + 1.33, "VCN")
+
+    # ITRIM_P and ITRIM_N on Metal3 from the sinks up to the input pair
+    drawing.via2(p_x, 0.21)
+    drawing.via_stack(p_x, NMOS_Y + 0.21)
+    drawing.via_stack(n_x, NMOS_Y + 0.21)
+    nets["ITRIM_P"] = (p_x, 0.21)
+
+    # cmp leaves to the left on Metal2 above the sources, mirror below the row
+    cmp_x = cmp_cascode["strips"][1]
+    drawing.via1(cmp_x, NMOS_Y + 0.80)
+    nets["cmp_line"] = (cmp_x, NMOS_Y + 0.80)
+    mirror_x = mirror_cascode["strips"][1]
+    drawing.strip(mirror_x, NMOS_Y - 1.155, NMOS_Y)
+    drawing.via1(mirror_x, NMOS_Y - 1.0)
+    nets["mirror_line"] = (mirror_x, NMOS_Y - 1.0)
+
+    # hysteresis switch: source down to its Metal3 line, drain along Metal2 to ITRIM_P
+    source_x = nets["hysteresis_source"][0]
+    switch = drawing.device("nmos", source_x - 0.15, NMOS_Y, 0.3, 0.13)
+    drain_x = switch["strips"][1]
+    drawing.strip(source_x, NMOS_Y - 0.6, NMOS_Y + 0.3)
+    drawing.via_stack(source_x, NMOS_Y - 0.45)
+    drawing.wire("metal3", source_x, nets["hysteresis_source"][1], source_x, NMOS_Y - 0.45)
+    drawing.via1(drain_x, NMOS_Y + 0.15)
+    drawing.wire("metal2", drain_x, NMOS_Y + 0.15, p_x, NMOS_Y + 0.15)
+    gate_x, gate_y = drawing.gate_contact(switch["fingers"][0], NMOS_Y + 0.3)
+    # fire comes in on Metal1 from the left, clear of the drain via
+    nets["fire_pad"] = (gate_x, gate_y)
+
+
+def draw_input_pair(drawing, nets):
+    """ABBA pair with a dummy at each end in its own well on tail, and its tail device XMP0."""
+    p_x, n_x = nets["ITRIM_P"][0], nets["ITRIM_N"][0]
+    pair_x = n_x - 0.15 - 2 * 0.88
+    pair = drawing.device("pmos", pair_x, PMOS_Y, 8.0, 0.5, ng=4)
+    dummies = [drawing.device("pmos", pair_x - 1.48, PMOS_Y, 2.0, 0.5),
+               drawing.device("pmos", pair_x + 4.12, PMOS_Y, 2.0, 0.5)]
+    strips = pair["strips"]
+    assert abs(strips[0] - p_x) < 1e-6 and abs(strips[2] - n_x) < 1e-6
+    top = PMOS_Y + 2.0
+
+    # gates: CSAOUT on the outer fingers from above, VTH on the inner ones from below
+    outer = [pair["fingers"][0], pair["fingers"][3]]
+    inner = [pair["fingers"][1], pair["fingers"][2]]
+    pads = [drawing.gate_contact(finger, top) for finger in outer]
+    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, pads[1][0] + 0.18, top + 0.46)
+    drawing.label("metal1", (pads[0][0] + pads[1][0]) / 2, pads[0][1], "CSAOUT")
+    pads = [drawing.gate_contact(finger, PMOS_Y, up=False) for finger in inner]
+    drawing.rect("metal1", pads[0][0] - 0.18, PMOS_Y - 0.46, pads[1][0] + 0.18, PMOS_Y - 0.20)
+    drawing.label("metal1", (pads[0][0] + pads[1][0]) / 2, pads[0][1], "VTH")
+
+    # dummies: gate, source and drain all on tail
+    tail_strips = [strips[1], strips[3]]
+    for dummy in dummies:
+        first, second = dummy["strips"]
+        drawing.gate_contact(dummy["fingers"][0], PMOS_Y, up=False)
+        drawing.rect("metal1", first - 0.08, PMOS_Y - 0.46, second + 0.08, PMOS_Y - 0.20)
+        drawing.strip(first, PMOS_Y - 0.46, PMOS_Y)
+        drawing.strip(second, PMOS_Y - 0.46, PMOS_Y)
+        tail_strips += [first, second]
+
+    # tail device XMP0: two VBP fingers, VDD strips down to the rail
+    tail = drawing.device("pmos", 12.4, PMOS_Y, 4.0, 2.0, ng=2)
+    vdd_left, tail_x, vdd_right = tail["strips"]
+    pads = [drawing.gate_contact(finger, top) for finger in tail["fingers"]]
+    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, pads[1][0] + 0.18, top + 0.46)
+    drawing.label("metal1", pads[0][0], pads[0][1], "VBP")
+    for x in (vdd_left, vdd_right):
+        drawing.strip(x, nets["vdd_rail"][0], PMOS_Y)
+
+    # straps: tail low, ITRIM_P in the middle, ITRIM_N high
+    tail_y = PMOS_Y + 0.35
+    for x in tail_strips + [tail_x]:
+        drawing.via1(x, tail_y)
+    drawing.wire("metal2", tail_x, tail_y, max(tail_strips), tail_y)
+    drawing.via_stack(p_x, PMOS_Y + 1.0)
+    drawing.via1(strips[4], PMOS_Y + 1.0)
+    drawing.wire("metal2", p_x, PMOS_Y + 1.0, strips[4], PMOS_Y + 1.0)
+    drawing.via_stack(n_x, PMOS_Y + 1.65)
+    drawing.wire("metal3", p_x, nets["ITRIM_P"][1], p_x, PMOS_Y + 1.0)
+    drawing.wire("metal3", n_x, nets["ITRIM_N"][1], n_x, PMOS_Y + 1.65)
+    drawing.label("metal3", p_x, 3.6, "ITRIM_P")
+    drawing.label("metal3", n_x, 3.6, "ITRIM_N")
+
+    # well on tail, tied above the pair at its left
+    left = pair_x - 1.48 - 0.31
+    right = pair_x + 4.12 + 1.18 + 0.31
+    tap_x, tap_y = drawing.tap("ntap1", left + 0.62, top + 0.8)
+    drawing.rect("nwell", left, PMOS_Y - 0.31, right, tap_y + 0.84)
+    drawing.via_stack(tap_x, tap_y)
+    drawing.via2(tap_x, tail_y)
+    drawing.wire("metal3", tap_x, tail_y, tap_x, tap_y)
+
+
+def draw_mirror(drawing, nets):
+    """PMOS mirror XMP3/XMP4 as ABBA fingers and its cascodes XMP5/XMP6 in the columns above."""
+    mirror = drawing.device("pmos", MIRROR_X, MIRROR_Y, 4.0, 1.0, ng=4)
+    source_a, vdd_a, source_b, vdd_b, source_a2 = mirror["strips"]
+    # cascode fingers A B B A, each over its own mirror finger, strips placed so that the
+    # sources meet the mirror's drains across the gap
+    cascodes = [drawing.device("pmos", MIRROR_X + x, CASCODE_Y, 1.0, 0.5) for x in (0.0, 1.48, 2.96, 4.44)]
+    columns = [cascode["strips"] for cascode in cascodes]
+    gap = (MIRROR_Y + 1.0, CASCODE_Y)
+    drawing.rect("metal1", source_a - 0.08, gap[0], source_a + 0.08, gap[1])
+    drawing.rect("metal1", columns[3][1] - 0.08, gap[0], source_a2 + 0.08, gap[1])
+    drawing.rect("metal1", columns[1][1] - 0.08, gap[0], columns[2][0] + 0.08, gap[1])
+    assert abs(columns[0][0] - source_a) < 1e-6
+    # the two A drains of the mirror are one node
+    strap_y = MIRROR_Y + 0.6
+    drawing.via1(source_a, strap_y)
+    drawing.via1(source_a2, strap_y)
+    drawing.wire("metal2", source_a, strap_y, source_a2, strap_y)
+
+    # mirror gates on one bar below, contacted between the B fingers; VDD strips cross it
+    gate_y = MIRROR_Y - 0.34
+    drawing.rect("poly", mirror["fingers"][0][0], MIRROR_Y - 0.52, mirror["fingers"][3][1], MIRROR_Y - 0.16)
+    drawing.rect("cont", source_b - 0.08, gate_y - 0.08, source_b + 0.08, gate_y + 0.08)
+    drawing.via_stack(source_b, gate_y)
+    rail = nets["vdd_rail"]
+    for x in (vdd_a, vdd_b):
+        drawing.strip(x, rail[0], MIRROR_Y)
+
+    # cascode gates on one bar above
+    fingers = [cascode["fingers"][0] for cascode in cascodes]
+    bus_y = drawing.gate_bar(fingers, CASCODE_Y + 1.0)
+    drawing.label("metal1", fingers[0][1], bus_y, "VCP")
+
+    # drains: mirror (A) low, cmp (B) high, each dropping on Metal3
+    mirror_y = CASCODE_Y + 0.21
+    cmp_y = CASCODE_Y + 0.80
+    drawing.via1(columns[0][1], mirror_y)
+    drawing.via1(columns[3][0], mirror_y)
+    drawing.wire("metal2", columns[0][1], mirror_y, columns[3][0], mirror_y)
+    drawing.via1(columns[1][0], cmp_y)
+    drawing.via1(columns[2][1], cmp_y)
+    drawing.wire("metal2", columns[1][0], cmp_y, columns[2][1], cmp_y)
+    drawing.via2(source_b, mirror_y)
+    mirror_line = nets["mirror_line"]
+    drawing.via2(source_b, mirror_line[1])
+    drawing.wire("metal3", source_b, mirror_y, source_b, mirror_line[1])
+    drawing.wire("metal2", source_b, mirror_line[1], mirror_line[0], mirror_line[1])
+    cmp_x = columns[2][1]
+    cmp_line = nets["cmp_line"]
+    drawing.via2(cmp_x, cmp_y)
+    drawing.via2(cmp_x, cmp_line[1])
+    drawing.wire("metal3", cmp_x, cmp_y, cmp_x, cmp_line[1])
+    drawing.wire("metal2", cmp_x, cmp_line[1], cmp_line[0], cmp_line[1])
+    nets["cmp"] = (cmp_x, cmp_line[1])
+
+    # VDD well over the mirror and the tail device, tied at the top
+    tap_x, tap_y = drawing.tap("ntap1", 12.6, CASCODE_Y + 1.0)
+    drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y - 0.31, 17.77, tap_y + 0.84)
+    drawing.via_stack(tap_x, tap_y)
+    drawing.via_stack(tap_x, sum(rail) / 2)
+    drawing.wire("metal3", tap_x, tap_y, tap_x, sum(rail) / 2)
+
+
+def draw_discriminator(path):
+    drawing = Drawing("discriminator")
+    nets = {"vdd_rail": (6.40, 6.66)}
+    right = draw_vbn_array(drawing, nets)
+    draw_folded_cascodes(drawing, nets)
+    draw_input_pair(drawing, nets)
+    draw_mirror(drawing, nets)
+    drawing.rect("metal1", MIRROR_X - 0.4, nets["vdd_rail"][0], 17.5, nets["vdd_rail"][1])
+    drawing.label("metal1", MIRROR_X, sum(nets["vdd_rail"]) / 2, "VDD")
+
+    # substrate ties at both ends of the NMOS rows
+    tap_x, tap_y = drawing.tap("ptap1", -2.4, 0.7)
+    drawing.rect("metal1", tap_x - 0.3, tap_y - 0.3, -0.35, tap_y + 0.3)
+    tap_x, tap_y = drawing.tap("ptap1", 24.6, NMOS_Y)
+    drawing.rect("metal1", tap_x - 0.15, VBN_TOP + 0.24, tap_x + 0.15, tap_y)
+    drawing.write(path)
+    return drawing
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("cells", nargs="*", default=["trim_dac"])
     args = parser.parse_args(argv[1:])
     for cell in args.cells:
-        drawing = {"trim_dac": draw_trim_dac}[cell](os.path.join(args.out, f"{cell}.gds"))
+        draw = {"trim_dac": draw_trim_dac, "discriminator": draw_discriminator}[cell]
+        drawing = draw(os.path.join(args.out, f"{cell}.gds"))
         box = drawing.top.dbbox()
         print(f"{cell}: {box.width():.2f} x {box.height():.2f} um")
     return 0
