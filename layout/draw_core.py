@@ -486,11 +486,11 @@ def draw_input_pair(drawing, nets):
     outer = [pair["fingers"][0], pair["fingers"][3]]
     inner = [pair["fingers"][1], pair["fingers"][2]]
     pads = [drawing.gate_contact(finger, top) for finger in outer]
-    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, pads[1][0] + 0.18, top + 0.46)
-    drawing.label("metal1", (pads[0][0] + pads[1][0]) / 2, pads[0][1], "CSAOUT")
+    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, pads[-1][0] + 0.18, top + 0.46)
+    drawing.label("metal1", pads[0][0], pads[0][1], "CSAOUT")
     pads = [drawing.gate_contact(finger, PMOS_Y, up=False) for finger in inner]
-    drawing.rect("metal1", pads[0][0] - 0.18, PMOS_Y - 0.46, pads[1][0] + 0.18, PMOS_Y - 0.20)
-    drawing.label("metal1", (pads[0][0] + pads[1][0]) / 2, pads[0][1], "VTH")
+    drawing.rect("metal1", pads[0][0] - 0.18, PMOS_Y - 0.46, pads[-1][0] + 0.18, PMOS_Y - 0.20)
+    drawing.label("metal1", pads[0][0], pads[0][1], "VTH")
 
     # dummies: gate, source and drain all on tail
     tail_strips = [strips[1], strips[3]]
