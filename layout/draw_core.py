@@ -429,7 +429,12 @@ def draw_vbn_array(drawing, nets):
     drawing.wire("metal2", p_left, 0.21, p_right, 0.21)
     drawing.via_stack(n_x, 0.80)
     nets["ITRIM_N"] = (n_x, 0.80)
-    nets["sinks"] = sinks
+
+    # the comparator's own VBN stack fills the second row over the sinks, drive_low at its right
+    stack = drawing.device("nmos", 17.36, VBN_TOP, 4.0, 2.0, ng=4, flip=True)
+    drawing.strip(stack["strips"][0], VBN_TOP, VBN_TOP + 0.50)
+    drawing.via_stack(stack["strips"][4], VBN_TOP - 0.5)
+    nets["drive_low"] = (stack["strips"][4], VBN_TOP - 0.5)
     return right
 
 
@@ -467,8 +472,12 @@ def draw_folded_cascodes(drawing, nets):
     drawing.via1(drain_x, NMOS_Y + 0.15)
     drawing.wire("metal2", drain_x, NMOS_Y + 0.15, p_x, NMOS_Y + 0.15)
     gate_x, gate_y = drawing.gate_contact(switch["fingers"][0], NMOS_Y + 0.3)
-    # fire comes in on Metal1 from the left, clear of the drain via
-    nets["fire_pad"] = (gate_x, gate_y)
+    # fire leaves on Metal1 to a via stack to the right, above the cmp line
+    fire = (20.51 - 2.9, NMOS_Y + 1.3)
+    drawing.rect("metal1", gate_x - 0.18, gate_y - 0.13, fire[0] + 0.08, gate_y + 0.13)
+    drawing.rect("metal1", fire[0] - 0.08, gate_y - 0.13, fire[0] + 0.08, fire[1])
+    drawing.via_stack(*fire)
+    nets["fire"] = fire
 
 
 def draw_input_pair(drawing, nets):
@@ -588,14 +597,231 @@ def draw_mirror(drawing, nets):
     drawing.via2(cmp_x, cmp_line[1])
     drawing.wire("metal3", cmp_x, cmp_y, cmp_x, cmp_line[1])
     drawing.wire("metal2", cmp_x, cmp_line[1], cmp_line[0], cmp_line[1])
-    nets["cmp"] = (cmp_x, cmp_line[1])
+    nets["cmp_top"] = (cmp_x, cmp_y)
 
     # VDD well over the mirror and the tail device, tied at the top
     tap_x, tap_y = drawing.tap("ntap1", 12.6, CASCODE_Y + 1.0)
     drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y - 0.31, 17.77, tap_y + 0.84)
+    nets["vdd_tap"] = (tap_x, tap_y)
     drawing.via_stack(tap_x, tap_y)
     drawing.via_stack(tap_x, sum(rail) / 2)
     drawing.wire("metal3", tap_x, tap_y, tap_x, sum(rail) / 2)
+
+
+# comparator band
+# The comparator's small devices sit in one band above the OTA: PMOS on a row facing NMOS across
+# a channel of gate lines, with a channel of drain lines on the outer side of each row. Lines are
+# Metal2 and are given by hand, several nets to a line where they do not overlap. Nets leave a
+# channel on Metal3, from a line or straight from a strip.
+TRACK = 0.6
+
+
+class Band:
+    """Two facing rows of small devices and their channels, drawn from a placement table."""
+
+    def __init__(self, drawing, left, base, channels):
+        self.drawing = drawing
+        self.left = left
+        self.channels = channels
+        self.track_y = {}
+        self.points = {}
+        self.direct = {}
+        self.vdd_rail = (base, base + 0.26)
+        self.p_row = self.lay_tracks("p", base + 0.76, -1) + 0.1
+
+    def lay_tracks(self, channel, first, order):
+        """Places the channel's lines from first outwards; returns the y just past the last."""
+        tracks = self.channels[channel]
+        if order < 0:
+            tracks = list(reversed(tracks))
+        y = first
+        for nets in tracks:
+            for net in nets:
+                self.track_y[(channel, net)] = y
+            y += TRACK
+        return y
+
+    def connect(self, channel, net, x, y_direct, edge):
+        """Runs a strip or riser at x from edge to the net's line, or puts a via stack at y_direct."""
+        key = (channel, net)
+        if key not in self.track_y:
+            self.drawing.via_stack(x, y_direct)
+            self.direct.setdefault(net, []).append((x, y_direct))
+            return
+        y = self.track_y[key]
+        self.points.setdefault(key, []).append(x)
+        self.drawing.rect("metal1", x - 0.08, min(edge, y), x + 0.08, max(edge, y))
+        self.drawing.via1(x, y)
+
+    def place_pmos(self, devices):
+        """Rows of (w, l, ng, strip nets, gate net, gap) or ("tap", net, gap); gates face up."""
+        x = self.left
+        placed = []
+        top = self.p_row + 0.3
+        for item in devices:
+            x += item[-1]
+            if item[0] == "tap":
+                tap_x, tap_y = self.drawing.tap("ntap1", x, self.p_row)
+                placed.append(("tap", tap_x, item[1]))
+                x += 1.2
+                top = max(top, self.p_row + 1.2)
+                continue
+            w, l, ng, strips, gate, _ = item
+            device = self.drawing.device("pmos", x, self.p_row, w * ng, l, ng=ng)
+            placed.append((device, strips, gate))
+            x = device["strips"][-1] + 0.15
+            top = max(top, self.p_row + max(w, 0.3))
+        self.p_right = x
+        self.p_top = top
+        self.n_row = self.lay_tracks("g", top + 0.91, 1) + 0.2
+        for entry in placed:
+            if entry[0] == "tap":
+                _, tap_x, net = entry
+                self.strip_out("p", tap_x, self.p_row + 0.6, self.p_row + 0.6, net)
+                continue
+            device, strips, gate = entry
+            height = max(device["active"][1] - device["active"][0], 0.3)
+            for strip_x, net in zip(device["strips"], strips):
+                # run 0.1 um into the device, since the strips of a narrow finger start 0.02 um in
+                self.strip_out("p", strip_x, self.p_row + 0.1, self.p_row + height / 2, net)
+            self.gate(device, self.p_row + height, gate, True)
+        return placed
+
+    def place_nmos(self, devices, height):
+        """Like place_pmos, hanging from a top edge height above the row's lowest point."""
+        self.n_top = self.n_row + height
+        end = self.lay_tracks("n", self.n_top + 0.5, 1)
+        self.vss_rail = (end - 0.1, end + 0.16)
+        x = self.left
+        placed = []
+        for item in devices:
+            x += item[-1]
+            if item[0] == "tap":
+                tap_x, tap_y = self.drawing.tap("ptap1", x, self.n_top - 1.2)
+                self.strip_out("n", tap_x, tap_y, tap_y, "VSS")
+                x += 1.2
+                continue
+            w, l, ng, strips, gate, _ = item
+            bottom = self.n_top - max(w, 0.3)
+            device = self.drawing.device("nmos", x, bottom, w * ng, l, ng=ng)
+            placed.append(device)
+            x = device["strips"][-1] + 0.15
+            for strip_x, net in zip(device["strips"], strips):
+                self.strip_out("n", strip_x, self.n_top - 0.1, (bottom + self.n_top) / 2, net)
+            self.gate(device, bottom, gate, False)
+        self.n_right = x
+        return placed
+
+    def strip_out(self, channel, x, edge, middle, net):
+        """A source or drain strip out to its rail, to its line in the outer channel, or a via stack."""
+        if net is None:
+            return
+        rail_net, rail = ("VDD", self.vdd_rail) if channel == "p" else ("VSS", self.vss_rail)
+        if net == rail_net:
+            self.drawing.strip(x, rail[0] if channel == "p" else rail[1], edge)
+            return
+        self.connect(channel, net, x, middle, edge)
+
+    def gate(self, device, edge, net, up):
+        """Gate contact (one bar when there are several fingers) and a Metal1 riser to its line."""
+        fingers = device["fingers"]
+        if len(fingers) > 1:
+            bus_y = self.drawing.gate_bar(fingers, edge, up=up)
+            x = (fingers[0][0] + fingers[0][1]) / 2
+        else:
+            x, bus_y = self.drawing.gate_contact(fingers[0], edge, up=up)
+        self.connect("g", net, x, None, bus_y)
+
+    def link(self, net, x, reach=(), channels="pgn"):
+        """A Metal3 line at x through the net's lines in the channels given, its via stacks at x
+        and the points y given."""
+        ys = list(reach)
+        for (channel, name), y in self.track_y.items():
+            if name == net and channel in channels and (channel, name) in self.points:
+                self.points[(channel, name)].append(x)
+                self.drawing.via2(x, y)
+                ys.append(y)
+        ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) < 1e-6]
+        self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.38)
+
+    def finish(self):
+        spans = {}
+        for (channel, net), xs in self.points.items():
+            y = self.track_y[(channel, net)]
+            spans.setdefault((channel, y), []).append((min(xs), max(xs), net))
+            # lines as wide as the via pads, so that close vias leave no notch
+            if max(xs) - min(xs) > 1e-6:
+                self.drawing.wire("metal2", min(xs), y, max(xs), y, 0.38)
+        for (channel, y), items in spans.items():
+            items.sort()
+            for (_, end, net), (start, _, other) in zip(items, items[1:]):
+                assert start - end >= 0.6, f"{net} and {other} overlap on a line at y={y:.2f}"
+        right = max(self.p_right, self.n_right) + 0.3
+        self.drawing.rect("metal1", self.left - 0.6, self.vdd_rail[0], right, self.vdd_rail[1])
+        self.drawing.rect("metal1", self.left - 0.6, self.vss_rail[0], right, self.vss_rail[1])
+        return right
+
+
+BAND_BASE = 11.8
+
+
+def draw_comparator(drawing, nets):
+    """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA."""
+    band = Band(drawing, 0.0, BAND_BASE, {
+        "p": [["FB_OUT", "middle", "follower_p"], ["drive_low"]],
+        "g": [["middle", "drive_low", "follower_n", "decision"], ["cmp", "follower_p", "DISC"],
+              ["FB_IN"]],
+        "n": []})
+    band.place_pmos([
+        (0.15, 1.0, 1, ["VDD", "FB_OUT"], "cmp", 0.0),  # XMP7A
+        (0.15, 1.0, 1, ["FB_OUT", "VDD"], "cmp", 0.3),  # XMP7B
+        (0.15, 1.0, 1, ["VDD", "middle"], "middle", 0.3),  # XMP8
+        (1.0, 0.5, 3, ["middle", "drive_low", "middle", "drive_low"], "drive_low", 0.3),  # XMP9A-C
+        (1.0, 0.5, 2, ["follower_p", "cmp", "follower_p"], "drive_low", 0.3),  # XMP10A/B
+        (0.5, 0.5, 3, ["follower_n", "VDD", "decision", "VDD"], "follower_n", 0.3),  # XMP11, XMP12A/B
+        (0.3, 0.13, 1, ["VDD", "DISC"], "decision", 1.18),  # XMP14
+        (0.6, 0.13, 1, ["VDD", "fire"], "DISC", 0.3),  # XMP15
+    ])
+    band.place_nmos([
+        ("tap", "VSS", 3.9),
+        (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", 0.42),  # XMN7
+        (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", 3.54),  # XMN9
+        (0.5, 0.5, 3, ["VSS", "decision", "VSS", "follower_p"], "follower_p", 1.18),  # XMN12A/B, XMN11
+        (0.5, 0.13, 1, ["VSS", "DISC"], "decision", 0.3),  # XMN14
+        (0.3, 0.13, 1, ["VSS", "fire"], "DISC", 0.3),  # XMN15
+        ("tap", "VSS", 0.4),
+    ], 1.0)
+
+    # links between the channels, each at a strip of its net
+    band.link("middle", 5.67)
+    band.link("FB_IN", 6.55)
+    band.link("drive_low", 8.91)
+    band.link("follower_n", 11.27)
+    band.link("follower_n", 11.87)
+    band.link("decision", 13.63)
+    band.link("follower_p", 15.39)
+    band.link("DISC", 16.50)
+    # cmp comes up from the cascode's drain, stepping over to the follower's source
+    cmp_x, cmp_y = nets["cmp_top"]
+    step_y = BAND_BASE - 0.3
+    drawing.via2(cmp_x, step_y)
+    drawing.wire("metal3", cmp_x, cmp_y, cmp_x, step_y)
+    drawing.via2(10.39, step_y)
+    drawing.wire("metal2", cmp_x, step_y, 10.39, step_y)
+    band.link("cmp", 10.39, [step_y])
+    # fire down to the hysteresis switch, drive_low down to its sink stack
+    band.link("fire", 17.61, [nets["fire"][1]])
+    band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels=("p",))
+    right = band.finish()
+
+    drawing.label("metal2", 1.89, band.track_y[("p", "FB_OUT")], "FB_OUT")
+    drawing.label("metal2", 8.0, band.track_y[("g", "FB_IN")], "FB_IN")
+    drawing.label("metal2", 17.0, band.track_y[("g", "DISC")], "DISC")
+
+    # one VDD well with the mirror's, tied by its tap
+    drawing.rect("nwell", -0.31, band.p_row - 0.31, right - 0.3 + 0.31, band.p_top + 0.31)
+    drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y, 17.77, band.p_row)
+    return band
 
 
 def draw_discriminator(path):
@@ -605,7 +831,15 @@ def draw_discriminator(path):
     draw_folded_cascodes(drawing, nets)
     draw_input_pair(drawing, nets)
     draw_mirror(drawing, nets)
+    band = draw_comparator(drawing, nets)
     drawing.rect("metal1", MIRROR_X - 0.4, nets["vdd_rail"][0], 17.5, nets["vdd_rail"][1])
+    # the band's rails: VDD from the mirror well's tap, VSS down the left edge on Metal3
+    drawing.rect("metal1", nets["vdd_tap"][0] - 0.15, nets["vdd_tap"][1], nets["vdd_tap"][0] + 0.15,
+                 band.vdd_rail[1])
+    vss_top = sum(band.vss_rail) / 2
+    drawing.via_stack(-0.475, 2.0)
+    drawing.via_stack(-0.475, vss_top)
+    drawing.wire("metal3", -0.475, 2.0, -0.475, vss_top)
     drawing.label("metal1", MIRROR_X, sum(nets["vdd_rail"]) / 2, "VDD")
 
     # substrate ties at both ends of the NMOS rows
