@@ -842,9 +842,9 @@ def draw_discriminator(path):
     drawing.wire("metal3", -0.475, 2.0, -0.475, vss_top)
     drawing.label("metal1", MIRROR_X, sum(nets["vdd_rail"]) / 2, "VDD")
 
-    # substrate ties at both ends of the NMOS rows
-    tap_x, tap_y = drawing.tap("ptap1", -2.4, 0.7)
-    drawing.rect("metal1", tap_x - 0.3, tap_y - 0.3, -0.35, tap_y + 0.3)
+    # substrate ties over both ends of the VBN rows
+    tap_x, tap_y = drawing.tap("ptap1", 0.3, NMOS_Y)
+    drawing.rect("metal1", tap_x - 0.15, VBN_TOP + 0.24, tap_x + 0.15, tap_y)
     tap_x, tap_y = drawing.tap("ptap1", 24.6, NMOS_Y)
     drawing.rect("metal1", tap_x - 0.15, VBN_TOP + 0.24, tap_x + 0.15, tap_y)
     drawing.write(path)
