@@ -654,25 +654,34 @@ class Band:
         self.drawing.via1(x, y)
 
     def place_pmos(self, devices):
-        """Rows of (w, l, ng, strip nets, gate net, gap) or ("tap", net, gap); gates face up."""
+        """Rows of (w, l, ng, strip nets, gate net, gap), ("tap", net, gap) or ("well", net, gap),
+        which starts the next NWell; gates face up."""
         x = self.left
         placed = []
+        self.wells = []
         top = self.p_row + 0.3
         for item in devices:
             x += item[-1]
+            if item[0] == "well":
+                self.wells.append([item[1], x, x])
+                continue
             if item[0] == "tap":
                 tap_x, tap_y = self.drawing.tap("ntap1", x, self.p_row)
                 placed.append(("tap", tap_x, item[1]))
                 x += 1.2
                 top = max(top, self.p_row + 1.2)
+                self.wells[-1][2] = x
                 continue
             w, l, ng, strips, gate, _ = item
             device = self.drawing.device("pmos", x, self.p_row, w * ng, l, ng=ng)
             placed.append((device, strips, gate))
             x = device["strips"][-1] + 0.15
             top = max(top, self.p_row + max(w, 0.3))
+            self.wells[-1][2] = x
         self.p_right = x
         self.p_top = top
+        for net, left, right in self.wells:
+            self.drawing.rect("nwell", left - 0.31, self.p_row - 0.31, right + 0.31, top + 0.31)
         self.n_row = self.lay_tracks("g", top + 0.91, 1) + 0.2
         for entry in placed:
             if entry[0] == "tap":
@@ -773,6 +782,7 @@ def draw_comparator(drawing, nets):
               ["FB_IN"]],
         "n": []})
     band.place_pmos([
+        ("well", "VDD", 0.0),
         (0.15, 1.0, 1, ["VDD", "FB_OUT"], "cmp", 0.0),  # XMP7A
         (0.15, 1.0, 1, ["FB_OUT", "VDD"], "cmp", 0.3),  # XMP7B
         (0.15, 1.0, 1, ["VDD", "middle"], "middle", 0.3),  # XMP8
@@ -818,8 +828,7 @@ def draw_comparator(drawing, nets):
     drawing.label("metal2", 8.0, band.track_y[("g", "FB_IN")], "FB_IN")
     drawing.label("metal2", 17.0, band.track_y[("g", "DISC")], "DISC")
 
-    # one VDD well with the mirror's, tied by its tap
-    drawing.rect("nwell", -0.31, band.p_row - 0.31, right - 0.3 + 0.31, band.p_top + 0.31)
+    # the band's VDD well joins the mirror's, tied by its tap
     drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y, 17.77, band.p_row)
     return band
 
