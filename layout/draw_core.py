@@ -472,11 +472,11 @@ def draw_folded_cascodes(drawing, nets):
     drawing.via1(drain_x, NMOS_Y + 0.15)
     drawing.wire("metal2", drain_x, NMOS_Y + 0.15, p_x, NMOS_Y + 0.15)
     gate_x, gate_y = drawing.gate_contact(switch["fingers"][0], NMOS_Y + 0.3)
-    # fire leaves on Metal1 to a via stack to the right, above the cmp line
-    fire = (20.51 - 2.9, NMOS_Y + 1.3)
-    drawing.rect("metal1", gate_x - 0.18, gate_y - 0.13, fire[0] + 0.08, gate_y + 0.13)
-    drawing.rect("metal1", fire[0] - 0.08, gate_y - 0.13, fire[0] + 0.08, fire[1])
-    drawing.via_stack(*fire)
+    # fire comes in on Metal2 from the left, below the cmp line, and steps onto the pad on Metal1
+    fire = (source_x - 0.91, NMOS_Y + 0.2)
+    drawing.rect("metal1", fire[0] - 0.08, gate_y - 0.13, gate_x + 0.18, gate_y + 0.13)
+    drawing.rect("metal1", fire[0] - 0.155, fire[1], fire[0] + 0.155, gate_y + 0.13)
+    drawing.via1(*fire)
     nets["fire"] = fire
 
 
@@ -603,9 +603,10 @@ def draw_mirror(drawing, nets):
     tap_x, tap_y = drawing.tap("ntap1", 12.6, CASCODE_Y + 1.0)
     drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y - 0.31, 17.77, tap_y + 0.84)
     nets["vdd_tap"] = (tap_x, tap_y)
-    drawing.via_stack(tap_x, tap_y)
+    # the via sits low on the tap, clear of the VBP line above
+    drawing.via_stack(tap_x, tap_y - 0.4)
     drawing.via_stack(tap_x, sum(rail) / 2)
-    drawing.wire("metal3", tap_x, tap_y, tap_x, sum(rail) / 2)
+    drawing.wire("metal3", tap_x, tap_y - 0.4, tap_x, sum(rail) / 2)
 
 
 # comparator band
@@ -750,7 +751,8 @@ class Band:
                 self.points[(channel, name)].append(x)
                 self.drawing.via2(x, y)
                 ys.append(y)
-        ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) < 1e-6]
+        # a via stack up to 0.05 um off the line still lands on it
+        ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) <= 0.05]
         self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.38)
 
     def finish(self):
@@ -774,62 +776,98 @@ class Band:
 BAND_BASE = 11.8
 
 
+def draw_starve_source(drawing, nets):
+    """The loop amplifier's two VBP units (XMPS1, XMPS2) in the VDD well left of the mirror."""
+    stack = drawing.device("pmos", 0.0, PMOS_Y, 4.0, 2.0, ng=2)
+    vdd_x, _, source_x = stack["strips"]
+    drawing.strip(vdd_x, nets["vdd_rail"][0], PMOS_Y)
+    drawing.via_stack(source_x, PMOS_Y + 1.0)
+    nets["inverter_p"] = (source_x, PMOS_Y + 1.0)
+    bus_y = drawing.gate_bar(stack["fingers"], PMOS_Y + 2.0)
+    # VBP over the mirror to the tail's gate line, above the mirror's VDD tap
+    vbp_y = 11.0
+    tail_gate = (14.5, bus_y)
+    for x, y in ((3.2, bus_y), tail_gate):
+        drawing.via_stack(x, y)
+        drawing.via2(x, vbp_y)
+        drawing.wire("metal3", x, y, x, vbp_y)
+    drawing.wire("metal2", 3.2, vbp_y, tail_gate[0], vbp_y)
+
+
 def draw_comparator(drawing, nets):
     """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA."""
     band = Band(drawing, 0.0, BAND_BASE, {
-        "p": [["FB_OUT", "middle", "follower_p"], ["drive_low"]],
-        "g": [["middle", "drive_low", "follower_n", "decision"], ["cmp", "follower_p", "DISC"],
-              ["FB_IN"]],
-        "n": []})
+        "p": [["inverter_p", "middle"], ["cmp", "drive_low"], ["follower_p"]],
+        "g": [["fire", "decision", "cmp", "drive_low"], ["decided", "follower_n"], ["follower_p"],
+              ["FB_IN", "VBN"]],
+        "n": [["inverter_n"]]})
     band.place_pmos([
         ("well", "VDD", 0.0),
-        (0.15, 1.0, 1, ["VDD", "FB_OUT"], "cmp", 0.0),  # XMP7A
-        (0.15, 1.0, 1, ["FB_OUT", "VDD"], "cmp", 0.3),  # XMP7B
-        (0.15, 1.0, 1, ["VDD", "middle"], "middle", 0.3),  # XMP8
-        (1.0, 0.5, 3, ["middle", "drive_low", "middle", "drive_low"], "drive_low", 0.3),  # XMP9A-C
-        (1.0, 0.5, 2, ["follower_p", "cmp", "follower_p"], "drive_low", 0.3),  # XMP10A/B
-        (0.5, 0.5, 3, ["follower_n", "VDD", "decision", "VDD"], "follower_n", 0.3),  # XMP11, XMP12A/B
-        (0.3, 0.13, 1, ["VDD", "DISC"], "decision", 1.18),  # XMP14
-        (0.6, 0.13, 1, ["VDD", "fire"], "DISC", 0.3),  # XMP15
+        (1.0, 0.13, 1, ["VDD", "DISC"], "fire", 0.0),  # XMP14
+        (0.6, 0.13, 1, ["VDD", "fire"], "decided", 0.3),  # XMP15
+        (0.15, 0.5, 1, ["VDD", "decided"], "decision", 0.3),  # XMP13
+        (0.3, 0.5, 5, ["follower_n", "VDD", "decision", "VDD", "decision", "VDD"], "follower_n", 0.3),
+        ("well", "inverter_p", 1.3),
+        ("tap", "inverter_p", 0.0),
+        (0.5, 1.0, 1, ["inverter_p", "FB_OUT"], "cmp", 0.3),  # XMP7
+        ("well", "cmp", 1.3),
+        (1.0, 0.5, 4, ["cmp", "follower_p", "cmp", "follower_p", "cmp"], "drive_low", 0.0),  # XMP10
+        ("tap", "cmp", 0.3),
+        ("well", "middle", 1.3),
+        (1.0, 0.5, 4, ["middle", "drive_low", "middle", "drive_low", "middle"], "drive_low", 0.0),
+        ("tap", "middle", 0.3),
     ])
     band.place_nmos([
-        ("tap", "VSS", 3.9),
-        (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", 0.42),  # XMN7
-        (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", 3.54),  # XMN9
-        (0.5, 0.5, 3, ["VSS", "decision", "VSS", "follower_p"], "follower_p", 1.18),  # XMN12A/B, XMN11
-        (0.5, 0.13, 1, ["VSS", "DISC"], "decision", 0.3),  # XMN14
-        (0.3, 0.13, 1, ["VSS", "fire"], "DISC", 0.3),  # XMN15
-        ("tap", "VSS", 0.4),
+        (0.5, 0.13, 1, ["VSS", "DISC"], "fire", 0.0),  # XMN14
+        (0.3, 0.13, 1, ["VSS", "fire"], "decided", 0.3),  # XMN15
+        (0.45, 0.5, 1, ["VSS", "decided"], "decision", 0.33),  # XMN13
+        (0.3, 0.5, 5, ["follower_p", "VSS", "decision", "VSS", "decision", "VSS"], "follower_p", 0.33),
+        (0.5, 1.0, 1, ["inverter_n", "FB_OUT"], "cmp", 2.8),  # XMN7I
+        (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", 0.3),  # XMN9
+        (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", 0.3),  # XMN7
+        (1.0, 2.0, 4, ["inverter_n", None, None, None, "VSS"], "VBN", 0.3),  # XMNS1-4
+        ("tap", "VSS", 0.3),
     ], 1.0)
 
     # links between the channels, each at a strip of its net
-    band.link("middle", 5.67)
-    band.link("FB_IN", 6.55)
-    band.link("drive_low", 8.91)
-    band.link("follower_n", 11.27)
-    band.link("follower_n", 11.87)
-    band.link("decision", 13.63)
-    band.link("follower_p", 15.39)
-    band.link("DISC", 16.50)
-    # cmp comes up from the cascode's drain, stepping over to the follower's source
+    band.link("DISC", 0.66)
+    band.link("decided", 3.31)
+    band.link("follower_n", 3.91)
+    band.link("follower_p", 3.91, channels="g")
+    band.link("decision", 5.67)
+    band.link("decision", 7.43)
+    band.link("FB_OUT", 12.79)
+    band.link("follower_n", 14.27)
+    band.link("middle", 14.87)
+    band.link("FB_IN", 15.75)
+    band.link("follower_p", 17.03)
+    band.link("drive_low", 21.89)
+    # cmp comes up from the cascode's drain and steps over to the follower's source
     cmp_x, cmp_y = nets["cmp_top"]
     step_y = BAND_BASE - 0.3
     drawing.via2(cmp_x, step_y)
     drawing.wire("metal3", cmp_x, cmp_y, cmp_x, step_y)
-    drawing.via2(10.39, step_y)
-    drawing.wire("metal2", cmp_x, step_y, 10.39, step_y)
-    band.link("cmp", 10.39, [step_y])
-    # fire down to the hysteresis switch, drive_low down to its sink stack
-    band.link("fire", 17.61, [nets["fire"][1]])
-    band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels=("p",))
-    right = band.finish()
+    drawing.via2(13.39, step_y)
+    drawing.wire("metal2", cmp_x, step_y, 13.39, step_y)
+    band.link("cmp", 13.39, [step_y])
+    # fire down to the hysteresis switch on Metal2 under the mirror
+    fire_x, fire_y = nets["fire"]
+    drawing.via2(1.77, fire_y)
+    drawing.wire("metal2", 1.77, fire_y, fire_x, fire_y)
+    band.link("fire", 1.77, [fire_y])
+    # inverter_p from the VBP units, drive_low from its sink stack, VBN from the VBN rows
+    band.link("inverter_p", nets["inverter_p"][0], [nets["inverter_p"][1]], channels="p")
+    band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels="p")
+    drawing.via_stack(25.84, 1.33)
+    band.link("VBN", 25.84, [1.33], channels="g")
+    band.finish()
 
-    drawing.label("metal2", 1.89, band.track_y[("p", "FB_OUT")], "FB_OUT")
-    drawing.label("metal2", 8.0, band.track_y[("g", "FB_IN")], "FB_IN")
-    drawing.label("metal2", 17.0, band.track_y[("g", "DISC")], "DISC")
+    drawing.label("metal3", 12.79, band.track_y[("g", "fire")], "FB_OUT")
+    drawing.label("metal2", 14.5, band.track_y[("g", "FB_IN")], "FB_IN")
+    drawing.label("metal3", 0.66, band.track_y[("g", "fire")], "DISC")
 
     # the band's VDD well joins the mirror's, tied by its tap
-    drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y, 17.77, band.p_row)
+    drawing.rect("nwell", -0.31, PMOS_Y - 0.31, 8.46 + 0.31, band.p_row)
     return band
 
 
@@ -840,8 +878,9 @@ def draw_discriminator(path):
     draw_folded_cascodes(drawing, nets)
     draw_input_pair(drawing, nets)
     draw_mirror(drawing, nets)
+    draw_starve_source(drawing, nets)
     band = draw_comparator(drawing, nets)
-    drawing.rect("metal1", MIRROR_X - 0.4, nets["vdd_rail"][0], 17.5, nets["vdd_rail"][1])
+    drawing.rect("metal1", -0.6, nets["vdd_rail"][0], 17.5, nets["vdd_rail"][1])
     # the band's rails: VDD from the mirror well's tap, VSS down the left edge on Metal3
     drawing.rect("metal1", nets["vdd_tap"][0] - 0.15, nets["vdd_tap"][1], nets["vdd_tap"][0] + 0.15,
                  band.vdd_rail[1])
