@@ -617,6 +617,16 @@ def draw_mirror(drawing, nets):
 TRACK = 0.6
 
 
+def fill_notches(drawing, layer, places, across, horizontal):
+    """Fills the metal between via pads on one line that stand closer than 0.6 um apart."""
+    for first, second in zip(places, places[1:]):
+        if 1e-6 < second - first < 0.6:
+            if horizontal:
+                drawing.rect(layer, first, across - 0.19, second, across + 0.19)
+            else:
+                drawing.rect(layer, across - 0.19, first, across + 0.19, second)
+
+
 class Band:
     """Two facing rows of small devices and their channels, drawn from a placement table."""
 
@@ -662,7 +672,7 @@ class Band:
         self.wells = []
         top = self.p_row + 0.3
         for item in devices:
-            x += item[-1]
+            x += item[2] if item[0] in ("tap", "well") else item[5]
             if item[0] == "well":
                 self.wells.append([item[1], x, x])
                 continue
@@ -673,8 +683,9 @@ class Band:
                 top = max(top, self.p_row + 1.2)
                 self.wells[-1][2] = x
                 continue
-            w, l, ng, strips, gate, _ = item
+            w, l, ng, strips, gate, _ = item[:6]
             device = self.drawing.device("pmos", x, self.p_row, w * ng, l, ng=ng)
+            device["riser"] = item[6] if len(item) > 6 else 0
             placed.append((device, strips, gate))
             x = device["strips"][-1] + 0.15
             top = max(top, self.p_row + max(w, 0.3))
@@ -705,15 +716,16 @@ class Band:
         x = self.left
         placed = []
         for item in devices:
-            x += item[-1]
+            x += item[2] if item[0] in ("tap", "well") else item[5]
             if item[0] == "tap":
                 tap_x, tap_y = self.drawing.tap("ptap1", x, self.n_top - 1.2)
                 self.strip_out("n", tap_x, tap_y, tap_y, "VSS")
                 x += 1.2
                 continue
-            w, l, ng, strips, gate, _ = item
+            w, l, ng, strips, gate, _ = item[:6]
             bottom = self.n_top - max(w, 0.3)
             device = self.drawing.device("nmos", x, bottom, w * ng, l, ng=ng)
+            device["riser"] = item[6] if len(item) > 6 else 0
             placed.append(device)
             x = device["strips"][-1] + 0.15
             for strip_x, net in zip(device["strips"], strips):
@@ -737,7 +749,8 @@ class Band:
         fingers = device["fingers"]
         if len(fingers) > 1:
             bus_y = self.drawing.gate_bar(fingers, edge, up=up)
-            x = (fingers[0][0] + fingers[0][1]) / 2
+            finger = fingers[device["riser"]]
+            x = (finger[0] + finger[1]) / 2
         else:
             x, bus_y = self.drawing.gate_contact(fingers[0], edge, up=up)
         self.connect("g", net, x, None, bus_y)
@@ -753,16 +766,16 @@ class Band:
                 ys.append(y)
         # a via stack up to 0.05 um off the line still lands on it
         ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) <= 0.05]
-        self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.38)
+        self.drawing.wire("metal3", x, min(ys), x, max(ys))
+        fill_notches(self.drawing, "metal3", sorted(ys), x, False)
 
     def finish(self):
         spans = {}
         for (channel, net), xs in self.points.items():
             y = self.track_y[(channel, net)]
             spans.setdefault((channel, y), []).append((min(xs), max(xs), net))
-            # lines as wide as the via pads, so that close vias leave no notch
-            if max(xs) - min(xs) > 1e-6:
-                self.drawing.wire("metal2", min(xs), y, max(xs), y, 0.38)
+            self.drawing.wire("metal2", min(xs), y, max(xs), y)
+            fill_notches(self.drawing, "metal2", sorted(xs), y, True)
         for (channel, y), items in spans.items():
             items.sort()
             for (_, end, net), (start, _, other) in zip(items, items[1:]):
@@ -795,61 +808,61 @@ def draw_starve_source(drawing, nets):
 
 
 def draw_comparator(drawing, nets):
-    """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA."""
+    """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA.
+
+    The followers sit beside the decision mirrors, so that their drain nodes stay short.
+    """
     band = Band(drawing, 0.0, BAND_BASE, {
-        "p": [["inverter_p", "middle"], ["cmp", "drive_low"], ["follower_p"]],
-        "g": [["fire", "decision", "cmp", "drive_low"], ["decided", "follower_n"], ["follower_p"],
+        "p": [["inverter_p"], ["cmp", "drive_low"], ["middle"]],
+        "g": [["fire", "decision", "follower_n", "drive_low"], ["decided", "follower_p"], ["cmp"],
               ["FB_IN", "VBN"]],
-        "n": [["inverter_n"]]})
+        "n": [["middle", "inverter_n"]]})
     band.place_pmos([
         ("well", "VDD", 0.0),
         (1.0, 0.13, 1, ["VDD", "DISC"], "fire", 0.0),  # XMP14
         (0.6, 0.13, 1, ["VDD", "fire"], "decided", 0.3),  # XMP15
         (0.15, 0.5, 1, ["VDD", "decided"], "decision", 0.3),  # XMP13
-        (0.3, 0.5, 5, ["follower_n", "VDD", "decision", "VDD", "decision", "VDD"], "follower_n", 0.3),
-        ("well", "inverter_p", 1.3),
-        ("tap", "inverter_p", 0.0),
-        (0.5, 1.0, 1, ["inverter_p", "FB_OUT"], "cmp", 0.3),  # XMP7
+        (0.3, 0.5, 5, ["VDD", "decision", "VDD", "decision", "VDD", "follower_n"], "follower_n", 0.3,
+         -1),  # XMP12A-D, XMP11
         ("well", "cmp", 1.3),
         (1.0, 0.5, 4, ["cmp", "follower_p", "cmp", "follower_p", "cmp"], "drive_low", 0.0),  # XMP10
         ("tap", "cmp", 0.3),
         ("well", "middle", 1.3),
         (1.0, 0.5, 4, ["middle", "drive_low", "middle", "drive_low", "middle"], "drive_low", 0.0),
         ("tap", "middle", 0.3),
+        ("well", "inverter_p", 1.3),
+        (0.5, 1.0, 1, ["inverter_p", "FB_OUT"], "cmp", 0.0),  # XMP7
+        ("tap", "inverter_p", 0.3),
     ])
     band.place_nmos([
         (0.5, 0.13, 1, ["VSS", "DISC"], "fire", 0.0),  # XMN14
         (0.3, 0.13, 1, ["VSS", "fire"], "decided", 0.3),  # XMN15
         (0.45, 0.5, 1, ["VSS", "decided"], "decision", 0.33),  # XMN13
-        (0.3, 0.5, 5, ["follower_p", "VSS", "decision", "VSS", "decision", "VSS"], "follower_p", 0.33),
-        (0.5, 1.0, 1, ["inverter_n", "FB_OUT"], "cmp", 2.8),  # XMN7I
-        (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", 0.3),  # XMN9
-        (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", 0.3),  # XMN7
-        (1.0, 2.0, 4, ["inverter_n", None, None, None, "VSS"], "VBN", 0.3),  # XMNS1-4
+        (0.3, 0.5, 5, ["VSS", "decision", "VSS", "decision", "VSS", "follower_p"], "follower_p", 0.33,
+         -1),  # XMN12A-D, XMN11
+        (1.0, 0.5, 1, ["follower_n", "cmp"], "FB_IN", 0.3),  # XMN9
+        (1.0, 0.5, 1, ["FB_IN", "middle"], "FB_IN", 0.3),  # XMN7
+        (1.0, 2.0, 4, ["VSS", None, None, None, "inverter_n"], "VBN", 0.3),  # XMNS4-1
+        (0.5, 1.0, 1, ["inverter_n", "FB_OUT"], "cmp", 1.46),  # XMN7I
         ("tap", "VSS", 0.3),
     ], 1.0)
 
     # links between the channels, each at a strip of its net
     band.link("DISC", 0.66)
     band.link("decided", 3.31)
-    band.link("follower_n", 3.91)
-    band.link("follower_p", 3.91, channels="g")
-    band.link("decision", 5.67)
-    band.link("decision", 7.43)
-    band.link("FB_OUT", 12.79)
-    band.link("follower_n", 14.27)
-    band.link("middle", 14.87)
-    band.link("FB_IN", 15.75)
-    band.link("follower_p", 17.03)
-    band.link("drive_low", 21.89)
-    # cmp comes up from the cascode's drain and steps over to the follower's source
-    cmp_x, cmp_y = nets["cmp_top"]
-    step_y = BAND_BASE - 0.3
-    drawing.via2(cmp_x, step_y)
-    drawing.wire("metal3", cmp_x, cmp_y, cmp_x, step_y)
-    drawing.via2(13.39, step_y)
-    drawing.wire("metal2", cmp_x, step_y, 13.39, step_y)
-    band.link("cmp", 13.39, [step_y])
+    band.link("decision", 4.79)
+    band.link("decision", 6.55)
+    band.link("follower_n", 8.31)
+    band.link("follower_p", 8.31, channels="g")
+    band.link("follower_n", 8.91)
+    band.link("FB_IN", 10.39)
+    band.link("follower_p", 10.79)
+    band.link("follower_p", 12.55)
+    band.link("middle", 14.48)
+    band.link("drive_low", 17.41)
+    band.link("FB_OUT", 24.53)
+    # cmp rises straight from the cascode's drain to the NMOS follower's source
+    band.link("cmp", nets["cmp_top"][0], [nets["cmp_top"][1]])
     # fire down to the hysteresis switch on Metal2 under the mirror
     fire_x, fire_y = nets["fire"]
     drawing.via2(1.77, fire_y)
@@ -858,12 +871,12 @@ def draw_comparator(drawing, nets):
     # inverter_p from the VBP units, drive_low from its sink stack, VBN from the VBN rows
     band.link("inverter_p", nets["inverter_p"][0], [nets["inverter_p"][1]], channels="p")
     band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels="p")
-    drawing.via_stack(25.84, 1.33)
-    band.link("VBN", 25.84, [1.33], channels="g")
+    drawing.via_stack(23.46, 1.33)
+    band.link("VBN", 23.46, [1.33], channels="g")
     band.finish()
 
-    drawing.label("metal3", 12.79, band.track_y[("g", "fire")], "FB_OUT")
-    drawing.label("metal2", 14.5, band.track_y[("g", "FB_IN")], "FB_IN")
+    drawing.label("metal3", 24.53, band.track_y[("g", "fire")], "FB_OUT")
+    drawing.label("metal2", 10.0, band.track_y[("g", "FB_IN")], "FB_IN")
     drawing.label("metal3", 0.66, band.track_y[("g", "fire")], "DISC")
 
     # the band's VDD well joins the mirror's, tied by its tap
