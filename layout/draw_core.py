@@ -814,7 +814,7 @@ def draw_comparator(drawing, nets):
     """
     band = Band(drawing, 0.0, BAND_BASE, {
         "p": [["inverter_p"], ["cmp", "drive_low"], ["middle"]],
-        "g": [["fire", "decision", "follower_n", "drive_low"], ["decided", "follower_p"], ["cmp"],
+        "g": [["fire", "decision", "follower_n", "drive_low"], ["decided", "follower_p", "cmp"],
               ["FB_IN", "VBN"]],
         "n": [["middle", "inverter_n"]]})
     band.place_pmos([
@@ -861,8 +861,10 @@ def draw_comparator(drawing, nets):
     band.link("middle", 14.48)
     band.link("drive_low", 17.41)
     band.link("FB_OUT", 24.53)
-    # cmp rises straight from the cascode's drain to the NMOS follower's source
-    band.link("cmp", nets["cmp_top"][0], [nets["cmp_top"][1]])
+    # cmp rises straight from the cascode's drain to the NMOS follower's source, and reaches the
+    # loop amplifier's gates from the PMOS follower's last source
+    band.link("cmp", nets["cmp_top"][0], [nets["cmp_top"][1]], channels="p")
+    band.link("cmp", 13.43, channels="pg")
     # fire down to the hysteresis switch on Metal2 under the mirror
     fire_x, fire_y = nets["fire"]
     drawing.via2(1.77, fire_y)
