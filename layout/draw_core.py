@@ -383,9 +383,11 @@ def draw_trim_dac(path):
 
 
 # discriminator
-# The VBN units (folded sinks and the two hysteresis stacks) face each other in two rows across
-# one poly bar. The OTA's PMOS sit above them: the cascoded mirror and the tail in the VDD well on
-# the left, the input pair in its own well on the tail to the right.
+# The VBN units (folded sinks, the two hysteresis stacks and the level shift's sink) face each other
+# in two rows across one poly bar. The OTA sits above them: its NMOS cascodes and the hysteresis
+# switch, then the cascoded mirror, the tail and the loop amplifier's VBP units in the VDD well on
+# the left and the input pair in its own well on the tail to the right. The comparator's small
+# devices fill a band on top.
 VBN_TOP = 2.68
 NMOS_Y = 4.6
 PMOS_Y = 7.0
@@ -435,7 +437,6 @@ def draw_vbn_array(drawing, nets):
     drawing.strip(stack["strips"][0], VBN_TOP, VBN_TOP + 0.50)
     drawing.via_stack(stack["strips"][4], VBN_TOP - 0.5)
     nets["drive_low"] = (stack["strips"][4], VBN_TOP - 0.5)
-    return right
 
 
 def draw_folded_cascodes(drawing, nets):
@@ -889,7 +890,7 @@ def draw_comparator(drawing, nets):
 def draw_discriminator(path):
     drawing = Drawing("discriminator")
     nets = {"vdd_rail": (6.40, 6.66)}
-    right = draw_vbn_array(drawing, nets)
+    draw_vbn_array(drawing, nets)
     draw_folded_cascodes(drawing, nets)
     draw_input_pair(drawing, nets)
     draw_mirror(drawing, nets)
