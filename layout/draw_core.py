@@ -666,8 +666,8 @@ class Band:
         self.drawing.via1(x, y)
 
     def place_pmos(self, devices):
-        """Rows of (w, l, ng, strip nets, gate net, gap), ("tap", net, gap) or ("well", net, gap),
-        which starts the next NWell; gates face up."""
+        """Rows of (w, l, ng, strip nets, gate net, gap[, finger of the gate riser]), ("tap", net,
+        gap) or ("well", net, gap), which starts the next NWell; gates face up."""
         x = self.left
         placed = []
         self.wells = []
