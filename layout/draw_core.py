@@ -80,6 +80,26 @@ class Drawing:
         self.rect("metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
         self.rect("metal3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
+    def via_stack(self, x, y):
+        self.via1(x, y)
+        self.via2(x, y)
+
+    def gate_bar(self, fingers, edge, up=True, contacts=None):
+        """One poly bar across the ends of several gate fingers, contacted under a Metal1 bus.
+
+        Returns the y of the bus centre.
+        """
+        sign = 1 if up else -1
+        left = min(finger[0] for finger in fingers)
+        right = max(finger[1] for finger in fingers)
+        self.rect("poly", left, edge + sign * 0.16, right, edge + sign * 0.52)
+        if contacts is None:
+            contacts = [(finger[0] + finger[1]) / 2 for finger in fingers]
+        for x in contacts:
+            self.rect("cont", x - 0.08, edge + sign * 0.25, x + 0.08, edge + sign * 0.41)
+        self.rect("metal1", min(contacts) - 0.18, edge + sign * 0.20, max(contacts) + 0.18, edge + sign * 0.46)
+        return edge + sign * 0.33
+
     def wire(self, layer, x1, y1, x2, y2, width=0.2):
         """A straight wire between two points, running half a width past each."""
         half = width / 2
@@ -362,13 +382,547 @@ def draw_trim_dac(path):
     return drawing
 
 
+# discriminator
+# The VBN units (folded sinks, the two hysteresis stacks and the level shift's sink) face each other
+# in two rows across one poly bar. The OTA sits above them: its NMOS cascodes and the hysteresis
+# switch, then the cascoded mirror, the tail and the loop amplifier's VBP units in the VDD well on
+# the left and the input pair in its own well on the tail to the right. The comparator's small
+# devices fill a band on top.
+VBN_TOP = 2.68
+NMOS_Y = 4.6
+PMOS_Y = 7.0
+MIRROR_Y = 7.4
+CASCODE_Y = 9.0
+MIRROR_X = 5.8
+
+
+def draw_vbn_array(drawing, nets):
+    """Both rows of 1u/2u VBN units, their gate bar, the VSS rails and the sinks' outputs."""
+    hysteresis_a = drawing.device("nmos", 0.0, 0.0, 7.0, 2.0, ng=7)
+    sinks = drawing.device("nmos", 17.36, 0.0, 4.0, 2.0, ng=4)
+    hysteresis_b = drawing.device("nmos", 0.0, VBN_TOP, 7.0, 2.0, ng=7, flip=True)
+    fingers = hysteresis_a["fingers"] + sinks["fingers"]
+    bus_y = drawing.gate_bar(fingers + hysteresis_b["fingers"], 1.0)
+    drawing.label("metal1", fingers[0][0] + 1.0, bus_y, "VBN")
+
+    # VSS rails below and above, joined at the left
+    right = 27.5
+    drawing.rect("metal1", -0.6, -0.50, right, -0.24)
+    drawing.rect("metal1", -0.6, VBN_TOP + 0.24, right, VBN_TOP + 0.50)
+    drawing.rect("metal1", -0.6, -0.50, -0.35, VBN_TOP + 0.50)
+    drawing.label("metal1", -0.47, 1.3, "VSS")
+    drawing.strip(hysteresis_a["strips"][0], -0.50, 0.0)
+    drawing.strip(hysteresis_b["strips"][0], VBN_TOP, VBN_TOP + 0.50)
+    for x in (sinks["strips"][1], sinks["strips"][3]):
+        drawing.strip(x, -0.50, 0.0)
+
+    # hysteresis stacks meet at their top ends, and rise on Metal3 to the switch
+    source_x = hysteresis_a["strips"][-1]
+    drawing.via1(source_x, 0.5)
+    drawing.via_stack(source_x, VBN_TOP - 0.5)
+    drawing.wire("metal2", source_x, 0.5, source_x, VBN_TOP - 0.5)
+    nets["hysteresis_source"] = (source_x, VBN_TOP - 0.5)
+
+    # sinks, ABBA: ITRIM_P on the outer drains, ITRIM_N in the middle
+    p_left, p_right = sinks["strips"][0], sinks["strips"][4]
+    n_x = sinks["strips"][2]
+    drawing.via1(p_left, 0.21)
+    drawing.via1(p_right, 0.21)
+    drawing.wire("metal2", p_left, 0.21, p_right, 0.21)
+    drawing.via_stack(n_x, 0.80)
+    nets["ITRIM_N"] = (n_x, 0.80)
+
+    # the comparator's own VBN stack fills the second row over the sinks, drive_low at its right
+    stack = drawing.device("nmos", 17.36, VBN_TOP, 4.0, 2.0, ng=4, flip=True)
+    drawing.strip(stack["strips"][0], VBN_TOP, VBN_TOP + 0.50)
+    drawing.via_stack(stack["strips"][4], VBN_TOP - 0.5)
+    nets["drive_low"] = (stack["strips"][4], VBN_TOP - 0.5)
+
+
+def draw_folded_cascodes(drawing, nets):
+    """XMN4 on ITRIM_P and XMN3 on ITRIM_N, their sources on the two Metal3 lines from the sinks,
+    and the hysteresis switch XMN6."""
+    p_x, n_x = 20.51, nets["ITRIM_N"][0]
+    cmp_cascode = drawing.device("nmos", p_x - 0.15, NMOS_Y, 1.0, 0.5)
+    mirror_cascode = drawing.device("nmos", n_x - 0.15, NMOS_Y, 1.0, 0.5)
+    drawing.gate_bar(cmp_cascode["fingers"] + mirror_cascode["fingers"], NMOS_Y + 1.0)
+    drawing.label("metal1", cmp_cascode["fingers"][0][1], NMOS_Y + 1.33, "VCN")
+
+    # ITRIM_P and ITRIM_N on Metal3 from the sinks up to the input pair
+    drawing.via2(p_x, 0.21)
+    drawing.via_stack(p_x, NMOS_Y + 0.21)
+    drawing.via_stack(n_x, NMOS_Y + 0.21)
+    nets["ITRIM_P"] = (p_x, 0.21)
+
+    # cmp leaves to the left on Metal2 above the sources, mirror below the row
+    cmp_x = cmp_cascode["strips"][1]
+    drawing.via1(cmp_x, NMOS_Y + 0.80)
+    nets["cmp_line"] = (cmp_x, NMOS_Y + 0.80)
+    mirror_x = mirror_cascode["strips"][1]
+    drawing.strip(mirror_x, NMOS_Y - 1.155, NMOS_Y)
+    drawing.via1(mirror_x, NMOS_Y - 1.0)
+    nets["mirror_line"] = (mirror_x, NMOS_Y - 1.0)
+
+    # hysteresis switch: source down to its Metal3 line, drain along Metal2 to ITRIM_P
+    source_x = nets["hysteresis_source"][0]
+    switch = drawing.device("nmos", source_x - 0.15, NMOS_Y, 0.3, 0.13)
+    drain_x = switch["strips"][1]
+    drawing.strip(source_x, NMOS_Y - 0.6, NMOS_Y + 0.3)
+    drawing.via_stack(source_x, NMOS_Y - 0.45)
+    drawing.wire("metal3", source_x, nets["hysteresis_source"][1], source_x, NMOS_Y - 0.45)
+    drawing.via1(drain_x, NMOS_Y + 0.15)
+    drawing.wire("metal2", drain_x, NMOS_Y + 0.15, p_x, NMOS_Y + 0.15)
+    gate_x, gate_y = drawing.gate_contact(switch["fingers"][0], NMOS_Y + 0.3)
+    # fire comes in on Metal2 from the left, below the cmp line, and steps onto the pad on Metal1
+    fire = (source_x - 0.91, NMOS_Y + 0.2)
+    drawing.rect("metal1", fire[0] - 0.08, gate_y - 0.13, gate_x + 0.18, gate_y + 0.13)
+    drawing.rect("metal1", fire[0] - 0.155, fire[1], fire[0] + 0.155, gate_y + 0.13)
+    drawing.via1(*fire)
+    nets["fire"] = fire
+
+
+def draw_input_pair(drawing, nets):
+    """ABBA pair with a dummy at each end in its own well on tail, and its tail device XMP0."""
+    p_x, n_x = nets["ITRIM_P"][0], nets["ITRIM_N"][0]
+    pair_x = n_x - 0.15 - 2 * 0.88
+    pair = drawing.device("pmos", pair_x, PMOS_Y, 8.0, 0.5, ng=4)
+    dummies = [drawing.device("pmos", pair_x - 1.48, PMOS_Y, 2.0, 0.5),
+               drawing.device("pmos", pair_x + 4.12, PMOS_Y, 2.0, 0.5)]
+    strips = pair["strips"]
+    assert abs(strips[0] - p_x) < 1e-6 and abs(strips[2] - n_x) < 1e-6
+    top = PMOS_Y + 2.0
+
+    # gates: CSAOUT on the outer fingers from above, VTH on the inner ones from below
+    outer = [pair["fingers"][0], pair["fingers"][3]]
+    inner = [pair["fingers"][1], pair["fingers"][2]]
+    pads = [drawing.gate_contact(finger, top) for finger in outer]
+    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, pads[-1][0] + 0.18, top + 0.46)
+    drawing.label("metal1", pads[0][0], pads[0][1], "CSAOUT")
+    pads = [drawing.gate_contact(finger, PMOS_Y, up=False) for finger in inner]
+    drawing.rect("metal1", pads[0][0] - 0.18, PMOS_Y - 0.46, pads[-1][0] + 0.18, PMOS_Y - 0.20)
+    drawing.label("metal1", pads[0][0], pads[0][1], "VTH")
+
+    # dummies: gate, source and drain all on tail
+    tail_strips = [strips[1], strips[3]]
+    for dummy in dummies:
+        first, second = dummy["strips"]
+        drawing.gate_contact(dummy["fingers"][0], PMOS_Y, up=False)
+        drawing.rect("metal1", first - 0.08, PMOS_Y - 0.46, second + 0.08, PMOS_Y - 0.20)
+        drawing.strip(first, PMOS_Y - 0.46, PMOS_Y)
+        drawing.strip(second, PMOS_Y - 0.46, PMOS_Y)
+        tail_strips += [first, second]
+
+    # tail device XMP0: two VBP fingers, VDD strips down to the rail
+    tail = drawing.device("pmos", 12.4, PMOS_Y, 4.0, 2.0, ng=2)
+    vdd_left, tail_x, vdd_right = tail["strips"]
+    pads = [drawing.gate_contact(finger, top) for finger in tail["fingers"]]
+    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, pads[1][0] + 0.18, top + 0.46)
+    drawing.label("metal1", pads[0][0], pads[0][1], "VBP")
+    for x in (vdd_left, vdd_right):
+        drawing.strip(x, nets["vdd_rail"][0], PMOS_Y)
+
+    # straps: tail low, ITRIM_P in the middle, ITRIM_N high
+    tail_y = PMOS_Y + 0.35
+    for x in tail_strips + [tail_x]:
+        drawing.via1(x, tail_y)
+    drawing.wire("metal2", tail_x, tail_y, max(tail_strips), tail_y)
+    drawing.via_stack(p_x, PMOS_Y + 1.0)
+    drawing.via1(strips[4], PMOS_Y + 1.0)
+    drawing.wire("metal2", p_x, PMOS_Y + 1.0, strips[4], PMOS_Y + 1.0)
+    drawing.via_stack(n_x, PMOS_Y + 1.65)
+    drawing.wire("metal3", p_x, nets["ITRIM_P"][1], p_x, PMOS_Y + 1.0)
+    drawing.wire("metal3", n_x, nets["ITRIM_N"][1], n_x, PMOS_Y + 1.65)
+    drawing.label("metal3", p_x, 3.6, "ITRIM_P")
+    drawing.label("metal3", n_x, 3.6, "ITRIM_N")
+
+    # well on tail, tied above the pair at its left
+    left = pair_x - 1.48 - 0.31
+    right = pair_x + 4.12 + 1.18 + 0.31
+    tap_x, tap_y = drawing.tap("ntap1", left + 0.62, top + 0.8)
+    drawing.rect("nwell", left, PMOS_Y - 0.31, right, tap_y + 0.84)
+    drawing.via_stack(tap_x, tap_y)
+    drawing.via2(tap_x, tail_y)
+    drawing.wire("metal3", tap_x, tail_y, tap_x, tap_y)
+
+
+def draw_mirror(drawing, nets):
+    """PMOS mirror XMP3/XMP4 as ABBA fingers and its cascodes XMP5/XMP6 in the columns above."""
+    mirror = drawing.device("pmos", MIRROR_X, MIRROR_Y, 4.0, 1.0, ng=4)
+    source_a, vdd_a, source_b, vdd_b, source_a2 = mirror["strips"]
+    # cascode fingers A B B A, each over its own mirror finger, strips placed so that the
+    # sources meet the mirror's drains across the gap
+    cascodes = [drawing.device("pmos", MIRROR_X + x, CASCODE_Y, 1.0, 0.5) for x in (0.0, 1.48, 2.96, 4.44)]
+    columns = [cascode["strips"] for cascode in cascodes]
+    gap = (MIRROR_Y + 1.0, CASCODE_Y)
+    drawing.rect("metal1", source_a - 0.08, gap[0], source_a + 0.08, gap[1])
+    drawing.rect("metal1", columns[3][1] - 0.08, gap[0], source_a2 + 0.08, gap[1])
+    drawing.rect("metal1", columns[1][1] - 0.08, gap[0], columns[2][0] + 0.08, gap[1])
+    assert abs(columns[0][0] - source_a) < 1e-6
+    # the two A drains of the mirror are one node
+    strap_y = MIRROR_Y + 0.6
+    drawing.via1(source_a, strap_y)
+    drawing.via1(source_a2, strap_y)
+    drawing.wire("metal2", source_a, strap_y, source_a2, strap_y)
+
+    # mirror gates on one bar below, contacted between the B fingers; VDD strips cross it
+    gate_y = MIRROR_Y - 0.34
+    drawing.rect("poly", mirror["fingers"][0][0], MIRROR_Y - 0.52, mirror["fingers"][3][1], MIRROR_Y - 0.16)
+    drawing.rect("cont", source_b - 0.08, gate_y - 0.08, source_b + 0.08, gate_y + 0.08)
+    drawing.via_stack(source_b, gate_y)
+    rail = nets["vdd_rail"]
+    for x in (vdd_a, vdd_b):
+        drawing.strip(x, rail[0], MIRROR_Y)
+
+    # cascode gates on one bar above
+    fingers = [cascode["fingers"][0] for cascode in cascodes]
+    bus_y = drawing.gate_bar(fingers, CASCODE_Y + 1.0)
+    drawing.label("metal1", fingers[0][1], bus_y, "VCP")
+
+    # drains: mirror (A) low, cmp (B) high, each dropping on Metal3
+    mirror_y = CASCODE_Y + 0.21
+    cmp_y = CASCODE_Y + 0.80
+    drawing.via1(columns[0][1], mirror_y)
+    drawing.via1(columns[3][0], mirror_y)
+    drawing.wire("metal2", columns[0][1], mirror_y, columns[3][0], mirror_y)
+    drawing.via1(columns[1][0], cmp_y)
+    drawing.via1(columns[2][1], cmp_y)
+    drawing.wire("metal2", columns[1][0], cmp_y, columns[2][1], cmp_y)
+    drawing.via2(source_b, mirror_y)
+    mirror_line = nets["mirror_line"]
+    drawing.via2(source_b, mirror_line[1])
+    drawing.wire("metal3", source_b, mirror_y, source_b, mirror_line[1])
+    drawing.wire("metal2", source_b, mirror_line[1], mirror_line[0], mirror_line[1])
+    cmp_x = columns[2][1]
+    cmp_line = nets["cmp_line"]
+    drawing.via2(cmp_x, cmp_y)
+    drawing.via2(cmp_x, cmp_line[1])
+    drawing.wire("metal3", cmp_x, cmp_y, cmp_x, cmp_line[1])
+    drawing.wire("metal2", cmp_x, cmp_line[1], cmp_line[0], cmp_line[1])
+    nets["cmp_top"] = (cmp_x, cmp_y)
+
+    # VDD well over the mirror and the tail device, tied at the top
+    tap_x, tap_y = drawing.tap("ntap1", 12.6, CASCODE_Y + 1.0)
+    drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y - 0.31, 17.77, tap_y + 0.84)
+    nets["vdd_tap"] = (tap_x, tap_y)
+    # the via sits low on the tap, clear of the VBP line above
+    drawing.via_stack(tap_x, tap_y - 0.4)
+    drawing.via_stack(tap_x, sum(rail) / 2)
+    drawing.wire("metal3", tap_x, tap_y - 0.4, tap_x, sum(rail) / 2)
+
+
+# comparator band
+# The comparator's small devices sit in one band above the OTA: PMOS on a row facing NMOS across
+# a channel of gate lines, with a channel of drain lines on the outer side of each row. Lines are
+# Metal2 and are given by hand, several nets to a line where they do not overlap. Nets leave a
+# channel on Metal3, from a line or straight from a strip.
+TRACK = 0.6
+
+
+def fill_notches(drawing, layer, places, across, horizontal):
+    """Fills the metal between via pads on one line that stand closer than 0.6 um apart."""
+    for first, second in zip(places, places[1:]):
+        if 1e-6 < second - first < 0.6:
+            if horizontal:
+                drawing.rect(layer, first, across - 0.19, second, across + 0.19)
+            else:
+                drawing.rect(layer, across - 0.19, first, across + 0.19, second)
+
+
+class Band:
+    """Two facing rows of small devices and their channels, drawn from a placement table."""
+
+    def __init__(self, drawing, left, base, channels):
+        self.drawing = drawing
+        self.left = left
+        self.channels = channels
+        self.track_y = {}
+        self.points = {}
+        self.direct = {}
+        self.vdd_rail = (base, base + 0.26)
+        self.p_row = self.lay_tracks("p", base + 0.76, -1) + 0.1
+
+    def lay_tracks(self, channel, first, order):
+        """Places the channel's lines from first outwards; returns the y just past the last."""
+        tracks = self.channels[channel]
+        if order < 0:
+            tracks = list(reversed(tracks))
+        y = first
+        for nets in tracks:
+            for net in nets:
+                self.track_y[(channel, net)] = y
+            y += TRACK
+        return y
+
+    def connect(self, channel, net, x, y_direct, edge):
+        """Runs a strip or riser at x from edge to the net's line, or puts a via stack at y_direct."""
+        key = (channel, net)
+        if key not in self.track_y:
+            self.drawing.via_stack(x, y_direct)
+            self.direct.setdefault(net, []).append((x, y_direct))
+            return
+        y = self.track_y[key]
+        self.points.setdefault(key, []).append(x)
+        self.drawing.rect("metal1", x - 0.08, min(edge, y), x + 0.08, max(edge, y))
+        self.drawing.via1(x, y)
+
+    def place_pmos(self, devices):
+        """Rows of (w, l, ng, strip nets, gate net, gap[, finger of the gate riser]), ("tap", net,
+        gap) or ("well", net, gap), which starts the next NWell; gates face up."""
+        x = self.left
+        placed = []
+        self.wells = []
+        top = self.p_row + 0.3
+        for item in devices:
+            x += item[2] if item[0] in ("tap", "well") else item[5]
+            if item[0] == "well":
+                self.wells.append([item[1], x, x])
+                continue
+            if item[0] == "tap":
+                tap_x, tap_y = self.drawing.tap("ntap1", x, self.p_row)
+                placed.append(("tap", tap_x, item[1]))
+                x += 1.2
+                top = max(top, self.p_row + 1.2)
+                self.wells[-1][2] = x
+                continue
+            w, l, ng, strips, gate, _ = item[:6]
+            device = self.drawing.device("pmos", x, self.p_row, w * ng, l, ng=ng)
+            device["riser"] = item[6] if len(item) > 6 else 0
+            placed.append((device, strips, gate))
+            x = device["strips"][-1] + 0.15
+            top = max(top, self.p_row + max(w, 0.3))
+            self.wells[-1][2] = x
+        self.p_right = x
+        self.p_top = top
+        for net, left, right in self.wells:
+            self.drawing.rect("nwell", left - 0.31, self.p_row - 0.31, right + 0.31, top + 0.31)
+        self.n_row = self.lay_tracks("g", top + 0.91, 1) + 0.2
+        for entry in placed:
+            if entry[0] == "tap":
+                _, tap_x, net = entry
+                self.strip_out("p", tap_x, self.p_row + 0.6, self.p_row + 0.6, net)
+                continue
+            device, strips, gate = entry
+            height = max(device["active"][1] - device["active"][0], 0.3)
+            for strip_x, net in zip(device["strips"], strips):
+                # run 0.1 um into the device, since the strips of a narrow finger start 0.02 um in
+                self.strip_out("p", strip_x, self.p_row + 0.1, self.p_row + height / 2, net)
+            self.gate(device, self.p_row + height, gate, True)
+        return placed
+
+    def place_nmos(self, devices, height):
+        """Like place_pmos, hanging from a top edge height above the row's lowest point."""
+        self.n_top = self.n_row + height
+        end = self.lay_tracks("n", self.n_top + 0.5, 1)
+        self.vss_rail = (end - 0.1, end + 0.16)
+        x = self.left
+        placed = []
+        for item in devices:
+            x += item[2] if item[0] in ("tap", "well") else item[5]
+            if item[0] == "tap":
+                tap_x, tap_y = self.drawing.tap("ptap1", x, self.n_top - 1.2)
+                self.strip_out("n", tap_x, tap_y, tap_y, "VSS")
+                x += 1.2
+                continue
+            w, l, ng, strips, gate, _ = item[:6]
+            bottom = self.n_top - max(w, 0.3)
+            device = self.drawing.device("nmos", x, bottom, w * ng, l, ng=ng)
+            device["riser"] = item[6] if len(item) > 6 else 0
+            placed.append(device)
+            x = device["strips"][-1] + 0.15
+            for strip_x, net in zip(device["strips"], strips):
+                self.strip_out("n", strip_x, self.n_top - 0.1, (bottom + self.n_top) / 2, net)
+            self.gate(device, bottom, gate, False)
+        self.n_right = x
+        return placed
+
+    def strip_out(self, channel, x, edge, middle, net):
+        """A source or drain strip out to its rail, to its line in the outer channel, or a via stack."""
+        if net is None:
+            return
+        rail_net, rail = ("VDD", self.vdd_rail) if channel == "p" else ("VSS", self.vss_rail)
+        if net == rail_net:
+            self.drawing.strip(x, rail[0] if channel == "p" else rail[1], edge)
+            return
+        self.connect(channel, net, x, middle, edge)
+
+    def gate(self, device, edge, net, up):
+        """Gate contact (one bar when there are several fingers) and a Metal1 riser to its line."""
+        fingers = device["fingers"]
+        if len(fingers) > 1:
+            bus_y = self.drawing.gate_bar(fingers, edge, up=up)
+            finger = fingers[device["riser"]]
+            x = (finger[0] + finger[1]) / 2
+        else:
+            x, bus_y = self.drawing.gate_contact(fingers[0], edge, up=up)
+        self.connect("g", net, x, None, bus_y)
+
+    def link(self, net, x, reach=(), channels="pgn"):
+        """A Metal3 line at x through the net's lines in the channels given, its via stacks at x
+        and the points y given."""
+        ys = list(reach)
+        for (channel, name), y in self.track_y.items():
+            if name == net and channel in channels and (channel, name) in self.points:
+                self.points[(channel, name)].append(x)
+                self.drawing.via2(x, y)
+                ys.append(y)
+        # a via stack up to 0.05 um off the line still lands on it
+        ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) <= 0.05]
+        self.drawing.wire("metal3", x, min(ys), x, max(ys))
+        fill_notches(self.drawing, "metal3", sorted(ys), x, False)
+
+    def finish(self):
+        spans = {}
+        for (channel, net), xs in self.points.items():
+            y = self.track_y[(channel, net)]
+            spans.setdefault((channel, y), []).append((min(xs), max(xs), net))
+            self.drawing.wire("metal2", min(xs), y, max(xs), y)
+            fill_notches(self.drawing, "metal2", sorted(xs), y, True)
+        for (channel, y), items in spans.items():
+            items.sort()
+            for (_, end, net), (start, _, other) in zip(items, items[1:]):
+                assert start - end >= 0.6, f"{net} and {other} overlap on a line at y={y:.2f}"
+        right = max(self.p_right, self.n_right) + 0.3
+        self.drawing.rect("metal1", self.left - 0.6, self.vdd_rail[0], right, self.vdd_rail[1])
+        self.drawing.rect("metal1", self.left - 0.6, self.vss_rail[0], right, self.vss_rail[1])
+        return right
+
+
+BAND_BASE = 11.8
+
+
+def draw_starve_source(drawing, nets):
+    """The loop amplifier's two VBP units (XMPS1, XMPS2) in the VDD well left of the mirror."""
+    stack = drawing.device("pmos", 0.0, PMOS_Y, 4.0, 2.0, ng=2)
+    vdd_x, _, source_x = stack["strips"]
+    drawing.strip(vdd_x, nets["vdd_rail"][0], PMOS_Y)
+    drawing.via_stack(source_x, PMOS_Y + 1.0)
+    nets["inverter_p"] = (source_x, PMOS_Y + 1.0)
+    bus_y = drawing.gate_bar(stack["fingers"], PMOS_Y + 2.0)
+    # VBP over the mirror to the tail's gate line, above the mirror's VDD tap
+    vbp_y = 11.0
+    tail_gate = (14.5, bus_y)
+    for x, y in ((3.2, bus_y), tail_gate):
+        drawing.via_stack(x, y)
+        drawing.via2(x, vbp_y)
+        drawing.wire("metal3", x, y, x, vbp_y)
+    drawing.wire("metal2", 3.2, vbp_y, tail_gate[0], vbp_y)
+
+
+def draw_comparator(drawing, nets):
+    """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA.
+
+    The followers sit beside the decision mirrors, so that their drain nodes stay short.
+    """
+    band = Band(drawing, 0.0, BAND_BASE, {
+        "p": [["inverter_p"], ["cmp", "drive_low"], ["middle"]],
+        "g": [["fire", "decision", "follower_n", "drive_low"], ["decided", "follower_p", "cmp"],
+              ["FB_IN", "VBN"]],
+        "n": [["middle", "inverter_n"]]})
+    band.place_pmos([
+        ("well", "VDD", 0.0),
+        (1.0, 0.13, 1, ["VDD", "DISC"], "fire", 0.0),  # XMP14
+        (0.6, 0.13, 1, ["VDD", "fire"], "decided", 0.3),  # XMP15
+        (0.15, 0.5, 1, ["VDD", "decided"], "decision", 0.3),  # XMP13
+        (0.3, 0.5, 5, ["VDD", "decision", "VDD", "decision", "VDD", "follower_n"], "follower_n", 0.3,
+         -1),  # XMP12A-D, XMP11
+        ("well", "cmp", 1.3),
+        (1.0, 0.5, 4, ["cmp", "follower_p", "cmp", "follower_p", "cmp"], "drive_low", 0.0),  # XMP10
+        ("tap", "cmp", 0.3),
+        ("well", "middle", 1.3),
+        (1.0, 0.5, 4, ["middle", "drive_low", "middle", "drive_low", "middle"], "drive_low", 0.0),
+        ("tap", "middle", 0.3),
+        ("well", "inverter_p", 1.3),
+        (0.5, 1.0, 1, ["inverter_p", "FB_OUT"], "cmp", 0.0),  # XMP7
+        ("tap", "inverter_p", 0.3),
+    ])
+    band.place_nmos([
+        (0.5, 0.13, 1, ["VSS", "DISC"], "fire", 0.0),  # XMN14
+        (0.3, 0.13, 1, ["VSS", "fire"], "decided", 0.3),  # XMN15
+        (0.45, 0.5, 1, ["VSS", "decided"], "decision", 0.33),  # XMN13
+        (0.3, 0.5, 5, ["VSS", "decision", "VSS", "decision", "VSS", "follower_p"], "follower_p", 0.33,
+         -1),  # XMN12A-D, XMN11
+        (1.0, 0.5, 1, ["follower_n", "cmp"], "FB_IN", 0.3),  # XMN9
+        (1.0, 0.5, 1, ["FB_IN", "middle"], "FB_IN", 0.3),  # XMN7
+        (1.0, 2.0, 4, ["VSS", None, None, None, "inverter_n"], "VBN", 0.3),  # XMNS4-1
+        (0.5, 1.0, 1, ["inverter_n", "FB_OUT"], "cmp", 1.46),  # XMN7I
+        ("tap", "VSS", 0.3),
+    ], 1.0)
+
+    # links between the channels, each at a strip of its net
+    band.link("DISC", 0.66)
+    band.link("decided", 3.31)
+    band.link("decision", 4.79)
+    band.link("decision", 6.55)
+    band.link("follower_n", 8.31)
+    band.link("follower_p", 8.31, channels="g")
+    band.link("follower_n", 8.91)
+    band.link("FB_IN", 10.39)
+    band.link("follower_p", 10.79)
+    band.link("follower_p", 12.55)
+    band.link("middle", 14.48)
+    band.link("drive_low", 17.41)
+    band.link("FB_OUT", 24.53)
+    # cmp rises straight from the cascode's drain to the NMOS follower's source, and reaches the
+    # loop amplifier's gates from the PMOS follower's last source
+    band.link("cmp", nets["cmp_top"][0], [nets["cmp_top"][1]], channels="p")
+    band.link("cmp", 13.43, channels="pg")
+    # fire down to the hysteresis switch on Metal2 under the mirror
+    fire_x, fire_y = nets["fire"]
+    drawing.via2(1.77, fire_y)
+    drawing.wire("metal2", 1.77, fire_y, fire_x, fire_y)
+    band.link("fire", 1.77, [fire_y])
+    # inverter_p from the VBP units, drive_low from its sink stack, VBN from the VBN rows
+    band.link("inverter_p", nets["inverter_p"][0], [nets["inverter_p"][1]], channels="p")
+    band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels="p")
+    drawing.via_stack(23.46, 1.33)
+    band.link("VBN", 23.46, [1.33], channels="g")
+    band.finish()
+
+    drawing.label("metal3", 24.53, band.track_y[("g", "fire")], "FB_OUT")
+    drawing.label("metal2", 10.0, band.track_y[("g", "FB_IN")], "FB_IN")
+    drawing.label("metal3", 0.66, band.track_y[("g", "fire")], "DISC")
+
+    # the band's VDD well joins the mirror's, tied by its tap
+    drawing.rect("nwell", -0.31, PMOS_Y - 0.31, 8.46 + 0.31, band.p_row)
+    return band
+
+
+def draw_discriminator(path):
+    drawing = Drawing("discriminator")
+    nets = {"vdd_rail": (6.40, 6.66)}
+    draw_vbn_array(drawing, nets)
+    draw_folded_cascodes(drawing, nets)
+    draw_input_pair(drawing, nets)
+    draw_mirror(drawing, nets)
+    draw_starve_source(drawing, nets)
+    band = draw_comparator(drawing, nets)
+    drawing.rect("metal1", -0.6, nets["vdd_rail"][0], 17.5, nets["vdd_rail"][1])
+    # the band's rails: VDD from the mirror well's tap, VSS down the left edge on Metal3
+    drawing.rect("metal1", nets["vdd_tap"][0] - 0.15, nets["vdd_tap"][1], nets["vdd_tap"][0] + 0.15,
+                 band.vdd_rail[1])
+    vss_top = sum(band.vss_rail) / 2
+    drawing.via_stack(-0.475, 2.0)
+    drawing.via_stack(-0.475, vss_top)
+    drawing.wire("metal3", -0.475, 2.0, -0.475, vss_top)
+    drawing.label("metal1", MIRROR_X, sum(nets["vdd_rail"]) / 2, "VDD")
+
+    # substrate ties over both ends of the VBN rows
+    tap_x, tap_y = drawing.tap("ptap1", 0.3, NMOS_Y)
+    drawing.rect("metal1", tap_x - 0.15, VBN_TOP + 0.24, tap_x + 0.15, tap_y)
+    tap_x, tap_y = drawing.tap("ptap1", 24.6, NMOS_Y)
+    drawing.rect("metal1", tap_x - 0.15, VBN_TOP + 0.24, tap_x + 0.15, tap_y)
+    drawing.write(path)
+    return drawing
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("cells", nargs="*", default=["trim_dac"])
     args = parser.parse_args(argv[1:])
     for cell in args.cells:
-        drawing = {"trim_dac": draw_trim_dac}[cell](os.path.join(args.out, f"{cell}.gds"))
+        draw = {"trim_dac": draw_trim_dac, "discriminator": draw_discriminator}[cell]
+        drawing = draw(os.path.join(args.out, f"{cell}.gds"))
         box = drawing.top.dbbox()
         print(f"{cell}: {box.width():.2f} x {box.height():.2f} um")
     return 0
