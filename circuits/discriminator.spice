@@ -98,11 +98,4 @@ XMP15 fire decided VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p 
 XMN14 DISC fire VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMP14 DISC fire VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* wire loads
-XW1 ITRIM_P VSS cparasitic c=2f
-XW2 ITRIM_N VSS cparasitic c=2f
-XW3 cmp VSS cparasitic c=1f
-XW4 DISC VSS cparasitic c=2f
-XW5 decision VSS cparasitic c=0.5f
-
 .ends discriminator
