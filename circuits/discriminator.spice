@@ -46,56 +46,39 @@ XMNHB6 mnhb_5 VBN mnhb_6 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.
 XMNHB7 mnhb_6 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ switch
 
-* loop amplifier: inverter on cmp, starved by VBP and VBN stacks
-* The inverter holds cmp between its own thresholds, away from either rail at every corner, so both
-* OTA cascodes keep their headroom.
-XMPS1 starve_p1 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ two VBP units in series, 0.5 uA: the level shift's 0.25 uA and the NMOS side's
-XMPS2 inverter_p VBP starve_p1 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMP7 FB_OUT cmp inverter_p inverter_p sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ long, well on its source, for a low Vsg above cmp
-XMN7I FB_OUT cmp inverter_n VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMNS1 inverter_n VBN starve_n1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four VBN units in series, 0.25 uA
-XMNS2 starve_n1 VBN starve_n2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNS3 starve_n2 VBN starve_n3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNS4 starve_n3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-
-* level shift to the PMOS follower's gate, replicas of both followers at 0.25 uA
+* loop amplifier around cmp
+* middle copies the level of cmp. MP7 is twice MP8, so the loop gain is about 2.5 and cmp balances
+* near middle, between the OTA's cascodes at every corner.
+XMP7A FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ narrow, so cmp sits about 0.45 V below VDD, and small, since its gate loads cmp
+XMP7B FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMP8 middle middle VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ unit of MP7
 XMN7 FB_IN FB_IN middle VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ replica of MN9
-XMP9A drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four replicas of an MP10 finger, wells on their sources as in MP10
-XMP9B drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMP9C drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMP9D drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP9A drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ three replicas of an MP10 finger
+XMP9B drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP9C drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN81 drive_low VBN mn8_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four VBN units in series, 0.25 uA
 XMN82 mn8_1 VBN mn8_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN83 mn8_2 VBN mn8_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN84 mn8_3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* followers, about 0.25 uA each at balance
+* followers, about 0.17 uA each at balance
 XMN9 follower_n FB_IN cmp VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ weak inversion
-XMP10A follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four fingers, wells on cmp for a low Vsg, so drive_low keeps room above VSS
-XMP10B follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMP10C follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMP10D follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP10A follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two fingers, well on VDD as in MP9
+XMP10B follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* decision: copies of each follower's drain current, against each other
+* decision: copy of each follower's drain current, against each other
 * KCL at cmp makes the two copies differ by the OTA's output current, so they cross where it is zero.
-XMP11 follower_n follower_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ small, so the mirror follows the follower within a nanosecond
-XMP12A decision follower_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ four copies, so decision slews on four times the OTA current
-XMP12B decision follower_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP12C decision follower_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP12D decision follower_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN12C decision follower_p VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN12D decision follower_p VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMP11 follower_n follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small, so the mirror pole stays near 1 ns at 0.17 uA
+XMP12A decision follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ two copies, twice the current into decision
+XMP12B decision follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * output inverters
-* The first one is small, so decision has little charge to move before DISC falls.
-XMN13 decided decision VSS VSS sg13_lv_nmos w=0.45u l=0.5u ng=1 ad=0.13p as=0.13p pd=1.48u ps=1.48u $ long and three times the PMOS, so it trips low at every corner
-XMP13 decided decision VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMN15 fire decided VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP15 fire decided VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XMN14 DISC fire VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMP14 DISC fire VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ low trip level, decision rises on a hit
+XMP14 DISC decision VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMN15 fire DISC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives only the hysteresis switch
+XMP15 fire DISC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 .ends discriminator

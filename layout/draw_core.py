@@ -383,11 +383,9 @@ def draw_trim_dac(path):
 
 
 # discriminator
-# The VBN units (folded sinks, the two hysteresis stacks and the level shift's sink) face each other
-# in two rows across one poly bar. The OTA sits above them: its NMOS cascodes and the hysteresis
-# switch, then the cascoded mirror, the tail and the loop amplifier's VBP units in the VDD well on
-# the left and the input pair in its own well on the tail to the right. The comparator's small
-# devices fill a band on top.
+# The VBN units (folded sinks and the two hysteresis stacks) face each other in two rows across
+# one poly bar. The OTA's PMOS sit above them: the cascoded mirror and the tail in the VDD well on
+# the left, the input pair in its own well on the tail to the right.
 VBN_TOP = 2.68
 NMOS_Y = 4.6
 PMOS_Y = 7.0
@@ -437,6 +435,7 @@ def draw_vbn_array(drawing, nets):
     drawing.strip(stack["strips"][0], VBN_TOP, VBN_TOP + 0.50)
     drawing.via_stack(stack["strips"][4], VBN_TOP - 0.5)
     nets["drive_low"] = (stack["strips"][4], VBN_TOP - 0.5)
+    return right
 
 
 def draw_folded_cascodes(drawing, nets):
@@ -473,11 +472,11 @@ def draw_folded_cascodes(drawing, nets):
     drawing.via1(drain_x, NMOS_Y + 0.15)
     drawing.wire("metal2", drain_x, NMOS_Y + 0.15, p_x, NMOS_Y + 0.15)
     gate_x, gate_y = drawing.gate_contact(switch["fingers"][0], NMOS_Y + 0.3)
-    # fire comes in on Metal2 from the left, below the cmp line, and steps onto the pad on Metal1
-    fire = (source_x - 0.91, NMOS_Y + 0.2)
-    drawing.rect("metal1", fire[0] - 0.08, gate_y - 0.13, gate_x + 0.18, gate_y + 0.13)
-    drawing.rect("metal1", fire[0] - 0.155, fire[1], fire[0] + 0.155, gate_y + 0.13)
-    drawing.via1(*fire)
+    # fire leaves on Metal1 to a via stack to the right, above the cmp line
+    fire = (20.51 - 2.9, NMOS_Y + 1.3)
+    drawing.rect("metal1", gate_x - 0.18, gate_y - 0.13, fire[0] + 0.08, gate_y + 0.13)
+    drawing.rect("metal1", fire[0] - 0.08, gate_y - 0.13, fire[0] + 0.08, fire[1])
+    drawing.via_stack(*fire)
     nets["fire"] = fire
 
 
@@ -604,10 +603,9 @@ def draw_mirror(drawing, nets):
     tap_x, tap_y = drawing.tap("ntap1", 12.6, CASCODE_Y + 1.0)
     drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y - 0.31, 17.77, tap_y + 0.84)
     nets["vdd_tap"] = (tap_x, tap_y)
-    # the via sits low on the tap, clear of the VBP line above
-    drawing.via_stack(tap_x, tap_y - 0.4)
+    drawing.via_stack(tap_x, tap_y)
     drawing.via_stack(tap_x, sum(rail) / 2)
-    drawing.wire("metal3", tap_x, tap_y - 0.4, tap_x, sum(rail) / 2)
+    drawing.wire("metal3", tap_x, tap_y, tap_x, sum(rail) / 2)
 
 
 # comparator band
@@ -616,16 +614,6 @@ def draw_mirror(drawing, nets):
 # Metal2 and are given by hand, several nets to a line where they do not overlap. Nets leave a
 # channel on Metal3, from a line or straight from a strip.
 TRACK = 0.6
-
-
-def fill_notches(drawing, layer, places, across, horizontal):
-    """Fills the metal between via pads on one line that stand closer than 0.6 um apart."""
-    for first, second in zip(places, places[1:]):
-        if 1e-6 < second - first < 0.6:
-            if horizontal:
-                drawing.rect(layer, first, across - 0.19, second, across + 0.19)
-            else:
-                drawing.rect(layer, across - 0.19, first, across + 0.19, second)
 
 
 class Band:
@@ -666,14 +654,14 @@ class Band:
         self.drawing.via1(x, y)
 
     def place_pmos(self, devices):
-        """Rows of (w, l, ng, strip nets, gate net, gap[, finger of the gate riser]), ("tap", net,
-        gap) or ("well", net, gap), which starts the next NWell; gates face up."""
+        """Rows of (w, l, ng, strip nets, gate net, gap), ("tap", net, gap) or ("well", net, gap),
+        which starts the next NWell; gates face up."""
         x = self.left
         placed = []
         self.wells = []
         top = self.p_row + 0.3
         for item in devices:
-            x += item[2] if item[0] in ("tap", "well") else item[5]
+            x += item[-1]
             if item[0] == "well":
                 self.wells.append([item[1], x, x])
                 continue
@@ -684,9 +672,8 @@ class Band:
                 top = max(top, self.p_row + 1.2)
                 self.wells[-1][2] = x
                 continue
-            w, l, ng, strips, gate, _ = item[:6]
+            w, l, ng, strips, gate, _ = item
             device = self.drawing.device("pmos", x, self.p_row, w * ng, l, ng=ng)
-            device["riser"] = item[6] if len(item) > 6 else 0
             placed.append((device, strips, gate))
             x = device["strips"][-1] + 0.15
             top = max(top, self.p_row + max(w, 0.3))
@@ -717,16 +704,15 @@ class Band:
         x = self.left
         placed = []
         for item in devices:
-            x += item[2] if item[0] in ("tap", "well") else item[5]
+            x += item[-1]
             if item[0] == "tap":
                 tap_x, tap_y = self.drawing.tap("ptap1", x, self.n_top - 1.2)
                 self.strip_out("n", tap_x, tap_y, tap_y, "VSS")
                 x += 1.2
                 continue
-            w, l, ng, strips, gate, _ = item[:6]
+            w, l, ng, strips, gate, _ = item
             bottom = self.n_top - max(w, 0.3)
             device = self.drawing.device("nmos", x, bottom, w * ng, l, ng=ng)
-            device["riser"] = item[6] if len(item) > 6 else 0
             placed.append(device)
             x = device["strips"][-1] + 0.15
             for strip_x, net in zip(device["strips"], strips):
@@ -750,8 +736,7 @@ class Band:
         fingers = device["fingers"]
         if len(fingers) > 1:
             bus_y = self.drawing.gate_bar(fingers, edge, up=up)
-            finger = fingers[device["riser"]]
-            x = (finger[0] + finger[1]) / 2
+            x = (fingers[0][0] + fingers[0][1]) / 2
         else:
             x, bus_y = self.drawing.gate_contact(fingers[0], edge, up=up)
         self.connect("g", net, x, None, bus_y)
@@ -765,18 +750,17 @@ class Band:
                 self.points[(channel, name)].append(x)
                 self.drawing.via2(x, y)
                 ys.append(y)
-        # a via stack up to 0.05 um off the line still lands on it
-        ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) <= 0.05]
-        self.drawing.wire("metal3", x, min(ys), x, max(ys))
-        fill_notches(self.drawing, "metal3", sorted(ys), x, False)
+        ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) < 1e-6]
+        self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.38)
 
     def finish(self):
         spans = {}
         for (channel, net), xs in self.points.items():
             y = self.track_y[(channel, net)]
             spans.setdefault((channel, y), []).append((min(xs), max(xs), net))
-            self.drawing.wire("metal2", min(xs), y, max(xs), y)
-            fill_notches(self.drawing, "metal2", sorted(xs), y, True)
+            # lines as wide as the via pads, so that close vias leave no notch
+            if max(xs) - min(xs) > 1e-6:
+                self.drawing.wire("metal2", min(xs), y, max(xs), y, 0.38)
         for (channel, y), items in spans.items():
             items.sort()
             for (_, end, net), (start, _, other) in zip(items, items[1:]):
@@ -790,113 +774,74 @@ class Band:
 BAND_BASE = 11.8
 
 
-def draw_starve_source(drawing, nets):
-    """The loop amplifier's two VBP units (XMPS1, XMPS2) in the VDD well left of the mirror."""
-    stack = drawing.device("pmos", 0.0, PMOS_Y, 4.0, 2.0, ng=2)
-    vdd_x, _, source_x = stack["strips"]
-    drawing.strip(vdd_x, nets["vdd_rail"][0], PMOS_Y)
-    drawing.via_stack(source_x, PMOS_Y + 1.0)
-    nets["inverter_p"] = (source_x, PMOS_Y + 1.0)
-    bus_y = drawing.gate_bar(stack["fingers"], PMOS_Y + 2.0)
-    # VBP over the mirror to the tail's gate line, above the mirror's VDD tap
-    vbp_y = 11.0
-    tail_gate = (14.5, bus_y)
-    for x, y in ((3.2, bus_y), tail_gate):
-        drawing.via_stack(x, y)
-        drawing.via2(x, vbp_y)
-        drawing.wire("metal3", x, y, x, vbp_y)
-    drawing.wire("metal2", 3.2, vbp_y, tail_gate[0], vbp_y)
-
-
 def draw_comparator(drawing, nets):
-    """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA.
-
-    The followers sit beside the decision mirrors, so that their drain nodes stay short.
-    """
+    """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA."""
     band = Band(drawing, 0.0, BAND_BASE, {
-        "p": [["inverter_p"], ["cmp", "drive_low"], ["middle"]],
-        "g": [["fire", "decision", "follower_n", "drive_low"], ["decided", "follower_p", "cmp"],
-              ["FB_IN", "VBN"]],
-        "n": [["middle", "inverter_n"]]})
+        "p": [["FB_OUT", "middle", "follower_p"], ["drive_low"]],
+        "g": [["middle", "drive_low", "follower_n", "decision"], ["cmp", "follower_p", "DISC"],
+              ["FB_IN"]],
+        "n": []})
     band.place_pmos([
         ("well", "VDD", 0.0),
-        (1.0, 0.13, 1, ["VDD", "DISC"], "fire", 0.0),  # XMP14
-        (0.6, 0.13, 1, ["VDD", "fire"], "decided", 0.3),  # XMP15
-        (0.15, 0.5, 1, ["VDD", "decided"], "decision", 0.3),  # XMP13
-        (0.3, 0.5, 5, ["VDD", "decision", "VDD", "decision", "VDD", "follower_n"], "follower_n", 0.3,
-         -1),  # XMP12A-D, XMP11
-        ("well", "cmp", 1.3),
-        (1.0, 0.5, 4, ["cmp", "follower_p", "cmp", "follower_p", "cmp"], "drive_low", 0.0),  # XMP10
-        ("tap", "cmp", 0.3),
-        ("well", "middle", 1.3),
-        (1.0, 0.5, 4, ["middle", "drive_low", "middle", "drive_low", "middle"], "drive_low", 0.0),
-        ("tap", "middle", 0.3),
-        ("well", "inverter_p", 1.3),
-        (0.5, 1.0, 1, ["inverter_p", "FB_OUT"], "cmp", 0.0),  # XMP7
-        ("tap", "inverter_p", 0.3),
+        (0.15, 1.0, 1, ["VDD", "FB_OUT"], "cmp", 0.0),  # XMP7A
+        (0.15, 1.0, 1, ["FB_OUT", "VDD"], "cmp", 0.3),  # XMP7B
+        (0.15, 1.0, 1, ["VDD", "middle"], "middle", 0.3),  # XMP8
+        (1.0, 0.5, 3, ["middle", "drive_low", "middle", "drive_low"], "drive_low", 0.3),  # XMP9A-C
+        (1.0, 0.5, 2, ["follower_p", "cmp", "follower_p"], "drive_low", 0.3),  # XMP10A/B
+        (0.5, 0.5, 3, ["follower_n", "VDD", "decision", "VDD"], "follower_n", 0.3),  # XMP11, XMP12A/B
+        (0.3, 0.13, 1, ["VDD", "DISC"], "decision", 1.18),  # XMP14
+        (0.6, 0.13, 1, ["VDD", "fire"], "DISC", 0.3),  # XMP15
     ])
     band.place_nmos([
-        (0.5, 0.13, 1, ["VSS", "DISC"], "fire", 0.0),  # XMN14
-        (0.3, 0.13, 1, ["VSS", "fire"], "decided", 0.3),  # XMN15
-        (0.45, 0.5, 1, ["VSS", "decided"], "decision", 0.33),  # XMN13
-        (0.3, 0.5, 5, ["VSS", "decision", "VSS", "decision", "VSS", "follower_p"], "follower_p", 0.33,
-         -1),  # XMN12A-D, XMN11
-        (1.0, 0.5, 1, ["follower_n", "cmp"], "FB_IN", 0.3),  # XMN9
-        (1.0, 0.5, 1, ["FB_IN", "middle"], "FB_IN", 0.3),  # XMN7
-        (1.0, 2.0, 4, ["VSS", None, None, None, "inverter_n"], "VBN", 0.3),  # XMNS4-1
-        (0.5, 1.0, 1, ["inverter_n", "FB_OUT"], "cmp", 1.46),  # XMN7I
-        ("tap", "VSS", 0.3),
+        ("tap", "VSS", 3.9),
+        (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", 0.42),  # XMN7
+        (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", 3.54),  # XMN9
+        (0.5, 0.5, 3, ["VSS", "decision", "VSS", "follower_p"], "follower_p", 1.18),  # XMN12A/B, XMN11
+        (0.5, 0.13, 1, ["VSS", "DISC"], "decision", 0.3),  # XMN14
+        (0.3, 0.13, 1, ["VSS", "fire"], "DISC", 0.3),  # XMN15
+        ("tap", "VSS", 0.4),
     ], 1.0)
 
     # links between the channels, each at a strip of its net
-    band.link("DISC", 0.66)
-    band.link("decided", 3.31)
-    band.link("decision", 4.79)
-    band.link("decision", 6.55)
-    band.link("follower_n", 8.31)
-    band.link("follower_p", 8.31, channels="g")
-    band.link("follower_n", 8.91)
-    band.link("FB_IN", 10.39)
-    band.link("follower_p", 10.79)
-    band.link("follower_p", 12.55)
-    band.link("middle", 14.48)
-    band.link("drive_low", 17.41)
-    band.link("FB_OUT", 24.53)
-    # cmp rises straight from the cascode's drain to the NMOS follower's source, and reaches the
-    # loop amplifier's gates from the PMOS follower's last source
-    band.link("cmp", nets["cmp_top"][0], [nets["cmp_top"][1]], channels="p")
-    band.link("cmp", 13.43, channels="pg")
-    # fire down to the hysteresis switch on Metal2 under the mirror
-    fire_x, fire_y = nets["fire"]
-    drawing.via2(1.77, fire_y)
-    drawing.wire("metal2", 1.77, fire_y, fire_x, fire_y)
-    band.link("fire", 1.77, [fire_y])
-    # inverter_p from the VBP units, drive_low from its sink stack, VBN from the VBN rows
-    band.link("inverter_p", nets["inverter_p"][0], [nets["inverter_p"][1]], channels="p")
-    band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels="p")
-    drawing.via_stack(23.46, 1.33)
-    band.link("VBN", 23.46, [1.33], channels="g")
-    band.finish()
+    band.link("middle", 5.67)
+    band.link("FB_IN", 6.55)
+    band.link("drive_low", 8.91)
+    band.link("follower_n", 11.27)
+    band.link("follower_n", 11.87)
+    band.link("decision", 13.63)
+    band.link("follower_p", 15.39)
+    band.link("DISC", 16.50)
+    # cmp comes up from the cascode's drain, stepping over to the follower's source
+    cmp_x, cmp_y = nets["cmp_top"]
+    step_y = BAND_BASE - 0.3
+    drawing.via2(cmp_x, step_y)
+    drawing.wire("metal3", cmp_x, cmp_y, cmp_x, step_y)
+    drawing.via2(10.39, step_y)
+    drawing.wire("metal2", cmp_x, step_y, 10.39, step_y)
+    band.link("cmp", 10.39, [step_y])
+    # fire down to the hysteresis switch, drive_low down to its sink stack
+    band.link("fire", 17.61, [nets["fire"][1]])
+    band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels=("p",))
+    right = band.finish()
 
-    drawing.label("metal3", 24.53, band.track_y[("g", "fire")], "FB_OUT")
-    drawing.label("metal2", 10.0, band.track_y[("g", "FB_IN")], "FB_IN")
-    drawing.label("metal3", 0.66, band.track_y[("g", "fire")], "DISC")
+    drawing.label("metal2", 1.89, band.track_y[("p", "FB_OUT")], "FB_OUT")
+    drawing.label("metal2", 8.0, band.track_y[("g", "FB_IN")], "FB_IN")
+    drawing.label("metal2", 17.0, band.track_y[("g", "DISC")], "DISC")
 
     # the band's VDD well joins the mirror's, tied by its tap
-    drawing.rect("nwell", -0.31, PMOS_Y - 0.31, 8.46 + 0.31, band.p_row)
+    drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y, 17.77, band.p_row)
     return band
 
 
 def draw_discriminator(path):
     drawing = Drawing("discriminator")
     nets = {"vdd_rail": (6.40, 6.66)}
-    draw_vbn_array(drawing, nets)
+    right = draw_vbn_array(drawing, nets)
     draw_folded_cascodes(drawing, nets)
     draw_input_pair(drawing, nets)
     draw_mirror(drawing, nets)
-    draw_starve_source(drawing, nets)
     band = draw_comparator(drawing, nets)
-    drawing.rect("metal1", -0.6, nets["vdd_rail"][0], 17.5, nets["vdd_rail"][1])
+    drawing.rect("metal1", MIRROR_X - 0.4, nets["vdd_rail"][0], 17.5, nets["vdd_rail"][1])
     # the band's rails: VDD from the mirror well's tap, VSS down the left edge on Metal3
     drawing.rect("metal1", nets["vdd_tap"][0] - 0.15, nets["vdd_tap"][1], nets["vdd_tap"][0] + 0.15,
                  band.vdd_rail[1])

@@ -3,6 +3,7 @@
 import os
 import sys
 
+from . import devices
 from . import jitter
 from . import posts
 from . import threshold
@@ -36,8 +37,10 @@ echo "disc_end $&disc_end" >> sweep.txt
 """
 
 
-def probe_control(balanced, trip):
+def probe_control(balanced, trip, probes):
     """Second run: both probe injections from the held point; DISC is read from each run's own point."""
+    # DISC is the Vds of the output inverter's NMOS, whose ends extraction may swap
+    disc_voltage = f"abs({probes['output_nmos'][0].replace('[ids]', '[vds]')})"
     return f"""
 alter isignal ac = 0
 alter vthreshold dc = {balanced:.9g}
@@ -47,9 +50,9 @@ echo "offset $&offset" > comparator_loop.txt
 alter iprobe ac = 0
 alter vprobe ac = 1
 ac dec 20 1k 10G
-let disc_voltage_run = @n.xch.xpix.xdisc.xmn14.nsg13_lv_nmos[vds]
-let follower_n = @n.xch.xpix.xdisc.xmn9.nsg13_lv_nmos[ids]
-let follower_p = @n.xch.xpix.xdisc.xmp10a.nsg13_lv_pmos[ids] + @n.xch.xpix.xdisc.xmp10b.nsg13_lv_pmos[ids]
+let disc_voltage_run = {disc_voltage}
+let follower_n = {devices.magnitude_sum(probes["follower_n"])}
+let follower_p = {devices.magnitude_sum(probes["follower_p"])}
 echo "disc_voltage_run $&disc_voltage_run" >> comparator_loop.txt
 echo "follower_n $&follower_n" >> comparator_loop.txt
 echo "follower_p $&follower_p" >> comparator_loop.txt
@@ -60,7 +63,7 @@ wrdata comparator_loop_voltage forward_re forward_im
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 20 1k 10G
-let disc_current_run = @n.xch.xpix.xdisc.xmn14.nsg13_lv_nmos[vds]
+let disc_current_run = {disc_voltage}
 echo "disc_current_run $&disc_current_run" >> comparator_loop.txt
 let current_re = real(-i(vprobe))
 let current_im = imag(-i(vprobe))
@@ -81,7 +84,7 @@ def run(folder):
     with open(os.path.join(folder, "nodeset.inc"), "w") as handle:
         handle.write(jitter.nodeset_lines(voltages))
     body = f".include {folder}/nodeset.inc\n"
-    threshold.run_deck(folder, "probe", deck(body, probe_control(swept["balanced"], swept["trip"])))
+    threshold.run_deck(folder, "probe", deck(body, probe_control(swept["balanced"], swept["trip"], threshold.netlist_probes())))
     posts.comparator_loop(folder)
 
 

@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 from . import bias
+from . import devices
 from . import waveform as wf
 from .waveform import MeasureError
 
@@ -45,10 +46,26 @@ CATCH_SPAN = 0.02
 BASELINE_LIMIT = 0.03
 
 DISC = "v(xch.xpix.disc)"
-SAVED = ("v(vth) v(xch.xpix.disc) v(xch.xpix.csaout) v(xch.vbl) v(xch.xbias.nref) vreplica#branch "
-         "@n.xch.xpix.xdisc.xmn3.nsg13_lv_nmos[ids] @n.xch.xpix.xdisc.xmn4.nsg13_lv_nmos[ids]")
-# folded cascode branches: a positive code sinks from ITRIM_N, under the mirror's cascode
-BRANCH_OF_SIGN = {1: "@n.xch.xpix.xdisc.xmn3.nsg13_lv_nmos[ids]", -1: "@n.xch.xpix.xdisc.xmn4.nsg13_lv_nmos[ids]"}
+SAVED_NODES = "v(vth) v(xch.xpix.disc) v(xch.xpix.csaout) v(xch.vbl) v(xch.xbias.nref) vreplica#branch"
+
+
+def netlist_probes():
+    """The discriminator's probes in the netlist that signoff hands this bench (schematic or extracted)."""
+    return devices.disc_probes(os.environ.get("SIGNOFF_NETLIST"))
+
+
+def saved(probes):
+    return " ".join([SAVED_NODES] + probes["branch_n"] + probes["branch_p"])
+
+
+def branch_measure(name, sign, probes, start):
+    """The current of the folded branch that a code of this sign loads, where DISC leaves its rail.
+
+    A positive code sinks from ITRIM_N, under the mirror's cascode.
+    """
+    fingers = probes["branch_n" if sign > 0 else "branch_p"]
+    return [f"let branch_sum = {devices.magnitude_sum(fingers)}",
+            f"meas tran {name} find branch_sum when {DISC}=$upper_level fall=1 td={start * 1e6:.6g}u"]
 
 
 def trim_levels(code, supply):
@@ -134,7 +151,7 @@ def released(name, time, listing):
             f"echo \"{name} $&{name}\" >> {listing}")
 
 
-def first_round(supply, listing="search.txt"):
+def first_round(supply, listing="search.txt", probes=None):
     """Control lines of the first search transient.
 
     It reads the bias and the baseline at rest, measures the gain from a 2 ke- hit, finds the trip
@@ -142,10 +159,11 @@ def first_round(supply, listing="search.txt"):
     rate, with the folded branch currents there. Each search ends with VTH back above the band, and
     DISC is listed there, so that a search that did not release can be refused.
     """
+    probes = probes or netlist_probes()
     ramp = Ramp(QUIET_LEVEL)
     ramp.hold(SETTLE)
     lines = [
-        f"save {SAVED}",
+        f"save {saved(probes)}",
         alter_trim(0, supply),
         f"let upper = {0.9 * supply:.6f}",
         "set upper_level = \"$&upper\"",
@@ -179,9 +197,9 @@ def first_round(supply, listing="search.txt"):
     ramp.move("$fine_clear")
     ramp.hold(HOLD)
     lines += [ramp.alter(), resume_at(ramp.time), crossing("trip_p0", start, listing),
-              f"meas tran branch_p0 find {BRANCH_OF_SIGN[-1]} when {DISC}=$upper_level fall=1 td={start * 1e6:.6g}u",
+              *branch_measure("branch_p0", -1, probes, start),
               f"echo \"branch_p0 $&branch_p0\" >> {listing}",
-              f"meas tran branch_n0 find {BRANCH_OF_SIGN[1]} when {DISC}=$upper_level fall=1 td={start * 1e6:.6g}u",
+              *branch_measure("branch_n0", 1, probes, start),
               f"echo \"branch_n0 $&branch_n0\" >> {listing}",
               released("released_p0", ramp.time - HOLD / 2, listing)]
 
@@ -201,8 +219,7 @@ def first_round(supply, listing="search.txt"):
         ramp.move(f"$clear_{tag}")
         ramp.hold(HOLD)
         lines += [ramp.alter(), resume_at(ramp.time), crossing(f"coarse_{tag}", start, listing),
-                  f"meas tran branch_{tag} find {BRANCH_OF_SIGN[sign]} when {DISC}=$upper_level fall=1 "
-                  f"td={start * 1e6:.6g}u",
+                  *branch_measure(f"branch_{tag}", sign, probes, start),
                   f"echo \"branch_{tag} $&branch_{tag}\" >> {listing}",
                   released(f"released_{tag}", ramp.time - HOLD / 2, listing)]
     lines += ["delete all", "resume"]
@@ -237,7 +254,7 @@ def code_round(supply, predictions, listing):
         raise MeasureError("no codes to search")
     ramp = Ramp(QUIET_LEVEL)
     ramp.hold(SETTLE)
-    lines = [f"save {SAVED}", f"let upper = {0.9 * supply:.6f}", "set upper_level = \"$&upper\"",
+    lines = [f"save {SAVED_NODES}", f"let upper = {0.9 * supply:.6f}", "set upper_level = \"$&upper\"",
              f"echo \"\" > {listing}", alter_trim(0, supply)]
     for number, (code, (predicted, window)) in enumerate(predictions.items()):
         top = predicted + max(window, APPROACH)
@@ -491,18 +508,17 @@ def count_hits(folder, name, level, start, stop):
     return int(((rises >= start) & (rises < stop)).sum())
 
 
-FOLLOWERS = {
-    "follower_n": ["@n.xch.xpix.xdisc.xmn9.nsg13_lv_nmos[ids]"],
-    "follower_p": ["@n.xch.xpix.xdisc.xmp10a.nsg13_lv_pmos[ids]", "@n.xch.xpix.xdisc.xmp10b.nsg13_lv_pmos[ids]"],
-}
+FOLLOWER_ROLES = ("follower_n", "follower_p")
 
 
-def hits(folder, supply, code, threshold):
+def hits(folder, supply, code, threshold, probes=None):
     """0.5 and 1.5 ke- hits alone, and 1 us after a 29 ke- hit."""
     def pulse(charge, start):
         return f"[ 0 {charge * ELECTRON / 1e-9:.6g} {start} 100p 100p 900p 40u ]"
 
-    currents = [name for names in FOLLOWERS.values() for name in names]
+    probes = probes or netlist_probes()
+    followers = {role: probes[role] for role in FOLLOWER_ROLES}
+    currents = [name for names in followers.values() for name in names]
     body = ".save all " + " ".join(currents)
     control = f"""
 {alter_trim(code, supply)}
@@ -532,11 +548,11 @@ wrdata pileup_0p5ke v(out)
     }
     # a missed hit fails its own row; its arrival has nothing to measure
     if result["hits_1p5ke"]:
-        result.update(arrival(folder, "hit_1p5ke", supply, threshold, 100e-9))
+        result.update(arrival(folder, "hit_1p5ke", supply, threshold, 100e-9, followers))
     return result
 
 
-def arrival(folder, name, supply, threshold, start):
+def arrival(folder, name, supply, threshold, start, followers):
     """ToA after CSAOUT crosses VTH, and the followers' currents where DISC leaves its upper rail."""
     table = wf.read_table(os.path.join(folder, name))
     time = wf.column(table, "time")
@@ -544,7 +560,7 @@ def arrival(folder, name, supply, threshold, start):
     rise = wf.first_crossing(time, wf.column(table, "v(out)"), supply / 2, "rise", after=start)
     trip = wf.first_crossing(time, wf.column(table, "v(xch.xpix.disc)"), 0.9 * supply, "fall", after=start)
     result = {"toa_1p5ke_ns": (rise - crossing) * 1e9}
-    for figure, names in FOLLOWERS.items():
+    for figure, names in followers.items():
         current = sum(abs(wf.value_at(time, wf.column(table, column), trip)) for column in names)
         result[f"{figure}_ua"] = current * 1e6
     return result

@@ -3,6 +3,16 @@ import pytest
 from measure import threshold
 from measure.waveform import MeasureError
 
+# probes of a schematic netlist, as measure.devices names them
+PROBES = {
+    "branch_n": ["@n.xch.xpix.xdisc.xmn3.nsg13_lv_nmos[ids]"],
+    "branch_p": ["@n.xch.xpix.xdisc.xmn4.nsg13_lv_nmos[ids]"],
+    "follower_n": ["@n.xch.xpix.xdisc.xmn9.nsg13_lv_nmos[ids]"],
+    "follower_p": ["@n.xch.xpix.xdisc.xmp10a.nsg13_lv_pmos[ids]", "@n.xch.xpix.xdisc.xmp10b.nsg13_lv_pmos[ids]"],
+    "output_nmos": ["@n.xch.xpix.xdisc.xmn14.nsg13_lv_nmos[ids]"],
+}
+FOLLOWERS = {role: PROBES[role] for role in ("follower_n", "follower_p")}
+
 
 def test_trim_levels_bits_and_sign():
     assert threshold.trim_levels(0, 1.2) == [0, 0, 0, 0, 0, 0]
@@ -47,7 +57,7 @@ def stops(text):
 
 
 def test_first_round_stops_in_order_and_releases_every_search():
-    text = threshold.first_round(1.2)
+    text = threshold.first_round(1.2, probes=PROBES)
     times = stops(text)
     assert times == sorted(times) and len(times) == 5
     for name in ("coarse", "p0", "p31", "m31"):
@@ -300,19 +310,19 @@ def write_hit(folder, name, csaout_cross, disc_fall, out_rise, currents=(0.3e-6,
         out = 1.2 * min(max((t - out_rise) / 1e-9 + 0.5, 0), 1)
         rows.append(f"{t:.6e} {out} {csaout} {disc} " + " ".join(str(c) for c in currents))
     names = ["time", "v(out)", "v(xch.xpix.csaout)", "v(xch.xpix.disc)"] + [
-        name for names in threshold.FOLLOWERS.values() for name in names]
+        name for names in FOLLOWERS.values() for name in names]
     (folder / name).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
 def test_arrival_after_the_csaout_crossing(tmp_path):
     write_hit(tmp_path, "hit", 110e-9, 117e-9, 119e-9)
-    result = threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9)
+    result = threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9, FOLLOWERS)
     assert result["toa_1p5ke_ns"] == pytest.approx(9.0, abs=0.05)
     # the PMOS follower is the sum of its two fingers, whatever the sign ngspice gives them
     assert result["follower_n_ua"] == pytest.approx(0.3, abs=1e-6)
     assert result["follower_p_ua"] == pytest.approx(0.15, abs=1e-6)
     write_hit(tmp_path, "hit", 110e-9, 117e-9, 125e-9, currents=(0.1e-6, -0.2e-6, -0.2e-6))
-    result = threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9)
+    result = threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9, FOLLOWERS)
     assert result["toa_1p5ke_ns"] == pytest.approx(15.0, abs=0.05)
     assert result["follower_n_ua"] == pytest.approx(0.1, abs=1e-6)
     assert result["follower_p_ua"] == pytest.approx(0.4, abs=1e-6)
@@ -321,7 +331,7 @@ def test_arrival_after_the_csaout_crossing(tmp_path):
 def test_arrival_without_an_out_edge_fails(tmp_path):
     write_hit(tmp_path, "hit", 110e-9, 117e-9, 900e-9)
     with pytest.raises(MeasureError):
-        threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9)
+        threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9, FOLLOWERS)
 
 
 def test_arrival_with_a_missing_column_fails(tmp_path):
@@ -329,7 +339,7 @@ def test_arrival_with_a_missing_column_fails(tmp_path):
     text = (tmp_path / "hit").read_text().replace("v(xch.xpix.disc)", "v(disc)")
     (tmp_path / "hit").write_text(text)
     with pytest.raises(MeasureError):
-        threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9)
+        threshold.arrival(str(tmp_path), "hit", 1.2, 0.425, 100e-9, FOLLOWERS)
 
 
 def test_first_round_without_a_figure_fails(monkeypatch, tmp_path):
@@ -369,6 +379,7 @@ def fake_first_round(monkeypatch, tmp_path, **changes):
 
     monkeypatch.setattr(threshold, "simulate", fake_simulate)
     monkeypatch.setattr(threshold, "deck", lambda body, control: control)
+    monkeypatch.setattr(threshold, "netlist_probes", lambda: PROBES)
     return threshold.operating_point(str(tmp_path), 1.2)
 
 
