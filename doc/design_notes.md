@@ -171,6 +171,47 @@ deviation about 3.7 % against 3.3 %, all with the scratch discriminator. XMSRC g
 noise, and its gm/Id cannot fall further at ss_cold, where 1.08 V already holds its Vdsat, the
 cascode's and the 0.76 V swing. Noise over slope at CSAOUT stays at 44 to 48 ps.
 
+## Discriminator, decision from the followers' currents
+
+The OTA keeps its folded cascode with a 2 um2 a side ABBA pair (CSAOUT sees about 8 fF of it at
+tt, measured on the block with its bias). The followers MN9 and MP10A/B stand at 0.1 to 0.2 uA, and
+small diode mirrors copy their drain currents onto `decision`, where the two copies cross at zero
+OTA current. The loop amplifier MP7A/B (gate on `cmp`) drives the followers' gates through the pins
+FB_OUT and FB_IN. Hysteresis is 12.5 mV at tt (block deck).
+
+**Delay at 10 ke-, budget 3 ns at tt (open, attempts 1 to 3).** 1. Mirrors of 2u/1u at the
+followers' drains gave a pole near 6 ns at 0.17 uA: 9.7 ns. 2. Mirrors of 0.5u/0.5u with two copies
+into `decision`, and MP7's gate cut from 25 fF to 2 x 0.15u/1u: 5.5 ns at tt (channel bench). 3.
+The rest is spread along the chain (OTA and folded nodes, `cmp`, the mirrors about 2.6 ns,
+`decision` slewing 5 fF about 2.8 ns), and the idle OTA current of about 0.4 uA must be undone
+first. More standing current would help, and the 5 uA budget leaves 0.25 uA.
+
+**Comparator loop at ff_hot (open, attempts 1 to 3).** The loop bench gives 120 to 130 deg at tt and
+ss_cold, and at ff_hot the loop gain is 0.77, so it has no crossover. There XMP6, the output
+cascode on `cmp`, sits in triode (75 mV against a Vdsat of 161 mV), because `cmp` hangs one PMOS
+Vsg below VDD. 1. A weaker mirror and longer MP7/MP8 lowered `cmp` and gave 115 deg at ff_hot, but
+slowed the 1.5 ke- hit at ss_cold to 20 ns and put XMN81 deeper in triode. 2. Wider MP9/MP10 lifted
+`drive_low` at ss_cold by only 18 mV. 3. A starved CMOS inverter as the loop amplifier held `cmp`
+near mid-supply and gave 114 to 124 deg at every corner with a loop gain of 4 to 7.5, but its high
+gain holds `cmp` within a few mV of balance: the jitter bench found no crossing of `cmp` at tt and
+ff_hot and read 188 ps at ss_cold, against 109 to 135 ps for the PMOS loop amplifier. That version
+was drawn and passed DRC and LVS, and was set aside for the jitter row. With `cmp` referred to VDD
+through one Vsg, XMP6 needs `cmp` at most 0.83 V at ff_hot while XMN81 needs it at least 0.72 V at
+ss_cold, which no PMOS Vsg can give at both corners.
+
+**1.5 ke- hit at ss_cold and the decision path.** The budget is 15 ns. Fourteen sizings of the
+decision copies, their diodes and the first inverter were run on the starved-inverter version:
+shorter copies (0.3u/0.3u) reached 13.4 ns at tt and 13.9 ns at ss_cold but left `decision` part-way
+at ff_hot, where the short copies' output conductance lets it settle when the OTA current is not
+zero; more copies lagged on the larger diode node; a regenerative switch beside the hysteresis
+sink leaked at balance. The PMOS-loop version reads 14 to 16 ns on the schematic.
+
+**Wiring of the drawn comparator.** On the extracted discriminator the 1.5 ke- hit arrives 26 ns
+after the crossing at tt, 32 ns at ss_cold, and does not fire at ff_hot, against 11 to 16 ns on the
+schematic. The drawn nets carry cmp 8.1 fF, drive_low 7.7 fF, mirror 5.6 fF and follower_p 4.8 fF,
+where the schematic had estimated 1 fF on `cmp` alone. On the block's own step bench, 8 fF more on
+each follower node cost 2.6 ns and 11 fF on `cmp` 1.1 ns at ss_cold (schematic with added loads).
+
 ## Trim DAC and bias
 
 **Unit current against the pair (fixed).** The unit now comes from a stack of tail units (2u/2u on
