@@ -751,16 +751,20 @@ class Band:
                 self.drawing.via2(x, y)
                 ys.append(y)
         ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) < 1e-6]
-        self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.38)
+        self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.2)
 
     def finish(self):
         spans = {}
         for (channel, net), xs in self.points.items():
             y = self.track_y[(channel, net)]
             spans.setdefault((channel, y), []).append((min(xs), max(xs), net))
-            # lines as wide as the via pads, so that close vias leave no notch
+            # thin lines, filled out to the pads' width between vias too close to leave a legal notch
             if max(xs) - min(xs) > 1e-6:
-                self.drawing.wire("metal2", min(xs), y, max(xs), y, 0.38)
+                self.drawing.wire("metal2", min(xs), y, max(xs), y, 0.2)
+            ordered = sorted(xs)
+            for first, second in zip(ordered, ordered[1:]):
+                if 1e-6 < second - first < 0.59:
+                    self.drawing.wire("metal2", first, y, second, y, 0.38)
         for (channel, y), items in spans.items():
             items.sort()
             for (_, end, net), (start, _, other) in zip(items, items[1:]):
