@@ -392,6 +392,8 @@ PMOS_Y = 7.0
 MIRROR_Y = 7.4
 CASCODE_Y = 9.0
 MIRROR_X = 5.8
+# drive_low's riser, between the cmp link and the follower_n links
+DRIVE_LOW_X = 11.0
 
 
 def draw_vbn_array(drawing, nets):
@@ -430,11 +432,15 @@ def draw_vbn_array(drawing, nets):
     drawing.via_stack(n_x, 0.80)
     nets["ITRIM_N"] = (n_x, 0.80)
 
-    # the comparator's own VBN stack fills the second row over the sinks, drive_low at its right
+    # the comparator's own VBN stack fills the second row over the sinks, drive_low at its left
+    # end, nearer the band; it leaves on Metal3 below the hysteresis riser
     stack = drawing.device("nmos", 17.36, VBN_TOP, 4.0, 2.0, ng=4, flip=True)
-    drawing.strip(stack["strips"][0], VBN_TOP, VBN_TOP + 0.50)
-    drawing.via_stack(stack["strips"][4], VBN_TOP - 0.5)
-    nets["drive_low"] = (stack["strips"][4], VBN_TOP - 0.5)
+    drawing.strip(stack["strips"][4], VBN_TOP, VBN_TOP + 0.50)
+    drive_x = stack["strips"][0]
+    drawing.via_stack(drive_x, VBN_TOP - 0.5)
+    drawing.wire("metal3", drive_x, VBN_TOP - 0.5, drive_x, 1.5)
+    drawing.wire("metal3", drive_x, 1.5, DRIVE_LOW_X, 1.5)
+    nets["drive_low"] = (DRIVE_LOW_X, 1.5)
     return right
 
 
