@@ -392,6 +392,8 @@ PMOS_Y = 7.0
 MIRROR_Y = 7.4
 CASCODE_Y = 9.0
 MIRROR_X = 5.8
+# drive_low's riser, between the cmp link and the follower_n links
+DRIVE_LOW_X = 11.0
 
 
 def draw_vbn_array(drawing, nets):
@@ -430,11 +432,15 @@ def draw_vbn_array(drawing, nets):
     drawing.via_stack(n_x, 0.80)
     nets["ITRIM_N"] = (n_x, 0.80)
 
-    # the comparator's own VBN stack fills the second row over the sinks, drive_low at its right
+    # the comparator's own VBN stack fills the second row over the sinks, drive_low at its left
+    # end, nearer the band; it leaves on Metal3 below the hysteresis riser
     stack = drawing.device("nmos", 17.36, VBN_TOP, 4.0, 2.0, ng=4, flip=True)
-    drawing.strip(stack["strips"][0], VBN_TOP, VBN_TOP + 0.50)
-    drawing.via_stack(stack["strips"][4], VBN_TOP - 0.5)
-    nets["drive_low"] = (stack["strips"][4], VBN_TOP - 0.5)
+    drawing.strip(stack["strips"][4], VBN_TOP, VBN_TOP + 0.50)
+    drive_x = stack["strips"][0]
+    drawing.via_stack(drive_x, VBN_TOP - 0.5)
+    drawing.wire("metal3", drive_x, VBN_TOP - 0.5, drive_x, 1.5)
+    drawing.wire("metal3", drive_x, 1.5, DRIVE_LOW_X, 1.5)
+    nets["drive_low"] = (DRIVE_LOW_X, 1.5)
     return right
 
 
@@ -751,16 +757,20 @@ class Band:
                 self.drawing.via2(x, y)
                 ys.append(y)
         ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) < 1e-6]
-        self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.38)
+        self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.2)
 
     def finish(self):
         spans = {}
         for (channel, net), xs in self.points.items():
             y = self.track_y[(channel, net)]
             spans.setdefault((channel, y), []).append((min(xs), max(xs), net))
-            # lines as wide as the via pads, so that close vias leave no notch
+            # thin lines, filled out to the pads' width between vias too close to leave a legal notch
             if max(xs) - min(xs) > 1e-6:
-                self.drawing.wire("metal2", min(xs), y, max(xs), y, 0.38)
+                self.drawing.wire("metal2", min(xs), y, max(xs), y, 0.2)
+            ordered = sorted(xs)
+            for first, second in zip(ordered, ordered[1:]):
+                if 1e-6 < second - first < 0.59:
+                    self.drawing.wire("metal2", first, y, second, y, 0.38)
         for (channel, y), items in spans.items():
             items.sort()
             for (_, end, net), (start, _, other) in zip(items, items[1:]):
