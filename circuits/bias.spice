@@ -105,14 +105,9 @@ XMNK50 k49 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 
 * start-up, off once running
 * The branch is off while v(su_gate) - v(VSS) < 0.1 V (XMSU then more than 0.25 V below threshold).
-XMSP1 su1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak pull-up, about 70 nA
-XMSP2 su2 VSS su1 VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMSP3 su3 VSS su2 VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMSP4 su4 VSS su3 VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMSP5 su5 VSS su4 VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMSP6 su6 VSS su5 VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMSP7 su7 VSS su6 VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMSP8 su_gate VSS su7 VDD sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* One long device rather than a series chain: the chain's inner nodes, which carry only the pull-up's
+* tens of nA, stopped the solver (node su1) on transients at ss_cold.
+XMSP su_gate VSS VDD VDD sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak pull-up, about 70 nA
 XMSS su_gate VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit, pulls su_gate to VSS once IU runs
 XMSU VBP su_gate VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ injector, pulls VBP low
 
