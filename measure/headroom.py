@@ -82,20 +82,33 @@ def transistors(subcircuits, top, path, block=None, mapping=None):
     return found
 
 
+RAILS = {"vdd", "vss", "0"}
+
+
 def current_sources(devices):
-    """Devices whose gate is a bias net, less diodes, start-up sinks and the lower members of stacks."""
+    """Devices whose gate is a bias net, less diodes, start-up sinks and the lower members of stacks.
+
+    An extracted netlist may swap drain and source, so ends are taken as a pair. In a series stack
+    of one gate, only the member with an end outside the stack (its output) is kept.
+    """
     chosen = []
     for device in devices:
         gates = BIAS_GATES.get(device["block"], set())
-        if device["gate"] not in gates or device["drain"] == device["gate"]:
+        ends = {device["drain"], device["source"]}
+        if device["gate"] not in gates or device["gate"] in ends:
             continue
-        if (device["block"], device["drain"]) in TRIODE_BY_DESIGN:
+        if any((device["block"], end) in TRIODE_BY_DESIGN for end in ends):
             continue
-        stacked_above = any(other is not device and other["block"] == device["block"]
-                            and other["path"].rsplit(".", 1)[0] == device["path"].rsplit(".", 1)[0]
-                            and other["gate"] == device["gate"] and other["source"] == device["drain"]
-                            for other in devices)
-        if not stacked_above:
+        parent = device["path"].rsplit(".", 1)[0]
+        stack = [other for other in devices if other["path"].rsplit(".", 1)[0] == parent
+                 and other["gate"] == device["gate"]]
+
+        def inside_stack(node):
+            users = [other for other in devices if other["path"].rsplit(".", 1)[0] == parent
+                     and node in (other["drain"], other["source"], other["gate"])]
+            return len(users) >= 2 and all(other in stack and node != other["gate"] for other in users)
+
+        if any(end not in RAILS and not inside_stack(end) for end in ends):
             chosen.append(device)
     if not chosen:
         raise MeasureError("no current source or cascode found in the netlist")
@@ -118,7 +131,8 @@ def smallest(listing, devices, codes):
             vds, vdss, ids = (listing[key] for key in keys)
             if abs(ids) < OFF_CURRENT:
                 continue
-            margin = vds - vdss
+            # extraction may swap drain and source, which flips the sign of Vds
+            margin = abs(vds) - vdss
             if worst is None or margin < worst[0]:
                 worst = (margin, device["path"], code)
     if worst is None:

@@ -80,3 +80,15 @@ def test_missing_values_or_netlist_fail():
         headroom.current_sources([])
     with pytest.raises(MeasureError):
         headroom.read_subcircuits(["+ w=1u\n"])
+
+
+def test_swapped_ends_of_an_extracted_device():
+    extracted = BLOCKS.replace("XMSNK CSAOUT vbn_f s1 VSS", "X4 s1 vbn_f CSAOUT VSS").replace(
+        "XMLOW s1 vbn_f VSS VSS", "X9 VSS vbn_f s1 VSS")
+    devices = headroom.current_sources(
+        headroom.transistors(headroom.read_subcircuits([extracted, TOP]), "channel", "xch"))
+    assert [device["path"] for device in devices] == ["xch.xbias.xmp1", "xch.xpix.xcsa.x4"]
+    # Vds reads negative on a swapped device, and its margin is that of its magnitude
+    margin, path, _ = headroom.smallest(listing((0.30, 0.10, 1e-6), (-0.20, 0.12, -2e-6)), devices, (0, 31))
+    assert margin == pytest.approx(0.08)
+    assert path == "xch.xpix.xcsa.x4"
