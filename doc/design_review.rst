@@ -115,7 +115,8 @@ comes with a part not built yet.
      - The decision compares mirrored copies of both followers' drain currents (R17). Budgets of
        3 ns at 10 ke- at tt and 15 ns for a 1.5 ke- hit at every corner.
      - Now: the channel bench prints ``disc_delay_ns``, the threshold bench ``toa_1p5ke_ns``, and
-       pileup_fires runs at every corner.
+       pileup_fires runs at every corner. Both budgets are still missed on the extracted
+       discriminator (pending).
    * - R12
      - high
      - Jitter at 10 ke-. CSAOUT rose in 7.5 ns with its loop crossing over at 34 MHz and about
@@ -188,4 +189,5 @@ comes with a part not built yet.
      - A Tian probe between the loop amplifier's output (FB_OUT) and the followers' gates (FB_IN),
        both brought out of the discriminator and tied in the bench frame.
      - Now: the comparator loop bench at the unfired balance, held by a nodeset of every node,
-       and the row comparator_phase_margin (at least 45 deg).
+       and the row comparator_phase_margin (at least 45 deg), which has no crossover at ff_hot
+       (pending).
