@@ -211,6 +211,15 @@ after the crossing at tt, 32 ns at ss_cold, and does not fire at ff_hot, against
 schematic. The drawn nets carry cmp 8.1 fF, drive_low 7.7 fF, mirror 5.6 fF and follower_p 4.8 fF,
 where the schematic had estimated 1 fF on `cmp` alone. On the block's own step bench, 8 fF more on
 each follower node cost 2.6 ns and 11 fF on `cmp` 1.1 ns at ss_cold (schematic with added loads).
+Two wiring attempts are recorded. 1. Lines of 0.2 um instead of 0.38 um in the comparator band cut
+the signal nets from 35.6 to 31.0 fF and the step delay by about 1 ns (16.44 to 15.38 ns at
+ss_cold), with Metal2 filled out between close vias of one net against notches. 2. The XMN81 to
+XMN84 stack turned end for end, so drive_low leaves from its near end: drive_low 6.3 to 5.8 fF, but
+`cmp` rose 0.3 fF from the new riser beside it, and the delay moved by 0.02 ns. On the extracted
+netlist the follower mirror at ff_hot idles near 35 nA while the OTA's idle current, 1 ke- below
+the threshold, holds the other follower near 0.6 uA, and the hit ends before the mirror catches up.
+Shortening the runs between the OTA's mirror, its NMOS cascodes and the band needs a new floorplan
+of the OTA.
 
 ## Trim DAC and bias
 
