@@ -38,7 +38,8 @@ netlists.
 
 ## Results
 
-The table comes from `make test` on 2026-12-22 (03:30 UTC), at the three locked corners: tt
+The table comes from `.ci/run` (which calls `make test`) on a clean clone on 2026-12-22 at
+03:50 UTC, at the three locked corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and
 ff_hot (ff, 1.32 V, 70 C, best case). The view column says which netlists a figure comes from.
 "Extracted" rows of the channel ran on the extracted discriminator and trim DAC (Magic,
@@ -71,7 +72,9 @@ on one extracted block alone. Dispersion rows take 30 fixed-seed mismatch sample
 | Trim DAC alone, full scale over 31 units (own) | 0.97 to 1.03 | 0.993 | 0.982 | 0.980 | block | met |
 | Trim DAC alone, +31 over -31 (own) | 0.97 to 1.03 | 1.000 | 1.000 | 1.000 | block | met |
 
-Printed beside the rows by the same run (extracted):
+Printed beside the rows by the same run (extracted). signoff's own table calls the channel's
+rows "schematic", because the CSA, the bias and the injection have no layout; its run line names
+them as the only blocks taken from the SPICE netlist.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
