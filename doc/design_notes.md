@@ -219,7 +219,12 @@ XMN84 stack turned end for end, so drive_low leaves from its near end: drive_low
 netlist the follower mirror at ff_hot idles near 35 nA while the OTA's idle current, 1 ke- below
 the threshold, holds the other follower near 0.6 uA, and the hit ends before the mirror catches up.
 Shortening the runs between the OTA's mirror, its NMOS cascodes and the band needs a new floorplan
-of the OTA.
+of the OTA. 3. A keep current in each follower mirror (ten VBN units in series from follower_n, ten
+VBP units into follower_p, about 0.18 uA each) moved the schematic's ff_hot arrival from 13.4 to
+12.1 ns and, drawn above the band, made the extracted 1.5 ke- hit fire at ff_hot (20.3 ns), but
+the pile-up hit then failed at tt as well as ff_hot, likely from the 8 to 12 um runs that the new
+stacks added to the mirror nodes, and the discriminator rose to about 5.1 uA at tt. It was not
+kept; stacks placed beside XMP11 and XMN11 with fewer units are the next step.
 
 ## Trim DAC and bias
 
