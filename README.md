@@ -100,7 +100,7 @@ open item with its figure. Rows of the test-mode logic, the model and the OpenRO
 built yet. The crossings of the supply, temperature and passive corners are in `doc/crossings.md`.
 
 The whole of `.ci/run` (which calls `make test`) took 9 min 48 s of wall time and 59 min of CPU
-time (3505 s user, 33 s system) on a clean clone with an empty HOME on this 8-core machine,
+time (3505 s user, 32 s system) on a clean clone with an empty HOME on this 8-core machine,
 ending SIGNOFF OPEN for the channel and the discriminator and SIGNOFF PASS for the trim DAC.
 
 ## Using it
