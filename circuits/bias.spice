@@ -42,7 +42,7 @@ XRCP ncp VDD VSS rhigh w=0.5u l=165u $ as XRCN, cascode source near VDD-0.25 V
 XMPCD VCP VCP ncp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a cascode device
 * copy of the VCN stack, so this branch follows VBP alone at start-up
 XMNS1 VCP VCN ns VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRCS ns VSS VSS rhigh w=0.5u l=165u
+XRCS ns VSS VSS rhigh w=0.5u l=165u $ as XRCN, so XMNS1 copies the VCN branch's 0.5 uA
 
 * CSA baseline, 0.5 uA
 XMPL pl VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half unit

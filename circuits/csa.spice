@@ -10,7 +10,7 @@
 * short of the step, and the 23 uA source moved with it.
 XRBP VBP vbp_f VDD rhigh w=0.5u l=250u $ 0.74 Mohm, gate leakage drops below 0.2 mV
 XCBP VDD vbp_f cap_cmim w=18u l=18u $ 0.5 pF of MIM, a MOS capacitor near threshold added its channel noise
-XRBN VBN vbn_f VSS rhigh w=0.5u l=250u
+XRBN VBN vbn_f VSS rhigh w=0.5u l=250u $ as XRBP
 XCBN VSS vbn_f VSS VSS sg13_lv_nmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 1 pF near threshold
 
 * input branch
@@ -29,7 +29,7 @@ XMCB3 mcb3 vbp_f mcb2 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u
 XMCB4 vcasn vbp_f mcb3 VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMCD vcasn vcasn ncr VSS sg13_lv_nmos w=0.3u l=1.2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ 1 uA per square as XMINC
 XMCR ncr vcasn VSS VSS sg13_lv_nmos w=0.5u l=60u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long, in triode, sets the drop
-XRCN vcasn vcasn_f VSS rhigh w=0.5u l=250u
+XRCN vcasn vcasn_f VSS rhigh w=0.5u l=250u $ as XRBP, filters the cascode bias's own noise
 XCCN VSS vcasn_f VSS VSS sg13_lv_nmos w=10u l=10u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 100 um2 of gate against XMINC's Cgd from xfold
 
 * folded branch

@@ -6,7 +6,7 @@ XCINJ IN plate cap_cmim w=1.78u l=1.77u $ top plate on IN, so the substrate para
 
 * local inverter
 XMNI inject_b INJECT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, drives two switch gates
-XMPI inject_b INJECT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMPI inject_b INJECT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice the NMOS, trip near mid-supply
 
 * plate to VINJ while INJECT is high
 XMNT plate INJECT VINJ VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum-size switches keep their channel charge small

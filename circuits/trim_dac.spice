@@ -69,8 +69,8 @@ XMS4 sum TRIM4 bit4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=
 * sign steering, TRIM_SIGN high sinks from ITRIM_N and raises the threshold
 XMSN ITRIM_N TRIM_SIGN sum VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XMSP ITRIM_P sign_bar sum VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNI sign_bar TRIM_SIGN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMPI sign_bar TRIM_SIGN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNI sign_bar TRIM_SIGN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum size, drives one switch gate
+XMPI sign_bar TRIM_SIGN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ twice the NMOS, trip near mid-supply
 
 
 .ends trim_dac
