@@ -297,6 +297,34 @@ noise, so no figure moves. The cause inside the solver was not found.
 of that branch, the bias currents settle 11 to 26 us after a 1 us supply ramp (5 us before), so the
 start-up bench, which needs them held for 10 us, now runs 60 us past each ramp instead of 30 us.
 
+**Probes by device name on an extracted netlist (fixed).** The threshold and comparator loop
+benches read branch and follower currents from `@n.xch.xpix.xdisc.xmn3...[ids]`, which extraction
+renumbers, so both benches stopped on the extracted discriminator. measure/devices.py now finds
+each device by its model, gate and the pair of its channel nets (extraction may swap drain and
+source) and sums the magnitudes of its fingers. The headroom bench had the same trap: it read the
+lower members of stacks as outputs and a swapped device's Vds as negative. It now takes a device's
+ends as a pair and keeps the member of a stack that has an end outside it.
+
 **Dispersion time.** Each round of the trim search is now one transient that changes code and ramp
 at stop points, and the codes searched are predicted from each sign's own step: 18 to 23 s a sample,
 where the first cut took about 70.
+
+## Layout
+
+**Hung extraction.** Magic ran for 15 minutes in ext2spice on the first drawn DAC. Both rows' VSS
+lines stopped 0.05 um short of the vertical strap, which left two large nets unconnected; joined,
+the extraction takes about a second.
+
+**Short-channel gate pads.** A gate pad of a 0.13 um device fills the space between its source
+and drain strips, so a strip run on past the active on that side shorted TRIM_SIGN to VSS. Strips
+stay inside the active on the pad's side, and a via on such a pad sits 0.45 um further out.
+
+**Rules met while drawing (DRC).** Metal1 area (a lone 0.16 x 0.3 um strip is 0.048 um2 against
+0.09), Metal1 space from a via pad to a strip end (0.176 against 0.18 um), Metal2 notches between
+vias of one net closer than 0.6 um (filled), latch-up distance from every device to a well or
+substrate tie (20 um, ties added along the DAC array and the stack), Gat.b between mirror and
+cascode poly endcaps (0.14 against 0.18 um), and the buried layer of ntap1 ties closer than 1.5 um.
+
+**LVS.** The ABBA mirror's two outer drains were not joined until a Metal2 strap tied them, and the
+estimated wire loads (`cparasitic`) of a drawn block's schematic are ideal elements that LVS
+refuses, so a block loses them once drawn.
