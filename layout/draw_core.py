@@ -832,7 +832,7 @@ def draw_comparator(drawing, nets):
     # fire down to the hysteresis switch, drive_low down to its sink stack
     band.link("fire", 17.61, [nets["fire"][1]])
     band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels=("p",))
-    right = band.finish()
+    band.finish()
 
     drawing.label("metal2", 1.89, band.track_y[("p", "FB_OUT")], "FB_OUT")
     drawing.label("metal2", 8.0, band.track_y[("g", "FB_IN")], "FB_IN")
@@ -846,7 +846,7 @@ def draw_comparator(drawing, nets):
 def draw_discriminator(path):
     drawing = Drawing("discriminator")
     nets = {"vdd_rail": (6.40, 6.66)}
-    right = draw_vbn_array(drawing, nets)
+    draw_vbn_array(drawing, nets)
     draw_folded_cascodes(drawing, nets)
     draw_input_pair(drawing, nets)
     draw_mirror(drawing, nets)

@@ -21,28 +21,49 @@ DISC_ROLES = {
 }
 
 
-def subcircuit_devices(text, name):
-    """(instance, drain, gate, source, model) of every MOS in one subcircuit, in lower case."""
-    devices = []
-    inside = False
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$", 1)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
             lines.append(line.strip())
-    for line in lines:
-        fields = line.lower().split()
-        if fields[0] == ".subckt":
-            inside = fields[1] == name
-        elif fields[0] == ".ends":
-            inside = False
-        elif inside and fields[0].startswith(("x", "m")):
-            words = [field for field in fields[1:] if "=" not in field]
-            if len(words) >= 5 and words[4] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                devices.append((fields[0], words[0], words[1], words[2], words[4]))
-    return devices
+    return lines
+
+
+def read_subcircuits(texts):
+    """Subcircuits by lower-case name: (ports, [(instance, nodes, model)])."""
+    subcircuits = {}
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            fields = line.split()
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1].lower()
+                ports = [field.lower() for field in fields[2:] if "=" not in field]
+                subcircuits[current] = (ports, [])
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                words = [field.lower() for field in fields[1:] if "=" not in field]
+                if not words:
+                    raise MeasureError(f"instance {fields[0]} has no model")
+                subcircuits[current][1].append((keyword, words[:-1], words[-1]))
+    return subcircuits
+
+
+def subcircuit_devices(text, name):
+    """(instance, drain, gate, source, model) of every MOS in one subcircuit, in lower case."""
+    ports, instances = read_subcircuits([text]).get(name, ([], []))
+    return [(instance, nodes[0], nodes[1], nodes[2], model) for instance, nodes, model in instances
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(nodes) == 4]
 
 
 def find(devices, model, gate, ends):

@@ -1,12 +1,12 @@
 """Headroom bench: Vds minus Vdsat of every current source and cascode at the balanced operating point."""
 
 import os
-import re
 import sys
 
 from . import bias
 from . import threshold
 from . import waveform as wf
+from .devices import read_subcircuits
 from .waveform import MeasureError
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -26,45 +26,7 @@ OFF_CURRENT = 0.5e-9
 CODES = (0, 31, -31)
 
 
-def logical_lines(text):
-    """SPICE lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def read_subcircuits(texts):
-    """Subcircuits by lower-case name: (ports, [(instance, nodes, model)])."""
-    subcircuits = {}
-    current = None
-    for text in texts:
-        for line in logical_lines(text):
-            fields = line.split()
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                current = fields[1].lower()
-                ports = [field.lower() for field in fields[2:] if "=" not in field]
-                subcircuits[current] = (ports, [])
-            elif keyword == ".ends":
-                current = None
-            elif current and keyword.startswith("x"):
-                words = [field.lower() for field in fields[1:] if "=" not in field]
-                if not words:
-                    raise MeasureError(f"instance {fields[0]} has no model")
-                subcircuits[current][1].append((keyword, words[:-1], words[-1]))
-    return subcircuits
-
-
-def transistors(subcircuits, top, path, block=None, mapping=None):
+def transistors(subcircuits, top, path, block=None):
     """Every MOS under a subcircuit, with its path, block and local drain, gate and source nets."""
     if top not in subcircuits:
         raise MeasureError(f"no subcircuit {top}")

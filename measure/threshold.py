@@ -1,6 +1,5 @@
 """Threshold and dispersion benches: trip levels over trim codes, the chosen code, and hits around it."""
 
-import math
 import os
 import subprocess
 import sys
@@ -170,7 +169,7 @@ def first_round(supply, listing="search.txt", probes=None):
         f"echo \"supply_level {supply:.6g}\" > {listing}",
         ramp.alter(),
         f"stop when time > {SETTLE * 1e6:.6g}u",
-        f"tran 10n {{end}}u 0 10n",
+        "tran 10n {end}u 0 10n",
     ]
     for name, vector in (("baseline", "v(xch.xpix.csaout)"), ("vbl", "v(xch.vbl)"),
                          ("reference_drop", "v(xch.xbias.nref)"), ("replica_current", "i(vreplica)")):
