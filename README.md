@@ -99,8 +99,8 @@ saturation. `doc/design_notes.md` records the attempts on each, and `signoff/pen
 open item with its figure. Rows of the test-mode logic, the model and the OpenROAD flow are not
 built yet. The crossings of the supply, temperature and passive corners are in `doc/crossings.md`.
 
-The whole of `.ci/run` (which calls `make test`) took 9 min 48 s of wall time and 59 min of CPU
-time (3505 s user, 32 s system) on a clean clone with an empty HOME on this 8-core machine,
+The whole of `.ci/run` (which calls `make test`) took 9 min 28 s of wall time and 57 min of CPU
+time (3383 s user, 29 s system) on a clean clone with an empty HOME on this 8-core machine,
 ending SIGNOFF OPEN for the channel and the discriminator and SIGNOFF PASS for the trim DAC.
 
 ## Using it
