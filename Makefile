@@ -9,7 +9,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := discriminator trim_dac
 
-.PHONY: channel bench unit test signoff pending crossings layout plots clean
+.PHONY: channel bench unit test signoff pending crossings layout plots curves clean
 
 # the main job: one 10 ke- hit through the whole channel
 channel:
@@ -41,6 +41,10 @@ layout:
 # pictures of the drawn blocks for doc/
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py --out doc $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
+
+# datasheet curves from the tot bench at the three corners (outside CI)
+curves: layout
+	$(PYTHON) -m measure.curves --out doc --runs build/curves
 
 test: unit pending layout signoff
 

@@ -117,16 +117,22 @@ def walk(folder):
 TOT_CHARGES = (2, 4, 6, 8, 10, 12, 14, 16, 18, 20)
 
 
-def tot(folder):
-    values = setup(folder)
-    level = values["supply_level"] / 2
-    widths = []
+def tot_pulses(folder, level):
+    """ToA and ToT of the single pulse of each charge of the tot bench."""
+    arrivals, widths = [], []
     for kilo in TOT_CHARGES:
         rises, falls, _, _ = out_edges(folder, f"tot_{kilo}", level, 100e-9, 900e-9)
         if len(rises) != 1:
             raise MeasureError(f"tot_{kilo}: {len(rises)} pulses, expected one")
-        widths.append(pulse_after(rises, falls, 100e-9)[1])
-    widths = np.array(widths)
+        arrival, width = pulse_after(rises, falls, 100e-9)
+        arrivals.append(arrival)
+        widths.append(width)
+    return np.array(arrivals), np.array(widths)
+
+
+def tot(folder):
+    values = setup(folder)
+    _, widths = tot_pulses(folder, values["supply_level"] / 2)
     emit("tot_2ke_ns", widths[0] * 1e9)
     emit("tot_10ke_ns", widths[TOT_CHARGES.index(10)] * 1e9)
     emit("tot_20ke_ns", widths[-1] * 1e9)
