@@ -9,7 +9,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := discriminator trim_dac
 
-.PHONY: channel bench unit test signoff pending crossings layout plots clean
+.PHONY: channel bench unit test signoff pending crossings layout plots cosim clean
 
 # the main job: one 10 ke- hit through the whole channel
 channel:
@@ -42,7 +42,14 @@ layout:
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py --out doc $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 
-test: unit pending layout signoff
+# the test-mode logic as an Icarus image, which the testmode bench runs through d_cosim
+cosim: build/rtl/testmode_cosim.vvp
+
+build/rtl/testmode_cosim.vvp: rtl/test_mode.sv benches/testmode_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s testmode_cosim -o $@ $^
+
+test: unit pending layout cosim signoff
 
 # outside CI: the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 crossings:
