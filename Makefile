@@ -9,7 +9,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := discriminator trim_dac
 
-.PHONY: channel bench unit test signoff pending crossings layout plots curves clean
+.PHONY: channel bench unit test signoff pending crossings layout plots curves cosim clean
 
 # the main job: one 10 ke- hit through the whole channel
 channel:
@@ -43,10 +43,17 @@ plots: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py --out doc $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 
 # datasheet curves from the tot bench at the three corners (outside CI)
-curves: layout
+curves: layout cosim
 	$(PYTHON) -m measure.curves --out doc --runs build/curves
 
-test: unit pending layout signoff
+# the test-mode logic as an Icarus image, which the testmode bench runs through d_cosim
+cosim: build/rtl/testmode_cosim.vvp
+
+build/rtl/testmode_cosim.vvp: rtl/test_mode.sv benches/testmode_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s testmode_cosim -o $@ $^
+
+test: unit pending layout cosim signoff
 
 # outside CI: the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 crossings:
