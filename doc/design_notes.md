@@ -328,3 +328,59 @@ cascode poly endcaps (0.14 against 0.18 um), and the buried layer of ntap1 ties 
 **LVS.** The ABBA mirror's two outer drains were not joined until a Metal2 strap tied them, and the
 estimated wire loads (`cparasitic`) of a drawn block's schematic are ideal elements that LVS
 refuses, so a block loses them once drawn.
+
+# Model and test mode
+
+## Model
+
+The model bench (`measure/model.py`) compares the model's ToT at 10 ke- with a channel transient
+at the same corner. Figures are from the schematic CSA and bias with the extracted discriminator
+and trim DAC.
+
+**ToT 2.7 % off at tt (fixed, attempt 1).** With one gain taken from the difference of two hits,
+Cf as charge over that gain, the knee from the net current into IN and no lag, the model's ToT was
+7 ns long. Below about 30 mV the transistors' tail decays faster, because the Krummenacher pair's
+tail node lags CSAOUT by about 9 ns. The model now holds that lag, measured from a CSAOUT triangle
+on the CSA with IN held.
+
+**ToT 1.9 % off at tt (fixed, attempt 2).** With the lag in, the model was 5 ns short and its level
+about 2 % low from the start. The CSA compresses, so the secant gain at 10 ke- (21.9 mV/ke-) lies
+above the incremental gain (21.4 mV/ke-). The step now uses the secant gain, and Cf is the charge
+over the incremental gain. The error is then 0.29 % at tt, 0.87 % at ss_cold and 1.00 % at ff_hot.
+
+**Knee sweep in the other bias state (fixed).** One point of the knee's DC sweep at ss_cold did not
+converge at reltol 1e-4, and gmin stepping put the bias into its second state for that point (VBL
+0.352 V instead of 0.425 V). The sweep runs at reltol 1e-3, and the bench refuses a sweep whose VBL
+moves by more than 1 mV or whose tanh fit leaves a residual above 2 % of the swing.
+
+**Lag estimate biased (fixed).** A linearised estimator read 8.3 ns for a synthetic lag of 9 ns.
+The lag is now fitted by simulating the lag itself, which recovers it within 1 %.
+
+**What the model needs.** Without the discriminator's hysteresis the model's ToT at tt falls from
+261.3 to 222.8 ns, without the pair's lag it rises to 274.4 ns, and without the edge delays it falls
+to 240.4 ns, so all three stay in.
+
+## Test mode at transistor level
+
+The testmode bench runs `test_mode` in Icarus through d_cosim with the extracted discriminator and
+trim DAC, and counts 4 of 4 at every corner (ToA 7.24, 8.88 and 6.45 ns after the injecting edge at
+tt, ss_cold and ff_hot).
+
+**One analysis a process (fixed).** Icarus's engine runs once for each ngspice process, and even an
+operating point counts. With the threshold set-up in its own analyses, the burst's analysis printed
+"This VVP simulation has already run and can not be reused" and ngspice hung. The set-up and the
+burst now share one 26.75 us transient, paused and resumed at stop points.
+
+**Breakpoints lost at the pauses (fixed).** Sources whose times were changed by `alter` at a pause
+lost their breakpoints, the 1 ns gain hit was stepped over (gain read as 2e-10 V/e-), the threshold
+sat at the trip level and OUT stayed high: 0 hits at tt. Every edge now comes from a schedule
+written before the run, and only levels are altered at the pauses.
+
+**Gain read 2.8 % high (fixed).** Under a 10 ns or 1 ns step ceiling the 2 ke- peak read 0.45336 V
+against 0.45194 V with 0.2 ns steps. The hit is a PWL source with breakpoints every 0.1 ns through
+the pulse and every 0.2 ns for 10 ns after it, which reads 0.45182 V. The threshold bench reads its
+gain under a 1 ns ceiling and may set its threshold about 0.03 ke- high for the same reason. That
+bench was not changed.
+
+**Ramp held the discriminator fired.** A trip ramp that ran down to 100 mV below the baseline left
+the discriminator fired for about 10 us. The ramp now stops at the trip.
