@@ -44,8 +44,9 @@ comes with a part not built yet.
      - Started means every bias current lies within 0.7 to 1.3 times its design value at the
        corner, holds for 10 us, and the start-up injector is off. Every bench prints the reference
        current and fails outside that window, and every search fails without a crossing.
-     - Now: the startup bench, the reference check in every bench, and the measurement tests of a
-       dead bias and a missing crossing. Later: the planted fault of a disconnected start-up device.
+     - Now: the startup bench, the reference check in every bench, the measurement tests of a
+       dead bias and a missing crossing, and the planted fault of a disconnected start-up device,
+       which fails bias_startup.
    * - R4
      - high
      - ENC at tt. The bias branch's noise, mirrored about 40 times into the CSA's 20 uA source,
@@ -62,13 +63,16 @@ comes with a part not built yet.
        pulse follows the fault, so no row fails.
      - The model holds the leakage and takes IK from a DC simulation of the bias branch that sets
        the Krummenacher tail, not from the CSA's pulse.
-     - Later: model_tot_agreement with the planted fault.
+     - Now: the model bench takes IK from the VBK diode of the bias at DC and prints the baseline
+       shift. The planted 1:2 mirror moves the transistors' ToT at 10 ke- by about 42 % while the
+       model's stays, so model_tot_agreement reads 28 to 31 % under it.
    * - R6
      - medium
      - Model agreement at ss_cold. The Krummenacher knee 2nUT is 57 mV at -20 C, so a fixed 67 mV
        makes the model's ToT 5.4 % long.
      - The knee is fitted at each corner from a DC sweep of the discharge current.
-     - Later: the model bench prints the fitted knee.
+     - Now: the model bench prints the fitted knee (55 mV at ss_cold, 68 mV at tt, 79 mV at
+       ff_hot).
    * - R7
      - medium
      - ToT linearity against the walk budget. A 2 ke- hit loses the whole walk from its ToT, so
@@ -84,7 +88,8 @@ comes with a part not built yet.
      - The plate idles on VSS. The rising INJECT moves it to VINJ (hole-like charge, ignored) and
        the falling INJECT injects.
      - Now: the channel bench fires one injection through the strobe buffer and counts hole-like
-       hits apart. Later: the testmode bench steps VINJ just before the burst.
+       hits apart. The testmode bench steps VINJ 25 ns before the burst and counts 4 of 4 at
+       every corner.
    * - R9
      - medium
      - Pile-up at ss_cold. A 29 ke- hit keeps the Krummenacher pair switched for about 700 ns and
