@@ -9,7 +9,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := discriminator trim_dac
 
-.PHONY: channel bench unit test signoff pending crossings layout plots clean
+.PHONY: channel bench unit test signoff pending crossings layout plots logic flow clean
 
 # the main job: one 10 ke- hit through the whole channel
 channel:
@@ -47,6 +47,13 @@ test: unit pending layout signoff
 # outside CI: the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# test-mode logic: Icarus bench with the channel model, and the stock OpenROAD flow on two cores
+logic:
+	$(PYTHON) -m measure.logic
+
+flow:
+	$(PYTHON) -m flow.run
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+"""OpenROAD flow of the test-mode logic."""
