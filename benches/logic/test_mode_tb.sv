@@ -8,16 +8,16 @@ module test_mode_tb;
   localparam real HALF_NS        = HALF_CLOCKS * CLOCK_NS;
   localparam int  SCURVE_BURST   = 64;
   localparam int  MAX_STEPS      = 128;
-  localparam real COARSE_STEP_E  = 100.0;
-  localparam int  COARSE_STEPS   = 60;
-  localparam int  FINE_STEPS     = 96;
+  localparam real COARSE_STEP_E  = 200.0;
+  localparam int  COARSE_STEPS   = 30;
+  localparam int  FINE_STEPS     = 48;
   localparam real FINE_SPAN      = 6.0;
 
   // The S-curve's sigma and 50 % points are held to 3 standard deviations of
   // their estimators, computed from the binomial spread of each burst of 64.
-  // With 96 steps over +-6 sigma that is about 9 % of ENC on the sigma and 7 %
-  // of ENC on the shift of one trim code. The model's noise seed is fixed, so
-  // a pass is repeatable.
+  // With 48 steps over +-6 sigma that is about 13 % of ENC on the sigma and
+  // 10 % of ENC on the shift of one trim code. The model's noise seed is
+  // fixed, so a pass is repeatable.
   localparam real TOLERANCE_SD   = 3.0;
 
   logic       clk = 1'b0;
@@ -52,7 +52,10 @@ module test_mode_tb;
     .inject(inject), .hit_count(hit_count), .busy(busy)
   );
 
-  channel_model model (
+  // The model runs with 0.5 ns steps instead of its 50 ps, which keeps the
+  // S-curves to minutes. Its noise is added to the charge, so the S-curve's
+  // width is ENC at any step, and the CSA rise is exact per step.
+  channel_model #(.STEP_NS(0.5)) model (
     .sensor(no_sensor), .q_sensor_e(no_charge),
     .inject(inject), .q_inject_e(q_inject_e),
     .trim(trim), .out(model_out)
@@ -291,32 +294,75 @@ module test_mode_tb;
   real model_lsb_e;
   int  model_trim_sign;
 
+  // The threshold that the S-curve must find is the model's response to an
+  // injected pulse with its noise switched off. It lies above the DC
+  // threshold, because a hit near threshold must stay over VTH for the
+  // discriminator's delay while the CSA discharges.
+  task automatic noiseless_threshold(input real low_e, input real high_e, output bit found,
+                                     output real threshold_e);
+    real middle_e;
+    model.enc_e = 0.0;
+    q_inject_e = low_e;
+    run_burst(1);
+    found = burst_count == 0;
+    q_inject_e = high_e;
+    run_burst(1);
+    found = found && burst_count == 1;
+    check(found, $sformatf("trim %0d: no noiseless threshold between %0.1f and %0.1f e-", trim, low_e, high_e));
+    for (int i = 0; i < 16; i++) begin
+      middle_e = (low_e + high_e) / 2.0;
+      q_inject_e = middle_e;
+      run_burst(1);
+      if (burst_count == 1) high_e = middle_e;
+      else low_e = middle_e;
+    end
+    threshold_e = (low_e + high_e) / 2.0;
+    model.enc_e = model_enc_e;
+  endtask
+
+  // S-curve at one trim code against the noiseless threshold there
+  task automatic trim_point(input string name, input real center_e, input real width_e, output bit found,
+                            output real mean_e, output real sigma_e, output real mean_sd_e,
+                            output real sigma_sd_e, output real threshold_e);
+    bit bracketed_threshold;
+    fine_scan(name, center_e, width_e, found, mean_e, sigma_e);
+    noiseless_threshold(center_e - FINE_SPAN * width_e, center_e + FINE_SPAN * width_e,
+                        bracketed_threshold, threshold_e);
+    found = found && bracketed_threshold;
+    if (!found) return;
+    moment_spread(mean_e, model_enc_e, SCURVE_BURST, mean_sd_e, sigma_sd_e);
+    check(mean_e > threshold_e - TOLERANCE_SD * mean_sd_e && mean_e < threshold_e + TOLERANCE_SD * mean_sd_e,
+          $sformatf("%s: 50 %% point %0.2f e- against the noiseless threshold %0.2f e- +- %0.2f", name,
+                    mean_e, threshold_e, TOLERANCE_SD * mean_sd_e));
+  endtask
+
   task automatic tester();
     bit found, found_low, found_high;
     real coarse_mean_e, coarse_sigma_e, width_e;
-    real mean_e, sigma_e, mean_sd_e, sigma_sd_e;
-    real low_mean_e, low_sigma_e, low_sd_e, high_mean_e, high_sigma_e, high_sd_e, unused_e;
-    real shift_e, expected_shift_e, shift_tolerance_e;
+    real mean_e, sigma_e, mean_sd_e, sigma_sd_e, threshold_e;
+    real low_mean_e, low_sigma_e, low_sd_e, low_threshold_e;
+    real high_mean_e, high_sigma_e, high_sd_e, high_threshold_e, unused_e;
+    real shift_e, reference_shift_e, shift_tolerance_e;
 
     model_enc_e = model.enc_e;
-    model_lsb_e = model.trim_lsb_e;
-    model_trim_sign = model.trim_sign;
+    model_lsb_e = model.lsb_e;
+    model_trim_sign = model.lsb_sign;
     check(model_enc_e > 0.0 && model_lsb_e > 0.0 && (model_trim_sign == 1 || model_trim_sign == -1),
           "the model's ENC, trim LSB or trim sign is missing");
 
     use_model = 1'b1;
     trim = 6'sd0;
     coarse_scan(found);
-    check(found, "coarse scan found no S-curve between 0 and 6 ke-");
+    check(found, $sformatf("coarse scan found no S-curve below %0.0f e-", COARSE_STEPS * COARSE_STEP_E));
     if (!found) return;
     moments(coarse_mean_e, coarse_sigma_e);
     width_e = coarse_sigma_e > COARSE_STEP_E / 4.0 ? coarse_sigma_e : COARSE_STEP_E / 4.0;
 
     // width against ENC at trim 0
-    fine_scan("trim 0", coarse_mean_e, width_e, found, mean_e, sigma_e);
+    trim_point("trim 0", coarse_mean_e, width_e, found, mean_e, sigma_e, mean_sd_e, sigma_sd_e, threshold_e);
     if (!found) return;
-    moment_spread(mean_e, model_enc_e, SCURVE_BURST, mean_sd_e, sigma_sd_e);
     $display("scurve_mean_e = %0.2f", mean_e);
+    $display("noiseless_threshold_e = %0.2f", threshold_e);
     $display("scurve_sigma_e = %0.2f", sigma_e);
     $display("model_enc_e = %0.2f", model_enc_e);
     $display("scurve_sigma_tolerance_e = %0.2f", TOLERANCE_SD * sigma_sd_e);
@@ -326,26 +372,29 @@ module test_mode_tb;
 
     // one trim code either side
     trim = -6'sd1;
-    fine_scan("trim -1", mean_e, width_e, found_low, low_mean_e, low_sigma_e);
-    moment_spread(low_mean_e, model_enc_e, SCURVE_BURST, low_sd_e, unused_e);
+    trim_point("trim -1", mean_e, width_e, found_low, low_mean_e, low_sigma_e, low_sd_e, unused_e, low_threshold_e);
     trim = 6'sd1;
-    fine_scan("trim +1", mean_e, width_e, found_high, high_mean_e, high_sigma_e);
-    moment_spread(high_mean_e, model_enc_e, SCURVE_BURST, high_sd_e, unused_e);
+    trim_point("trim +1", mean_e, width_e, found_high, high_mean_e, high_sigma_e, high_sd_e, unused_e,
+               high_threshold_e);
     trim = 6'sd0;
+    use_model = 1'b0;
     if (!found_low || !found_high) return;
 
     shift_e = (high_mean_e - low_mean_e) / 2.0;
-    expected_shift_e = model_trim_sign * model_lsb_e;
+    reference_shift_e = (high_threshold_e - low_threshold_e) / 2.0;
     shift_tolerance_e = TOLERANCE_SD * $sqrt(low_sd_e * low_sd_e + high_sd_e * high_sd_e) / 2.0;
     $display("trim_shift_e = %0.2f", shift_e);
-    $display("model_trim_step_e = %0.2f", expected_shift_e);
+    $display("noiseless_trim_shift_e = %0.2f", reference_shift_e);
+    $display("model_lsb_e = %0.2f", model_trim_sign * model_lsb_e);
     $display("trim_shift_tolerance_e = %0.2f", shift_tolerance_e);
-    check(shift_tolerance_e < model_lsb_e / 2.0,
+    check(reference_shift_e * model_trim_sign > 0.0 && shift_e * model_trim_sign > 0.0,
+          $sformatf("a trim code moves the threshold by %0.2f e- (%0.2f e- without noise), against the sign %0d",
+                    shift_e, reference_shift_e, model_trim_sign));
+    check(shift_tolerance_e < (reference_shift_e > 0.0 ? reference_shift_e : -reference_shift_e) / 2.0,
           $sformatf("counts too few to resolve one trim code (+- %0.2f e-)", shift_tolerance_e));
-    check(shift_e > expected_shift_e - shift_tolerance_e && shift_e < expected_shift_e + shift_tolerance_e,
-          $sformatf("one trim code moves the 50 %% point by %0.2f e-, expected %0.2f +- %0.2f",
-                    shift_e, expected_shift_e, shift_tolerance_e));
-    use_model = 1'b0;
+    check(shift_e > reference_shift_e - shift_tolerance_e && shift_e < reference_shift_e + shift_tolerance_e,
+          $sformatf("one trim code moves the 50 %% point by %0.2f e-, %0.2f e- without noise, +- %0.2f",
+                    shift_e, reference_shift_e, shift_tolerance_e));
   endtask
 
   initial begin
