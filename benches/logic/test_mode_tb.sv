@@ -52,9 +52,11 @@ module test_mode_tb;
     .inject(inject), .hit_count(hit_count), .busy(busy)
   );
 
-  // The model runs with 0.5 ns steps instead of its 50 ps, which keeps the
-  // S-curves to minutes. Its noise is added to the charge, so the S-curve's
-  // width is ENC at any step, and the CSA rise is exact per step.
+  // The model runs with 0.5 ns steps instead of its 50 ps, so the bench takes
+  // minutes rather than about 20. Its noise is added to the charge, so the
+  // S-curve's width is ENC at any step. At the tt defaults the coarser step
+  // raised the 50 % point by 14 e- (0.8 %) and moved the width and the step of
+  // one trim code by under 1.5 e-.
   channel_model #(.STEP_NS(0.5)) model (
     .sensor(no_sensor), .q_sensor_e(no_charge),
     .inject(inject), .q_inject_e(q_inject_e),
