@@ -76,10 +76,10 @@ XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=
 XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * keep currents in the follower mirrors
-* About 0.1 uA on each diode keeps the mirror's pole fast while its follower idles near 35 nA at
-* ff_hot. Equal on both sides, so the copies still cross at zero OTA current.
-XMKN follower_n VBN VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ a tenth of the VBN unit's W/L
-XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ a tenth of the VBP unit's W/L
+* About 0.1 uA at ff_hot on each diode keeps the mirror's pole fast while its follower idles near
+* 20 nA. Equal on both sides, so the copies still cross at zero OTA current.
+XMKN follower_n VBN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 10 um, since this narrow NMOS draws 1.6 times its W/L share of the VBN unit
+XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ a twentieth of the VBP unit's W/L
 
 * output inverters
 XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ low trip level, decision rises on a hit

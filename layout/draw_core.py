@@ -394,6 +394,10 @@ CASCODE_Y = 9.0
 MIRROR_X = 5.8
 # drive_low's riser, between the cmp link and the follower_n links
 DRIVE_LOW_X = 11.0
+# Metal3 risers of the keep currents' gates: VBN between XMN7 and XMN9, clear of the mirror's
+# Metal3, and VBP past the end of the follower_p line, between the VDD strips of XMP14 and XMP15
+KEEP_VBN_X = 8.0
+KEEP_VBP_X = 16.55
 
 
 def draw_vbn_array(drawing, nets):
@@ -404,6 +408,7 @@ def draw_vbn_array(drawing, nets):
     fingers = hysteresis_a["fingers"] + sinks["fingers"]
     bus_y = drawing.gate_bar(fingers + hysteresis_b["fingers"], 1.0)
     drawing.label("metal1", fingers[0][0] + 1.0, bus_y, "VBN")
+    nets["VBN"] = bus_y
 
     # VSS rails below and above, joined at the left
     right = 27.5
@@ -521,8 +526,10 @@ def draw_input_pair(drawing, nets):
     tail = drawing.device("pmos", 12.4, PMOS_Y, 4.0, 2.0, ng=2)
     vdd_left, tail_x, vdd_right = tail["strips"]
     pads = [drawing.gate_contact(finger, top) for finger in tail["fingers"]]
-    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, pads[1][0] + 0.18, top + 0.46)
+    # the VBP pad runs on to the right, under the keep current's riser
+    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, KEEP_VBP_X + 0.18, top + 0.46)
     drawing.label("metal1", pads[0][0], pads[0][1], "VBP")
+    nets["VBP"] = pads[0][1]
     for x in (vdd_left, vdd_right):
         drawing.strip(x, nets["vdd_rail"][0], PMOS_Y)
 
@@ -702,10 +709,11 @@ class Band:
             self.gate(device, self.p_row + height, gate, True)
         return placed
 
-    def place_nmos(self, devices, height):
-        """Like place_pmos, hanging from a top edge height above the row's lowest point."""
+    def place_nmos(self, devices, height, clearance=0.0):
+        """Like place_pmos, hanging from a top edge height above the row's lowest point, with
+        clearance more room between the row and its outer channel."""
         self.n_top = self.n_row + height
-        end = self.lay_tracks("n", self.n_top + 0.5, 1)
+        end = self.lay_tracks("n", self.n_top + 0.5 + clearance, 1)
         self.vss_rail = (end - 0.1, end + 0.16)
         x = self.left
         placed = []
@@ -791,7 +799,7 @@ def draw_comparator(drawing, nets):
         "g": [["middle", "drive_low", "follower_n", "decision"], ["cmp", "follower_p", "DISC"],
               ["FB_IN"]],
         "n": []})
-    band.place_pmos([
+    pmos = band.place_pmos([
         ("well", "VDD", 0.0),
         (0.15, 1.0, 1, ["VDD", "FB_OUT"], "cmp", 0.0),  # XMP7A
         (0.15, 1.0, 1, ["FB_OUT", "VDD"], "cmp", 0.3),  # XMP7B
@@ -802,15 +810,16 @@ def draw_comparator(drawing, nets):
         (0.3, 0.13, 1, ["VDD", "DISC"], "decision", 1.18),  # XMP14
         (0.6, 0.13, 1, ["VDD", "fire"], "DISC", 0.3),  # XMP15
     ])
-    band.place_nmos([
-        ("tap", "VSS", 3.9),
-        (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", 0.42),  # XMN7
+    nmos = band.place_nmos([
+        ("tap", "VSS", 3.5),
+        (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", 0.82),  # XMN7
         (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", 3.54),  # XMN9
         (0.5, 0.5, 3, ["VSS", "decision", "VSS", "follower_p"], "follower_p", 1.18),  # XMN12A/B, XMN11
         (0.5, 0.13, 1, ["VSS", "DISC"], "decision", 0.3),  # XMN14
         (0.3, 0.13, 1, ["VSS", "fire"], "DISC", 0.3),  # XMN15
         ("tap", "VSS", 0.4),
-    ], 1.0)
+    ], 1.0, clearance=0.6)
+    draw_keep_currents(drawing, band, nets, pmos, nmos)
 
     # links between the channels, each at a strip of its net
     band.link("middle", 5.67)
@@ -841,6 +850,57 @@ def draw_comparator(drawing, nets):
     # the band's VDD well joins the mirror's, tied by its tap
     drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y, 17.77, band.p_row)
     return band
+
+
+def draw_keep_currents(drawing, band, nets, pmos, nmos):
+    """XMKN over the NMOS row on follower_n and XMKP under the PMOS row on follower_p.
+
+    Their long gates do not fit in the rows without pulling the mirror strips apart, so each one
+    lies along its row with its drain on the follower's own strip, and only the static gate lines
+    (VBN and VBP, brought up from the OTA on Metal3) run any distance.
+    """
+    # XMKN: drain on XMN9's follower_n strip, source up to the VSS rail
+    follower_n_x = nmos[1]["strips"][1]
+    # the poly clears the ends of the row's gates by 0.19 um
+    keep_y = band.n_top + 0.48
+    length = 10.0
+    keep = drawing.device("nmos", follower_n_x - length - 0.59, keep_y, 0.15, length)
+    source_x, drain_x = keep["strips"]
+    assert abs(drain_x - follower_n_x) < 1e-6
+    drawing.strip(drain_x, band.n_top - 0.1, keep_y + 0.28)
+    drawing.strip(source_x, keep_y + 0.02, band.vss_rail[1])
+
+    # its gate contact hangs into the gap between XMN7 and XMN9, onto the VBN riser
+    gate_y = keep_y - 0.29
+    drawing.rect("poly", KEEP_VBN_X - 0.15, keep_y - 0.45, KEEP_VBN_X + 0.15, keep_y)
+    drawing.rect("cont", KEEP_VBN_X - 0.08, gate_y - 0.08, KEEP_VBN_X + 0.08, gate_y + 0.08)
+    drawing.rect("metal1", KEEP_VBN_X - 0.18, gate_y - 0.13, KEEP_VBN_X + 0.18, gate_y + 0.13)
+    drawing.via_stack(KEEP_VBN_X, gate_y)
+    drawing.via_stack(KEEP_VBN_X, nets["VBN"])
+    drawing.wire("metal3", KEEP_VBN_X, nets["VBN"], KEEP_VBN_X, gate_y)
+
+    # XMKP: drain on XMP10's outer follower_p strip, source on XMP12B's VDD strip
+    follower_p_x = pmos[4][0]["strips"][2]
+    vdd_x = pmos[5][0]["strips"][3]
+    keep_y = band.vdd_rail[1] + 0.34
+    keep = drawing.device("pmos", follower_p_x - 0.15, keep_y, 0.15, 3.0)
+    drain_x, source_x = keep["strips"]
+    assert abs(drain_x - follower_p_x) < 1e-6
+    drawing.strip(drain_x, keep_y + 0.02, band.track_y[("p", "follower_p")])
+    drawing.rect("metal1", vdd_x - 0.08, keep_y + 0.02, source_x + 0.08, keep_y + 0.28)
+
+    # the gate leaves on poly along the top of the device, above the source pad, to a contact
+    # past the follower_p line, where the VBP riser lands
+    finger = keep["fingers"][0]
+    gate_y = keep_y + 0.49
+    drawing.rect("poly", finger[1] - 0.4, keep_y + 0.3, finger[1] - 0.1, keep_y + 0.58)
+    drawing.rect("poly", finger[1] - 0.4, keep_y + 0.40, KEEP_VBP_X + 0.15, keep_y + 0.58)
+    drawing.rect("poly", KEEP_VBP_X - 0.15, gate_y - 0.15, KEEP_VBP_X + 0.15, gate_y + 0.15)
+    drawing.rect("cont", KEEP_VBP_X - 0.08, gate_y - 0.08, KEEP_VBP_X + 0.08, gate_y + 0.08)
+    drawing.rect("metal1", KEEP_VBP_X - 0.18, gate_y - 0.13, KEEP_VBP_X + 0.18, gate_y + 0.13)
+    drawing.via_stack(KEEP_VBP_X, gate_y)
+    drawing.via_stack(KEEP_VBP_X, nets["VBP"])
+    drawing.wire("metal3", KEEP_VBP_X, nets["VBP"], KEEP_VBP_X, gate_y)
 
 
 def draw_discriminator(path):
