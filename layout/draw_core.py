@@ -863,6 +863,7 @@ def draw_keep_currents(drawing, band, nets, pmos, nmos):
     follower_n_x = nmos[1]["strips"][1]
     # the poly clears the ends of the row's gates by 0.19 um
     keep_y = band.n_top + 0.48
+    # the PCell's drain strip lies l + 0.59 um right of its corner
     length = 10.0
     keep = drawing.device("nmos", follower_n_x - length - 0.59, keep_y, 0.15, length)
     source_x, drain_x = keep["strips"]
