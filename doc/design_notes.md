@@ -226,6 +226,25 @@ the pile-up hit then failed at tt as well as ff_hot, likely from the 8 to 12 um 
 stacks added to the mirror nodes, and the discriminator rose to about 5.1 uA at tt. It was not
 kept; stacks placed beside XMP11 and XMN11 with fewer units are the next step.
 
+**Keep currents in the follower mirrors (attempt 4, kept).** Each mirror diode carries a small
+current of its own, XMKN (0.15u/10u on VBN) from follower_n and XMKP (0.15u/3u on VBP) into
+follower_p, about 60 nA each at tt, 35 nA at ss_cold and 100 nA at ff_hot. Both are drawn beside the
+follower strips, and VBN and VBP come up to them on Metal3, so follower_n gained 0.07 fF of wire and
+follower_p 0.05 fF. On the extracted netlist the lone 1.5 ke- hit now fires at every corner (ToA
+20.0, 24.1 and 19.2 ns at tt, ss_cold and ff_hot), the block's step delay falls to 13.1, 14.7 and
+13.1 ns, jitter stays at 131, 147 and 118 ps, and the discriminator draws 4.89 uA at tt. With
+XMKN at 0.15u/6u (the first drawn size) the NMOS keep carried 97 nA against 59 nA in the PMOS one
+at tt, which moved the untrimmed offset by about 54 e-. The trim code then moved from 2 to 4 and
+the effective threshold landed at 1020 e-, and the tt pile-up hit was lost. At 978 e- on the same
+netlist it fired (22.2 ns), so that loss came from the trim's residual and not from the wiring. The
+ten-unit stacks of attempt 3 may have lost it the same way, which was not checked. The pile-up hit
+at ff_hot is still lost. With VTH set for exactly 1000 e- on edited copies of the extracted
+netlist, keeps from half to twice the final size gave ToA of 20.0 to 22.1 ns for the lone hit and
+never fired the pile-up hit, which arrives with about 18 mV of overdrive for about 26 ns (DISC
+falls only to 1.0 to 1.07 V). Larger keeps do not help, most likely because the standing current
+in the decision copies lowers the gain at the decision node. On the schematic the same sizes give
+11.7, 12.5 and 15.4 ns at ff_hot, tt and ss_cold, so the drawn wiring still adds about 8 ns.
+
 ## Trim DAC and bias
 
 **Unit current against the pair (fixed).** The unit now comes from a stack of tail units (2u/2u on
@@ -384,3 +403,29 @@ bench was not changed.
 
 **Ramp held the discriminator fired.** A trip ramp that ran down to 100 mV below the baseline left
 the discriminator fired for about 10 us. The ramp now stops at the trip.
+
+## Logic bench
+
+**Trim step against the model's LSB (fixed in the bench).** With the channel model in the loop, one
+trim code moved the S-curve's 50 % point by 81.2 e-, against the model's LSB of 57.7 e-. The
+model's threshold for an injected pulse without noise is 1727 e- (its threshold parameter is
+1152 e-), because near threshold the pulse must stay above the firing level for about 30 ns of
+discriminator delay while the CSA discharges, and one code is then 82.2 e- of injected charge. The
+bench now checks the 50 % point and the step of one code against the model's own threshold without
+noise, found by bisection with bursts of one.
+
+**Bench time.** At its 50 ps step the model took about 23 minutes in the logic bench. The bench
+runs it with 0.5 ns steps (2.4 minutes), which raised the 50 % point by 14 e- (0.8 %) and moved the
+width and the step of one code by less than 1.5 e-.
+
+**Icarus and `$isunknown`.** Icarus 13 returned 1 for `$isunknown` of a concatenation of known
+values, so the reset test checks each output on its own.
+
+**The model's threshold lies above the transistors'.** The model's threshold without noise for an
+injected pulse (1727 e- at tt) lies well above the transistors', where a 1.5 ke- hit fires with the
+threshold trimmed to 1 ke-. Two parts of the model make it so. It takes one gain, the secant gain
+of a 10 ke- hit (21.9 mV/ke- at tt), while a small hit peaks higher (25.2 mV/ke- for 2 ke-, which
+the benches use to set the threshold), and it fires only while CSAOUT stays above the threshold for
+the whole delay of its overdrive. The S-curve's width agrees with ENC and the step of one code with
+the model's own threshold, which is what the logic bench checks, but the model's 50 % point is not
+a prediction of the transistors' threshold.
