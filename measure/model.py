@@ -53,9 +53,11 @@ RELEASE_START = 0.003
 RAMP_TOP = 0.3
 RAMP_TAIL = 60e-9
 # trim codes of the LSB, ramped at one rate so that their lag cancels
+# The pair leaves its linear range near full scale, so at ff_hot the trip of code +31 lies about
+# 60 mV above the threshold while code 0 lies 28 mV below it; the ramps reach 120 mV either side.
 TRIM_CODE = 31
 TRIM_RATE = 0.1e6
-TRIM_SPAN = 0.06
+TRIM_SPAN = 0.12
 
 # Icarus run: equal hits, far enough apart for the baseline to settle
 MODEL_HITS = 32
