@@ -1,0 +1,228 @@
+# leotimingfrontend pixel channel
+
+leotimingfrontend is one pixel channel of a hybrid pixel readout chip for timing trackers and
+photon-counting X-ray cameras, in IHP SG13G2 on sg13_lv devices. It integrates the charge of a
+110 fF sensor in a charge-sensitive amplifier (CSA) with a Krummenacher constant-current reset, and
+a current-based discriminator turns the CSA pulse into one digital pulse on OUT. The rising edge of
+OUT is the time of arrival (ToA) and its width is the time over threshold (ToT), which grows
+linearly with the charge. A 5-bit-plus-sign DAC trims each pixel's threshold, and a 5 fF injection
+capacitor with the test-mode logic lets a tester read threshold and noise pixel by pixel.
+
+Every figure here comes from the project's own benches on the extracted discriminator and trim DAC
+(Magic, capacitance only) with the CSA, the bias and the injection from their schematics, unless it
+says model or RTL. The run is the clean-clone `.ci/run` named in the README's results, at the
+three locked corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors
+worst case) and ff_hot (ff, 1.32 V, 70 C, best case).
+
+## Features
+
+- 131 ps rms jitter at 10 ke- at tt, 147 ps at the slow cold corner
+- ENC of 119 to 135 e- rms at 110 fF
+- time walk of 6.3 to 7.6 ns from 2 to 29 ke-
+- ToT within 3.6 % of a straight line from 2 to 20 ke-
+- threshold dispersion of 12 to 17 e- rms after trim
+- 39.6 uW idle at tt, from one 1.2 V supply
+- a test mode that fires bursts of injections and counts the hits, in synthesisable SystemVerilog
+
+## Block diagram
+
+```
+          VINJ  INJECT                      VTH         TRIM[4:0], TRIM_SIGN
+            |     |                          |              |
+       +----+-----+---+                      |       +------+-----+
+       |  injection   |                      |       |  trim_dac  |
+       +------+-------+                      |       +---+----+---+
+              | CINJ 5 fF                    |           |    |  ITRIM_P / ITRIM_N
+   sensor     v                              v           v    v
+   110 fF ----+--> IN [ csa ] CSAOUT ---> [ discriminator           ] DISC --> sg13g2_inv_1 --> OUT
+                       Cf 6 fF             [ folded-cascode OTA      ]
+                       Krummenacher        [  -> Traff comparator    ]
+                        ^                                ^
+                    +---+--------------------------------+---+
+                    |  bias: beta multiplier on rppd,        |
+                    |  cascode mirrors, start-up             |
+                    +----------------------------------------+
+```
+
+The discriminator's OTA compares CSAOUT with VTH and drives a Traff current comparator. Its two
+followers carry a standing current of about 0.2 uA, so the comparison node stays resistive at
+balance, and the decision is taken where mirrored copies of the two followers' drain currents
+cross, which is at zero OTA current. About 12 mV of hysteresis is switched by the output state.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | analog in | sensor node; the sensor's charge, capacitance and leakage sit here |
+| IN_GATE | analog in | gate of the CSA's input device, tied to IN (brought out for the CSA loop's stability probe) |
+| FB_OUT, FB_IN | analog | the comparator's internal loop, tied to each other (brought out for its stability probe) |
+| VTH | analog in | global threshold reference, shared by the pixels |
+| VINJ | analog in | injection amplitude, 32 mV per ke- on 5 fF |
+| INJECT | digital in | injection strobe; idles low, and its falling edge injects electron-like charge |
+| TRIM0 to TRIM4 | digital in | trim magnitude, binary, TRIM0 the LSB |
+| TRIM_SIGN | digital in | trim sign; a positive code raises the threshold |
+| OUT | digital out | high from the ToA to the end of the ToT; drives one sg13g2_inv_1 |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The test-mode logic (`test_mode`) has these ports:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 40 MHz |
+| rst_n | in | asynchronous reset, active low; clears the counter and the capture flop |
+| test_en | in | enables the test mode; low stops a burst and keeps INJECT low |
+| start | in | starts a burst when test_en is high and no burst runs |
+| burst_length[6:0] | in | pulses in a burst, 1 to 127 (64 in use); sampled at start |
+| hit | in | the channel's OUT |
+| inject | out | to INJECT through a stdcell buffer |
+| hit_count[6:0] | out | hits counted in the burst, saturating at 127; valid when busy falls |
+| busy | out | high during a burst |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 70 | C |
+| Sensor capacitance | | 110 | | fF |
+| Sensor leakage | | 1 | | nA |
+| Clock of the test mode | | 40 | | MHz |
+| VINJ for 20 ke- | | 0.64 | 0.71 | V |
+
+## Characteristics
+
+| Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Jitter | 10 ke-, noise at the comparison node over its slope | 131 | 147 | 118 | 150 | ps rms |
+| Jitter from CSAOUT alone | 10 ke- | 43.9 | 41.9 | 47.0 | | ps rms |
+| ENC | 110 fF, 1 nA leakage | 128 | 119 | 135 | 200 | e- rms |
+| Time walk | 2 to 29 ke- | 6.7 | 7.6 | 6.3 | 20 | ns |
+| ToT at 10 ke- | | 257 | 354 | 203 | | ns |
+| ToT deviation from a line | 2 to 20 ke-, % of range | 3.1 | 2.4 | 3.6 | 5 | % |
+| CSA gain | 2 ke- hit, peak | 25.2 | 23.4 | 27.1 | | mV/ke- |
+| CSA rise | 10 to 90 %, 10 ke- | 2.82 | 3.04 | 2.68 | | ns |
+| CSA phase margin | 110 fF sensor, discriminator load | 66.0 | 65.3 | 67.0 | 55 | deg |
+| CSA loop crossover | | 87.3 | 81.5 | 90.9 | | MHz |
+| Delay, CSAOUT at VTH to DISC | 10 ke- | 6.20 | 7.56 | 5.56 | | ns |
+| ToA of a 1.5 ke- hit | threshold trimmed to 1 ke- | 20.0 | 24.1 | 19.2 | | ns |
+| Threshold dispersion before trim | 30 mismatch samples | 263 | 276 | 246 | | e- rms |
+| Threshold dispersion after trim | 30 mismatch samples | 11.9 | 11.9 | 17.2 | 50 | e- rms |
+| Trim LSB | | 48.9 | 39.3 | 61.5 | | e- |
+| Hysteresis | discriminator alone | 12.5 | 10.2 | 15.3 | | mV |
+| Supply coupling | VDD step at idle, as charge | 4.7 | 4.5 | 4.5 | | e-/mV |
+| Idle power | no hit | 39.6 | | | 48 | uW |
+
+A 1.5 ke- hit fires once and a 0.5 ke- hit never fires at every corner with the threshold trimmed
+to 1 ke-, and a 10 ke- hit gives exactly one OUT pulse. The bias starts after supply ramps of 1 us
+and 100 us at every corner.
+
+## Typical curves
+
+![ToT against charge](curve_tot.png)
+
+![ToA against charge](curve_toa.png)
+
+Both curves come from the tot bench at each corner (`make curves`, which runs `signoff sim
+signoff/channel.toml tot` at tt, ss_cold and ff_hot) on the extracted discriminator and trim DAC.
+ToA is taken from the start of the sensor's current pulse to the rising edge of OUT. The ToT rises
+by 20 ns per ke- at tt (30 ns at ss_cold, 15 ns at ff_hot) because the Krummenacher tail follows
+the bias current, so a tester calibrates ToT per corner, or per chip with the injection.
+
+## Setting the threshold
+
+VTH sets the threshold of every pixel, and the trim code moves each pixel's own threshold by one
+LSB a code. We find the trip level of VTH with the CSA at its baseline, measure the gain from a 2 ke-
+hit, and set VTH 1 ke- above the trip level, which is what every bench does at its corner. The trim
+code of each pixel is then the one whose trip level lies closest to nominal. The 31 codes each side
+cover about 1.5 ke- at tt, against an untrimmed spread of about 260 e- rms. Near full scale the
+input pair leaves its linear range, so code +31 moves the threshold further than 31 LSB.
+
+In the test mode the tester sets VINJ between bursts (the injection plate idles on VSS, so a step
+of VINJ injects nothing), fires a burst of 64 and reads hit_count. Stepping VINJ gives the S-curve,
+whose 50 % point is the threshold and whose width is the ENC.
+
+## Test mode
+
+A burst fires burst_length pulses on inject, each 32 clocks high and 32 low (1.6 us at 40 MHz). The
+rising edge of inject gives hole-like charge, which the discriminator ignores, and the falling edge
+at clock 32 injects. A hit near threshold can be shorter than a clock, so its rising edge sets a
+capture flop, which a two-flop synchronizer brings into the clock domain. The flop is cleared during
+the high half and released two clocks before the injecting edge, and the synchronized flag is
+counted once, at clock 62.
+
+```
+clk      _|~|_|~|_ ... _|~|_|~|_|~|_ ... _|~|_|~|_|~|_
+phase      0   1        30  31  32        61  62  63
+inject   __/~~~~~~ ... ~~~~~~~~~\_______ ... __________   (falls at clock 32: charge injected)
+capture  cleared ......|released ..... set by the hit's rising edge
+count                                          ^ clock 62
+```
+
+On the extracted discriminator and trim DAC, with the logic in ngspice through d_cosim, a burst of
+4 injected 10 ke- pulses with VINJ stepped 25 ns before the burst is counted as 4 at every corner,
+and OUT rises 7.10, 8.69 and 6.34 ns after the injecting edge at tt, ss_cold and ff_hot. The logic
+bench in Icarus runs test_mode with the channel model (RTL and model): hits 0.1 ns and 24 ns after
+the injecting edge, a 5 ns hit, a hit in the high half (not counted), bursts of 1, 4, 64 and 127,
+saturation, test_en low, start during a burst and a reset in the middle of a burst give no failure,
+and no output is unknown after reset. Through the PDK's stock OpenROAD flow at its slow and fast
+library corners with a 5 % derate, test_mode routes with no violation, and its worst slack is
+0.296 ns at the slow corner and 0.124 ns at the fast one (both hold; setup has 18.7 and 19.5 ns).
+
+## Model
+
+`model/channel_model.sv` is a real-number model of the channel. A hit of Q electrons steps the CSA
+output up by G x Q with the CSA's rise, and the Krummenacher pair takes it back down at
+
+    dv/dt = -(IK / 2Cf) [tanh(x0 + (v - VBL) / a) - tanh(x0)],   x0 = atanh(Ileak / IK),
+
+where a is the knee of the Krummenacher pair and the pair's tail follows v with a lag. The
+discriminator fires when v passes the threshold and releases one hysteresis lower, each after a
+delay that shrinks with the overdrive, and each hit adds one Gaussian noise sample of ENC x G from a
+fixed seed. The model bench takes every parameter from block simulations at the corner, IK from the
+bias branch that sets the Krummenacher tail, and compares the model's ToT at 10 ke- with a channel
+transient.
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Gain G, 10 ke- step | 21.9 | 20.3 | 23.7 | mV/ke- |
+| Cf, from the incremental gain | 7.51 | 8.05 | 6.96 | fF |
+| IK | 17.7 | 12.1 | 24.0 | nA |
+| Knee a | 67.5 | 55.3 | 79.4 | mV |
+| Lag of the pair's tail | 8.98 | 11.0 | 7.57 | ns |
+| ENC, in the model's electrons | 147 | 137 | 155 | e- |
+| ToT at 10 ke-, transistors | 258 | 359 | 207 | ns |
+| ToT at 10 ke-, model | 258 | 362 | 205 | ns |
+| Disagreement (limit 5 %) | 0.02 | 0.87 | 1.01 | % |
+
+The model uses one gain, the secant gain of a 10 ke- hit, and fires only when v stays above the
+threshold for the whole delay of its overdrive, so its threshold for a small injected pulse (about
+1.7 ke- at tt) lies above the transistors'. Its S-curve width agrees with ENC (149 e- read from the
+logic bench's bursts of 64, against 147 e- in the model), but its 50 % point is no prediction of
+the transistors' threshold.
+
+## Layout
+
+The discriminator (28.2 x 20.6 um, 580 um2) and the trim DAC (83.7 x 21.6 um, 1806 um2) are drawn
+by `layout/draw_core.py` from the PDK's PCells. The input pair is a common-centroid ABBA array with
+dummies at both ends, the OTA's mirrors are interdigitated, and the DAC's 31 unit sources form one
+array with dummies around it, with the 16-unit bit placed symmetrically. Both pass DRC and match
+their schematics in LVS.
+
+![Discriminator](layout_discriminator.png)
+
+![Trim DAC](layout_trim_dac.png)
+
+## Limitations
+
+- A 1.5 ke- hit 1 us after a 29 ke- hit is lost at ff_hot (it fires at tt and ss_cold, and the
+  lone 1.5 ke- hit fires at every corner).
+- The comparator's internal loop has a loop gain below 1 at ff_hot, because its output cascode
+  leaves saturation there, so its phase margin can only be shown at tt (132 deg) and ss_cold
+  (123 deg).
+- Several current sources and cascodes keep less than 50 mV above their saturation voltage (22 mV
+  at tt, -55 mV at ss_cold and -43 mV at ff_hot at the worst device).
+- The delay from CSAOUT crossing VTH to DISC is 6.2 ns at tt at 10 ke-, and a 1.5 ke- hit arrives
+  19 to 24 ns after its crossing.
+- Jitter misses the 80 ps stretch figure.
+- The areas of both drawn blocks exceed the 400 um2 that a 55 um pixel leaves them, and the CSA's
+  gate filters add about 724 um2 of MIM.
