@@ -245,6 +245,21 @@ falls only to 1.0 to 1.07 V). Larger keeps do not help, most likely because the 
 in the decision copies lowers the gain at the decision node. On the schematic the same sizes give
 11.7, 12.5 and 15.4 ns at ff_hot, tt and ss_cold, so the drawn wiring still adds about 8 ns.
 
+**Pile-up hit at ff_hot, a lower trip of the decision inverter (attempt 5, not kept).** Traced on
+the extracted netlist at ff_hot, the lone and the pile-up 1.5 ke- hits take the same path: decision
+rises to about 0.58 V, where the inverter XMN14/XMP14 has only begun to pull DISC down, and the
+pile-up hit, whose baseline sits 1.2 mV lower 1 us after the 29 ke- hit, turns back there (DISC
+falls to 0.83 V) while the lone hit goes on and fires. No internal node of the discriminator or
+bias line differs by more than a few mV between the two before the hit, so the loss is the margin
+at a small overdrive and not a slow recovery. XMN14 of twice the width (1u/0.13u), or XMP14 three
+times longer, fired the pile-up hit at the same VTH (23.6 and 24.0 ns). After the threshold
+bench's own trim, though, the lower trip moved the chosen code from 2 to 3 and the effective
+threshold to 1023 e-, and both hits were lost at ff_hot and the pile-up hit at tt. With VTH set for
+exactly 1000 e- and for 985 e- the pile-up hit was still lost, so the change was not kept. The row
+needs the 1.5 ke- hit to fire with the effective threshold anywhere in the trim's residual of
+about +-30 e- at ff_hot, that is a faster decision at 0.5 ke- of overdrive or a smaller baseline
+shift after a large hit.
+
 ## Trim DAC and bias
 
 **Unit current against the pair (fixed).** The unit now comes from a stack of tail units (2u/2u on
