@@ -4,8 +4,8 @@ Design review
 The plan of the channel was reviewed before design work by reading the requirements and the plan
 and working concrete cases through it by hand, with no simulation. Every finding below was fixed in
 the plan with no limit eased. Later changes to the architecture are added at the end of the table.
-"Now" in the last column names a bench that exists and runs at every corner; "later" names one that
-comes with a part not built yet.
+"Now" in the last column names a bench that exists and runs in CI at every corner where the row has
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,9 @@ comes with a part not built yet.
      - The flop is cleared in the non-injecting half and released two clocks before the injecting
        edge. The synchronized flag is counted once per pulse at clock 62, and ``rst_n`` clears the
        flop too.
-     - Later: the logic bench (hits 0.1 ns and 24 ns after the edge, a 5 ns hit, a hit in the other
-       half) and the test_mode_burst row.
+     - Now: the logic bench (hits 0.1 ns and 24 ns after the edge, a 5 ns hit, a hit in the other
+       half, none of which fails), the planted early end of the burst counter, which fails it, and
+       the test_mode_burst row, 4 of 4 at every corner through d_cosim.
    * - R3
      - high
      - Start-up at ss_cold with a 100 us ramp. A bias stuck at zero settles at about 1 pA and

@@ -41,15 +41,13 @@ parameters come from block simulations at each corner.
 ## Results
 
 The table comes from `.ci/run` (which calls `make test`) on a clean clone on 2026-12-22 at
-06:42 UTC, at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors
-and capacitors at their worst case) and ff_hot (ff, 1.32 V, 70 C, best case). The model rows at
-ss_cold and ff_hot are from `signoff sim signoff/channel.toml model` after the trim ramps of the
-model bench were widened, since that run stopped at ff_hot. The view column says which netlists a
-figure comes from. "Extracted" rows of the channel ran on the extracted discriminator and trim DAC
-(Magic, capacitance only) with the CSA, the bias and the injection from their schematics, "block"
-rows ran on one extracted block alone, and "model" rows on the real-number model. Dispersion rows
-take 30 fixed-seed mismatch samples. Rows marked "own" are the project's own rows beside the
-specification's.
+07:21 UTC, at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors
+and capacitors at their worst case) and ff_hot (ff, 1.32 V, 70 C, best case). The view column says
+which netlists a figure comes from. "Extracted" rows of the channel ran on the extracted
+discriminator and trim DAC (Magic, capacitance only) with the CSA, the bias and the injection from
+their schematics, "block" rows ran on one extracted block alone, and the model row compares the
+real-number model with an extracted transient. Dispersion rows take 30 fixed-seed mismatch
+samples. Rows marked "own" are the project's own rows beside the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | State |
 |---|---|---|---|---|---|---|
@@ -66,7 +64,7 @@ specification's.
 | Idle power (uW) | 48 | 39.6 | | | extracted | met |
 | CSA phase margin (deg) | 55 | 66.0 | 65.3 | 67.0 | extracted | met |
 | Bias starts after 1 us and 100 us ramps | started | 1 | 1 | 1 | extracted | met |
-| Model's ToT at 10 ke- against the transistors (%) | 5 | 0.02 | 0.87 | 1.01 | model, extracted | met |
+| Model's ToT at 10 ke- against the transistors (%) | 5 | 0.02 | 1.32 | 0.88 | model, extracted | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model | met |
 | Flow: routing violations, worst slack slow and fast (ns) | 0, 0, 0 | 0, 0.296, 0.124 | | | routed | met |
 | 1.5 ke- hit 1 us after 29 ke- (own) | fires once | 1 | 1 | **0** | extracted | pending |
@@ -113,8 +111,9 @@ its output cascode leaves saturation, and several current sources and cascodes h
 50 mV of headroom. `doc/design_notes.md` records the attempts on each. The crossings of the supply,
 temperature and passive corners are in `doc/crossings.md`.
 
-The whole of `.ci/run` (which calls `make test`) took 14 min 32 s of wall time and 86 min of CPU
-time (5117 s user, 61 s system) on a clean clone with an empty HOME on this 8-core machine.
+The whole of `.ci/run` (which calls `make test`) took 12 min 44 s of wall time and 74 min of CPU
+time (4410 s user, 54 s system) on a clean clone with an empty HOME on this 8-core machine, ending
+SIGNOFF OPEN for the channel and SIGNOFF PASS for the discriminator and the trim DAC.
 
 ## Using it
 

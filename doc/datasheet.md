@@ -108,7 +108,7 @@ The test-mode logic (`test_mode`) has these ports:
 | Threshold dispersion before trim | 30 mismatch samples | 263 | 276 | 246 | | e- rms |
 | Threshold dispersion after trim | 30 mismatch samples | 11.9 | 11.9 | 17.2 | 50 | e- rms |
 | Trim LSB | | 48.9 | 39.3 | 61.5 | | e- |
-| Hysteresis | discriminator alone | 12.5 | 10.2 | 15.3 | | mV |
+| Hysteresis | discriminator alone | 12.5 | 10.0 | 15.2 | | mV |
 | Supply coupling | VDD step at idle, as charge | 4.7 | 4.5 | 4.5 | | e-/mV |
 | Idle power | no hit | 39.6 | | | 48 | uW |
 
@@ -185,14 +185,14 @@ transient.
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | Gain G, 10 ke- step | 21.9 | 20.3 | 23.7 | mV/ke- |
-| Cf, from the incremental gain | 7.51 | 8.05 | 6.96 | fF |
+| Cf, from the incremental gain | 7.51 | 8.08 | 6.98 | fF |
 | IK | 17.7 | 12.1 | 24.0 | nA |
 | Knee a | 67.5 | 55.3 | 79.4 | mV |
 | Lag of the pair's tail | 8.98 | 11.0 | 7.57 | ns |
 | ENC, in the model's electrons | 147 | 137 | 155 | e- |
-| ToT at 10 ke-, transistors | 258 | 359 | 207 | ns |
-| ToT at 10 ke-, model | 258 | 362 | 205 | ns |
-| Disagreement (limit 5 %) | 0.02 | 0.87 | 1.01 | % |
+| ToT at 10 ke-, transistors | 258 | 354 | 203 | ns |
+| ToT at 10 ke-, model | 258 | 359 | 201 | ns |
+| Disagreement (limit 5 %) | 0.02 | 1.32 | 0.88 | % |
 
 The model uses one gain, the secant gain of a 10 ke- hit, and fires only when v stays above the
 threshold for the whole delay of its overdrive, so its threshold for a small injected pulse (about
