@@ -9,7 +9,7 @@ Each block's shortest bench was run once at each crossing of the specification's
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_cold_lowv -j 1 --out build/crossings/channel_ss_cold_lowv` (whole channel, injection)
 
 ```
-channel ss_cold_lowv: trip_level=0.43269, gain_base=0.43386, gain_peak=0.48409, iref_ua=0.77315, hits=1, toa_ns=9.0154, tot_ns=321.77, hole_hits=0, injected_hits=1, csa_rise_ns=3.0066, csa_slope_mv_per_ns=66.131, disc_delay_ns=7.506
+channel ss_cold_lowv: trip_level=0.43273, gain_base=0.43386, gain_peak=0.48409, iref_ua=0.77315, hits=1, toa_ns=8.8304, tot_ns=318.34, hole_hits=0, injected_hits=1, csa_rise_ns=3.0102, csa_slope_mv_per_ns=66.129, disc_delay_ns=7.3169
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 ```
@@ -17,21 +17,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_cold_lowv -j 1 --out build/crossings/loop_ss_cold_lowv` (csa)
 
 ```
-loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=66.572, unity_gain_mhz=81.833
-row csa_phase_margin, met on the schematic: 66.5716 deg (at least 55) at ss_cold_lowv
+loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=66.571, unity_gain_mhz=81.827
+row csa_phase_margin, met on the schematic: 66.5713 deg (at least 55) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_cold_lowv -j 1 --out build/crossings/comparator_loop_ss_cold_lowv` (discriminator)
 
 ```
-comparator_loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=124.77, unity_gain_mhz=12.93, dc_loop_gain=1.6252, follower_n_ua=0.077217, follower_p_ua=0.074896, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 124.771 deg (at least 45) at ss_cold_lowv
+comparator_loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=125.75, unity_gain_mhz=12.168, dc_loop_gain=1.6, follower_n_ua=0.074861, follower_p_ua=0.073178, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 125.754 deg (at least 45) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_cold_lowv -j 1 --out build/crossings/threshold_ss_cold_lowv` (trim_dac)
 
 ```
-threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.627, lsb_mv=0.91702, lsb_e=35.783, code=3, untrimmed_e=103.05, trimmed_e=-2.4973, branch_ua=0.64029, branch_p31_ua=0.90061, branch_m31_ua=0.94858, threshold_e=1002.5, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=25.997, follower_n_ua=0.14223, follower_p_ua=0.046555
+threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.628, lsb_mv=0.91693, lsb_e=35.779, code=3, untrimmed_e=104.3, trimmed_e=-1.2487, branch_ua=0.6406, branch_p31_ua=0.90314, branch_m31_ua=0.94622, threshold_e=1001.2, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=22.679, follower_n_ua=0.16377, follower_p_ua=0.041634
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
@@ -41,15 +41,15 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_cold_lowv -j 1 --out build/crossings/startup_ss_cold_lowv` (bias)
 
 ```
-startup ss_cold_lowv: iref_ua=0.77315, settled_1us_us=24.949, startup_gate_1us_mv=3.7058, settled_100us_us=82.006, startup_gate_100us_mv=3.7058, started=1
+startup ss_cold_lowv: iref_ua=0.77315, settled_1us_us=24.914, startup_gate_1us_mv=3.7058, settled_100us_us=81.99, startup_gate_100us_mv=3.7058, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_cold_lowv -j 1 --out build/crossings/headroom_ss_cold_lowv` (every block)
 
 ```
-headroom ss_cold_lowv: iref_ua=0.77315, devices=60, headroom_mv=-42.457
-row headroom, missed on the schematic: -42.4573 mV (at least 50) at ss_cold_lowv
+headroom ss_cold_lowv: iref_ua=0.77315, devices=62, headroom_mv=-42.139
+row headroom, missed on the schematic: -42.139 mV (at least 50) at ss_cold_lowv
 ```
 
 ## ff_hot_lowv (ff, 1.08 V, 70 C, passives typical)
@@ -57,7 +57,7 @@ row headroom, missed on the schematic: -42.4573 mV (at least 50) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_hot_lowv -j 1 --out build/crossings/channel_ff_hot_lowv` (whole channel, injection)
 
 ```
-channel ff_hot_lowv: trip_level=0.37138, gain_base=0.37344, gain_peak=0.42353, iref_ua=1.1745, hits=1, toa_ns=7.2381, tot_ns=239.28, hole_hits=0, injected_hits=1, csa_rise_ns=2.7264, csa_slope_mv_per_ns=70.847, disc_delay_ns=5.9219
+channel ff_hot_lowv: trip_level=0.37087, gain_base=0.37344, gain_peak=0.42352, iref_ua=1.1745, hits=1, toa_ns=7.1132, tot_ns=234.97, hole_hits=0, injected_hits=1, csa_rise_ns=2.73, csa_slope_mv_per_ns=70.838, disc_delay_ns=5.8036
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 ```
@@ -65,21 +65,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_hot_lowv -j 1 --out build/crossings/loop_ff_hot_lowv` (csa)
 
 ```
-loop ff_hot_lowv: iref_ua=1.1745, phase_margin_deg=65.734, unity_gain_mhz=89.562
-row csa_phase_margin, met on the schematic: 65.7336 deg (at least 55) at ff_hot_lowv
+loop ff_hot_lowv: iref_ua=1.1745, phase_margin_deg=65.731, unity_gain_mhz=89.556
+row csa_phase_margin, met on the schematic: 65.731 deg (at least 55) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ff_hot_lowv -j 1 --out build/crossings/comparator_loop_ff_hot_lowv` (discriminator)
 
 ```
-comparator_loop ff_hot_lowv: iref_ua=1.1745, phase_margin_deg=171.98, unity_gain_mhz=1.8574, dc_loop_gain=1.0073, follower_n_ua=0.1667, follower_p_ua=0.14167, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 171.978 deg (at least 45) at ff_hot_lowv
+comparator_loop ff_hot_lowv: the command of bench comparator_loop exited with 1: error: loop gain 0.864 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_hot_lowv/spec/comparator_loop/ff_hot_lowv/command.log
+row comparator_phase_margin, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench comparator_loop exited with 1: error: loop gain 0.864 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_hot_lowv/spec/comparator_loop/ff_hot_lowv/command.log
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_hot_lowv -j 1 --out build/crossings/threshold_ff_hot_lowv` (trim_dac)
 
 ```
-threshold ff_hot_lowv: iref_ua=1.1745, gain_mv_per_ke=25.893, lsb_mv=1.8032, lsb_e=69.64, code=3, untrimmed_e=206.38, trimmed_e=5.2909, branch_ua=1.169, branch_p31_ua=1.7304, branch_m31_ua=1.7921, threshold_e=994.71, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=0, pileup_hits_0p5ke=0, toa_1p5ke_ns=21.106, follower_n_ua=0.24309, follower_p_ua=0.099444
+threshold ff_hot_lowv: iref_ua=1.1745, gain_mv_per_ke=25.894, lsb_mv=1.8034, lsb_e=69.648, code=3, untrimmed_e=186.61, trimmed_e=-14.637, branch_ua=1.1635, branch_p31_ua=1.7269, branch_m31_ua=1.7956, threshold_e=1014.6, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=0, pileup_hits_0p5ke=0, toa_1p5ke_ns=20.747, follower_n_ua=0.23647, follower_p_ua=0.08606
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
 row pileup_fires, missed on the schematic: 0 (at least 1, at most 1) at ff_hot_lowv
@@ -89,15 +89,15 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_hot_lowv -j 1 --out build/crossings/startup_ff_hot_lowv` (bias)
 
 ```
-startup ff_hot_lowv: iref_ua=1.1745, settled_1us_us=11.593, startup_gate_1us_mv=3.5783, settled_100us_us=64.513, startup_gate_100us_mv=3.5783, started=1
+startup ff_hot_lowv: iref_ua=1.1745, settled_1us_us=11.573, startup_gate_1us_mv=3.5783, settled_100us_us=64.511, startup_gate_100us_mv=3.5783, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ff_hot_lowv -j 1 --out build/crossings/headroom_ff_hot_lowv` (every block)
 
 ```
-headroom ff_hot_lowv: iref_ua=1.1745, devices=60, headroom_mv=-82.738
-row headroom, missed on the schematic: -82.7378 mV (at least 50) at ff_hot_lowv
+headroom ff_hot_lowv: iref_ua=1.1745, devices=62, headroom_mv=-80.748
+row headroom, missed on the schematic: -80.7479 mV (at least 50) at ff_hot_lowv
 ```
 
 ## ss_passives_bcs (ss, 1.2 V, 27 C, resistors and capacitors bcs)
@@ -105,7 +105,7 @@ row headroom, missed on the schematic: -82.7378 mV (at least 50) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_passives_bcs -j 1 --out build/crossings/channel_ss_passives_bcs` (whole channel, injection)
 
 ```
-channel ss_passives_bcs: trip_level=0.44689, gain_base=0.44842, gain_peak=0.5028, iref_ua=1.0115, hits=1, toa_ns=7.9498, tot_ns=245.66, hole_hits=0, injected_hits=1, csa_rise_ns=3.0164, csa_slope_mv_per_ns=70.526, disc_delay_ns=6.5256
+channel ss_passives_bcs: trip_level=0.44671, gain_base=0.44842, gain_peak=0.5028, iref_ua=1.0115, hits=1, toa_ns=7.8248, tot_ns=242.59, hole_hits=0, injected_hits=1, csa_rise_ns=3.0155, csa_slope_mv_per_ns=70.519, disc_delay_ns=6.4021
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 ```
@@ -113,21 +113,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_pass
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_passives_bcs -j 1 --out build/crossings/loop_ss_passives_bcs` (csa)
 
 ```
-loop ss_passives_bcs: iref_ua=1.0115, phase_margin_deg=67.702, unity_gain_mhz=82.341
-row csa_phase_margin, met on the schematic: 67.7023 deg (at least 55) at ss_passives_bcs
+loop ss_passives_bcs: iref_ua=1.0115, phase_margin_deg=67.702, unity_gain_mhz=82.334
+row csa_phase_margin, met on the schematic: 67.7024 deg (at least 55) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_passives_bcs -j 1 --out build/crossings/comparator_loop_ss_passives_bcs` (discriminator)
 
 ```
-comparator_loop ss_passives_bcs: iref_ua=1.0115, phase_margin_deg=119.28, unity_gain_mhz=16.192, dc_loop_gain=1.7672, follower_n_ua=0.11781, follower_p_ua=0.10777, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 119.285 deg (at least 45) at ss_passives_bcs
+comparator_loop ss_passives_bcs: iref_ua=1.0115, phase_margin_deg=120.4, unity_gain_mhz=15.319, dc_loop_gain=1.7418, follower_n_ua=0.11698, follower_p_ua=0.10315, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 120.404 deg (at least 45) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_passives_bcs -j 1 --out build/crossings/threshold_ss_passives_bcs` (trim_dac)
 
 ```
-threshold ss_passives_bcs: iref_ua=1.0115, gain_mv_per_ke=27.429, lsb_mv=1.1423, lsb_e=41.648, code=2, untrimmed_e=81.885, trimmed_e=-0.18229, branch_ua=0.81851, branch_p31_ua=1.1752, branch_m31_ua=1.2281, threshold_e=1000.2, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=20.979, follower_n_ua=0.2049, follower_p_ua=0.068317
+threshold ss_passives_bcs: iref_ua=1.0115, gain_mv_per_ke=27.429, lsb_mv=1.1423, lsb_e=41.648, code=2, untrimmed_e=75.177, trimmed_e=-6.9635, branch_ua=0.81657, branch_p31_ua=1.1755, branch_m31_ua=1.2281, threshold_e=1007, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=19.559, follower_n_ua=0.21818, follower_p_ua=0.063681
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
@@ -137,15 +137,15 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_passives_bcs -j 1 --out build/crossings/startup_ss_passives_bcs` (bias)
 
 ```
-startup ss_passives_bcs: iref_ua=1.0115, settled_1us_us=19.565, startup_gate_1us_mv=4.0034, settled_100us_us=72.353, startup_gate_100us_mv=4.0034, started=1
+startup ss_passives_bcs: iref_ua=1.0115, settled_1us_us=19.598, startup_gate_1us_mv=4.0034, settled_100us_us=72.353, startup_gate_100us_mv=4.0034, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_passives_bcs -j 1 --out build/crossings/headroom_ss_passives_bcs` (every block)
 
 ```
-headroom ss_passives_bcs: iref_ua=1.0115, devices=60, headroom_mv=42.305
-row headroom, missed on the schematic: 42.305 mV (at least 50) at ss_passives_bcs
+headroom ss_passives_bcs: iref_ua=1.0115, devices=62, headroom_mv=42.306
+row headroom, missed on the schematic: 42.306 mV (at least 50) at ss_passives_bcs
 ```
 
 ## ff_passives_wcs (ff, 1.2 V, 27 C, resistors and capacitors wcs)
@@ -153,7 +153,7 @@ row headroom, missed on the schematic: 42.305 mV (at least 50) at ss_passives_bc
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_passives_wcs -j 1 --out build/crossings/channel_ff_passives_wcs` (whole channel, injection)
 
 ```
-channel ff_passives_wcs: trip_level=0.35365, gain_base=0.35556, gain_peak=0.40235, iref_ua=0.94577, hits=1, toa_ns=8.0034, tot_ns=287.03, hole_hits=0, injected_hits=1, csa_rise_ns=2.7599, csa_slope_mv_per_ns=65.907, disc_delay_ns=6.6714
+channel ff_passives_wcs: trip_level=0.35324, gain_base=0.35556, gain_peak=0.40235, iref_ua=0.94577, hits=1, toa_ns=7.8578, tot_ns=281.11, hole_hits=0, injected_hits=1, csa_rise_ns=2.7632, csa_slope_mv_per_ns=65.9, disc_delay_ns=6.5315
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 ```
@@ -161,21 +161,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_pass
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_passives_wcs -j 1 --out build/crossings/loop_ff_passives_wcs` (csa)
 
 ```
-loop ff_passives_wcs: iref_ua=0.94577, phase_margin_deg=64.648, unity_gain_mhz=88.999
-row csa_phase_margin, met on the schematic: 64.6483 deg (at least 55) at ff_passives_wcs
+loop ff_passives_wcs: iref_ua=0.94577, phase_margin_deg=64.646, unity_gain_mhz=88.993
+row csa_phase_margin, met on the schematic: 64.6457 deg (at least 55) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ff_passives_wcs -j 1 --out build/crossings/comparator_loop_ff_passives_wcs` (discriminator)
 
 ```
-comparator_loop ff_passives_wcs: the command of bench comparator_loop exited with 1: error: loop gain 0.78 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_passives_wcs/spec/comparator_loop/ff_passives_wcs/command.log
-row comparator_phase_margin, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench comparator_loop exited with 1: error: loop gain 0.78 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_passives_wcs/spec/comparator_loop/ff_passives_wcs/command.log
+comparator_loop ff_passives_wcs: the command of bench comparator_loop exited with 1: error: loop gain 0.639 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_passives_wcs/spec/comparator_loop/ff_passives_wcs/command.log
+row comparator_phase_margin, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench comparator_loop exited with 1: error: loop gain 0.639 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_passives_wcs/spec/comparator_loop/ff_passives_wcs/command.log
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_passives_wcs -j 1 --out build/crossings/threshold_ff_passives_wcs` (trim_dac)
 
 ```
-threshold ff_passives_wcs: iref_ua=0.94576, gain_mv_per_ke=24.141, lsb_mv=1.4047, lsb_e=58.185, code=3, untrimmed_e=175.34, trimmed_e=7.8704, branch_ua=0.97395, branch_p31_ua=1.3897, branch_m31_ua=1.4465, threshold_e=992.13, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=0, pileup_hits_0p5ke=0, toa_1p5ke_ns=25.999, follower_n_ua=0.18045, follower_p_ua=0.072055
+threshold ff_passives_wcs: iref_ua=0.94576, gain_mv_per_ke=24.141, lsb_mv=1.4048, lsb_e=58.192, code=3, untrimmed_e=158.44, trimmed_e=-9.2787, branch_ua=0.96985, branch_p31_ua=1.388, branch_m31_ua=1.4481, threshold_e=1009.3, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=0, pileup_hits_0p5ke=0, toa_1p5ke_ns=25.034, follower_n_ua=0.17713, follower_p_ua=0.059058
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 row threshold_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
 row pileup_fires, missed on the schematic: 0 (at least 1, at most 1) at ff_passives_wcs
@@ -185,13 +185,13 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_passives_wcs -j 1 --out build/crossings/startup_ff_passives_wcs` (bias)
 
 ```
-startup ff_passives_wcs: iref_ua=0.94576, settled_1us_us=13.113, startup_gate_1us_mv=5.4583, settled_100us_us=58.184, startup_gate_100us_mv=5.4583, started=1
+startup ff_passives_wcs: iref_ua=0.94576, settled_1us_us=13.093, startup_gate_1us_mv=5.4584, settled_100us_us=58.195, startup_gate_100us_mv=5.4584, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ff_passives_wcs -j 1 --out build/crossings/headroom_ff_passives_wcs` (every block)
 
 ```
-headroom ff_passives_wcs: iref_ua=0.94577, devices=60, headroom_mv=-91.748
-row headroom, missed on the schematic: -91.7484 mV (at least 50) at ff_passives_wcs
+headroom ff_passives_wcs: iref_ua=0.94577, devices=62, headroom_mv=-89.604
+row headroom, missed on the schematic: -89.6041 mV (at least 50) at ff_passives_wcs
 ```
