@@ -40,9 +40,12 @@ XRCN ncd VSS VSS rhigh w=0.5u l=165u $ about 0.55 MOhm, 0.28 V at 0.5 uA
 * PMOS cascode gate, 0.5 uA
 XRCP ncp VDD VSS rhigh w=0.5u l=165u $ as XRCN, cascode source near VDD-0.25 V
 XMPCD VCP VCP ncp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a cascode device
-* copy of the VCN stack, so this branch follows VBP alone at start-up
-XMNS1 VCP VCN ns VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRCS ns VSS VSS rhigh w=0.5u l=165u $ as XRCN, so XMNS1 copies the VCN branch's 0.5 uA
+* The sink mirrors its own diode, fed from VBP alone, so the branch still starts with VBP. A copy
+* of the VCN stack kept only VCP less 0.27 V and sat in triode at ss_cold, where VCP is 0.30 V.
+XMPS sink_gate VBP VDD VDD sg13_lv_pmos w=1u l=4.35u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about IU/4, 4.35 um long so the sinks match the VCN branch (0.52 uA at tt)
+XMNSD sink_gate sink_gate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long, so the sinks at Vds = VCP stay within 6 % of it
+XMNS1 VCP sink_gate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XMNSD
+XMNS2 VCP sink_gate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XMNSD
 
 * CSA baseline, 0.5 uA
 XMPL pl VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half unit
