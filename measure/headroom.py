@@ -13,13 +13,16 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # gates of the current sources and cascodes, by block
 BIAS_GATES = {
-    "bias": {"vbp", "vbn", "vcp", "vcn"},
-    "csa": {"vbp_f", "vbn_f", "vcp", "vbk"},
+    "bias": {"vbp", "vbn", "vcp", "vcn", "sink_gate"},
+    "csa": {"vbp_f", "vbn_f", "vcp_f", "vbk_f", "vcasn_f", "lgate"},
     "discriminator": {"vbp", "vbn", "vcp", "vcn"},
     "trim_dac": {"vbp", "reference"},
 }
 # The start-up sink pulls its drain to VSS once the reference runs, so it sits in triode by design.
 TRIODE_BY_DESIGN = {("bias", "su_gate")}
+# The leakage mirror's input XLD is a diode whose gate comes through the follower XLF, so it is
+# left out like every other diode.
+MIRROR_INPUTS = {("csa", "lcomp")}
 # devices below this current are switched off at the operating point (DAC bits, hysteresis)
 OFF_CURRENT = 0.5e-9
 # trim codes at which the headroom is read: rest, and full scale on either side
@@ -59,7 +62,7 @@ def current_sources(devices):
         ends = {device["drain"], device["source"]}
         if device["gate"] not in gates or device["gate"] in ends:
             continue
-        if any((device["block"], end) in TRIODE_BY_DESIGN for end in ends):
+        if any((device["block"], end) in TRIODE_BY_DESIGN | MIRROR_INPUTS for end in ends):
             continue
         parent = device["path"].rsplit(".", 1)[0]
         stack = [other for other in devices if other["path"].rsplit(".", 1)[0] == parent
@@ -81,11 +84,14 @@ def probe(device, quantity):
     return f"@n.{device['path']}.n{device['model']}[{quantity}]"
 
 
-def smallest(listing, devices, codes):
-    """(margin, device path, code) of the smallest Vds - Vdsat among the devices that conduct."""
+def smallest(listing, devices, codes, block=None):
+    """(margin, device path, code) of the smallest Vds - Vdsat among the devices that conduct,
+    in one block when a block is given."""
     worst = None
     for code in codes:
         for index, device in enumerate(devices):
+            if block is not None and device["block"] != block:
+                continue
             keys = [f"c{code}_d{index}_{name}" for name in ("vds", "vdss", "ids")]
             missing = [key for key in keys if key not in listing]
             if missing:
@@ -161,7 +167,9 @@ echo "replica_current $&replica_current" >> setup.txt
     threshold.simulate(folder, "headroom", threshold.deck(body, setup + control(devices, supply, "$baseline")))
     listing = wf.read_values(os.path.join(folder, "headroom.txt"))
     margin, path, code = smallest(listing, devices, CODES)
-    return margin, path, code, len(devices)
+    blocks = {block: smallest(listing, devices, CODES, block)[0]
+              for block in sorted({device["block"] for device in devices})}
+    return margin, path, code, len(devices), blocks
 
 
 def main(argv):
@@ -173,7 +181,7 @@ def main(argv):
               file=sys.stderr)
         return 2
     try:
-        margin, path, code, count = run(folder, float(supply))
+        margin, path, code, count, blocks = run(folder, float(supply))
         values = wf.read_values(os.path.join(folder, "setup.txt"))
         print(f"iref_ua = {bias.check_reference(values, float(temperature)) * 1e6:.6g}")
     except (MeasureError, OSError) as error:
@@ -181,6 +189,8 @@ def main(argv):
         return 1
     print(f"devices = {count}")
     print(f"headroom_mv = {margin * 1e3:.6g}")
+    for block, block_margin in blocks.items():
+        print(f"headroom_{block}_mv = {block_margin * 1e3:.6g}")
     print(f"smallest: {path} at code {code}")
     return 0
 

@@ -61,6 +61,15 @@ def test_smallest_margin_in_either_order():
     assert path == "xch.xbias.xmp1"
 
 
+def test_smallest_within_one_block():
+    devices = chosen()
+    values = listing((0.30, 0.10, 1e-6), (0.20, 0.12, 2e-6))
+    assert headroom.smallest(values, devices, (0, 31), "bias")[0] == pytest.approx(0.20)
+    assert headroom.smallest(values, devices, (0, 31), "csa")[0] == pytest.approx(0.08)
+    with pytest.raises(MeasureError):
+        headroom.smallest(values, devices, (0, 31), "trim_dac")
+
+
 def test_switched_off_devices_are_left_out_and_a_negative_margin_counts():
     devices = chosen()
     margin, path, _ = headroom.smallest(listing((0.01, 0.10, 1e-12), (0.05, 0.12, 2e-6)), devices, (0, 31))
