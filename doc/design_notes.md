@@ -295,10 +295,22 @@ diode-side cascodes were removed (below) the two track within 2.9 % at tt, 4.1 %
 0.29 to 0.38 V, so a cascode above either diode had nothing left. They are plain diodes now, whose
 Vds differs from the mirrored devices' by about 60 mV.
 
-**VCP's sink at ss_cold (open).** XMNS1, the VCN copy that sinks the VCP branch, has only VCP less
+**VCP's sink at ss_cold (fixed).** XMNS1, the VCN copy that sank the VCP branch, had only VCP less
 0.27 V, and VCP falls to 0.30 V at ss_cold: 66 mV above Vdsat at tt, -55 mV at ss_cold. A weaker,
 longer XMNS1 on a shorter resistor made it worse (-138 mV), and a resistor in its place raised VCP
 at ff_hot and put XMPCB at -130 mV. A sink on VBN would deadlock the start-up, because VBN needs VCP.
+The sink now mirrors a diode of its own (XMNSD, 0.5u/8u) fed from VBP by XMPS (1u/4.35u, about a
+quarter unit), so the branch still starts from VBP alone, and its two copies keep 293, 167 and
+458 mV at tt, ss_cold and ff_hot (headroom bench's operating point, schematic). VCP moved by -6 to
++9 mV over eight corners of a bias-only run, and the other bias voltages by 0.6 % or less. The
+start-up bench and the startup_open fault behave as before. A 0.5u/2u XMPS ran 20 % strong and
+pulled VCP down 95 mV at ff_hot; 4.3 um and 4.4 um moved VCP by 9 to 12 mV.
+
+**Headroom bench coverage.** The bench listed current sources by their gate nets, and the CSA's
+filtered gates (vcp_f, vbk_f, vcasn_f) and its leakage mirror gate were missing from its list, so
+XMCAS, XMINC, the Krummenacher tail and the leakage mirror outputs were never read. They are now,
+with the leakage mirror's input XLD left out like a diode, and the bench prints the smallest
+margin of each block. The CSA's smallest is XMSRC (110, 127 and 62 mV at tt, ss_cold and ff_hot).
 
 **Solver stop on the start-up stack.** The stop at `su1` seen on the first cut's trip ramp at
 ss_cold did not come back in any run of this design; the stops met now are at `vdd` on a
