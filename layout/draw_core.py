@@ -121,263 +121,209 @@ class Drawing:
 
 
 # trim DAC
-# Unit sinks, the reference diodes and dummies share one two-row array of 1u/2u NMOS. Each row is
-# symmetric about the centre column, with eight units of bit 4 on each side in each row, and bit 0
-# and bit 1 in the centre. D is a reference diode, digits are bits, X a dummy.
+# Unit sinks, reference diodes and dummies are 2u/2u fingers in four rows, each row two chains of
+# six fingers with a break at the centre column. Neighbouring fingers share a drain strip, so the
+# units come in pairs; the outer pairs of every row are bit 4, and every other bit sits at its
+# own point mirror about the array's centre. D is a reference diode, digits are bits, X a dummy.
+DAC_ROWS = ("X44DDXD3344X", "X4433012244X", "X44221D3344X", "X4433DXDD44X")
+DAC_UNITS = {"D": 7, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
 DAC_UNIT = (2.0, 2.0)
-DAC_PITCH = 3.0
+DAC_CHAIN = 6
+DAC_BREAK = 0.42
 DAC_STACK = 6
-DAC_DIODES = 7
-PAIR_ORDER = "43D42D43D4"
+# rows 0 and 2 face up and rows 1 and 3 face down onto them, across their gate lines
+DAC_ROW_Y = (0.0, 3.24, 5.98, 9.22)
+DAC_SUPPLY = ((-0.50, -0.24), (5.48, 5.74), (11.46, 11.72))
+DAC_GATE = ((2.20, 3.04), (8.18, 9.02))
+# source and drain strips of the left and right chain
+DAC_STRIPS = ("SSDSDSD", "DSDSDSS")
+# bit lines over each row, joined on Metal2 above a VSS strip of the right chain (bit 1 above
+# its own centre drains) and run down to the switches
+DAC_LINE = {4: 0.1, 3: 0.7, 2: 1.3, 1: 1.9}
+DAC_JOIN = {1: 15.15, 2: 22.29, 3: 27.05, 4: 29.43}
+DAC_SWITCH_X = {2: 22.14, 0: 23.35, 1: 24.55, 3: 26.90, 4: 29.28}
+DAC_RIGHT = 29.8
 
 
-def dac_rows(diodes):
-    """Two rows of roles, mirrored about their centre, padded with dummies to one length."""
-    rows = []
-    for row, centre in enumerate("01"):
-        items = list("4" * 8 + "3" * 4 + "2" * 2 + "D" * ((diodes + 1 - row) // 2))
-        if row == 1:
-            items.append("1")
-        left, right, singles = [], [], []
-        for kind in PAIR_ORDER + "4321D" * 4:
-            if items.count(kind) >= 2:
-                items.remove(kind)
-                items.remove(kind)
-                left.insert(0, kind)
-                right.append(kind)
-        singles = items
-        for index, kind in enumerate(singles):
-            if index % 2:
-                right.append(kind)
-            else:
-                left.insert(0, kind)
-        rows.append(left + [centre] + right)
-    width = max(len(row) for row in rows)
-    padded = []
-    for row in rows:
-        extra = width - len(row)
-        padded.append("X" + "X" * (extra // 2) + "".join(row) + "X" * (extra - extra // 2) + "X")
-    return tuple(padded)
+def dac_runs(fingers, roles):
+    """Fingers of one chain in runs of neighbours that are not dummies."""
+    runs = [[]]
+    for finger, role in zip(fingers, roles):
+        if role == "X":
+            runs.append([])
+        else:
+            runs[-1].append(finger)
+    return [run for run in runs if run]
 
 
-DAC_ROWS = dac_rows(DAC_DIODES)
+def draw_dac_array(drawing):
+    """The four rows, their gate and supply lines, and the bit lines; returns the bit 0 drain."""
+    assert all(sum(row.count(kind) for row in DAC_ROWS) == count for kind, count in DAC_UNITS.items())
+    width, length = DAC_UNIT
+    lines = {}
+    dummies = {}
+    gate_right = 0.0
+    bit0 = None
+    for row, pattern in enumerate(DAC_ROWS):
+        bottom = DAC_ROW_Y[row]
+        flip = row % 2 == 1
+        gate_edge = bottom if flip else bottom + width
+        outer_edge = bottom + width if flip else bottom
+        supply = DAC_SUPPLY[(row + 1) // 2]
+        supply_far = supply[1] if flip else supply[0]
+        gate_middle = sum(DAC_GATE[row // 2]) / 2
+        middle = bottom + width / 2
+        x = 0.0
+        for roles, kinds in zip((pattern[:DAC_CHAIN], pattern[DAC_CHAIN:]), DAC_STRIPS):
+            device = drawing.device("nmos", x, outer_edge if flip else bottom, DAC_CHAIN * width,
+                                    length, ng=DAC_CHAIN, flip=flip)
+            x = device["strips"][-1] + 0.15 + DAC_BREAK
+            for index, (strip_x, kind) in enumerate(zip(device["strips"], kinds)):
+                if kind == "S":
+                    drawing.strip(strip_x, outer_edge, supply_far)
+                    continue
+                neighbours = {roles[finger] for finger in (index - 1, index) if 0 <= finger < DAC_CHAIN}
+                assert len(neighbours) == 1, f"row {row} shares a drain strip between {neighbours}"
+                role = neighbours.pop()
+                if role == "X":
+                    drawing.strip(strip_x, outer_edge, supply_far)
+                elif role == "D":
+                    drawing.strip(strip_x, gate_edge, gate_middle)
+                else:
+                    drawing.via1(strip_x, middle)
+                    if role == "0":
+                        bit0 = (strip_x, middle)
+                        continue
+                    line_y = bottom + DAC_LINE[int(role)]
+                    drawing.wire("metal2", strip_x, middle, strip_x, line_y)
+                    lines.setdefault((row, int(role)), []).append(strip_x)
+            for run in dac_runs(device["fingers"], roles):
+                drawing.gate_bar(run, gate_edge, up=not flip)
+                gate_right = max(gate_right, (run[-1][0] + run[-1][1]) / 2 + 0.18)
+            for finger, role in zip(device["fingers"], roles):
+                if role == "X":
+                    dummies.setdefault((row + 1) // 2, {}).setdefault(finger, []).append((outer_edge, flip))
 
+    # dummy gates to the supply line outside their row; the two middle rows share one contact
+    for bus, fingers in dummies.items():
+        for finger, edges in fingers.items():
+            if len(edges) == 1:
+                drawing.gate_contact(finger, edges[0][0], up=edges[0][1])
+                continue
+            low, high = sorted(edge for edge, _ in edges)
+            centre = (finger[0] + finger[1]) / 2
+            drawing.rect("poly", finger[0], low, finger[1], high)
+            drawing.rect("cont", centre - 0.08, (low + high) / 2 - 0.08, centre + 0.08, (low + high) / 2 + 0.08)
 
-def dac_bus(bit, row):
-    """y of the Metal3 line of one bit, below row A or above row B."""
-    top = 2 * DAC_UNIT[0] + 1.2
-    return -0.95 - 0.6 * bit if row == 0 else top + 0.95 + 0.6 * bit
+    for low, high in DAC_GATE:
+        drawing.rect("metal1", -0.005, low, gate_right, high)
+    for low, high in DAC_SUPPLY:
+        drawing.rect("metal1", -0.6, low, DAC_RIGHT, high)
+    drawing.rect("metal1", -0.6, DAC_SUPPLY[0][0], -0.34, DAC_SUPPLY[-1][1])
+    drawing.label("metal1", -0.47, 1.0, "VSS")
+
+    # bit lines on Metal3, none where a row's only drains of a bit lie under the join
+    tops = {}
+    for (row, bit), xs in lines.items():
+        y = DAC_ROW_Y[row] + DAC_LINE[bit]
+        tops[bit] = max(tops.get(bit, y), y)
+        points = sorted(set(xs + [DAC_JOIN[bit]]))
+        if len(points) == 1:
+            continue
+        drawing.wire("metal3", points[0], y, points[-1], y, 0.3)
+        for x in points:
+            drawing.via2(x, y)
+    return bit0, tops
 
 
 def draw_trim_dac(path):
     drawing = Drawing("trim_dac")
-    width, length = DAC_UNIT
-    columns = len(DAC_ROWS[0])
-    # row A faces up from y = 0 and row B down from its top edge, with their gate lines between
-    top = 2 * width + 1.2
-    row_edge = {0: 0.0, 1: top}
-    gate_bus = {0: (width + 0.20, width + 0.46), 1: (width + 0.74, width + 1.00)}
-    gate_via = (width + 0.33, width + 0.87)
-    supply_bus = {0: (-0.50, -0.24), 1: (top + 0.24, top + 0.50)}
-    right = columns * DAC_PITCH
+    bit0, tops = draw_dac_array(drawing)
+    gate_lines = [sum(gate) / 2 for gate in DAC_GATE]
 
-    for row, pattern in enumerate(DAC_ROWS):
-        flip = row == 1
-        low, high = supply_bus[row]
-        drawing.rect("metal1", -0.6, low, right + 0.3, high)
-        active_columns = [column for column, role in enumerate(pattern) if role != "X"]
-        first = active_columns[0] * DAC_PITCH
-        last = active_columns[-1] * DAC_PITCH
-        bus_low, bus_high = gate_bus[row]
-        drawing.rect("metal1", first + 1.34 - 0.18, bus_low, last + 2.61, bus_high)
-        for column, role in enumerate(pattern):
-            x = column * DAC_PITCH
-            device = drawing.device("nmos", x, row_edge[row], width, length, flip=flip)
-            source, drain = device["strips"]
-            bottom, top = device["active"]
-            gate_edge = bottom if flip else top
-            gate_x, gate_y = drawing.gate_contact(device["fingers"][0], gate_edge, up=not flip)
-            supply_side = (low, top) if flip else (bottom, high)
-            drawing.strip(source, *supply_side)
-            middle = (bottom + top) / 2
-            if role == "X":
-                # dummy: drain and gate to VSS
-                drawing.strip(drain, *supply_side)
-                drawing.via1(gate_x, gate_y)
-                supply_y = (low + high) / 2
-                drawing.wire("metal2", gate_x, gate_y, gate_x, supply_y)
-                drawing.via1(gate_x, supply_y)
-            elif role == "D":
-                drawing.strip(drain, bottom if flip else top, bus_high if flip else bus_low)
-            else:
-                bit = int(role)
-                drawing.via1(drain, middle)
-                drawing.wire("metal2", drain, middle, drain, dac_bus(bit, row))
-                drawing.via2(drain, dac_bus(bit, row))
+    # VBP stack under the left chains, fingers in line with theirs, reference at the outer end
+    stack_top = -0.90
+    stack = drawing.device("pmos", 0.0, stack_top - 2.0, DAC_STACK * 2.0, 2.0, ng=DAC_STACK)
+    reference_x, vdd_x = stack["strips"][0], stack["strips"][-1]
+    bus_y = drawing.gate_bar(stack["fingers"], stack_top - 2.0, up=False)
+    drawing.label("metal1", (stack["fingers"][0][0] + stack["fingers"][0][1]) / 2, bus_y, "VBP")
+    drawing.via1(reference_x, -1.9)
+    drawing.wire("metal2", reference_x, -1.9, reference_x, gate_lines[-1])
+    for y in gate_lines:
+        drawing.via1(reference_x, y)
 
-    # the two gate lines are one net
-    join_x = DAC_ROWS[0].index("D") * DAC_PITCH + 1.34
-    for y in gate_via:
-        drawing.via1(join_x, y)
-    drawing.rect("metal2", join_x - 0.19, gate_via[0] - 0.19, join_x + 0.19, gate_via[1] + 0.19)
-    # dummies facing each other across the gate lines share one Metal2 block, to avoid a notch
-    for column in range(columns):
-        if DAC_ROWS[0][column] == "X" and DAC_ROWS[1][column] == "X":
-            x = column * DAC_PITCH + 1.34
-            drawing.rect("metal2", x - 0.19, gate_via[0] - 0.19, x + 0.19, gate_via[1] + 0.19)
-
-    # bit lines: below row A and above row B, joined at the right and run on to the switches
-    switch_y = -5.2
-    switch_pitch = 1.6
-    join = [right + 0.5 + 0.6 * bit for bit in range(5)]
-    switch_x = [right + 4.0 + switch_pitch * bit for bit in range(5)]
-    for bit in range(5):
-        low_y, high_y = dac_bus(bit, 0), dac_bus(bit, 1)
-        drawing.wire("metal3", 0.0, low_y, switch_x[bit] + 0.15, low_y, 0.3)
-        drawing.wire("metal3", 0.0, high_y, join[bit], high_y, 0.3)
-        drawing.via2(join[bit], low_y)
-        drawing.via2(join[bit], high_y)
-        drawing.wire("metal2", join[bit], low_y, join[bit], high_y)
-
-    # bit switches and sign steering in one row below the bit lines, joined by a Metal3 sum line
-    steering = {"n": switch_x[-1] + switch_pitch, "p": switch_x[-1] + 2 * switch_pitch}
-    sum_y = switch_y + 1.0
-    drawing.wire("metal3", switch_x[0] + 0.66, sum_y, steering["p"] + 0.15, sum_y, 0.3)
-
-    def sum_tap(x):
-        drawing.strip(x, switch_y + 0.3, sum_y)
-        drawing.via1(x, sum_y)
-        drawing.via2(x, sum_y)
-
-    for bit in range(5):
-        device = drawing.device("nmos", switch_x[bit], switch_y, 0.3, 0.13)
-        source, drain = device["strips"]
-        gate_x, gate_y = drawing.gate_contact(device["fingers"][0], switch_y, up=False)
-        drawing.label("metal1", gate_x, gate_y, f"TRIM{bit}")
-        drawing.strip(source, switch_y + 0.3, switch_y + 0.45)
-        drawing.via1(source, switch_y + 0.45)
-        drawing.wire("metal2", source, switch_y + 0.45, source, dac_bus(bit, 0))
-        drawing.via2(source, dac_bus(bit, 0))
-        sum_tap(drain)
-
-    gates = {}
-    for side, name in (("n", "ITRIM_N"), ("p", "ITRIM_P")):
-        device = drawing.device("nmos", steering[side], switch_y, 0.3, 0.13)
-        source, drain = device["strips"]
-        gate_x, gate_y = drawing.gate_contact(device["fingers"][0], switch_y, up=False)
-        # the via sits below the pad, clear of the drain strip
-        drawing.rect("metal1", gate_x - 0.18, gate_y, gate_x + 0.18, gate_y - 0.6)
-        gates[side] = (gate_x, gate_y - 0.45)
-        sum_tap(source)
-        drawing.strip(drain, switch_y, switch_y + 0.75)
-        drawing.label("metal1", drain, switch_y + 0.15, name)
-
-    # sign inverter beside the steering pair, its two gates on one poly line contacted between them
-    inverter_x = steering["p"] + 2.0
-    nmos = drawing.device("nmos", inverter_x, switch_y, 0.3, 0.13)
-    pmos = drawing.device("pmos", inverter_x, switch_y + 2.2, 0.6, 0.13)
-    n_source, n_drain = nmos["strips"]
-    p_source, p_drain = pmos["strips"]
-    finger = nmos["fingers"][0]
-    centre = (finger[0] + finger[1]) / 2
-    link_y = switch_y + 1.25
-    drawing.rect("poly", finger[0], switch_y + 0.3, finger[1], switch_y + 2.2)
-    drawing.rect("poly", centre - 0.15, link_y - 0.23, centre + 0.15, link_y + 0.23)
-    drawing.rect("cont", centre - 0.08, link_y - 0.08, centre + 0.08, link_y + 0.08)
-    drawing.rect("metal1", centre - 0.18, link_y - 0.13, centre + 0.18, link_y + 0.13)
-    drawing.via1(centre, link_y)
-    # output: both drains to the right and up on Metal2
-    out_x = inverter_x + 1.4
-    for strip_x, y in ((n_drain, switch_y + 0.15), (p_drain, switch_y + 2.5)):
-        drawing.via1(strip_x, y)
-        drawing.wire("metal2", strip_x, y, out_x, y)
-    drawing.wire("metal2", out_x, switch_y + 0.15, out_x, switch_y + 2.5)
-    drawing.label("metal2", out_x, switch_y + 1.25, "sign_bar")
-    drawing.strip(p_source, switch_y + 2.8, switch_y + 3.6)
-    tap_x, tap_y = drawing.tap("ntap1", inverter_x - 0.5, switch_y + 3.3)
-    drawing.rect("nwell", inverter_x - 0.8, switch_y + 1.9, inverter_x + 1.1, switch_y + 4.8)
-    drawing.rect("metal1", tap_x - 0.3, switch_y + 3.45, p_source + 0.08, switch_y + 3.75)
-    inverter_vdd = (tap_x, tap_y)
-
-    # steering gates: TRIM_SIGN on the n side joins the inverter input, sign_bar on the p side its output
-    route_y = switch_y - 1.35
-    left_x = inverter_x - 0.5
-    drawing.via1(*gates["n"])
-    drawing.wire("metal2", centre, link_y, left_x, link_y)
-    drawing.wire("metal2", left_x, link_y, left_x, route_y)
-    drawing.wire("metal2", gates["n"][0], gates["n"][1], gates["n"][0], route_y)
-    drawing.wire("metal2", gates["n"][0], route_y, left_x, route_y)
-    drawing.label("metal2", gates["n"][0], route_y, "TRIM_SIGN")
-    # the p gate steps right first, clear of the sum line's via at the steering source
-    drawing.via1(*gates["p"])
-    step_x = gates["p"][0] + 0.6
-    drawing.wire("metal2", gates["p"][0], gates["p"][1], step_x, gates["p"][1])
-    drawing.wire("metal2", step_x, gates["p"][1], step_x, switch_y + 1.9)
-    drawing.wire("metal2", step_x, switch_y + 1.9, out_x, switch_y + 1.9)
-
-    # VSS: the rows' supply lines, a line under the switch row and the inverter's source
-    vss_y = switch_y - 1.6
-    drawing.rect("metal1", -0.6, vss_y - 0.13, n_source + 0.08, vss_y + 0.13)
-    drawing.rect("metal1", -0.6, vss_y, -0.35, supply_bus[1][1])
-    drawing.strip(n_source, vss_y, switch_y)
-    for x, y in ((-2.2, -1.0), (-2.2, 2.0)):
-        tap_x, tap_y = drawing.tap("ptap1", x, y)
-        drawing.rect("metal1", tap_x - 0.3, tap_y - 0.3, -0.35, tap_y + 0.3)
-    # substrate ties under the array and the switch row, within the latch-up distance of every device
-    for x in (6.0, 18.0, 30.0, 42.0, 54.0, 66.0):
-        tap_x, tap_y = drawing.tap("ptap1", x - 0.6, -4.8)
-        drawing.rect("metal1", tap_x - 0.15, tap_y, tap_x + 0.15, supply_bus[0][0] + 0.1)
-    for x in (switch_x[1], steering["n"]):
-        tap_x, tap_y = drawing.tap("ptap1", x - 0.6, vss_y - 1.9)
-        drawing.rect("metal1", tap_x - 0.15, tap_y, tap_x + 0.15, vss_y)
-    drawing.label("metal1", -0.47, 1.6, "VSS")
-
-    # reference: eight VBP units in series above the array, the last drain onto the gate lines
-    stack_y = dac_bus(4, 1) + 1.2
-    stack_x = 0.0
-    previous_drain = None
-    drains = []
-    gate_pads = []
-    for index in range(DAC_STACK):
-        device = drawing.device("pmos", stack_x + index * DAC_PITCH, stack_y, 2.0, 2.0)
-        source, drain = device["strips"]
-        gate_pads.append(drawing.gate_contact(device["fingers"][0], stack_y + 2.0))
-        if previous_drain is None:
-            drawing.strip(source, stack_y, stack_y + 2.0)
-            vdd_source = source
-        else:
-            drawing.rect("metal1", previous_drain - 0.08, stack_y + 0.8, source + 0.08, stack_y + 1.2)
-        drawing.strip(drain, stack_y, stack_y + 2.0)
-        previous_drain = drain
-        drains.append(drain)
-    drawing.rect("metal1", gate_pads[0][0] - 0.18, stack_y + 2.2, gate_pads[-1][0] + 0.18, stack_y + 2.46)
-    drawing.label("metal1", gate_pads[0][0], gate_pads[0][1], "VBP")
-    tap_x, tap_y = drawing.tap("ntap1", stack_x - 2.2, stack_y + 0.4)
-    drawing.rect("nwell", stack_x - 2.5, stack_y - 0.31, stack_x + DAC_STACK * DAC_PITCH, stack_y + 2.31)
-    drawing.rect("metal1", tap_x - 0.3, tap_y - 0.3, vdd_source + 0.08, tap_y + 0.3)
+    # well tap and the sign inverter's PMOS beside the stack, in the same well
+    tap_x, tap_y = drawing.tap("ntap1", 15.08, -2.6)
+    drawing.rect("metal1", vdd_x - 0.08, tap_y - 0.15, tap_x, tap_y + 0.15)
     drawing.label("metal1", tap_x, tap_y, "VDD")
-    # one VDD net: the stack's well tap to the inverter's, over the top on Metal2
-    vdd_y = stack_y + 3.0
-    drawing.via1(tap_x, tap_y)
-    drawing.wire("metal2", tap_x, tap_y, tap_x, vdd_y)
-    drawing.via1(inverter_vdd[0], inverter_vdd[1])
-    drawing.wire("metal2", inverter_vdd[0], inverter_vdd[1], inverter_vdd[0] + 2.4, inverter_vdd[1])
-    drawing.wire("metal2", inverter_vdd[0] + 2.4, inverter_vdd[1], inverter_vdd[0] + 2.4, vdd_y)
-    drawing.wire("metal2", tap_x, vdd_y, inverter_vdd[0] + 2.4, vdd_y)
-    far_x, far_y = drawing.tap("ntap1", stack_x + DAC_STACK * DAC_PITCH + 0.3, stack_y + 0.4)
-    drawing.rect("nwell", stack_x, stack_y - 0.31, far_x + 0.9, stack_y + 2.31)
-    drawing.via1(far_x, far_y)
-    drawing.wire("metal2", far_x, far_y, far_x, vdd_y)
-    reference_x = DAC_ROWS[1].index("D") * DAC_PITCH + 1.34
-    route_y = stack_y - 0.35
-    drawing.strip(drains[-1], stack_y, route_y)
-    drawing.via1(drains[-1], route_y)
-    drawing.wire("metal2", drains[-1], route_y, reference_x, route_y)
-    drawing.wire("metal2", reference_x, route_y, reference_x, gate_via[1])
-    drawing.via1(reference_x, gate_via[1])
+    switch_y = -1.50
+    pmos = drawing.device("pmos", 16.78, switch_y, 0.6, 0.13)
+    p_source, p_drain = pmos["strips"]
+    p_gate = drawing.gate_contact(pmos["fingers"][0], switch_y, up=False)
+    drawing.rect("metal1", tap_x - 0.15, tap_y, tap_x + 0.15, -1.05)
+    drawing.rect("metal1", tap_x - 0.15, -1.30, p_source + 0.08, -1.05)
+    drawing.rect("nwell", -0.31, stack_top - 2.31, p_drain + 0.46, -0.59)
+
+    # sign inverter's NMOS and the steering pair, their gates on one Metal1 line
+    def switch(x):
+        device = drawing.device("nmos", x, switch_y, 0.3, 0.13)
+        return device["strips"], drawing.gate_contact(device["fingers"][0], switch_y, up=False)
+
+    (n_drain, n_source), n_gate = switch(18.25)
+    (itrim_n, sum_n), sign_gate = switch(19.45)
+    (sum_p, itrim_p), bar_gate = switch(20.65)
+    drawing.rect("metal1", p_gate[0] - 0.18, -1.96, sign_gate[0] + 0.18, -1.70)
+    drawing.label("metal1", *sign_gate, "TRIM_SIGN")
+    for x, name in ((itrim_n, "ITRIM_N"), (itrim_p, "ITRIM_P")):
+        drawing.rect("metal1", x - 0.155, switch_y - 0.005, x + 0.155, switch_y + 0.305)
+        drawing.label("metal1", x, switch_y + 0.15, name)
+    # sign_bar: the drains joined on Metal1 over the gap, then under the row to the p side's gate
+    drawing.via1(p_drain, -1.2)
+    drawing.strip(n_drain, switch_y, -0.88)
+    drawing.rect("metal1", p_drain - 0.08, -1.10, n_drain + 0.08, -0.88)
+    drawing.wire("metal2", p_drain, -1.2, p_drain, -2.5)
+    drawing.wire("metal2", p_drain, -2.5, bar_gate[0], -2.5)
+    drawing.rect("metal1", bar_gate[0] - 0.18, -2.69, bar_gate[0] + 0.18, -1.70)
+    drawing.via1(bar_gate[0], -2.5)
+    # the NMOS source rises to the array's lowest VSS line
+    vss_y = sum(DAC_SUPPLY[0]) / 2
+    drawing.via1(n_source, switch_y + 0.15)
+    drawing.wire("metal2", n_source, switch_y + 0.15, n_source, vss_y)
+    drawing.via1(n_source, vss_y)
+
+    # bit switches, their drains on the sum line above the row
+    sum_strips = [sum_n, sum_p]
+    sources = {}
+    for bit, x in DAC_SWITCH_X.items():
+        (source, drain), gate = switch(x)
+        drawing.label("metal1", *gate, f"TRIM{bit}")
+        drawing.via1(source, switch_y + 0.15)
+        sources[bit] = source
+        sum_strips.append(drain)
+    for x in sum_strips:
+        drawing.strip(x, switch_y + 0.3, -0.76)
+    drawing.rect("metal1", min(sum_strips) - 0.08, -1.0, max(sum_strips) + 0.08, -0.76)
+
+    # bits 2 to 4 drop straight onto their switches, bits 0 and 1 step right on Metal3
+    for bit in (2, 3, 4):
+        assert abs(sources[bit] - DAC_JOIN[bit]) < 1e-6
+        drawing.wire("metal2", DAC_JOIN[bit], switch_y + 0.15, DAC_JOIN[bit], tops[bit])
+    for bit, start, track_y in ((1, (DAC_JOIN[1], tops[1]), -0.55), (0, bit0, -1.15)):
+        drawing.wire("metal2", start[0], start[1], start[0], track_y)
+        drawing.via2(start[0], track_y)
+        drawing.wire("metal3", start[0], track_y, sources[bit], track_y, 0.3)
+        drawing.via2(sources[bit], track_y)
+        drawing.wire("metal2", sources[bit], track_y, sources[bit], switch_y + 0.15)
+
+    # substrate tie under the switches, on the lowest VSS line
+    tie_x, tie_y = drawing.tap("ptap1", 25.3, -3.42)
+    drawing.via1(tie_x, tie_y)
+    drawing.wire("metal2", tie_x, tie_y, tie_x, vss_y)
+    drawing.via1(tie_x, vss_y)
+
     # VBN is a port with no device in this block
-    drawing.rect("metal1", -2.2, 4.0, -1.6, 4.6)
-    drawing.label("metal1", -1.9, 4.3, "VBN")
+    drawing.rect("metal1", -0.6, -3.36, -0.2, -2.86)
+    drawing.label("metal1", -0.4, -3.11, "VBN")
     drawing.write(path)
     return drawing
 
