@@ -129,20 +129,20 @@ DAC_ROWS = ("X44DDXD3344X", "X4433012244X", "X44221D3344X", "X4433DXDD44X")
 DAC_UNITS = {"D": 7, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
 DAC_UNIT = (2.0, 2.0)
 DAC_CHAIN = 6
-DAC_BREAK = 0.42
+DAC_BREAK = 0.30
 DAC_STACK = 6
-# rows 0 and 2 face up and rows 1 and 3 face down onto them, across their gate lines
-DAC_ROW_Y = (0.0, 3.24, 5.98, 9.22)
-DAC_SUPPLY = ((-0.50, -0.24), (5.48, 5.74), (11.46, 11.72))
-DAC_GATE = ((2.20, 3.04), (8.18, 9.02))
+# Rows 0 and 2 face up and rows 1 and 3 face down onto them, each pair across one poly bar. The
+# bar keeps clear of the centre dummy's gate: it hangs off row 1 and row 2, and the fingers of
+# rows 0 and 3 are run out to it.
+DAC_ROW_Y = (0.0, 2.88, 5.62, 8.50)
+DAC_BAR_ROW = (1, 2)
+DAC_SUPPLY = ((-0.50, -0.24), (5.12, 5.38), (10.74, 11.00))
 # source and drain strips of the left and right chain
 DAC_STRIPS = ("SSDSDSD", "DSDSDSS")
 # bit lines over each row, joined on Metal2 above a VSS strip of the right chain (bit 1 above
 # its own centre drains) and run down to the switches
 DAC_LINE = {4: 0.1, 3: 0.7, 2: 1.3, 1: 1.9}
-DAC_JOIN = {1: 15.15, 2: 22.29, 3: 27.05, 4: 29.43}
-DAC_SWITCH_X = {2: 22.14, 0: 23.35, 1: 24.55, 3: 26.90, 4: 29.28}
-DAC_RIGHT = 29.8
+DAC_JOIN = {1: 0, 2: 3, 3: 5, 4: 6}
 
 
 def dac_runs(fingers, roles):
@@ -157,13 +157,18 @@ def dac_runs(fingers, roles):
 
 
 def draw_dac_array(drawing):
-    """The four rows, their gate and supply lines, and the bit lines; returns the bit 0 drain."""
+    """The four rows, their gate and supply lines, and the bit lines.
+
+    Returns the bit 0 drain, the top of each bit's join, the join's x and the gate lines' y.
+    """
     assert all(sum(row.count(kind) for row in DAC_ROWS) == count for kind, count in DAC_UNITS.items())
     width, length = DAC_UNIT
     lines = {}
     dummies = {}
-    gate_right = 0.0
     bit0 = None
+    bars = [{}, {}]
+    reach = [[], []]
+    right_strips = []
     for row, pattern in enumerate(DAC_ROWS):
         bottom = DAC_ROW_Y[row]
         flip = row % 2 == 1
@@ -171,13 +176,20 @@ def draw_dac_array(drawing):
         outer_edge = bottom + width if flip else bottom
         supply = DAC_SUPPLY[(row + 1) // 2]
         supply_far = supply[1] if flip else supply[0]
-        gate_middle = sum(DAC_GATE[row // 2]) / 2
+        pair = row // 2
+        bar_edge = DAC_ROW_Y[DAC_BAR_ROW[pair]] + (0.0 if DAC_BAR_ROW[pair] % 2 else width)
+        bar_sign = -1 if DAC_BAR_ROW[pair] % 2 else 1
+        gate_middle = bar_edge + bar_sign * 0.33
         middle = bottom + width / 2
         x = 0.0
         for roles, kinds in zip((pattern[:DAC_CHAIN], pattern[DAC_CHAIN:]), DAC_STRIPS):
             device = drawing.device("nmos", x, outer_edge if flip else bottom, DAC_CHAIN * width,
                                     length, ng=DAC_CHAIN, flip=flip)
             x = device["strips"][-1] + 0.15 + DAC_BREAK
+            if kinds == DAC_STRIPS[1]:
+                right_strips = device["strips"]
+            else:
+                left_end = sum(device["fingers"][0]) / 2 - 0.2
             for index, (strip_x, kind) in enumerate(zip(device["strips"], kinds)):
                 if kind == "S":
                     drawing.strip(strip_x, outer_edge, supply_far)
@@ -197,12 +209,13 @@ def draw_dac_array(drawing):
                     line_y = bottom + DAC_LINE[int(role)]
                     drawing.wire("metal2", strip_x, middle, strip_x, line_y)
                     lines.setdefault((row, int(role)), []).append(strip_x)
-            for run in dac_runs(device["fingers"], roles):
-                drawing.gate_bar(run, gate_edge, up=not flip)
-                gate_right = max(gate_right, (run[-1][0] + run[-1][1]) / 2 + 0.18)
             for finger, role in zip(device["fingers"], roles):
                 if role == "X":
                     dummies.setdefault((row + 1) // 2, {}).setdefault(finger, []).append((outer_edge, flip))
+                    continue
+                bars[pair][finger] = True
+                if row != DAC_BAR_ROW[pair]:
+                    reach[pair].append((finger, gate_edge))
 
     # dummy gates to the supply line outside their row; the two middle rows share one contact
     for bus, fingers in dummies.items():
@@ -215,31 +228,48 @@ def draw_dac_array(drawing):
             drawing.rect("poly", finger[0], low, finger[1], high)
             drawing.rect("cont", centre - 0.08, (low + high) / 2 - 0.08, centre + 0.08, (low + high) / 2 + 0.08)
 
-    for low, high in DAC_GATE:
-        drawing.rect("metal1", -0.005, low, gate_right, high)
+    # one poly bar for each facing pair, contacted at every finger under one Metal1 line
+    gate_lines = []
+    for pair, fingers in enumerate(bars):
+        row = DAC_BAR_ROW[pair]
+        up = row % 2 == 0
+        edge = DAC_ROW_Y[row] + (width if up else 0.0)
+        fingers = sorted(fingers)
+        gate_y = drawing.gate_bar(fingers, edge, up=up)
+        drawing.rect("metal1", left_end, gate_y - 0.13, (fingers[-1][0] + fingers[-1][1]) / 2 + 0.18, gate_y + 0.13)
+        gate_lines.append(gate_y)
+        sign = 1 if up else -1
+        for finger, finger_edge in reach[pair]:
+            drawing.rect("poly", finger[0], finger_edge, finger[1], edge + sign * 0.18)
+
+    right = right_strips[-1] + 0.15
     for low, high in DAC_SUPPLY:
-        drawing.rect("metal1", -0.6, low, DAC_RIGHT, high)
-    drawing.rect("metal1", -0.6, DAC_SUPPLY[0][0], -0.34, DAC_SUPPLY[-1][1])
-    drawing.label("metal1", -0.47, 1.0, "VSS")
+        drawing.rect("metal1", 0.0, low, right, high)
+    drawing.label("metal1", 0.5, sum(DAC_SUPPLY[0]) / 2, "VSS")
+    # the supply lines join on Metal2 over a VSS strip of the left chains
+    vss_x = 7.29
+    for low, high in DAC_SUPPLY:
+        drawing.via1(vss_x, (low + high) / 2)
+    drawing.wire("metal2", vss_x, sum(DAC_SUPPLY[0]) / 2, vss_x, sum(DAC_SUPPLY[-1]) / 2)
 
     # bit lines on Metal3, none where a row's only drains of a bit lie under the join
+    joins = {bit: right_strips[index] for bit, index in DAC_JOIN.items()}
     tops = {}
     for (row, bit), xs in lines.items():
         y = DAC_ROW_Y[row] + DAC_LINE[bit]
         tops[bit] = max(tops.get(bit, y), y)
-        points = sorted(set(xs + [DAC_JOIN[bit]]))
+        points = sorted(set(xs + [joins[bit]]))
         if len(points) == 1:
             continue
         drawing.wire("metal3", points[0], y, points[-1], y, 0.3)
         for x in points:
             drawing.via2(x, y)
-    return bit0, tops
+    return bit0, tops, joins, gate_lines
 
 
 def draw_trim_dac(path):
     drawing = Drawing("trim_dac")
-    bit0, tops = draw_dac_array(drawing)
-    gate_lines = [sum(gate) / 2 for gate in DAC_GATE]
+    bit0, tops, joins, gate_lines = draw_dac_array(drawing)
 
     # VBP stack under the left chains, fingers in line with theirs, reference at the outer end
     stack_top = -0.90
@@ -247,10 +277,13 @@ def draw_trim_dac(path):
     reference_x, vdd_x = stack["strips"][0], stack["strips"][-1]
     bus_y = drawing.gate_bar(stack["fingers"], stack_top - 2.0, up=False)
     drawing.label("metal1", (stack["fingers"][0][0] + stack["fingers"][0][1]) / 2, bus_y, "VBP")
+    # up to the gate lines over the end dummies, clear of the strips' ends
+    riser_x = sum(stack["fingers"][0]) / 2
     drawing.via1(reference_x, -1.9)
-    drawing.wire("metal2", reference_x, -1.9, reference_x, gate_lines[-1])
+    drawing.wire("metal2", reference_x, -1.9, riser_x, -1.9)
+    drawing.wire("metal2", riser_x, -1.9, riser_x, gate_lines[-1])
     for y in gate_lines:
-        drawing.via1(reference_x, y)
+        drawing.via1(riser_x, y)
 
     # well tap and the sign inverter's PMOS beside the stack, in the same well
     tap_x, tap_y = drawing.tap("ntap1", 15.08, -2.6)
@@ -294,8 +327,13 @@ def draw_trim_dac(path):
     # bit switches, their drains on the sum line above the row
     sum_strips = [sum_n, sum_p]
     sources = {}
-    for bit, x in DAC_SWITCH_X.items():
+    # bits 2 and 3 with their sources under the joins, bits 0 and 1 between, bit 4 turned round
+    places = {2: joins[2] - 0.15, 0: joins[2] + 1.06, 1: joins[2] + 2.26, 3: joins[3] - 0.15,
+              4: joins[4] - 0.66}
+    for bit, x in places.items():
         (source, drain), gate = switch(x)
+        if bit == 4:
+            source, drain = drain, source
         drawing.label("metal1", *gate, f"TRIM{bit}")
         drawing.via1(source, switch_y + 0.15)
         sources[bit] = source
@@ -306,9 +344,9 @@ def draw_trim_dac(path):
 
     # bits 2 to 4 drop straight onto their switches, bits 0 and 1 step right on Metal3
     for bit in (2, 3, 4):
-        assert abs(sources[bit] - DAC_JOIN[bit]) < 1e-6
-        drawing.wire("metal2", DAC_JOIN[bit], switch_y + 0.15, DAC_JOIN[bit], tops[bit])
-    for bit, start, track_y in ((1, (DAC_JOIN[1], tops[1]), -0.55), (0, bit0, -1.15)):
+        assert abs(sources[bit] - joins[bit]) < 1e-6
+        drawing.wire("metal2", joins[bit], switch_y + 0.15, joins[bit], tops[bit])
+    for bit, start, track_y in ((1, (joins[1], tops[1]), -0.55), (0, bit0, -1.15)):
         drawing.wire("metal2", start[0], start[1], start[0], track_y)
         drawing.via2(start[0], track_y)
         drawing.wire("metal3", start[0], track_y, sources[bit], track_y, 0.3)
@@ -316,14 +354,14 @@ def draw_trim_dac(path):
         drawing.wire("metal2", sources[bit], track_y, sources[bit], switch_y + 0.15)
 
     # substrate tie under the switches, on the lowest VSS line
-    tie_x, tie_y = drawing.tap("ptap1", 25.3, -3.42)
+    tie_x, tie_y = drawing.tap("ptap1", (sources[1] + sources[3]) / 2 - 0.6, -3.42)
     drawing.via1(tie_x, tie_y)
     drawing.wire("metal2", tie_x, tie_y, tie_x, vss_y)
     drawing.via1(tie_x, vss_y)
 
     # VBN is a port with no device in this block
-    drawing.rect("metal1", -0.6, -3.36, -0.2, -2.86)
-    drawing.label("metal1", -0.4, -3.11, "VBN")
+    drawing.rect("metal1", sources[3] + 1.0, -3.36, sources[3] + 1.5, -2.86)
+    drawing.label("metal1", sources[3] + 1.25, -3.11, "VBN")
     drawing.write(path)
     return drawing
 
