@@ -134,9 +134,9 @@ DAC_STACK = 6
 # Rows 0 and 2 face up and rows 1 and 3 face down onto them, each pair across one poly bar. The
 # bar keeps clear of the centre dummy's gate: it hangs off row 1 and row 2, and the fingers of
 # rows 0 and 3 are run out to it.
-DAC_ROW_Y = (0.0, 2.88, 5.62, 8.50)
+DAC_ROW_Y = (0.0, 2.88, 5.50, 8.38)
 DAC_BAR_ROW = (1, 2)
-DAC_SUPPLY = ((-0.50, -0.24), (5.12, 5.38), (10.74, 11.00))
+DAC_SUPPLY = ((-0.44, -0.18), (5.06, 5.32), (10.56, 10.82))
 # source and drain strips of the left and right chain
 DAC_STRIPS = ("SSDSDSD", "DSDSDSS")
 # bit lines over each row, joined on Metal2 above a VSS strip of the right chain (bit 1 above
@@ -272,7 +272,7 @@ def draw_trim_dac(path):
     bit0, tops, joins, gate_lines = draw_dac_array(drawing)
 
     # VBP stack under the left chains, fingers in line with theirs, reference at the outer end
-    stack_top = -0.90
+    stack_top = -0.84
     stack = drawing.device("pmos", 0.0, stack_top - 2.0, DAC_STACK * 2.0, 2.0, ng=DAC_STACK)
     reference_x, vdd_x = stack["strips"][0], stack["strips"][-1]
     bus_y = drawing.gate_bar(stack["fingers"], stack_top - 2.0, up=False)
@@ -354,14 +354,14 @@ def draw_trim_dac(path):
         drawing.wire("metal2", sources[bit], track_y, sources[bit], switch_y + 0.15)
 
     # substrate tie under the switches, on the lowest VSS line
-    tie_x, tie_y = drawing.tap("ptap1", (sources[1] + sources[3]) / 2 - 0.6, -3.42)
+    tie_x, tie_y = drawing.tap("ptap1", (sources[1] + sources[3]) / 2 - 0.6, -3.36)
     drawing.via1(tie_x, tie_y)
     drawing.wire("metal2", tie_x, tie_y, tie_x, vss_y)
     drawing.via1(tie_x, vss_y)
 
     # VBN is a port with no device in this block
-    drawing.rect("metal1", sources[3] + 1.0, -3.36, sources[3] + 1.5, -2.86)
-    drawing.label("metal1", sources[3] + 1.25, -3.11, "VBN")
+    drawing.rect("metal1", sources[3] + 1.0, -3.30, sources[3] + 1.5, -2.80)
+    drawing.label("metal1", sources[3] + 1.25, -3.05, "VBN")
     drawing.write(path)
     return drawing
 
