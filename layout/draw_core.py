@@ -125,17 +125,17 @@ class Drawing:
 # six fingers with a break at the centre column. Neighbouring fingers share a drain strip, so the
 # units come in pairs; the outer pairs of every row are bit 4, and every other bit sits at its
 # own point mirror about the array's centre. D is a reference diode, digits are bits, X a dummy.
-DAC_ROWS = ("X44DDXD3344X", "X4433012244X", "X44221D3344X", "X4433DXDD44X")
+DAC_ROWS = ("X44DD0D3344X", "X4433X12244X", "X44221X3344X", "X4433DDDD44X")
 DAC_UNITS = {"D": 7, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
 DAC_UNIT = (2.0, 2.0)
 DAC_CHAIN = 6
 DAC_BREAK = 0.30
 DAC_STACK = 6
 # Rows 0 and 2 face up and rows 1 and 3 face down onto them, each pair across one poly bar. The
-# bar keeps clear of the centre dummy's gate: it hangs off row 1 and row 2, and the fingers of
-# rows 0 and 3 are run out to it.
+# bar keeps clear of the centre dummies' gates in rows 1 and 2: it hangs off row 0 and row 3, and
+# the fingers of the middle rows are run out to it.
 DAC_ROW_Y = (0.0, 2.88, 5.50, 8.38)
-DAC_BAR_ROW = (1, 2)
+DAC_BAR_ROW = (0, 3)
 DAC_SUPPLY = ((-0.44, -0.18), (5.06, 5.32), (10.56, 10.82))
 # source and drain strips of the left and right chain
 DAC_STRIPS = ("SSDSDSD", "DSDSDSS")
@@ -166,6 +166,7 @@ def draw_dac_array(drawing):
     lines = {}
     dummies = {}
     bit0 = None
+    centre_dummies = []
     bars = [{}, {}]
     reach = [[], []]
     right_strips = []
@@ -210,6 +211,15 @@ def draw_dac_array(drawing):
                     drawing.wire("metal2", strip_x, middle, strip_x, line_y)
                     lines.setdefault((row, int(role)), []).append(strip_x)
             for finger, role in zip(device["fingers"], roles):
+                if role == "X" and row == 0:
+                    # row 0's dummies take their gate from row 1's across the gap, so that the
+                    # VBP stack can sit close under the row
+                    drawing.rect("poly", finger[0], gate_edge, finger[1], DAC_ROW_Y[1])
+                    assert DAC_ROWS[1][DAC_ROWS[0].index("X")] == "X"
+                    continue
+                end = device["fingers"][0 if kinds == DAC_STRIPS[0] else -1]
+                if role == "X" and 0 < row < 3 and finger != end:
+                    centre_dummies.append(finger)
                 if role == "X":
                     dummies.setdefault((row + 1) // 2, {}).setdefault(finger, []).append((outer_edge, flip))
                     continue
@@ -218,6 +228,16 @@ def draw_dac_array(drawing):
                     reach[pair].append((finger, gate_edge))
 
     # dummy gates to the supply line outside their row; the two middle rows share one contact
+    # over each end dummy, and one in the centre break for their centre dummies, whose pads
+    # would reach the facing row's gates
+    centre = dummies[1].pop(centre_dummies[0])[0][0], dummies[1].pop(centre_dummies[1])[0][0]
+    left, right = centre_dummies
+    pad_x = (left[1] + right[0]) / 2
+    drawing.rect("poly", left[1] - 0.3, centre[0] + 0.08, pad_x + 0.15, centre[0] + 0.26)
+    drawing.rect("poly", pad_x - 0.15, centre[1] - 0.26, right[0] + 0.3, centre[1] - 0.08)
+    drawing.rect("poly", pad_x - 0.15, centre[0] + 0.08, pad_x + 0.15, centre[1] - 0.08)
+    bus_y = sum(DAC_SUPPLY[1]) / 2
+    drawing.rect("cont", pad_x - 0.08, bus_y - 0.08, pad_x + 0.08, bus_y + 0.08)
     for bus, fingers in dummies.items():
         for finger, edges in fingers.items():
             if len(edges) == 1:
@@ -248,8 +268,12 @@ def draw_dac_array(drawing):
     drawing.label("metal1", 0.5, sum(DAC_SUPPLY[0]) / 2, "VSS")
     # the supply lines join on Metal2 over a VSS strip of the left chains
     vss_x = 7.29
-    for low, high in DAC_SUPPLY:
+    for low, high in DAC_SUPPLY[1:]:
         drawing.via1(vss_x, (low + high) / 2)
+    # no Metal1 pad on the lowest line, which would come too close to the stack's strips
+    low_y = sum(DAC_SUPPLY[0]) / 2
+    drawing.rect("via1", vss_x - 0.095, low_y - 0.095, vss_x + 0.095, low_y + 0.095)
+    drawing.rect("metal2", vss_x - 0.19, low_y - 0.19, vss_x + 0.19, low_y + 0.19)
     drawing.wire("metal2", vss_x, sum(DAC_SUPPLY[0]) / 2, vss_x, sum(DAC_SUPPLY[-1]) / 2)
 
     # bit lines on Metal3, none where a row's only drains of a bit lie under the join
@@ -272,7 +296,7 @@ def draw_trim_dac(path):
     bit0, tops, joins, gate_lines = draw_dac_array(drawing)
 
     # VBP stack under the left chains, fingers in line with theirs, reference at the outer end
-    stack_top = -0.84
+    stack_top = -0.62
     stack = drawing.device("pmos", 0.0, stack_top - 2.0, DAC_STACK * 2.0, 2.0, ng=DAC_STACK)
     reference_x, vdd_x = stack["strips"][0], stack["strips"][-1]
     bus_y = drawing.gate_bar(stack["fingers"], stack_top - 2.0, up=False)
@@ -354,14 +378,14 @@ def draw_trim_dac(path):
         drawing.wire("metal2", sources[bit], track_y, sources[bit], switch_y + 0.15)
 
     # substrate tie under the switches, on the lowest VSS line
-    tie_x, tie_y = drawing.tap("ptap1", (sources[1] + sources[3]) / 2 - 0.6, -3.36)
+    tie_x, tie_y = drawing.tap("ptap1", (sources[1] + sources[3]) / 2 - 0.6, -3.10)
     drawing.via1(tie_x, tie_y)
     drawing.wire("metal2", tie_x, tie_y, tie_x, vss_y)
     drawing.via1(tie_x, vss_y)
 
     # VBN is a port with no device in this block
-    drawing.rect("metal1", sources[3] + 1.0, -3.30, sources[3] + 1.5, -2.80)
-    drawing.label("metal1", sources[3] + 1.25, -3.05, "VBN")
+    drawing.rect("metal1", sources[3] + 1.0, -3.10, sources[3] + 1.5, -2.60)
+    drawing.label("metal1", sources[3] + 1.25, -2.85, "VBN")
     drawing.write(path)
     return drawing
 
