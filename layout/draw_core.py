@@ -139,21 +139,10 @@ DAC_BAR_ROW = (0, 3)
 DAC_SUPPLY = ((-0.44, -0.18), (5.06, 5.32), (10.56, 10.82))
 # source and drain strips of the left and right chain
 DAC_STRIPS = ("SSDSDSD", "DSDSDSS")
-# bit lines over each row, joined on Metal2 above a VSS strip of the right chain (bit 1 above
-# its own centre drains) and run down to the switches
+# bit lines over each row, at these heights above its lower edge, joined on Metal2 above a strip
+# of the right chain and run down to the switches: a VSS strip, or for bit 1 its own centre drains
 DAC_LINE = {4: 0.1, 3: 0.7, 2: 1.3, 1: 1.9}
 DAC_JOIN = {1: 0, 2: 3, 3: 5, 4: 6}
-
-
-def dac_runs(fingers, roles):
-    """Fingers of one chain in runs of neighbours that are not dummies."""
-    runs = [[]]
-    for finger, role in zip(fingers, roles):
-        if role == "X":
-            runs.append([])
-        else:
-            runs[-1].append(finger)
-    return [run for run in runs if run]
 
 
 def draw_dac_array(drawing):
@@ -161,7 +150,8 @@ def draw_dac_array(drawing):
 
     Returns the bit 0 drain, the top of each bit's join, the join's x and the gate lines' y.
     """
-    assert all(sum(row.count(kind) for row in DAC_ROWS) == count for kind, count in DAC_UNITS.items())
+    for kind, count in DAC_UNITS.items():
+        assert sum(row.count(kind) for row in DAC_ROWS) == count, f"{count} of {kind} wanted"
     width, length = DAC_UNIT
     lines = {}
     dummies = {}
@@ -183,11 +173,12 @@ def draw_dac_array(drawing):
         gate_middle = bar_edge + bar_sign * 0.33
         middle = bottom + width / 2
         x = 0.0
-        for roles, kinds in zip((pattern[:DAC_CHAIN], pattern[DAC_CHAIN:]), DAC_STRIPS):
+        for side, kinds in enumerate(DAC_STRIPS):
+            roles = pattern[side * DAC_CHAIN:(side + 1) * DAC_CHAIN]
             device = drawing.device("nmos", x, outer_edge if flip else bottom, DAC_CHAIN * width,
                                     length, ng=DAC_CHAIN, flip=flip)
             x = device["strips"][-1] + 0.15 + DAC_BREAK
-            if kinds == DAC_STRIPS[1]:
+            if side:
                 right_strips = device["strips"]
             else:
                 left_end = sum(device["fingers"][0]) / 2 - 0.2
@@ -195,7 +186,8 @@ def draw_dac_array(drawing):
                 if kind == "S":
                     drawing.strip(strip_x, outer_edge, supply_far)
                     continue
-                neighbours = {roles[finger] for finger in (index - 1, index) if 0 <= finger < DAC_CHAIN}
+                neighbours = {roles[finger] for finger in (index - 1, index)
+                              if 0 <= finger < DAC_CHAIN}
                 assert len(neighbours) == 1, f"row {row} shares a drain strip between {neighbours}"
                 role = neighbours.pop()
                 if role == "X":
@@ -210,18 +202,20 @@ def draw_dac_array(drawing):
                     line_y = bottom + DAC_LINE[int(role)]
                     drawing.wire("metal2", strip_x, middle, strip_x, line_y)
                     lines.setdefault((row, int(role)), []).append(strip_x)
-            for finger, role in zip(device["fingers"], roles):
+            for index, (finger, role) in enumerate(zip(device["fingers"], roles)):
+                column = side * DAC_CHAIN + index
                 if role == "X" and row == 0:
                     # row 0's dummies take their gate from row 1's across the gap, so that the
                     # VBP stack can sit close under the row
+                    assert DAC_ROWS[1][column] == "X"
                     drawing.rect("poly", finger[0], gate_edge, finger[1], DAC_ROW_Y[1])
-                    assert DAC_ROWS[1][DAC_ROWS[0].index("X")] == "X"
                     continue
-                end = device["fingers"][0 if kinds == DAC_STRIPS[0] else -1]
-                if role == "X" and 0 < row < 3 and finger != end:
-                    centre_dummies.append(finger)
                 if role == "X":
-                    dummies.setdefault((row + 1) // 2, {}).setdefault(finger, []).append((outer_edge, flip))
+                    if 0 < column < len(pattern) - 1:
+                        assert 0 < row < 3
+                        centre_dummies.append(finger)
+                    bus = dummies.setdefault((row + 1) // 2, {})
+                    bus.setdefault(finger, []).append((outer_edge, flip))
                     continue
                 bars[pair][finger] = True
                 if row != DAC_BAR_ROW[pair]:
@@ -246,7 +240,8 @@ def draw_dac_array(drawing):
             low, high = sorted(edge for edge, _ in edges)
             centre = (finger[0] + finger[1]) / 2
             drawing.rect("poly", finger[0], low, finger[1], high)
-            drawing.rect("cont", centre - 0.08, (low + high) / 2 - 0.08, centre + 0.08, (low + high) / 2 + 0.08)
+            middle = (low + high) / 2
+            drawing.rect("cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
 
     # one poly bar for each facing pair, contacted at every finger under one Metal1 line
     gate_lines = []
@@ -256,7 +251,8 @@ def draw_dac_array(drawing):
         edge = DAC_ROW_Y[row] + (width if up else 0.0)
         fingers = sorted(fingers)
         gate_y = drawing.gate_bar(fingers, edge, up=up)
-        drawing.rect("metal1", left_end, gate_y - 0.13, (fingers[-1][0] + fingers[-1][1]) / 2 + 0.18, gate_y + 0.13)
+        gate_right = sum(fingers[-1]) / 2 + 0.18
+        drawing.rect("metal1", left_end, gate_y - 0.13, gate_right, gate_y + 0.13)
         gate_lines.append(gate_y)
         sign = 1 if up else -1
         for finger, finger_edge in reach[pair]:
@@ -326,7 +322,7 @@ def draw_trim_dac(path):
         device = drawing.device("nmos", x, switch_y, 0.3, 0.13)
         return device["strips"], drawing.gate_contact(device["fingers"][0], switch_y, up=False)
 
-    (n_drain, n_source), n_gate = switch(18.25)
+    (n_drain, n_source), _ = switch(18.25)
     (itrim_n, sum_n), sign_gate = switch(19.45)
     (sum_p, itrim_p), bar_gate = switch(20.65)
     drawing.rect("metal1", p_gate[0] - 0.18, -1.96, sign_gate[0] + 0.18, -1.70)
