@@ -134,15 +134,30 @@ DAC_STACK = 6
 # Rows 0 and 2 face up and rows 1 and 3 face down onto them, each pair across one poly bar. The
 # bar keeps clear of the centre dummies' gates in rows 1 and 2: it hangs off row 0 and row 3, and
 # the fingers of the middle rows are run out to it.
-DAC_ROW_Y = (0.0, 2.88, 5.50, 8.38)
+DAC_ROW_Y = (0.0, 2.82, 5.44, 8.26)
 DAC_BAR_ROW = (0, 3)
-DAC_SUPPLY = ((-0.44, -0.18), (5.06, 5.32), (10.56, 10.82))
+DAC_SUPPLY = ((-0.44, -0.18), (5.00, 5.26), (10.44, 10.70))
 # source and drain strips of the left and right chain
 DAC_STRIPS = ("SSDSDSD", "DSDSDSS")
 # bit lines over each row, at these heights above its lower edge, joined on Metal2 above a strip
 # of the right chain and run down to the switches: a VSS strip, or for bit 1 its own centre drains
 DAC_LINE = {4: 0.1, 3: 0.7, 2: 1.3, 1: 1.9}
 DAC_JOIN = {1: 0, 2: 3, 3: 5, 4: 6}
+
+
+def dac_gate_bar(drawing, fingers, edge, up):
+    """A poly bar across the gate ends, contacted at every finger, 0.3 um wide to save height.
+
+    Returns the y of its Metal1 line, which keeps 0.18 um from the strips' ends.
+    """
+    sign = 1 if up else -1
+    drawing.rect("poly", fingers[0][0], edge + sign * 0.16, fingers[-1][1], edge + sign * 0.46)
+    for finger in fingers:
+        centre = (finger[0] + finger[1]) / 2
+        drawing.rect("cont", centre - 0.08, edge + sign * 0.23, centre + 0.08, edge + sign * 0.39)
+    centres = [(finger[0] + finger[1]) / 2 for finger in (fingers[0], fingers[-1])]
+    drawing.rect("metal1", centres[0] - 0.18, edge + sign * 0.18, centres[1] + 0.18, edge + sign * 0.44)
+    return edge + sign * 0.31
 
 
 def draw_dac_array(drawing):
@@ -170,7 +185,7 @@ def draw_dac_array(drawing):
         pair = row // 2
         bar_edge = DAC_ROW_Y[DAC_BAR_ROW[pair]] + (0.0 if DAC_BAR_ROW[pair] % 2 else width)
         bar_sign = -1 if DAC_BAR_ROW[pair] % 2 else 1
-        gate_middle = bar_edge + bar_sign * 0.33
+        gate_middle = bar_edge + bar_sign * 0.31
         middle = bottom + width / 2
         x = 0.0
         for side, kinds in enumerate(DAC_STRIPS):
@@ -250,7 +265,7 @@ def draw_dac_array(drawing):
         up = row % 2 == 0
         edge = DAC_ROW_Y[row] + (width if up else 0.0)
         fingers = sorted(fingers)
-        gate_y = drawing.gate_bar(fingers, edge, up=up)
+        gate_y = dac_gate_bar(drawing, fingers, edge, up)
         gate_right = sum(fingers[-1]) / 2 + 0.18
         drawing.rect("metal1", left_end, gate_y - 0.13, gate_right, gate_y + 0.13)
         gate_lines.append(gate_y)
@@ -291,11 +306,11 @@ def draw_trim_dac(path):
     drawing = Drawing("trim_dac")
     bit0, tops, joins, gate_lines = draw_dac_array(drawing)
 
-    # VBP stack under the left chains, fingers in line with theirs, reference at the outer end
+    # VBP stack under the left chains, its well flush with the array's edge, reference outermost
     stack_top = -0.62
-    stack = drawing.device("pmos", 0.0, stack_top - 2.0, DAC_STACK * 2.0, 2.0, ng=DAC_STACK)
+    stack = drawing.device("pmos", 0.31, stack_top - 2.0, DAC_STACK * 2.0, 2.0, ng=DAC_STACK)
     reference_x, vdd_x = stack["strips"][0], stack["strips"][-1]
-    bus_y = drawing.gate_bar(stack["fingers"], stack_top - 2.0, up=False)
+    bus_y = dac_gate_bar(drawing, stack["fingers"], stack_top - 2.0, False)
     drawing.label("metal1", (stack["fingers"][0][0] + stack["fingers"][0][1]) / 2, bus_y, "VBP")
     # up to the gate lines over the end dummies, clear of the strips' ends
     riser_x = sum(stack["fingers"][0]) / 2
@@ -306,25 +321,26 @@ def draw_trim_dac(path):
         drawing.via1(riser_x, y)
 
     # well tap and the sign inverter's PMOS beside the stack, in the same well
-    tap_x, tap_y = drawing.tap("ntap1", 15.08, -2.6)
+    tap_x, tap_y = drawing.tap("ntap1", vdd_x + 0.65, -2.6)
     drawing.rect("metal1", vdd_x - 0.08, tap_y - 0.15, tap_x, tap_y + 0.15)
     drawing.label("metal1", tap_x, tap_y, "VDD")
     switch_y = -1.50
-    pmos = drawing.device("pmos", 16.78, switch_y, 0.6, 0.13)
+    pmos = drawing.device("pmos", tap_x + 1.1, switch_y, 0.6, 0.13)
     p_source, p_drain = pmos["strips"]
     p_gate = drawing.gate_contact(pmos["fingers"][0], switch_y, up=False)
     drawing.rect("metal1", tap_x - 0.15, tap_y, tap_x + 0.15, -1.05)
     drawing.rect("metal1", tap_x - 0.15, -1.30, p_source + 0.08, -1.05)
-    drawing.rect("nwell", -0.31, stack_top - 2.31, p_drain + 0.46, -0.59)
+    well_right = p_drain + 0.46
+    drawing.rect("nwell", 0.0, stack_top - 2.31, well_right, -0.59)
 
     # sign inverter's NMOS and the steering pair, their gates on one Metal1 line
     def switch(x):
         device = drawing.device("nmos", x, switch_y, 0.3, 0.13)
         return device["strips"], drawing.gate_contact(device["fingers"][0], switch_y, up=False)
 
-    (n_drain, n_source), _ = switch(18.25)
-    (itrim_n, sum_n), sign_gate = switch(19.45)
-    (sum_p, itrim_p), bar_gate = switch(20.65)
+    (n_drain, n_source), _ = switch(well_right + 0.35)
+    (itrim_n, sum_n), sign_gate = switch(well_right + 1.55)
+    (sum_p, itrim_p), bar_gate = switch(well_right + 2.75)
     drawing.rect("metal1", p_gate[0] - 0.18, -1.96, sign_gate[0] + 0.18, -1.70)
     drawing.label("metal1", *sign_gate, "TRIM_SIGN")
     for x, name in ((itrim_n, "ITRIM_N"), (itrim_p, "ITRIM_P")):
@@ -374,14 +390,14 @@ def draw_trim_dac(path):
         drawing.wire("metal2", sources[bit], track_y, sources[bit], switch_y + 0.15)
 
     # substrate tie under the switches, on the lowest VSS line
-    tie_x, tie_y = drawing.tap("ptap1", (sources[1] + sources[3]) / 2 - 0.6, -3.10)
+    tie_x, tie_y = drawing.tap("ptap1", (sources[1] + sources[3]) / 2 - 0.6, -3.05)
     drawing.via1(tie_x, tie_y)
     drawing.wire("metal2", tie_x, tie_y, tie_x, vss_y)
     drawing.via1(tie_x, vss_y)
 
     # VBN is a port with no device in this block
-    drawing.rect("metal1", sources[3] + 1.0, -3.10, sources[3] + 1.5, -2.60)
-    drawing.label("metal1", sources[3] + 1.25, -2.85, "VBN")
+    drawing.rect("metal1", sources[3] + 1.0, -3.05, sources[3] + 1.5, -2.55)
+    drawing.label("metal1", sources[3] + 1.25, -2.80, "VBN")
     drawing.write(path)
     return drawing
 
