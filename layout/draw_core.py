@@ -121,263 +121,283 @@ class Drawing:
 
 
 # trim DAC
-# Unit sinks, the reference diodes and dummies share one two-row array of 1u/2u NMOS. Each row is
-# symmetric about the centre column, with eight units of bit 4 on each side in each row, and bit 0
-# and bit 1 in the centre. D is a reference diode, digits are bits, X a dummy.
+# Unit sinks, reference diodes and dummies are 2u/2u fingers in four rows, each row two chains of
+# six fingers with a break at the centre column. Neighbouring fingers share a drain strip, so the
+# units come in pairs; the outer pairs of every row are bit 4, and every other bit sits at its
+# own point mirror about the array's centre. D is a reference diode, digits are bits, X a dummy.
+DAC_ROWS = ("X44DD0D3344X", "X4433X12244X", "X44221X3344X", "X4433DDDD44X")
+DAC_UNITS = {"D": 7, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
 DAC_UNIT = (2.0, 2.0)
-DAC_PITCH = 3.0
+DAC_CHAIN = 6
+DAC_BREAK = 0.30
 DAC_STACK = 6
-DAC_DIODES = 7
-PAIR_ORDER = "43D42D43D4"
+# Rows 0 and 2 face up and rows 1 and 3 face down onto them, each pair across one poly bar. The
+# bar keeps clear of the centre dummies' gates in rows 1 and 2: it hangs off row 0 and row 3, and
+# the fingers of the middle rows are run out to it.
+DAC_ROW_Y = (0.0, 2.82, 5.44, 8.26)
+DAC_BAR_ROW = (0, 3)
+DAC_SUPPLY = ((-0.44, -0.18), (5.00, 5.26), (10.44, 10.70))
+# source and drain strips of the left and right chain
+DAC_STRIPS = ("SSDSDSD", "DSDSDSS")
+# bit lines over each row, at these heights above its lower edge, joined on Metal2 above a strip
+# of the right chain and run down to the switches: a VSS strip, or for bit 1 its own centre drains
+DAC_LINE = {4: 0.1, 3: 0.7, 2: 1.3, 1: 1.9}
+DAC_JOIN = {1: 0, 2: 3, 3: 5, 4: 6}
 
 
-def dac_rows(diodes):
-    """Two rows of roles, mirrored about their centre, padded with dummies to one length."""
-    rows = []
-    for row, centre in enumerate("01"):
-        items = list("4" * 8 + "3" * 4 + "2" * 2 + "D" * ((diodes + 1 - row) // 2))
-        if row == 1:
-            items.append("1")
-        left, right, singles = [], [], []
-        for kind in PAIR_ORDER + "4321D" * 4:
-            if items.count(kind) >= 2:
-                items.remove(kind)
-                items.remove(kind)
-                left.insert(0, kind)
-                right.append(kind)
-        singles = items
-        for index, kind in enumerate(singles):
-            if index % 2:
-                right.append(kind)
+def dac_gate_bar(drawing, fingers, edge, up):
+    """A poly bar across the gate ends, contacted at every finger, 0.3 um wide to save height.
+
+    Returns the y of its Metal1 line, which keeps 0.18 um from the strips' ends.
+    """
+    sign = 1 if up else -1
+    drawing.rect("poly", fingers[0][0], edge + sign * 0.16, fingers[-1][1], edge + sign * 0.46)
+    for finger in fingers:
+        centre = (finger[0] + finger[1]) / 2
+        drawing.rect("cont", centre - 0.08, edge + sign * 0.23, centre + 0.08, edge + sign * 0.39)
+    centres = [(finger[0] + finger[1]) / 2 for finger in (fingers[0], fingers[-1])]
+    drawing.rect("metal1", centres[0] - 0.18, edge + sign * 0.18, centres[1] + 0.18, edge + sign * 0.44)
+    return edge + sign * 0.31
+
+
+def draw_dac_array(drawing):
+    """The four rows, their gate and supply lines, and the bit lines.
+
+    Returns the bit 0 drain, the top of each bit's join, the join's x and the gate lines' y.
+    """
+    for kind, count in DAC_UNITS.items():
+        assert sum(row.count(kind) for row in DAC_ROWS) == count, f"{count} of {kind} wanted"
+    width, length = DAC_UNIT
+    lines = {}
+    dummies = {}
+    bit0 = None
+    centre_dummies = []
+    bars = [{}, {}]
+    reach = [[], []]
+    right_strips = []
+    for row, pattern in enumerate(DAC_ROWS):
+        bottom = DAC_ROW_Y[row]
+        flip = row % 2 == 1
+        gate_edge = bottom if flip else bottom + width
+        outer_edge = bottom + width if flip else bottom
+        supply = DAC_SUPPLY[(row + 1) // 2]
+        supply_far = supply[1] if flip else supply[0]
+        pair = row // 2
+        bar_edge = DAC_ROW_Y[DAC_BAR_ROW[pair]] + (0.0 if DAC_BAR_ROW[pair] % 2 else width)
+        bar_sign = -1 if DAC_BAR_ROW[pair] % 2 else 1
+        gate_middle = bar_edge + bar_sign * 0.31
+        middle = bottom + width / 2
+        x = 0.0
+        for side, kinds in enumerate(DAC_STRIPS):
+            roles = pattern[side * DAC_CHAIN:(side + 1) * DAC_CHAIN]
+            device = drawing.device("nmos", x, outer_edge if flip else bottom, DAC_CHAIN * width,
+                                    length, ng=DAC_CHAIN, flip=flip)
+            x = device["strips"][-1] + 0.15 + DAC_BREAK
+            if side:
+                right_strips = device["strips"]
             else:
-                left.insert(0, kind)
-        rows.append(left + [centre] + right)
-    width = max(len(row) for row in rows)
-    padded = []
-    for row in rows:
-        extra = width - len(row)
-        padded.append("X" + "X" * (extra // 2) + "".join(row) + "X" * (extra - extra // 2) + "X")
-    return tuple(padded)
+                left_end = sum(device["fingers"][0]) / 2 - 0.2
+            for index, (strip_x, kind) in enumerate(zip(device["strips"], kinds)):
+                if kind == "S":
+                    drawing.strip(strip_x, outer_edge, supply_far)
+                    continue
+                neighbours = {roles[finger] for finger in (index - 1, index)
+                              if 0 <= finger < DAC_CHAIN}
+                assert len(neighbours) == 1, f"row {row} shares a drain strip between {neighbours}"
+                role = neighbours.pop()
+                if role == "X":
+                    drawing.strip(strip_x, outer_edge, supply_far)
+                elif role == "D":
+                    drawing.strip(strip_x, gate_edge, gate_middle)
+                else:
+                    drawing.via1(strip_x, middle)
+                    if role == "0":
+                        bit0 = (strip_x, middle)
+                        continue
+                    line_y = bottom + DAC_LINE[int(role)]
+                    drawing.wire("metal2", strip_x, middle, strip_x, line_y)
+                    lines.setdefault((row, int(role)), []).append(strip_x)
+            for index, (finger, role) in enumerate(zip(device["fingers"], roles)):
+                column = side * DAC_CHAIN + index
+                if role == "X" and row == 0:
+                    # row 0's dummies take their gate from row 1's across the gap, so that the
+                    # VBP stack can sit close under the row
+                    assert DAC_ROWS[1][column] == "X"
+                    drawing.rect("poly", finger[0], gate_edge, finger[1], DAC_ROW_Y[1])
+                    continue
+                if role == "X":
+                    if 0 < column < len(pattern) - 1:
+                        assert 0 < row < 3
+                        centre_dummies.append(finger)
+                    bus = dummies.setdefault((row + 1) // 2, {})
+                    bus.setdefault(finger, []).append((outer_edge, flip))
+                    continue
+                bars[pair][finger] = True
+                if row != DAC_BAR_ROW[pair]:
+                    reach[pair].append((finger, gate_edge))
 
+    # dummy gates to the supply line outside their row; the two middle rows share one contact
+    # over each end dummy, and one in the centre break for their centre dummies, whose pads
+    # would reach the facing row's gates
+    centre = dummies[1].pop(centre_dummies[0])[0][0], dummies[1].pop(centre_dummies[1])[0][0]
+    left, right = centre_dummies
+    pad_x = (left[1] + right[0]) / 2
+    drawing.rect("poly", left[1] - 0.3, centre[0] + 0.08, pad_x + 0.15, centre[0] + 0.26)
+    drawing.rect("poly", pad_x - 0.15, centre[1] - 0.26, right[0] + 0.3, centre[1] - 0.08)
+    drawing.rect("poly", pad_x - 0.15, centre[0] + 0.08, pad_x + 0.15, centre[1] - 0.08)
+    bus_y = sum(DAC_SUPPLY[1]) / 2
+    drawing.rect("cont", pad_x - 0.08, bus_y - 0.08, pad_x + 0.08, bus_y + 0.08)
+    for bus, fingers in dummies.items():
+        for finger, edges in fingers.items():
+            if len(edges) == 1:
+                drawing.gate_contact(finger, edges[0][0], up=edges[0][1])
+                continue
+            low, high = sorted(edge for edge, _ in edges)
+            centre = (finger[0] + finger[1]) / 2
+            drawing.rect("poly", finger[0], low, finger[1], high)
+            middle = (low + high) / 2
+            drawing.rect("cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
 
-DAC_ROWS = dac_rows(DAC_DIODES)
+    # one poly bar for each facing pair, contacted at every finger under one Metal1 line
+    gate_lines = []
+    for pair, fingers in enumerate(bars):
+        row = DAC_BAR_ROW[pair]
+        up = row % 2 == 0
+        edge = DAC_ROW_Y[row] + (width if up else 0.0)
+        fingers = sorted(fingers)
+        gate_y = dac_gate_bar(drawing, fingers, edge, up)
+        gate_right = sum(fingers[-1]) / 2 + 0.18
+        drawing.rect("metal1", left_end, gate_y - 0.13, gate_right, gate_y + 0.13)
+        gate_lines.append(gate_y)
+        sign = 1 if up else -1
+        for finger, finger_edge in reach[pair]:
+            drawing.rect("poly", finger[0], finger_edge, finger[1], edge + sign * 0.18)
 
+    right = right_strips[-1] + 0.15
+    for low, high in DAC_SUPPLY:
+        drawing.rect("metal1", 0.0, low, right, high)
+    drawing.label("metal1", 0.5, sum(DAC_SUPPLY[0]) / 2, "VSS")
+    # the supply lines join on Metal2 over a VSS strip of the left chains
+    vss_x = 7.29
+    for low, high in DAC_SUPPLY[1:]:
+        drawing.via1(vss_x, (low + high) / 2)
+    # no Metal1 pad on the lowest line, which would come too close to the stack's strips
+    low_y = sum(DAC_SUPPLY[0]) / 2
+    drawing.rect("via1", vss_x - 0.095, low_y - 0.095, vss_x + 0.095, low_y + 0.095)
+    drawing.rect("metal2", vss_x - 0.19, low_y - 0.19, vss_x + 0.19, low_y + 0.19)
+    drawing.wire("metal2", vss_x, sum(DAC_SUPPLY[0]) / 2, vss_x, sum(DAC_SUPPLY[-1]) / 2)
 
-def dac_bus(bit, row):
-    """y of the Metal3 line of one bit, below row A or above row B."""
-    top = 2 * DAC_UNIT[0] + 1.2
-    return -0.95 - 0.6 * bit if row == 0 else top + 0.95 + 0.6 * bit
+    # bit lines on Metal3, none where a row's only drains of a bit lie under the join
+    joins = {bit: right_strips[index] for bit, index in DAC_JOIN.items()}
+    tops = {}
+    for (row, bit), xs in lines.items():
+        y = DAC_ROW_Y[row] + DAC_LINE[bit]
+        tops[bit] = max(tops.get(bit, y), y)
+        points = sorted(set(xs + [joins[bit]]))
+        if len(points) == 1:
+            continue
+        drawing.wire("metal3", points[0], y, points[-1], y, 0.3)
+        for x in points:
+            drawing.via2(x, y)
+    return bit0, tops, joins, gate_lines
 
 
 def draw_trim_dac(path):
     drawing = Drawing("trim_dac")
-    width, length = DAC_UNIT
-    columns = len(DAC_ROWS[0])
-    # row A faces up from y = 0 and row B down from its top edge, with their gate lines between
-    top = 2 * width + 1.2
-    row_edge = {0: 0.0, 1: top}
-    gate_bus = {0: (width + 0.20, width + 0.46), 1: (width + 0.74, width + 1.00)}
-    gate_via = (width + 0.33, width + 0.87)
-    supply_bus = {0: (-0.50, -0.24), 1: (top + 0.24, top + 0.50)}
-    right = columns * DAC_PITCH
+    bit0, tops, joins, gate_lines = draw_dac_array(drawing)
 
-    for row, pattern in enumerate(DAC_ROWS):
-        flip = row == 1
-        low, high = supply_bus[row]
-        drawing.rect("metal1", -0.6, low, right + 0.3, high)
-        active_columns = [column for column, role in enumerate(pattern) if role != "X"]
-        first = active_columns[0] * DAC_PITCH
-        last = active_columns[-1] * DAC_PITCH
-        bus_low, bus_high = gate_bus[row]
-        drawing.rect("metal1", first + 1.34 - 0.18, bus_low, last + 2.61, bus_high)
-        for column, role in enumerate(pattern):
-            x = column * DAC_PITCH
-            device = drawing.device("nmos", x, row_edge[row], width, length, flip=flip)
-            source, drain = device["strips"]
-            bottom, top = device["active"]
-            gate_edge = bottom if flip else top
-            gate_x, gate_y = drawing.gate_contact(device["fingers"][0], gate_edge, up=not flip)
-            supply_side = (low, top) if flip else (bottom, high)
-            drawing.strip(source, *supply_side)
-            middle = (bottom + top) / 2
-            if role == "X":
-                # dummy: drain and gate to VSS
-                drawing.strip(drain, *supply_side)
-                drawing.via1(gate_x, gate_y)
-                supply_y = (low + high) / 2
-                drawing.wire("metal2", gate_x, gate_y, gate_x, supply_y)
-                drawing.via1(gate_x, supply_y)
-            elif role == "D":
-                drawing.strip(drain, bottom if flip else top, bus_high if flip else bus_low)
-            else:
-                bit = int(role)
-                drawing.via1(drain, middle)
-                drawing.wire("metal2", drain, middle, drain, dac_bus(bit, row))
-                drawing.via2(drain, dac_bus(bit, row))
+    # VBP stack under the left chains, its well flush with the array's edge, reference outermost
+    stack_top = -0.62
+    stack = drawing.device("pmos", 0.31, stack_top - 2.0, DAC_STACK * 2.0, 2.0, ng=DAC_STACK)
+    reference_x, vdd_x = stack["strips"][0], stack["strips"][-1]
+    bus_y = dac_gate_bar(drawing, stack["fingers"], stack_top - 2.0, False)
+    drawing.label("metal1", (stack["fingers"][0][0] + stack["fingers"][0][1]) / 2, bus_y, "VBP")
+    # up to the gate lines over the end dummies, clear of the strips' ends
+    riser_x = sum(stack["fingers"][0]) / 2
+    drawing.via1(reference_x, -1.9)
+    drawing.wire("metal2", reference_x, -1.9, riser_x, -1.9)
+    drawing.wire("metal2", riser_x, -1.9, riser_x, gate_lines[-1])
+    for y in gate_lines:
+        drawing.via1(riser_x, y)
 
-    # the two gate lines are one net
-    join_x = DAC_ROWS[0].index("D") * DAC_PITCH + 1.34
-    for y in gate_via:
-        drawing.via1(join_x, y)
-    drawing.rect("metal2", join_x - 0.19, gate_via[0] - 0.19, join_x + 0.19, gate_via[1] + 0.19)
-    # dummies facing each other across the gate lines share one Metal2 block, to avoid a notch
-    for column in range(columns):
-        if DAC_ROWS[0][column] == "X" and DAC_ROWS[1][column] == "X":
-            x = column * DAC_PITCH + 1.34
-            drawing.rect("metal2", x - 0.19, gate_via[0] - 0.19, x + 0.19, gate_via[1] + 0.19)
-
-    # bit lines: below row A and above row B, joined at the right and run on to the switches
-    switch_y = -5.2
-    switch_pitch = 1.6
-    join = [right + 0.5 + 0.6 * bit for bit in range(5)]
-    switch_x = [right + 4.0 + switch_pitch * bit for bit in range(5)]
-    for bit in range(5):
-        low_y, high_y = dac_bus(bit, 0), dac_bus(bit, 1)
-        drawing.wire("metal3", 0.0, low_y, switch_x[bit] + 0.15, low_y, 0.3)
-        drawing.wire("metal3", 0.0, high_y, join[bit], high_y, 0.3)
-        drawing.via2(join[bit], low_y)
-        drawing.via2(join[bit], high_y)
-        drawing.wire("metal2", join[bit], low_y, join[bit], high_y)
-
-    # bit switches and sign steering in one row below the bit lines, joined by a Metal3 sum line
-    steering = {"n": switch_x[-1] + switch_pitch, "p": switch_x[-1] + 2 * switch_pitch}
-    sum_y = switch_y + 1.0
-    drawing.wire("metal3", switch_x[0] + 0.66, sum_y, steering["p"] + 0.15, sum_y, 0.3)
-
-    def sum_tap(x):
-        drawing.strip(x, switch_y + 0.3, sum_y)
-        drawing.via1(x, sum_y)
-        drawing.via2(x, sum_y)
-
-    for bit in range(5):
-        device = drawing.device("nmos", switch_x[bit], switch_y, 0.3, 0.13)
-        source, drain = device["strips"]
-        gate_x, gate_y = drawing.gate_contact(device["fingers"][0], switch_y, up=False)
-        drawing.label("metal1", gate_x, gate_y, f"TRIM{bit}")
-        drawing.strip(source, switch_y + 0.3, switch_y + 0.45)
-        drawing.via1(source, switch_y + 0.45)
-        drawing.wire("metal2", source, switch_y + 0.45, source, dac_bus(bit, 0))
-        drawing.via2(source, dac_bus(bit, 0))
-        sum_tap(drain)
-
-    gates = {}
-    for side, name in (("n", "ITRIM_N"), ("p", "ITRIM_P")):
-        device = drawing.device("nmos", steering[side], switch_y, 0.3, 0.13)
-        source, drain = device["strips"]
-        gate_x, gate_y = drawing.gate_contact(device["fingers"][0], switch_y, up=False)
-        # the via sits below the pad, clear of the drain strip
-        drawing.rect("metal1", gate_x - 0.18, gate_y, gate_x + 0.18, gate_y - 0.6)
-        gates[side] = (gate_x, gate_y - 0.45)
-        sum_tap(source)
-        drawing.strip(drain, switch_y, switch_y + 0.75)
-        drawing.label("metal1", drain, switch_y + 0.15, name)
-
-    # sign inverter beside the steering pair, its two gates on one poly line contacted between them
-    inverter_x = steering["p"] + 2.0
-    nmos = drawing.device("nmos", inverter_x, switch_y, 0.3, 0.13)
-    pmos = drawing.device("pmos", inverter_x, switch_y + 2.2, 0.6, 0.13)
-    n_source, n_drain = nmos["strips"]
-    p_source, p_drain = pmos["strips"]
-    finger = nmos["fingers"][0]
-    centre = (finger[0] + finger[1]) / 2
-    link_y = switch_y + 1.25
-    drawing.rect("poly", finger[0], switch_y + 0.3, finger[1], switch_y + 2.2)
-    drawing.rect("poly", centre - 0.15, link_y - 0.23, centre + 0.15, link_y + 0.23)
-    drawing.rect("cont", centre - 0.08, link_y - 0.08, centre + 0.08, link_y + 0.08)
-    drawing.rect("metal1", centre - 0.18, link_y - 0.13, centre + 0.18, link_y + 0.13)
-    drawing.via1(centre, link_y)
-    # output: both drains to the right and up on Metal2
-    out_x = inverter_x + 1.4
-    for strip_x, y in ((n_drain, switch_y + 0.15), (p_drain, switch_y + 2.5)):
-        drawing.via1(strip_x, y)
-        drawing.wire("metal2", strip_x, y, out_x, y)
-    drawing.wire("metal2", out_x, switch_y + 0.15, out_x, switch_y + 2.5)
-    drawing.label("metal2", out_x, switch_y + 1.25, "sign_bar")
-    drawing.strip(p_source, switch_y + 2.8, switch_y + 3.6)
-    tap_x, tap_y = drawing.tap("ntap1", inverter_x - 0.5, switch_y + 3.3)
-    drawing.rect("nwell", inverter_x - 0.8, switch_y + 1.9, inverter_x + 1.1, switch_y + 4.8)
-    drawing.rect("metal1", tap_x - 0.3, switch_y + 3.45, p_source + 0.08, switch_y + 3.75)
-    inverter_vdd = (tap_x, tap_y)
-
-    # steering gates: TRIM_SIGN on the n side joins the inverter input, sign_bar on the p side its output
-    route_y = switch_y - 1.35
-    left_x = inverter_x - 0.5
-    drawing.via1(*gates["n"])
-    drawing.wire("metal2", centre, link_y, left_x, link_y)
-    drawing.wire("metal2", left_x, link_y, left_x, route_y)
-    drawing.wire("metal2", gates["n"][0], gates["n"][1], gates["n"][0], route_y)
-    drawing.wire("metal2", gates["n"][0], route_y, left_x, route_y)
-    drawing.label("metal2", gates["n"][0], route_y, "TRIM_SIGN")
-    # the p gate steps right first, clear of the sum line's via at the steering source
-    drawing.via1(*gates["p"])
-    step_x = gates["p"][0] + 0.6
-    drawing.wire("metal2", gates["p"][0], gates["p"][1], step_x, gates["p"][1])
-    drawing.wire("metal2", step_x, gates["p"][1], step_x, switch_y + 1.9)
-    drawing.wire("metal2", step_x, switch_y + 1.9, out_x, switch_y + 1.9)
-
-    # VSS: the rows' supply lines, a line under the switch row and the inverter's source
-    vss_y = switch_y - 1.6
-    drawing.rect("metal1", -0.6, vss_y - 0.13, n_source + 0.08, vss_y + 0.13)
-    drawing.rect("metal1", -0.6, vss_y, -0.35, supply_bus[1][1])
-    drawing.strip(n_source, vss_y, switch_y)
-    for x, y in ((-2.2, -1.0), (-2.2, 2.0)):
-        tap_x, tap_y = drawing.tap("ptap1", x, y)
-        drawing.rect("metal1", tap_x - 0.3, tap_y - 0.3, -0.35, tap_y + 0.3)
-    # substrate ties under the array and the switch row, within the latch-up distance of every device
-    for x in (6.0, 18.0, 30.0, 42.0, 54.0, 66.0):
-        tap_x, tap_y = drawing.tap("ptap1", x - 0.6, -4.8)
-        drawing.rect("metal1", tap_x - 0.15, tap_y, tap_x + 0.15, supply_bus[0][0] + 0.1)
-    for x in (switch_x[1], steering["n"]):
-        tap_x, tap_y = drawing.tap("ptap1", x - 0.6, vss_y - 1.9)
-        drawing.rect("metal1", tap_x - 0.15, tap_y, tap_x + 0.15, vss_y)
-    drawing.label("metal1", -0.47, 1.6, "VSS")
-
-    # reference: eight VBP units in series above the array, the last drain onto the gate lines
-    stack_y = dac_bus(4, 1) + 1.2
-    stack_x = 0.0
-    previous_drain = None
-    drains = []
-    gate_pads = []
-    for index in range(DAC_STACK):
-        device = drawing.device("pmos", stack_x + index * DAC_PITCH, stack_y, 2.0, 2.0)
-        source, drain = device["strips"]
-        gate_pads.append(drawing.gate_contact(device["fingers"][0], stack_y + 2.0))
-        if previous_drain is None:
-            drawing.strip(source, stack_y, stack_y + 2.0)
-            vdd_source = source
-        else:
-            drawing.rect("metal1", previous_drain - 0.08, stack_y + 0.8, source + 0.08, stack_y + 1.2)
-        drawing.strip(drain, stack_y, stack_y + 2.0)
-        previous_drain = drain
-        drains.append(drain)
-    drawing.rect("metal1", gate_pads[0][0] - 0.18, stack_y + 2.2, gate_pads[-1][0] + 0.18, stack_y + 2.46)
-    drawing.label("metal1", gate_pads[0][0], gate_pads[0][1], "VBP")
-    tap_x, tap_y = drawing.tap("ntap1", stack_x - 2.2, stack_y + 0.4)
-    drawing.rect("nwell", stack_x - 2.5, stack_y - 0.31, stack_x + DAC_STACK * DAC_PITCH, stack_y + 2.31)
-    drawing.rect("metal1", tap_x - 0.3, tap_y - 0.3, vdd_source + 0.08, tap_y + 0.3)
+    # well tap and the sign inverter's PMOS beside the stack, in the same well
+    tap_x, tap_y = drawing.tap("ntap1", vdd_x + 0.65, -2.6)
+    drawing.rect("metal1", vdd_x - 0.08, tap_y - 0.15, tap_x, tap_y + 0.15)
     drawing.label("metal1", tap_x, tap_y, "VDD")
-    # one VDD net: the stack's well tap to the inverter's, over the top on Metal2
-    vdd_y = stack_y + 3.0
-    drawing.via1(tap_x, tap_y)
-    drawing.wire("metal2", tap_x, tap_y, tap_x, vdd_y)
-    drawing.via1(inverter_vdd[0], inverter_vdd[1])
-    drawing.wire("metal2", inverter_vdd[0], inverter_vdd[1], inverter_vdd[0] + 2.4, inverter_vdd[1])
-    drawing.wire("metal2", inverter_vdd[0] + 2.4, inverter_vdd[1], inverter_vdd[0] + 2.4, vdd_y)
-    drawing.wire("metal2", tap_x, vdd_y, inverter_vdd[0] + 2.4, vdd_y)
-    far_x, far_y = drawing.tap("ntap1", stack_x + DAC_STACK * DAC_PITCH + 0.3, stack_y + 0.4)
-    drawing.rect("nwell", stack_x, stack_y - 0.31, far_x + 0.9, stack_y + 2.31)
-    drawing.via1(far_x, far_y)
-    drawing.wire("metal2", far_x, far_y, far_x, vdd_y)
-    reference_x = DAC_ROWS[1].index("D") * DAC_PITCH + 1.34
-    route_y = stack_y - 0.35
-    drawing.strip(drains[-1], stack_y, route_y)
-    drawing.via1(drains[-1], route_y)
-    drawing.wire("metal2", drains[-1], route_y, reference_x, route_y)
-    drawing.wire("metal2", reference_x, route_y, reference_x, gate_via[1])
-    drawing.via1(reference_x, gate_via[1])
+    switch_y = -1.50
+    pmos = drawing.device("pmos", tap_x + 1.1, switch_y, 0.6, 0.13)
+    p_source, p_drain = pmos["strips"]
+    p_gate = drawing.gate_contact(pmos["fingers"][0], switch_y, up=False)
+    drawing.rect("metal1", tap_x - 0.15, tap_y, tap_x + 0.15, -1.05)
+    drawing.rect("metal1", tap_x - 0.15, -1.30, p_source + 0.08, -1.05)
+    well_right = p_drain + 0.46
+    drawing.rect("nwell", 0.0, stack_top - 2.31, well_right, -0.59)
+
+    # sign inverter's NMOS and the steering pair, their gates on one Metal1 line
+    def switch(x):
+        device = drawing.device("nmos", x, switch_y, 0.3, 0.13)
+        return device["strips"], drawing.gate_contact(device["fingers"][0], switch_y, up=False)
+
+    (n_drain, n_source), _ = switch(well_right + 0.35)
+    (itrim_n, sum_n), sign_gate = switch(well_right + 1.55)
+    (sum_p, itrim_p), bar_gate = switch(well_right + 2.75)
+    drawing.rect("metal1", p_gate[0] - 0.18, -1.96, sign_gate[0] + 0.18, -1.70)
+    drawing.label("metal1", *sign_gate, "TRIM_SIGN")
+    for x, name in ((itrim_n, "ITRIM_N"), (itrim_p, "ITRIM_P")):
+        drawing.rect("metal1", x - 0.155, switch_y - 0.005, x + 0.155, switch_y + 0.305)
+        drawing.label("metal1", x, switch_y + 0.15, name)
+    # sign_bar: the drains joined on Metal1 over the gap, then under the row to the p side's gate
+    drawing.via1(p_drain, -1.2)
+    drawing.strip(n_drain, switch_y, -0.88)
+    drawing.rect("metal1", p_drain - 0.08, -1.10, n_drain + 0.08, -0.88)
+    drawing.wire("metal2", p_drain, -1.2, p_drain, -2.5)
+    drawing.wire("metal2", p_drain, -2.5, bar_gate[0], -2.5)
+    drawing.rect("metal1", bar_gate[0] - 0.18, -2.69, bar_gate[0] + 0.18, -1.70)
+    drawing.via1(bar_gate[0], -2.5)
+    # the NMOS source rises to the array's lowest VSS line
+    vss_y = sum(DAC_SUPPLY[0]) / 2
+    drawing.via1(n_source, switch_y + 0.15)
+    drawing.wire("metal2", n_source, switch_y + 0.15, n_source, vss_y)
+    drawing.via1(n_source, vss_y)
+
+    # bit switches, their drains on the sum line above the row
+    sum_strips = [sum_n, sum_p]
+    sources = {}
+    # bits 2 and 3 with their sources under the joins, bits 0 and 1 between, bit 4 turned round
+    places = {2: joins[2] - 0.15, 0: joins[2] + 1.06, 1: joins[2] + 2.26, 3: joins[3] - 0.15,
+              4: joins[4] - 0.66}
+    for bit, x in places.items():
+        (source, drain), gate = switch(x)
+        if bit == 4:
+            source, drain = drain, source
+        drawing.label("metal1", *gate, f"TRIM{bit}")
+        drawing.via1(source, switch_y + 0.15)
+        sources[bit] = source
+        sum_strips.append(drain)
+    for x in sum_strips:
+        drawing.strip(x, switch_y + 0.3, -0.76)
+    drawing.rect("metal1", min(sum_strips) - 0.08, -1.0, max(sum_strips) + 0.08, -0.76)
+
+    # bits 2 to 4 drop straight onto their switches, bits 0 and 1 step right on Metal3
+    for bit in (2, 3, 4):
+        assert abs(sources[bit] - joins[bit]) < 1e-6
+        drawing.wire("metal2", joins[bit], switch_y + 0.15, joins[bit], tops[bit])
+    for bit, start, track_y in ((1, (joins[1], tops[1]), -0.55), (0, bit0, -1.15)):
+        drawing.wire("metal2", start[0], start[1], start[0], track_y)
+        drawing.via2(start[0], track_y)
+        drawing.wire("metal3", start[0], track_y, sources[bit], track_y, 0.3)
+        drawing.via2(sources[bit], track_y)
+        drawing.wire("metal2", sources[bit], track_y, sources[bit], switch_y + 0.15)
+
+    # substrate tie under the switches, on the lowest VSS line
+    tie_x, tie_y = drawing.tap("ptap1", (sources[1] + sources[3]) / 2 - 0.6, -3.05)
+    drawing.via1(tie_x, tie_y)
+    drawing.wire("metal2", tie_x, tie_y, tie_x, vss_y)
+    drawing.via1(tie_x, vss_y)
+
     # VBN is a port with no device in this block
-    drawing.rect("metal1", -2.2, 4.0, -1.6, 4.6)
-    drawing.label("metal1", -1.9, 4.3, "VBN")
+    drawing.rect("metal1", sources[3] + 1.0, -3.05, sources[3] + 1.5, -2.55)
+    drawing.label("metal1", sources[3] + 1.25, -2.80, "VBN")
     drawing.write(path)
     return drawing
 
