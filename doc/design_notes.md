@@ -375,6 +375,17 @@ cascode poly endcaps (0.14 against 0.18 um), and the buried layer of ntap1 ties 
 estimated wire loads (`cparasitic`) of a drawn block's schematic are ideal elements that LVS
 refuses, so a block loses them once drawn.
 
+**Compact trim DAC.** The first drawing covered 1806 um2 (83.7 x 21.6 um), most of it a switch row
+beside a single long array. The units, diodes and dummies now sit in four rows of two six-finger
+chains, neighbours sharing a drain strip, with the 16-unit bit on the outer pair of every row and
+every other bit mirrored through the centre (bit 0 and one diode swap places beside it), and the
+switches under the array beside the VBP stack. It covers 408 um2 (29.5 x 13.8 um), passes DRC and
+LVS, and keeps dac_fullscale and dac_sign as before. With 30 samples at tt on the extracted DAC, the
+LSB stays at 48.9 e- and the trimmed dispersion reads 13.3 e- against 11.2 e- before, close to the
+LSB over the square root of 12. A first shared gate bar shorted the reference to VSS through a
+centre dummy's contact, and the bare ITRIM strips were below the Metal1 area rule. Reaching 400 um2
+would need narrower end dummies or no centre break, which the matching rules forbid.
+
 # Model and test mode
 
 ## Model
