@@ -19,14 +19,14 @@ XMN2A ITRIM_N VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u
 XMN2B ITRIM_N VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * folded cascodes
-XMN3 mirror VCN ITRIM_N VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 1u/0.5u per uA
-XMN4 cmp VCN ITRIM_P VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 1u/0.5u per uA
+XMN3 mirror VCN ITRIM_N VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small, its source sits on the folded node
+XMN4 cmp VCN ITRIM_P VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * cascoded PMOS mirror
-XMP3 mirror_source mirror VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ short L keeps the mirror pole high
-XMP4 output_source mirror VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2u/0.5u per uA
-XMP6 cmp VCP output_source VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2u/0.5u per uA
+XMP3 mirror_source mirror VDD VDD sg13_lv_pmos w=0.7u l=0.35u ng=1 ad=0.203p as=0.203p pd=1.98u ps=1.98u $ 0.25 um2, since a smaller mirror adds too much untrimmed spread
+XMP4 output_source mirror VDD VDD sg13_lv_pmos w=0.7u l=0.35u ng=1 ad=0.203p as=0.203p pd=1.98u ps=1.98u
+XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ small drain on mirror and cmp
+XMP6 cmp VCP output_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * hysteresis, sunk from ITRIM_P while fired
 * The current is about 12 mV times the pair's gm. Series stacks of the VBN unit make it.
@@ -68,23 +68,17 @@ XMP10B follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.
 
 * decision: copy of each follower's drain current, against each other
 * KCL at cmp makes the two copies differ by the OTA's output current, so they cross where it is zero.
-XMP11 follower_n follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small, so the mirror pole stays near 1 ns at 0.17 uA
-XMP12A decision follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ two copies, twice the current into decision
-XMP12B decision follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ as XMP11, for the other follower
-XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-
-* keep currents in the follower mirrors
-* About 0.1 uA at ff_hot on each diode keeps the mirror's pole fast while its follower idles near
-* 20 nA. Equal on both sides, so the copies still cross at zero OTA current.
-XMKN follower_n VBN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 10 um, since this narrow NMOS draws 1.6 times its W/L share of the VBN unit
-XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ a twentieth of the VBP unit's W/L
+XMP11 follower_n follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ W/L 1.5 keeps follower_n about 65 mV above cmp, so MN9 stays saturated
+XMP12A decision follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ two copies, twice the current into decision
+XMP12B decision follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
+XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ minimum width, so this diode turns off fast after a hit
+XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 
 * output inverters
-XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ low trip level, decision rises on a hit
-XMP14 DISC decision VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ weaker than XMN14, for the low trip
-XMN15 fire DISC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives only the hysteresis switch
-XMP15 fire DISC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ twice the NMOS, trip near mid-supply
+XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ low trip level, decision rises on a hit
+XMP14 DISC decision VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weaker than XMN14, for the low trip
+XMN15 fire DISC VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ drives only the hysteresis switch
+XMP15 fire DISC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ twice the NMOS, trip near mid-supply
 
 .ends discriminator
