@@ -75,10 +75,16 @@ XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p 
 XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 
+* keep currents in the follower mirrors
+* About 0.1 uA at ff_hot on each diode keeps the mirror's pole fast while its follower idles near
+* 20 nA. Equal on both sides, so the copies still cross at zero OTA current.
+XMKN follower_n VBN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 10 um, since this narrow NMOS draws 1.6 times its W/L share of the VBN unit
+XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ a twentieth of the VBP unit's W/L
+
 * output inverters
 XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ low trip level, decision rises on a hit
 XMP14 DISC decision VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weaker than XMN14, for the low trip
-XMN15 fire DISC VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ drives only the hysteresis switch
-XMP15 fire DISC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ twice the NMOS, trip near mid-supply
+XMN15 fire DISC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives only the hysteresis switch
+XMP15 fire DISC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ twice the NMOS, trip near mid-supply
 
 .ends discriminator
