@@ -23,8 +23,8 @@ XMN3 mirror VCN ITRIM_N VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ad=0.145p as=0.145p
 XMN4 cmp VCN ITRIM_P VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * cascoded PMOS mirror
-XMP3 mirror_source mirror VDD VDD sg13_lv_pmos w=0.7u l=0.35u ng=1 ad=0.203p as=0.203p pd=1.98u ps=1.98u $ 0.25 um2, since a smaller mirror adds too much untrimmed spread
-XMP4 output_source mirror VDD VDD sg13_lv_pmos w=0.7u l=0.35u ng=1 ad=0.203p as=0.203p pd=1.98u ps=1.98u
+XMP3 mirror_source mirror VDD VDD sg13_lv_pmos w=0.35u l=0.7u ng=1 ad=0.1015p as=0.1015p pd=1.28u ps=1.28u $ 0.25 um2 for the untrimmed spread, W/L 0.5 so mirror sits low enough for XMP5 at ff_hot
+XMP4 output_source mirror VDD VDD sg13_lv_pmos w=0.35u l=0.7u ng=1 ad=0.1015p as=0.1015p pd=1.28u ps=1.28u
 XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ small drain on mirror and cmp
 XMP6 cmp VCP output_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
@@ -49,22 +49,19 @@ XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.08
 * loop amplifier around cmp
 * middle copies the level of cmp. MP7 is twice MP8, so the loop gain is about 2.5 and cmp balances
 * near middle, between the OTA's cascodes at every corner.
-XMP7A FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ narrow, so cmp sits about 0.45 V below VDD, and small, since its gate loads cmp
-XMP7B FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMP8 middle middle VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ unit of MP7
+XMP7A FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 2 um long, so cmp sits low enough for XMP6 at ff_hot and high enough for XMN8 at ss_cold
+XMP7B FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMP8 middle middle VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ unit of MP7
 XMN7 FB_IN FB_IN middle VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ replica of MN9
-XMP9A drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ three replicas of an MP10 finger
-XMP9B drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMP9C drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMN81 drive_low VBN mn8_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four VBN units in series, 0.25 uA
-XMN82 mn8_1 VBN mn8_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMN83 mn8_2 VBN mn8_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMN84 mn8_3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP9A drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ three replicas of an MP10 finger, wells on their sources as in MP10
+XMP9B drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP9C drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMN8 drive_low VBN VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 0.25 uA as four VBN units, one device so drive_low needs a single Vdsat
 
 * followers, about 0.17 uA each at balance
 XMN9 follower_n FB_IN cmp VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ weak inversion
-XMP10A follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two fingers, well on VDD as in MP9
-XMP10B follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP10A follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two fingers, wells on cmp, so no body effect lowers drive_low
+XMP10B follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * decision: copy of each follower's drain current, against each other
 * KCL at cmp makes the two copies differ by the OTA's output current, so they cross where it is zero.
