@@ -383,21 +383,34 @@ def draw_trim_dac(path):
 
 
 # discriminator
-# The VBN units (folded sinks and the two hysteresis stacks) face each other in two rows across
-# one poly bar. The OTA's PMOS sit above them: the cascoded mirror and the tail in the VDD well on
-# the left, the input pair in its own well on the tail to the right.
+# The VBN units (folded sinks and the two hysteresis stacks) and the drive_low sink face each other
+# in two rows across one poly bar. The OTA's PMOS sit above them: the tail and the cascoded mirror
+# in the VDD well, the mirror at its right end next to the input pair, which has its own well on
+# the tail, so that mirror and cmp run only a few um to the folded cascodes below the pair.
 VBN_TOP = 2.68
 NMOS_Y = 4.6
 PMOS_Y = 7.0
-MIRROR_Y = 7.4
-CASCODE_Y = 9.0
-MIRROR_X = 5.8
-# drive_low's riser, between the cmp link and the follower_n links
-DRIVE_LOW_X = 11.0
-# Metal3 risers of the keep currents' gates: VBN between XMN7 and XMN9, clear of the mirror's
-# Metal3, and VBP past the end of the follower_p line, between the VDD strips of XMP14 and XMP15
-KEEP_VBN_X = 8.0
-KEEP_VBP_X = 16.55
+TAIL_X = 6.4
+MIRROR_X = 13.6
+MIRROR_Y = 8.2
+CASCODE_Y = 9.2
+CMP_LINE_Y = NMOS_Y + 0.75
+# fire reaches the switch well above the cmp line, past the end of the VDD rail, from its drop
+# between drive_low's riser and the input pair
+FIRE_Y = NMOS_Y + 1.7
+FIRE_DROP_X = 18.3
+# VBP crosses over the mirror on Metal2 to the keep current's riser
+VBP_Y = 10.95
+VDD_TAP_X = 7.6
+WELL_RIGHT = 17.77
+
+
+def bar_pads(drawing, contacts, edge, up=True):
+    """Poly around each contact of a gate bar, since a finger under 0.21 um long leaves the
+    contact short of its 0.07 um enclosure at the bar's ends."""
+    sign = 1 if up else -1
+    for x in contacts:
+        drawing.rect("poly", x - 0.15, edge + sign * 0.16, x + 0.15, edge + sign * 0.52)
 
 
 def draw_vbn_array(drawing, nets):
@@ -437,15 +450,13 @@ def draw_vbn_array(drawing, nets):
     drawing.via_stack(n_x, 0.80)
     nets["ITRIM_N"] = (n_x, 0.80)
 
-    # the comparator's own VBN stack fills the second row over the sinks, drive_low at its left
-    # end, nearer the band; it leaves on Metal3 below the hysteresis riser
-    stack = drawing.device("nmos", 17.36, VBN_TOP, 4.0, 2.0, ng=4, flip=True)
-    drawing.strip(stack["strips"][4], VBN_TOP, VBN_TOP + 0.50)
-    drive_x = stack["strips"][0]
+    # the comparator's drive_low sink XMN8 lies in the second row over the sinks, drive_low at its
+    # left end, where it rises on Metal3 straight to the band
+    sink = drawing.device("nmos", 17.36, VBN_TOP, 1.0, 8.0, flip=True)
+    drive_x, vss_x = sink["strips"]
+    drawing.strip(vss_x, VBN_TOP, VBN_TOP + 0.50)
     drawing.via_stack(drive_x, VBN_TOP - 0.5)
-    drawing.wire("metal3", drive_x, VBN_TOP - 0.5, drive_x, 1.5)
-    drawing.wire("metal3", drive_x, 1.5, DRIVE_LOW_X, 1.5)
-    nets["drive_low"] = (DRIVE_LOW_X, 1.5)
+    nets["drive_low"] = (drive_x, VBN_TOP - 0.5)
     return right
 
 
@@ -453,10 +464,14 @@ def draw_folded_cascodes(drawing, nets):
     """XMN4 on ITRIM_P and XMN3 on ITRIM_N, their sources on the two Metal3 lines from the sinks,
     and the hysteresis switch XMN6."""
     p_x, n_x = 20.51, nets["ITRIM_N"][0]
-    cmp_cascode = drawing.device("nmos", p_x - 0.15, NMOS_Y, 1.0, 0.5)
-    mirror_cascode = drawing.device("nmos", n_x - 0.15, NMOS_Y, 1.0, 0.5)
-    drawing.gate_bar(cmp_cascode["fingers"] + mirror_cascode["fingers"], NMOS_Y + 1.0)
-    drawing.label("metal1", cmp_cascode["fingers"][0][1], NMOS_Y + 1.33, "VCN")
+    cmp_cascode = drawing.device("nmos", p_x - 0.15, NMOS_Y, 0.5, 0.25)
+    mirror_cascode = drawing.device("nmos", n_x - 0.15, NMOS_Y, 0.5, 0.25)
+    # one contact, over XMN3, so that cmp can leave XMN4 upwards across the bar
+    contact_x = sum(mirror_cascode["fingers"][0]) / 2
+    bus_y = drawing.gate_bar(cmp_cascode["fingers"] + mirror_cascode["fingers"], NMOS_Y + 0.5,
+                             contacts=[contact_x])
+    bar_pads(drawing, [contact_x], NMOS_Y + 0.5)
+    drawing.label("metal1", contact_x, bus_y, "VCN")
 
     # ITRIM_P and ITRIM_N on Metal3 from the sinks up to the input pair
     drawing.via2(p_x, 0.21)
@@ -464,10 +479,11 @@ def draw_folded_cascodes(drawing, nets):
     drawing.via_stack(n_x, NMOS_Y + 0.21)
     nets["ITRIM_P"] = (p_x, 0.21)
 
-    # cmp leaves to the left on Metal2 above the sources, mirror below the row
+    # cmp leaves to the left on Metal2 above the source pads, mirror below the row
     cmp_x = cmp_cascode["strips"][1]
-    drawing.via1(cmp_x, NMOS_Y + 0.80)
-    nets["cmp_line"] = (cmp_x, NMOS_Y + 0.80)
+    drawing.strip(cmp_x, NMOS_Y + 0.4, CMP_LINE_Y)
+    drawing.via1(cmp_x, CMP_LINE_Y)
+    nets["cmp_line"] = (cmp_x, CMP_LINE_Y)
     mirror_x = mirror_cascode["strips"][1]
     drawing.strip(mirror_x, NMOS_Y - 1.155, NMOS_Y)
     drawing.via1(mirror_x, NMOS_Y - 1.0)
@@ -483,11 +499,10 @@ def draw_folded_cascodes(drawing, nets):
     drawing.via1(drain_x, NMOS_Y + 0.15)
     drawing.wire("metal2", drain_x, NMOS_Y + 0.15, p_x, NMOS_Y + 0.15)
     gate_x, gate_y = drawing.gate_contact(switch["fingers"][0], NMOS_Y + 0.3)
-    # fire leaves on Metal1 to a via stack to the right, above the cmp line
-    fire = (20.51 - 2.9, NMOS_Y + 1.3)
-    drawing.rect("metal1", gate_x - 0.18, gate_y - 0.13, fire[0] + 0.08, gate_y + 0.13)
-    drawing.rect("metal1", fire[0] - 0.08, gate_y - 0.13, fire[0] + 0.08, fire[1])
-    drawing.via_stack(*fire)
+    # fire comes in on Metal2 above the cmp line
+    fire = (gate_x, FIRE_Y)
+    drawing.rect("metal1", gate_x - 0.08, gate_y, gate_x + 0.08, fire[1])
+    drawing.via1(*fire)
     nets["fire"] = fire
 
 
@@ -523,13 +538,17 @@ def draw_input_pair(drawing, nets):
         tail_strips += [first, second]
 
     # tail device XMP0: two VBP fingers, VDD strips down to the rail
-    tail = drawing.device("pmos", 12.4, PMOS_Y, 4.0, 2.0, ng=2)
+    tail = drawing.device("pmos", TAIL_X, PMOS_Y, 4.0, 2.0, ng=2)
     vdd_left, tail_x, vdd_right = tail["strips"]
     pads = [drawing.gate_contact(finger, top) for finger in tail["fingers"]]
-    # the VBP pad runs on to the right, under the keep current's riser
-    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, KEEP_VBP_X + 0.18, top + 0.46)
+    drawing.rect("metal1", pads[0][0] - 0.18, top + 0.20, pads[-1][0] + 0.18, top + 0.46)
     drawing.label("metal1", pads[0][0], pads[0][1], "VBP")
-    nets["VBP"] = pads[0][1]
+    # VBP rises at the right pad and crosses the mirror to the keep current's riser
+    vbp_x, vbp_y = pads[-1]
+    drawing.via_stack(vbp_x, vbp_y)
+    drawing.via2(vbp_x, VBP_Y)
+    drawing.wire("metal3", vbp_x, vbp_y, vbp_x, VBP_Y)
+    nets["VBP"] = (vbp_x, VBP_Y)
     for x in (vdd_left, vdd_right):
         drawing.strip(x, nets["vdd_rail"][0], PMOS_Y)
 
@@ -558,63 +577,70 @@ def draw_input_pair(drawing, nets):
 
 
 def draw_mirror(drawing, nets):
-    """PMOS mirror XMP3/XMP4 as ABBA fingers and its cascodes XMP5/XMP6 in the columns above."""
-    mirror = drawing.device("pmos", MIRROR_X, MIRROR_Y, 4.0, 1.0, ng=4)
-    source_a, vdd_a, source_b, vdd_b, source_a2 = mirror["strips"]
-    # cascode fingers A B B A, each over its own mirror finger, strips placed so that the
-    # sources meet the mirror's drains across the gap
-    cascodes = [drawing.device("pmos", MIRROR_X + x, CASCODE_Y, 1.0, 0.5) for x in (0.0, 1.48, 2.96, 4.44)]
-    columns = [cascode["strips"] for cascode in cascodes]
-    gap = (MIRROR_Y + 1.0, CASCODE_Y)
-    drawing.rect("metal1", source_a - 0.08, gap[0], source_a + 0.08, gap[1])
-    drawing.rect("metal1", columns[3][1] - 0.08, gap[0], source_a2 + 0.08, gap[1])
-    drawing.rect("metal1", columns[1][1] - 0.08, gap[0], columns[2][0] + 0.08, gap[1])
-    assert abs(columns[0][0] - source_a) < 1e-6
-    # the two A drains of the mirror are one node
-    strap_y = MIRROR_Y + 0.6
-    drawing.via1(source_a, strap_y)
-    drawing.via1(source_a2, strap_y)
-    drawing.wire("metal2", source_a, strap_y, source_a2, strap_y)
+    """PMOS mirror XMP3/XMP4 and its cascodes XMP5/XMP6 beside the input pair, so that mirror
+    and cmp reach the folded cascodes in a few um.
 
-    # mirror gates on one bar below, contacted between the B fingers; VDD strips cross it
+    The mirror is one finger a side on a shared VDD strip, since two fingers of 0.175 um are off
+    the 10 nm grid that narrow PCell fingers need. Each cascode is two fingers standing on its
+    own mirror drain.
+    """
+    mirror = drawing.device("pmos", MIRROR_X, MIRROR_Y, 0.7, 0.7, ng=2)
+    source_a, vdd_x, source_b = mirror["strips"]
+    top = MIRROR_Y + 0.35
+    cascode_a = drawing.device("pmos", source_a - 0.78, CASCODE_Y, 1.0, 0.25, ng=2)
+    cascode_b = drawing.device("pmos", source_b - 0.78, CASCODE_Y, 1.0, 0.25, ng=2)
+    mirror_left, middle_a, mirror_right = cascode_a["strips"]
+    cmp_left, middle_b, cmp_right = cascode_b["strips"]
+    assert abs(middle_a - source_a) < 1e-6 and abs(middle_b - source_b) < 1e-6
+    for x in (source_a, source_b):
+        drawing.strip(x, top, CASCODE_Y)
+    # one pSD over the block, since the gaps between the PCells' own pSD are under pSD.b
+    psd = drawing.layout.layer(14, 0)
+    drawing.top.shapes(psd).insert(db.Box(um(cascode_a["strips"][0] - 0.33), um(MIRROR_Y),
+                                          um(cascode_b["strips"][-1] + 0.33), um(CASCODE_Y + 0.8)))
+
+    # mirror gates on one bar below, contacted left of the active under the left A drain
     gate_y = MIRROR_Y - 0.34
-    drawing.rect("poly", mirror["fingers"][0][0], MIRROR_Y - 0.52, mirror["fingers"][3][1], MIRROR_Y - 0.16)
-    drawing.rect("cont", source_b - 0.08, gate_y - 0.08, source_b + 0.08, gate_y + 0.08)
-    drawing.via_stack(source_b, gate_y)
+    gate_x = mirror_left
+    drawing.rect("poly", gate_x - 0.15, MIRROR_Y - 0.52, mirror["fingers"][1][1], MIRROR_Y - 0.16)
+    drawing.rect("cont", gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+    drawing.via_stack(gate_x, gate_y)
     rail = nets["vdd_rail"]
-    for x in (vdd_a, vdd_b):
-        drawing.strip(x, rail[0], MIRROR_Y)
+    drawing.strip(vdd_x, rail[0], MIRROR_Y)
 
     # cascode gates on one bar above
-    fingers = [cascode["fingers"][0] for cascode in cascodes]
-    bus_y = drawing.gate_bar(fingers, CASCODE_Y + 1.0)
+    fingers = cascode_a["fingers"] + cascode_b["fingers"]
+    bus_y = drawing.gate_bar(fingers, CASCODE_Y + 0.5)
+    bar_pads(drawing, [(x1 + x2) / 2 for x1, x2 in fingers], CASCODE_Y + 0.5)
     drawing.label("metal1", fingers[0][1], bus_y, "VCP")
 
-    # drains: mirror (A) low, cmp (B) high, each dropping on Metal3
-    mirror_y = CASCODE_Y + 0.21
-    cmp_y = CASCODE_Y + 0.80
-    drawing.via1(columns[0][1], mirror_y)
-    drawing.via1(columns[3][0], mirror_y)
-    drawing.wire("metal2", columns[0][1], mirror_y, columns[3][0], mirror_y)
-    drawing.via1(columns[1][0], cmp_y)
-    drawing.via1(columns[2][1], cmp_y)
-    drawing.wire("metal2", columns[1][0], cmp_y, columns[2][1], cmp_y)
-    drawing.via2(source_b, mirror_y)
+    # mirror: A drains joined on Metal2 in the gap, down to the gate on Metal3 and on to XMN3
+    mirror_y = top + 0.35
+    for x in (mirror_left, mirror_right):
+        drawing.strip(x, mirror_y - 0.155, CASCODE_Y)
+        drawing.via1(x, mirror_y)
+    drawing.wire("metal2", mirror_left, mirror_y, mirror_right, mirror_y)
+    drawing.via2(gate_x, mirror_y)
     mirror_line = nets["mirror_line"]
-    drawing.via2(source_b, mirror_line[1])
-    drawing.wire("metal3", source_b, mirror_y, source_b, mirror_line[1])
-    drawing.wire("metal2", source_b, mirror_line[1], mirror_line[0], mirror_line[1])
-    cmp_x = columns[2][1]
-    cmp_line = nets["cmp_line"]
-    drawing.via2(cmp_x, cmp_y)
-    drawing.via2(cmp_x, cmp_line[1])
-    drawing.wire("metal3", cmp_x, cmp_y, cmp_x, cmp_line[1])
-    drawing.wire("metal2", cmp_x, cmp_line[1], cmp_line[0], cmp_line[1])
-    nets["cmp_top"] = (cmp_x, cmp_y)
+    drawing.via2(gate_x, mirror_line[1])
+    drawing.wire("metal3", gate_x, mirror_y, gate_x, mirror_line[1])
+    drawing.wire("metal2", gate_x, mirror_line[1], mirror_line[0], mirror_line[1])
 
-    # VDD well over the mirror and the tail device, tied at the top
-    tap_x, tap_y = drawing.tap("ntap1", 12.6, CASCODE_Y + 1.0)
-    drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y - 0.31, 17.77, tap_y + 0.84)
+    # cmp: B drains joined across the pair, down on Metal3 to XMN4's line and up to the band
+    cmp_y = CASCODE_Y + 0.25
+    drawing.via1(cmp_left, cmp_y)
+    drawing.via1(cmp_right, cmp_y)
+    drawing.wire("metal2", cmp_left, cmp_y, cmp_right, cmp_y)
+    cmp_line = nets["cmp_line"]
+    drawing.via2(cmp_right, cmp_y)
+    drawing.via2(cmp_right, cmp_line[1])
+    drawing.wire("metal3", cmp_right, cmp_y, cmp_right, cmp_line[1])
+    drawing.wire("metal2", cmp_right, cmp_line[1], cmp_line[0], cmp_line[1])
+    nets["cmp_top"] = (cmp_right, cmp_y)
+
+    # VDD well over the tail device and the mirror, tied above the tail
+    tap_x, tap_y = drawing.tap("ntap1", VDD_TAP_X, 9.9)
+    drawing.rect("nwell", TAIL_X - 0.31, PMOS_Y - 0.31, WELL_RIGHT, tap_y + 0.84)
     nets["vdd_tap"] = (tap_x, tap_y)
     drawing.via_stack(tap_x, tap_y)
     drawing.via_stack(tap_x, sum(rail) / 2)
@@ -625,7 +651,8 @@ def draw_mirror(drawing, nets):
 # The comparator's small devices sit in one band above the OTA: PMOS on a row facing NMOS across
 # a channel of gate lines, with a channel of drain lines on the outer side of each row. Lines are
 # Metal2 and are given by hand, several nets to a line where they do not overlap. Nets leave a
-# channel on Metal3, from a line or straight from a strip.
+# channel on Metal3, from a line or straight from a strip. The PMOS row has four wells: middle
+# (XMP9), VDD (XMP8, XMP7), cmp (XMP10) and VDD again (the decision mirror and the inverters).
 TRACK = 0.6
 
 
@@ -639,6 +666,8 @@ class Band:
         self.track_y = {}
         self.points = {}
         self.direct = {}
+        self.right_gates = set()
+        self.poly_gates = set()
         self.vdd_rail = (base, base + 0.26)
         self.p_row = self.lay_tracks("p", base + 0.76, -1) + 0.1
 
@@ -662,9 +691,12 @@ class Band:
             self.direct.setdefault(net, []).append((x, y_direct))
             return
         y = self.track_y[key]
+        near = [other for other in self.points.get(key, []) if abs(other - x) < 0.2]
         self.points.setdefault(key, []).append(x)
         self.drawing.rect("metal1", x - 0.08, min(edge, y), x + 0.08, max(edge, y))
-        self.drawing.via1(x, y)
+        # two gates almost in line share one via, since overlapping vias break V1.a
+        if not near:
+            self.drawing.via1(x, y)
 
     def place_pmos(self, devices):
         """Rows of (w, l, ng, strip nets, gate net, gap), ("tap", net, gap) or ("well", net, gap),
@@ -749,8 +781,30 @@ class Band:
         """Gate contact (one bar when there are several fingers) and a Metal1 riser to its line."""
         fingers = device["fingers"]
         if len(fingers) > 1:
-            bus_y = self.drawing.gate_bar(fingers, edge, up=up)
-            x = (fingers[0][0] + fingers[0][1]) / 2
+            # a thin poly bar with one contact, so that the gate carries little poly and no Metal1
+            # bus lies along the row under other nets' links
+            sign = 1 if up else -1
+            for x1, x2 in fingers:
+                self.drawing.rect("poly", x1, edge, x2, edge + sign * 0.32)
+            self.drawing.rect("poly", fingers[0][0], edge + sign * 0.16, fingers[-1][1],
+                              edge + sign * 0.32)
+            finger = fingers[-1] if net in self.right_gates else fingers[0]
+            x = (finger[0] + finger[1]) / 2
+            bar_pads(self.drawing, [x], edge, up=up)
+            self.drawing.rect("cont", x - 0.08, edge + sign * 0.25, x + 0.08, edge + sign * 0.41)
+            self.drawing.rect("metal1", x - 0.18, edge + sign * 0.20, x + 0.18, edge + sign * 0.46)
+            bus_y = edge + sign * 0.33
+        elif net in self.poly_gates:
+            x1, x2 = fingers[0]
+            x = (x1 + x2) / 2
+            bus_y = self.track_y[("g", net)]
+            self.drawing.rect("poly", x1, edge, x2, bus_y)
+            # the second device of the pair meets the first one's contact
+            if any(abs(other - x) < 0.2 for other in self.points.get(("g", net), [])):
+                return
+            self.drawing.rect("poly", x - 0.15, bus_y - 0.15, x + 0.15, bus_y + 0.15)
+            self.drawing.rect("cont", x - 0.08, bus_y - 0.08, x + 0.08, bus_y + 0.08)
+            self.drawing.rect("metal1", x - 0.18, bus_y - 0.13, x + 0.18, bus_y + 0.13)
         else:
             x, bus_y = self.drawing.gate_contact(fingers[0], edge, up=up)
         self.connect("g", net, x, None, bus_y)
@@ -767,7 +821,7 @@ class Band:
         ys += [y for at_x, y in self.direct.get(net, []) if abs(at_x - x) < 1e-6]
         self.drawing.wire("metal3", x, min(ys), x, max(ys), 0.2)
 
-    def finish(self):
+    def finish(self, rail_left=None):
         spans = {}
         for (channel, net), xs in self.points.items():
             y = self.track_y[(channel, net)]
@@ -784,83 +838,179 @@ class Band:
             for (_, end, net), (start, _, other) in zip(items, items[1:]):
                 assert start - end >= 0.6, f"{net} and {other} overlap on a line at y={y:.2f}"
         right = max(self.p_right, self.n_right) + 0.3
-        self.drawing.rect("metal1", self.left - 0.6, self.vdd_rail[0], right, self.vdd_rail[1])
-        self.drawing.rect("metal1", self.left - 0.6, self.vss_rail[0], right, self.vss_rail[1])
+        rail_left = self.left - 0.6 if rail_left is None else rail_left
+        self.drawing.rect("metal1", rail_left, self.vdd_rail[0], right, self.vdd_rail[1])
+        self.drawing.rect("metal1", rail_left, self.vss_rail[0], right, self.vss_rail[1])
         return right
 
 
-BAND_BASE = 11.8
+# the keep PMOS's well stays 1.8 um above the input pair's (NW.b1)
+BAND_BASE = 12.8
+BAND_LEFT = 0.1
+# NWells of different nets keep 1.8 um of PWell between them (NW.b1)
+WELL_GAP = 1.8 + 0.62
+
+BAND_PMOS = [
+    ("well", "middle", 0.0),
+    (1.0, 0.5, 3, ["middle", "drive_low", "middle", "drive_low"], "drive_low", 0.0),  # XMP9A-C
+    ("tap", "middle", 0.3),
+    ("well", "VDD", WELL_GAP),
+    (0.15, 2.0, 1, ["VDD", "middle"], "middle", 0.0),  # XMP8
+    (0.15, 2.0, 2, ["VDD", "FB_OUT", "VDD"], "cmp", 0.3),  # XMP7A/B
+    ("well", "cmp", WELL_GAP),
+    ("tap", "cmp", 0.0),
+    (1.0, 0.5, 2, ["follower_p", "cmp", "follower_p"], "drive_low", 0.3),  # XMP10A/B
+    ("well", "VDD", WELL_GAP),
+    (0.45, 0.3, 3, [None, "VDD", None, "VDD"], "follower_n", 0.0),  # XMP11, XMP12A/B
+    (0.15, 0.13, 1, ["VDD", "DISC"], "decision", 0.3),  # XMP14
+    (0.6, 0.13, 1, ["VDD", "fire"], "DISC", 0.3),  # XMP15
+    ("tap", "VDD", 0.3),
+]
+# NMOS: (w, l, ng, strips, gate, (own strip, PMOS device, its strip) to stand over, or a gap)
+BAND_NMOS = [
+    (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", (0, "XMP8", 1)),  # XMN7
+    ("tap", "VSS", 1.6),
+    (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", (0, "XMP10", 1)),  # XMN9
+    # XMN11, XMN12A/B
+    (0.15, 0.3, 3, ["follower_p", "VSS", "decision", "VSS"], "follower_p", (2, "XMP11", 2)),
+    (0.3, 0.13, 1, ["VSS", "DISC"], "decision", (1, "XMP14", 1)),  # XMN14
+    (0.3, 0.13, 1, ["VSS", "fire"], "DISC", (1, "XMP15", 1)),  # XMN15
+    ("tap", "VSS", 0.3),
+]
+BAND_PMOS_NAMES = ["XMP9", "XMP8", "XMP7", "XMP10", "XMP11", "XMP14", "XMP15"]
+_OFFSETS = {}
+
+
+def strip_offsets(kind, w, l, ng):
+    """x of a PCell's source and drain strips from its corner."""
+    key = (kind, w, l, ng)
+    if key not in _OFFSETS:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w * ng:g}u", "l": f"{l:g}u", "ng": ng})
+        metal = layout.layer(8, 0)
+        _OFFSETS[key] = sorted({(shape.bbox().left + shape.bbox().right) / 2000
+                                for shape in cell.shapes(metal).each()})
+    return _OFFSETS[key]
+
+
+def band_nmos(pmos_strips):
+    """The NMOS row's gaps, each device standing over its PMOS partner where one is given."""
+    rows = []
+    x = BAND_LEFT
+    for item in BAND_NMOS:
+        if item[0] == "tap":
+            rows.append(item)
+            x += item[-1] + 1.2
+            continue
+        w, l, ng, nets, gate, place = item
+        offsets = strip_offsets("nmos", w, l, ng)
+        if isinstance(place, tuple):
+            own, partner, strip = place
+            gap = pmos_strips[partner][strip] - offsets[own] - x
+        else:
+            gap = place
+        assert gap > 0.3 - 1e-6, (nets, gap)
+        rows.append((w, l, ng, nets, gate, gap))
+        x += gap + offsets[-1] + 0.15
+    return rows
 
 
 def draw_comparator(drawing, nets):
     """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA."""
-    band = Band(drawing, 0.0, BAND_BASE, {
-        "p": [["FB_OUT", "middle", "follower_p"], ["drive_low"]],
-        "g": [["middle", "drive_low", "follower_n", "decision"], ["cmp", "follower_p", "DISC"],
-              ["FB_IN"]],
+    band = Band(drawing, BAND_LEFT, BAND_BASE, {
+        "p": [["middle", "FB_OUT", "follower_p"], ["drive_low", "DISC"]],
+        "g": [["drive_low", "follower_n"], ["FB_IN", "follower_p", "DISC"],
+              ["middle", "cmp", "decision"]],
         "n": []})
-    pmos = band.place_pmos([
-        ("well", "VDD", 0.0),
-        (0.15, 1.0, 1, ["VDD", "FB_OUT"], "cmp", 0.0),  # XMP7A
-        (0.15, 1.0, 1, ["FB_OUT", "VDD"], "cmp", 0.3),  # XMP7B
-        (0.15, 1.0, 1, ["VDD", "middle"], "middle", 0.3),  # XMP8
-        (1.0, 0.5, 3, ["middle", "drive_low", "middle", "drive_low"], "drive_low", 0.3),  # XMP9A-C
-        (1.0, 0.5, 2, ["follower_p", "cmp", "follower_p"], "drive_low", 0.3),  # XMP10A/B
-        (0.5, 0.5, 3, ["follower_n", "VDD", "decision", "VDD"], "follower_n", 0.3),  # XMP11, XMP12A/B
-        (0.3, 0.13, 1, ["VDD", "DISC"], "decision", 1.18),  # XMP14
-        (0.6, 0.13, 1, ["VDD", "fire"], "DISC", 0.3),  # XMP15
-    ])
-    nmos = band.place_nmos([
-        ("tap", "VSS", 3.5),
-        (1.0, 0.5, 1, ["middle", "FB_IN"], "FB_IN", 0.82),  # XMN7
-        (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", 3.54),  # XMN9
-        (0.5, 0.5, 3, ["VSS", "decision", "VSS", "follower_p"], "follower_p", 1.18),  # XMN12A/B, XMN11
-        (0.5, 0.13, 1, ["VSS", "DISC"], "decision", 0.3),  # XMN14
-        (0.3, 0.13, 1, ["VSS", "fire"], "DISC", 0.3),  # XMN15
-        ("tap", "VSS", 0.4),
-    ], 1.0, clearance=0.6)
-    draw_keep_currents(drawing, band, nets, pmos, nmos)
+    # XMP7's gate leaves from its right finger, nearer XMP10
+    band.right_gates = {"cmp"}
+    # the first inverter's gates share one poly line across the channel, contacted on the
+    # decision line, so that no Metal1 riser runs beside the DISC link
+    band.poly_gates = {"decision"}
+    placed = band.place_pmos(BAND_PMOS)
+    devices = [entry[0] for entry in placed if entry[0] != "tap"]
+    taps = {entry[2]: entry[1] for entry in placed if entry[0] == "tap"}
+    pmos_devices = dict(zip(BAND_PMOS_NAMES, devices))
+    pmos = {name: device["strips"] for name, device in pmos_devices.items()}
+    nmos_devices = band.place_nmos(band_nmos(pmos), 1.0, clearance=0.6)
+    mn7, mn9, mn12, mn14, mn15 = [device["strips"] for device in nmos_devices]
+    mp9, mp10, mp11, mp14, mp15 = (pmos[name]
+                                   for name in ("XMP9", "XMP10", "XMP11", "XMP14", "XMP15"))
+    draw_keep_currents(drawing, band, nets, mp11[2], mn9[1], [mp14[0], mp15[0], taps["VDD"]])
 
     # links between the channels, each at a strip of its net
-    band.link("middle", 5.67)
-    band.link("FB_IN", 6.55)
-    band.link("drive_low", 8.91)
-    band.link("follower_n", 11.27)
-    band.link("follower_n", 11.87)
-    band.link("decision", 13.63)
-    band.link("follower_p", 15.39)
-    band.link("DISC", 16.50)
-    # cmp comes up from the cascode's drain, stepping over to the follower's source
+    band.link("middle", mn7[0])
+    band.link("FB_IN", mn7[1])
+    band.link("drive_low", mp9[3])
+    band.link("cmp", mp10[1])
+    band.link("cmp", taps["cmp"])
+    band.link("follower_n", mn9[1])
+    band.link("follower_p", mn12[0])
+    band.link("decision", mn12[2], channels="g")
+    band.link("DISC", mp14[1])
+    draw_decision_row(drawing, band, pmos_devices)
+    # cmp straight up from the cascodes, drive_low straight up from its sink
     cmp_x, cmp_y = nets["cmp_top"]
-    step_y = BAND_BASE - 0.3
-    drawing.via2(cmp_x, step_y)
-    drawing.wire("metal3", cmp_x, cmp_y, cmp_x, step_y)
-    drawing.via2(10.39, step_y)
-    drawing.wire("metal2", cmp_x, step_y, 10.39, step_y)
-    band.link("cmp", 10.39, [step_y])
-    # fire down to the hysteresis switch, drive_low down to its sink stack
-    band.link("fire", 17.61, [nets["fire"][1]])
-    band.link("drive_low", nets["drive_low"][0], [nets["drive_low"][1]], channels=("p",))
-    band.finish()
+    band.link("cmp", cmp_x, [cmp_y], channels="g")
+    drive_x, drive_y = nets["drive_low"]
+    band.link("drive_low", drive_x, [drive_y], channels="g")
+    # fire runs back over the input pair's well and drops beside it to the hysteresis switch, well
+    # clear of tail and cmp, since its edge kicked the pair enough to refire at ff_hot
+    fire_x = mp15[1]
+    run_y = BAND_BASE - 0.8
+    band.link("fire", fire_x, [run_y])
+    drawing.via2(fire_x, run_y)
+    drawing.wire("metal2", FIRE_DROP_X, run_y, fire_x, run_y)
+    drawing.via2(FIRE_DROP_X, run_y)
+    drawing.wire("metal3", FIRE_DROP_X, FIRE_Y, FIRE_DROP_X, run_y)
+    drawing.via2(FIRE_DROP_X, FIRE_Y)
+    drawing.wire("metal2", nets["fire"][0], FIRE_Y, FIRE_DROP_X, FIRE_Y)
+    band.finish(-0.6)
 
-    drawing.label("metal2", 1.89, band.track_y[("p", "FB_OUT")], "FB_OUT")
-    drawing.label("metal2", 8.0, band.track_y[("g", "FB_IN")], "FB_IN")
-    drawing.label("metal2", 17.0, band.track_y[("g", "DISC")], "DISC")
+    drawing.label("metal2", pmos["XMP7"][1], band.track_y[("p", "FB_OUT")], "FB_OUT")
+    drawing.label("metal2", (mn7[1] + mn9[0]) / 2, band.track_y[("g", "FB_IN")], "FB_IN")
+    drawing.label("metal2", mp14[1] + 0.4, band.track_y[("g", "DISC")], "DISC")
 
-    # the band's VDD well joins the mirror's, tied by its tap
-    drawing.rect("nwell", MIRROR_X - 0.31, PMOS_Y, 17.77, band.p_row)
+    # the band's first VDD well joins the OTA's, tied by its tap
+    well_left = pmos["XMP8"][0] - 0.15 - 0.31
+    well_right = pmos["XMP7"][-1] + 0.15 + 0.31
+    drawing.rect("nwell", well_left, PMOS_Y, well_right, band.p_row)
     return band
 
 
-def draw_keep_currents(drawing, band, nets, pmos, nmos):
+def draw_decision_row(drawing, band, devices):
+    """The PMOS side of decision and XMP11's diode, kept off the channel.
+
+    XMP11's drain joins its own gate contact in Metal1, and XMP12's drain reaches the top of
+    XMP14's gate on Metal2 just over the row, so that decision crosses neither follower line.
+    XMP14's poly runs on across the channel to XMN14 and meets the NMOS side there.
+    """
+    mirror = devices["XMP11"]
+    top = band.p_row + max(mirror["active"][1] - mirror["active"][0], 0.3)
+    follower_x = mirror["strips"][0]
+    contact_x = sum(mirror["fingers"][0]) / 2
+    bus = (top + 0.20, top + 0.46)
+    drawing.strip(follower_x, band.p_row + 0.1, bus[1])
+    drawing.rect("metal1", follower_x - 0.08, bus[0], contact_x, bus[1])
+
+    decision_x = mirror["strips"][2]
+    inverter = devices["XMP14"]
+    gate_x, gate_y = drawing.gate_contact(inverter["fingers"][0], band.p_row + 0.3)
+    drawing.via1(decision_x, band.p_row + 0.225)
+    drawing.wire("metal2", decision_x, band.p_row + 0.225, decision_x, gate_y, 0.38)
+    drawing.wire("metal2", decision_x, gate_y, gate_x, gate_y)
+    drawing.via1(gate_x, gate_y)
+
+
+def draw_keep_currents(drawing, band, nets, follower_p_x, follower_n_x, vdd_strips):
     """XMKN over the NMOS row on follower_n and XMKP under the PMOS row on follower_p.
 
     Their long gates do not fit in the rows without pulling the mirror strips apart, so each one
-    lies along its row with its drain on the follower's own strip, and only the static gate lines
+    lies along its row with its drain on a follower strip or line, and only the static gate lines
     (VBN and VBP, brought up from the OTA on Metal3) run any distance.
     """
     # XMKN: drain on XMN9's follower_n strip, source up to the VSS rail
-    follower_n_x = nmos[1]["strips"][1]
     # the poly clears the ends of the row's gates by 0.19 um
     keep_y = band.n_top + 0.48
     # the PCell's drain strip lies l + 0.59 um right of its corner
@@ -871,37 +1021,48 @@ def draw_keep_currents(drawing, band, nets, pmos, nmos):
     drawing.strip(drain_x, band.n_top - 0.1, keep_y + 0.28)
     drawing.strip(source_x, keep_y + 0.02, band.vss_rail[1])
 
-    # its gate contact hangs into the gap between XMN7 and XMN9, onto the VBN riser
+    # its gate contact hangs into the gap between the tap and XMN9, onto the VBN riser
+    gate_x = follower_n_x - 6.9
     gate_y = keep_y - 0.29
-    drawing.rect("poly", KEEP_VBN_X - 0.15, keep_y - 0.45, KEEP_VBN_X + 0.15, keep_y)
-    drawing.rect("cont", KEEP_VBN_X - 0.08, gate_y - 0.08, KEEP_VBN_X + 0.08, gate_y + 0.08)
-    drawing.rect("metal1", KEEP_VBN_X - 0.18, gate_y - 0.13, KEEP_VBN_X + 0.18, gate_y + 0.13)
-    drawing.via_stack(KEEP_VBN_X, gate_y)
-    drawing.via_stack(KEEP_VBN_X, nets["VBN"])
-    drawing.wire("metal3", KEEP_VBN_X, nets["VBN"], KEEP_VBN_X, gate_y)
+    drawing.rect("poly", gate_x - 0.15, keep_y - 0.45, gate_x + 0.15, keep_y)
+    drawing.rect("cont", gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+    drawing.rect("metal1", gate_x - 0.18, gate_y - 0.13, gate_x + 0.18, gate_y + 0.13)
+    drawing.via_stack(gate_x, gate_y)
+    drawing.via_stack(gate_x, nets["VBN"])
+    drawing.wire("metal3", gate_x, nets["VBN"], gate_x, gate_y)
 
-    # XMKP: drain on XMP10's outer follower_p strip, source on XMP12B's VDD strip
-    follower_p_x = pmos[4][0]["strips"][2]
-    vdd_x = pmos[5][0]["strips"][3]
+    # XMKP: in the VDD well under XMP12, drain up to the follower_p line under XMP12's decision
+    # strip, which does not come down, and source down to the VDD rail
     keep_y = band.vdd_rail[1] + 0.34
     keep = drawing.device("pmos", follower_p_x - 0.15, keep_y, 0.15, 3.0)
     drain_x, source_x = keep["strips"]
-    assert abs(drain_x - follower_p_x) < 1e-6
     drawing.strip(drain_x, keep_y + 0.02, band.track_y[("p", "follower_p")])
-    drawing.rect("metal1", vdd_x - 0.08, keep_y + 0.02, source_x + 0.08, keep_y + 0.28)
+    drawing.via1(drain_x, band.track_y[("p", "follower_p")])
+    band.points[("p", "follower_p")].append(drain_x)
+    drawing.strip(source_x, band.vdd_rail[0], keep_y + 0.28)
+    # a VDD strip of the row that comes down close beside the source is filled up to it
+    for x in vdd_strips:
+        if abs(x - source_x) < 0.4:
+            drawing.rect("metal1", min(x, source_x), band.vdd_rail[0], max(x, source_x),
+                         keep_y + 0.28)
+    # the well runs on to the row well's end, leaving no notch in the buried layer under its tap
+    drawing.rect("nwell", drain_x - 0.46, keep_y - 0.31, band.p_right + 0.31, band.p_row)
 
-    # the gate leaves on poly along the top of the device, above the source pad, to a contact
-    # past the follower_p line, where the VBP riser lands
+    # the gate leaves on poly along the top of the device, above the drain pad and under the VDD
+    # strip beside it, to a contact left of both and below the follower_p line, where the VBP
+    # riser lands
     finger = keep["fingers"][0]
-    gate_y = keep_y + 0.49
-    drawing.rect("poly", finger[1] - 0.4, keep_y + 0.3, finger[1] - 0.1, keep_y + 0.58)
-    drawing.rect("poly", finger[1] - 0.4, keep_y + 0.40, KEEP_VBP_X + 0.15, keep_y + 0.58)
-    drawing.rect("poly", KEEP_VBP_X - 0.15, gate_y - 0.15, KEEP_VBP_X + 0.15, gate_y + 0.15)
-    drawing.rect("cont", KEEP_VBP_X - 0.08, gate_y - 0.08, KEEP_VBP_X + 0.08, gate_y + 0.08)
-    drawing.rect("metal1", KEEP_VBP_X - 0.18, gate_y - 0.13, KEEP_VBP_X + 0.18, gate_y + 0.13)
-    drawing.via_stack(KEEP_VBP_X, gate_y)
-    drawing.via_stack(KEEP_VBP_X, nets["VBP"])
-    drawing.wire("metal3", KEEP_VBP_X, nets["VBP"], KEEP_VBP_X, gate_y)
+    gate_x = drain_x - 1.21
+    gate_y = keep_y + 0.1
+    drawing.rect("poly", finger[0] + 0.1, keep_y + 0.3, finger[0] + 0.4, keep_y + 0.58)
+    drawing.rect("poly", gate_x - 0.15, keep_y + 0.40, finger[0] + 0.4, keep_y + 0.58)
+    drawing.rect("poly", gate_x - 0.15, gate_y - 0.15, gate_x + 0.15, keep_y + 0.58)
+    drawing.rect("cont", gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+    drawing.rect("metal1", gate_x - 0.18, gate_y - 0.13, gate_x + 0.18, gate_y + 0.13)
+    drawing.via_stack(gate_x, gate_y)
+    drawing.via2(gate_x, VBP_Y)
+    drawing.wire("metal3", gate_x, VBP_Y, gate_x, gate_y)
+    drawing.wire("metal2", nets["VBP"][0], VBP_Y, gate_x, VBP_Y)
 
 
 def draw_discriminator(path):
@@ -912,7 +1073,7 @@ def draw_discriminator(path):
     draw_input_pair(drawing, nets)
     draw_mirror(drawing, nets)
     band = draw_comparator(drawing, nets)
-    drawing.rect("metal1", MIRROR_X - 0.4, nets["vdd_rail"][0], 17.5, nets["vdd_rail"][1])
+    drawing.rect("metal1", TAIL_X - 0.4, nets["vdd_rail"][0], MIRROR_X + 1.9, nets["vdd_rail"][1])
     # the band's rails: VDD from the mirror well's tap, VSS down the left edge on Metal3
     drawing.rect("metal1", nets["vdd_tap"][0] - 0.15, nets["vdd_tap"][1], nets["vdd_tap"][0] + 0.15,
                  band.vdd_rail[1])
@@ -920,7 +1081,7 @@ def draw_discriminator(path):
     drawing.via_stack(-0.475, 2.0)
     drawing.via_stack(-0.475, vss_top)
     drawing.wire("metal3", -0.475, 2.0, -0.475, vss_top)
-    drawing.label("metal1", MIRROR_X, sum(nets["vdd_rail"]) / 2, "VDD")
+    drawing.label("metal1", TAIL_X, sum(nets["vdd_rail"]) / 2, "VDD")
 
     # substrate ties over both ends of the VBN rows
     tap_x, tap_y = drawing.tap("ptap1", 0.3, NMOS_Y)
