@@ -29,21 +29,18 @@ XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.2
 XMP6 cmp VCP output_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * hysteresis, sunk from ITRIM_P while fired
-* The current is about 12 mV times the pair's gm. Series stacks of the VBN unit make it.
-XMNHA1 hysteresis_source VBN mnha_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two stacks of seven VBN units, 0.29 uA
+* The current is about 17 mV times the pair's gm, enough to ride out the noise on a slow
+* trailing edge of the faster comparator. Series stacks of the VBN unit make it.
+XMNHA1 hysteresis_source VBN mnha_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two stacks of five VBN units, 0.41 uA, about 17 mV
 XMNHA2 mnha_1 VBN mnha_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHA3 mnha_2 VBN mnha_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHA4 mnha_3 VBN mnha_4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA5 mnha_4 VBN mnha_5 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA6 mnha_5 VBN mnha_6 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA7 mnha_6 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMNHA5 mnha_4 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB1 hysteresis_source VBN mnhb_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB2 mnhb_1 VBN mnhb_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB3 mnhb_2 VBN mnhb_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB4 mnhb_3 VBN mnhb_4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB5 mnhb_4 VBN mnhb_5 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB6 mnhb_5 VBN mnhb_6 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB7 mnhb_6 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMNHB5 mnhb_4 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ switch
 
 * loop amplifier around cmp

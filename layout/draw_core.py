@@ -413,11 +413,15 @@ def bar_pads(drawing, contacts, edge, up=True):
         drawing.rect("poly", x - 0.15, edge + sign * 0.16, x + 0.15, edge + sign * 0.52)
 
 
+HYSTERESIS_X = 4.76
+
+
 def draw_vbn_array(drawing, nets):
     """Both rows of 1u/2u VBN units, their gate bar, the VSS rails and the sinks' outputs."""
-    hysteresis_a = drawing.device("nmos", 0.0, 0.0, 7.0, 2.0, ng=7)
+    # five-unit stacks, placed so that their top ends stay under the hysteresis switch
+    hysteresis_a = drawing.device("nmos", HYSTERESIS_X, 0.0, 5.0, 2.0, ng=5)
     sinks = drawing.device("nmos", 17.36, 0.0, 4.0, 2.0, ng=4)
-    hysteresis_b = drawing.device("nmos", 0.0, VBN_TOP, 7.0, 2.0, ng=7, flip=True)
+    hysteresis_b = drawing.device("nmos", HYSTERESIS_X, VBN_TOP, 5.0, 2.0, ng=5, flip=True)
     fingers = hysteresis_a["fingers"] + sinks["fingers"]
     bus_y = drawing.gate_bar(fingers + hysteresis_b["fingers"], 1.0)
     drawing.label("metal1", fingers[0][0] + 1.0, bus_y, "VBN")

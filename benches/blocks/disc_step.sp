@@ -1,4 +1,4 @@
-leotimingfrontend discriminator alone: delay for a 30 mV step at CSAOUT, 15 mV each side of VTH
+leotimingfrontend discriminator alone: delay for a 40 mV step at CSAOUT, from 25 mV below VTH to 15 mV above
 * The bias block makes the bias voltages, and CSAOUT comes through 1 kOhm like the CSA's output.
 .include circuits/bias.spice
 
@@ -15,7 +15,7 @@ Xload out_next out bench_vdd 0 sg13g2_inv_1
 Vthreshold threshold 0 0.42
 Rthreshold threshold vth 2k
 Cthreshold vth 0 1p
-Vstep step 0 pwl(0 0.405 100n 0.405 100.1n 0.435)
+Vstep step 0 pwl(0 0.395 100n 0.395 100.1n 0.435)
 Rstep step csaout 1k
 
 .option method=gear reltol=1e-4
