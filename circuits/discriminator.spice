@@ -42,6 +42,7 @@ XMNHB3 mnhb_2 VBN mnhb_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.
 XMNHB4 mnhb_3 VBN mnhb_4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB5 mnhb_4 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ switch
+XMN6D ITRIM_P DISC ITRIM_P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ half of XMN6 on DISC, so fire's falling edge leaves no charge on ITRIM_P to refire
 
 * loop amplifier around cmp
 * middle copies the level of cmp. MP7 is twice MP8, so the loop gain is about 2.5 and cmp balances

@@ -399,6 +399,10 @@ CMP_LINE_Y = NMOS_Y + 0.75
 # between drive_low's riser and the input pair
 FIRE_Y = NMOS_Y + 1.7
 FIRE_DROP_X = 18.3
+# the dummy switch sits on the ITRIM_P line between drive_low's riser and XMN4
+DUMMY_X = 18.9
+# DISC drops to it on Metal3 between fire's drop and the mirror's risers
+DISC_DROP_X = 18.9
 # VBP crosses over the mirror on Metal2 to the keep current's riser
 VBP_Y = 10.95
 VDD_TAP_X = 7.6
@@ -508,6 +512,20 @@ def draw_folded_cascodes(drawing, nets):
     drawing.rect("metal1", gate_x - 0.08, gate_y, gate_x + 0.08, fire[1])
     drawing.via1(*fire)
     nets["fire"] = fire
+
+    # dummy switch on ITRIM_P, gated by DISC, takes back the charge that fire's edge puts there
+    dummy = drawing.device("nmos", DUMMY_X, NMOS_Y, 0.15, 0.13)
+    left, right = dummy["strips"]
+    for x in (left, right):
+        drawing.via1(x, NMOS_Y + 0.15)
+    drawing.wire("metal2", left, NMOS_Y + 0.15, right, NMOS_Y + 0.15, 0.38)
+    drawing.wire("metal2", drain_x, NMOS_Y + 0.15, left, NMOS_Y + 0.15)
+    gate_x, gate_y = drawing.gate_contact(dummy["fingers"][0], NMOS_Y, up=False)
+    # the gate leaves on Metal1, since the mirror line and ITRIM_P leave no room for Metal2 there
+    stack_y = NMOS_Y - 0.45
+    drawing.rect("metal1", DISC_DROP_X - 0.155, stack_y - 0.155, gate_x + 0.155, stack_y + 0.155)
+    drawing.via_stack(DISC_DROP_X, stack_y)
+    nets["disc_dummy"] = (DISC_DROP_X, stack_y)
 
 
 def draw_input_pair(drawing, nets):
@@ -970,6 +988,14 @@ def draw_comparator(drawing, nets):
     drawing.wire("metal3", FIRE_DROP_X, FIRE_Y, FIRE_DROP_X, run_y)
     drawing.via2(FIRE_DROP_X, FIRE_Y)
     drawing.wire("metal2", nets["fire"][0], FIRE_Y, FIRE_DROP_X, FIRE_Y)
+    # DISC down from XMP14 to the dummy switch beside the hysteresis switch, under fire's run
+    disc_x, disc_y = nets["disc_dummy"]
+    disc_run_y = run_y - 0.5
+    band.link("DISC", mp14[1], [disc_run_y])
+    drawing.via2(mp14[1], disc_run_y)
+    drawing.wire("metal2", disc_x, disc_run_y, mp14[1], disc_run_y)
+    drawing.via2(disc_x, disc_run_y)
+    drawing.wire("metal3", disc_x, disc_y, disc_x, disc_run_y)
     band.finish(-0.6)
 
     drawing.label("metal2", pmos["XMP7"][1], band.track_y[("p", "FB_OUT")], "FB_OUT")
