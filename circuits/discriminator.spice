@@ -19,61 +19,56 @@ XMN2A ITRIM_N VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u
 XMN2B ITRIM_N VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * folded cascodes
-XMN3 mirror VCN ITRIM_N VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 1u/0.5u per uA
-XMN4 cmp VCN ITRIM_P VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 1u/0.5u per uA
+XMN3 mirror VCN ITRIM_N VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small, its source sits on the folded node
+XMN4 cmp VCN ITRIM_P VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * cascoded PMOS mirror
-XMP3 mirror_source mirror VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ short L keeps the mirror pole high
-XMP4 output_source mirror VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2u/0.5u per uA
-XMP6 cmp VCP output_source VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2u/0.5u per uA
+XMP3 mirror_source mirror VDD VDD sg13_lv_pmos w=0.35u l=0.7u ng=1 ad=0.1015p as=0.1015p pd=1.28u ps=1.28u $ 0.25 um2 for the untrimmed spread, W/L 0.5 so mirror sits low enough for XMP5 at ff_hot
+XMP4 output_source mirror VDD VDD sg13_lv_pmos w=0.35u l=0.7u ng=1 ad=0.1015p as=0.1015p pd=1.28u ps=1.28u
+XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ small drain on mirror and cmp
+XMP6 cmp VCP output_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * hysteresis, sunk from ITRIM_P while fired
-* The current is about 12 mV times the pair's gm. Series stacks of the VBN unit make it.
-XMNHA1 hysteresis_source VBN mnha_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two stacks of seven VBN units, 0.29 uA
+* The current is about 17 mV times the pair's gm, enough to ride out the noise on a slow
+* trailing edge of the faster comparator. Series stacks of the VBN unit make it.
+XMNHA1 hysteresis_source VBN mnha_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two stacks of five VBN units, 0.41 uA, about 17 mV
 XMNHA2 mnha_1 VBN mnha_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHA3 mnha_2 VBN mnha_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHA4 mnha_3 VBN mnha_4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA5 mnha_4 VBN mnha_5 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA6 mnha_5 VBN mnha_6 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA7 mnha_6 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMNHA5 mnha_4 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB1 hysteresis_source VBN mnhb_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB2 mnhb_1 VBN mnhb_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB3 mnhb_2 VBN mnhb_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNHB4 mnhb_3 VBN mnhb_4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB5 mnhb_4 VBN mnhb_5 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB6 mnhb_5 VBN mnhb_6 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB7 mnhb_6 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMNHB5 mnhb_4 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ switch
+XMN6D ITRIM_P DISC ITRIM_P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ half of XMN6 on DISC, so fire's falling edge leaves no charge on ITRIM_P to refire
 
 * loop amplifier around cmp
 * middle copies the level of cmp. MP7 is twice MP8, so the loop gain is about 2.5 and cmp balances
 * near middle, between the OTA's cascodes at every corner.
-XMP7A FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ narrow, so cmp sits about 0.45 V below VDD, and small, since its gate loads cmp
-XMP7B FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XMP8 middle middle VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ unit of MP7
+XMP7A FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 2 um long, so cmp sits low enough for XMP6 at ff_hot and high enough for XMN8 at ss_cold
+XMP7B FB_OUT cmp VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMP8 middle middle VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ unit of MP7
 XMN7 FB_IN FB_IN middle VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ replica of MN9
-XMP9A drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ three replicas of an MP10 finger
-XMP9B drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMP9C drive_low drive_low middle VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMN81 drive_low VBN mn8_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four VBN units in series, 0.25 uA
-XMN82 mn8_1 VBN mn8_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMN83 mn8_2 VBN mn8_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMN84 mn8_3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP9A drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ three replicas of an MP10 finger, wells on their sources as in MP10
+XMP9B drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP9C drive_low drive_low middle middle sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMN8 drive_low VBN VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 0.25 uA as four VBN units, one device so drive_low needs a single Vdsat
 
 * followers, about 0.17 uA each at balance
 XMN9 follower_n FB_IN cmp VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ weak inversion
-XMP10A follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two fingers, well on VDD as in MP9
-XMP10B follower_p drive_low cmp VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMP10A follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two fingers, wells on cmp, so no body effect lowers drive_low
+XMP10B follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * decision: copy of each follower's drain current, against each other
 * KCL at cmp makes the two copies differ by the OTA's output current, so they cross where it is zero.
-XMP11 follower_n follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small, so the mirror pole stays near 1 ns at 0.17 uA
-XMP12A decision follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ two copies, twice the current into decision
-XMP12B decision follower_n VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ as XMP11, for the other follower
-XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMP11 follower_n follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ W/L 1.5 keeps follower_n about 65 mV above cmp, so MN9 stays saturated
+XMP12A decision follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ two copies, twice the current into decision
+XMP12B decision follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
+XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ minimum width, so this diode turns off fast after a hit
+XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 
 * keep currents in the follower mirrors
 * About 0.1 uA at ff_hot on each diode keeps the mirror's pole fast while its follower idles near
@@ -82,8 +77,8 @@ XMKN follower_n VBN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.0435p as=0.0435
 XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ a twentieth of the VBP unit's W/L
 
 * output inverters
-XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ low trip level, decision rises on a hit
-XMP14 DISC decision VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ weaker than XMN14, for the low trip
+XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ low trip level, decision rises on a hit
+XMP14 DISC decision VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weaker than XMN14, for the low trip
 XMN15 fire DISC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives only the hysteresis switch
 XMP15 fire DISC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ twice the NMOS, trip near mid-supply
 
