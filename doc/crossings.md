@@ -9,7 +9,7 @@ Each block's shortest bench was run once at each crossing of the specification's
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_cold_lowv -j 1 --out build/crossings/channel_ss_cold_lowv` (whole channel, injection)
 
 ```
-channel ss_cold_lowv: trip_level=0.43273, gain_base=0.43386, gain_peak=0.48409, iref_ua=0.77315, hits=1, toa_ns=8.8304, tot_ns=318.34, hole_hits=0, injected_hits=1, csa_rise_ns=3.0102, csa_slope_mv_per_ns=66.129, disc_delay_ns=7.3169
+channel ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, iref_ua=0.77315, hits=1, toa_ns=6.9965, tot_ns=327.36, hole_hits=0, injected_hits=1, csa_rise_ns=2.9533, csa_slope_mv_per_ns=65.963, disc_delay_ns=5.5265
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 ```
@@ -17,21 +17,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_cold_lowv -j 1 --out build/crossings/loop_ss_cold_lowv` (csa)
 
 ```
-loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=66.571, unity_gain_mhz=81.827
-row csa_phase_margin, met on the schematic: 66.5713 deg (at least 55) at ss_cold_lowv
+loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=66.427, unity_gain_mhz=81.536
+row csa_phase_margin, met on the schematic: 66.4269 deg (at least 55) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_cold_lowv -j 1 --out build/crossings/comparator_loop_ss_cold_lowv` (discriminator)
 
 ```
-comparator_loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=125.75, unity_gain_mhz=12.168, dc_loop_gain=1.6, follower_n_ua=0.074861, follower_p_ua=0.073178, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 125.754 deg (at least 45) at ss_cold_lowv
+comparator_loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=154.28, unity_gain_mhz=7.5318, dc_loop_gain=1.1094, follower_n_ua=0.13682, follower_p_ua=0.15155, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 154.279 deg (at least 45) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_cold_lowv -j 1 --out build/crossings/threshold_ss_cold_lowv` (trim_dac)
 
 ```
-threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.628, lsb_mv=0.91693, lsb_e=35.779, code=3, untrimmed_e=104.3, trimmed_e=-1.2487, branch_ua=0.6406, branch_p31_ua=0.90314, branch_m31_ua=0.94622, threshold_e=1001.2, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=22.679, follower_n_ua=0.16377, follower_p_ua=0.041634
+threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.62, lsb_mv=0.8449, lsb_e=32.978, code=4, untrimmed_e=138.17, trimmed_e=8.509, branch_ua=0.59214, branch_p31_ua=0.83915, branch_m31_ua=0.86387, threshold_e=991.49, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=12.956, follower_n_ua=0.31113, follower_p_ua=0.097459
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
@@ -41,15 +41,15 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_cold_lowv -j 1 --out build/crossings/startup_ss_cold_lowv` (bias)
 
 ```
-startup ss_cold_lowv: iref_ua=0.77315, settled_1us_us=24.914, startup_gate_1us_mv=3.7058, settled_100us_us=81.99, startup_gate_100us_mv=3.7058, started=1
+startup ss_cold_lowv: iref_ua=0.77315, settled_1us_us=24.499, startup_gate_1us_mv=3.7058, settled_100us_us=78.867, startup_gate_100us_mv=3.7058, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_cold_lowv -j 1 --out build/crossings/headroom_ss_cold_lowv` (every block)
 
 ```
-headroom ss_cold_lowv: iref_ua=0.77315, devices=62, headroom_mv=-42.139
-row headroom, missed on the schematic: -42.139 mV (at least 50) at ss_cold_lowv
+headroom ss_cold_lowv: iref_ua=0.77315, devices=73, headroom_mv=-43.64, headroom_bias_mv=90.122, headroom_csa_mv=89.921, headroom_discriminator_mv=-43.64, headroom_trim_dac_mv=75.407
+row headroom, missed on the schematic: -43.64 mV (at least 50) at ss_cold_lowv
 ```
 
 ## ff_hot_lowv (ff, 1.08 V, 70 C, passives typical)
@@ -57,7 +57,7 @@ row headroom, missed on the schematic: -42.139 mV (at least 50) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_hot_lowv -j 1 --out build/crossings/channel_ff_hot_lowv` (whole channel, injection)
 
 ```
-channel ff_hot_lowv: trip_level=0.37087, gain_base=0.37344, gain_peak=0.42352, iref_ua=1.1745, hits=1, toa_ns=7.1132, tot_ns=234.97, hole_hits=0, injected_hits=1, csa_rise_ns=2.73, csa_slope_mv_per_ns=70.838, disc_delay_ns=5.8036
+channel ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, iref_ua=1.1746, hits=1, toa_ns=5.4996, tot_ns=260.25, hole_hits=0, injected_hits=1, csa_rise_ns=2.5951, csa_slope_mv_per_ns=70.81, disc_delay_ns=4.1852
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 ```
@@ -65,39 +65,39 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_hot_lowv -j 1 --out build/crossings/loop_ff_hot_lowv` (csa)
 
 ```
-loop ff_hot_lowv: iref_ua=1.1745, phase_margin_deg=65.731, unity_gain_mhz=89.556
-row csa_phase_margin, met on the schematic: 65.731 deg (at least 55) at ff_hot_lowv
+loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=65.763, unity_gain_mhz=89.1
+row csa_phase_margin, met on the schematic: 65.7629 deg (at least 55) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ff_hot_lowv -j 1 --out build/crossings/comparator_loop_ff_hot_lowv` (discriminator)
 
 ```
-comparator_loop ff_hot_lowv: the command of bench comparator_loop exited with 1: error: loop gain 0.864 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_hot_lowv/spec/comparator_loop/ff_hot_lowv/command.log
-row comparator_phase_margin, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench comparator_loop exited with 1: error: loop gain 0.864 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_hot_lowv/spec/comparator_loop/ff_hot_lowv/command.log
+comparator_loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=122.76, unity_gain_mhz=18.946, dc_loop_gain=1.4174, follower_n_ua=0.24021, follower_p_ua=0.2277, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 122.763 deg (at least 45) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_hot_lowv -j 1 --out build/crossings/threshold_ff_hot_lowv` (trim_dac)
 
 ```
-threshold ff_hot_lowv: iref_ua=1.1745, gain_mv_per_ke=25.894, lsb_mv=1.8034, lsb_e=69.648, code=3, untrimmed_e=186.61, trimmed_e=-14.637, branch_ua=1.1635, branch_p31_ua=1.7269, branch_m31_ua=1.7956, threshold_e=1014.6, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=0, pileup_hits_0p5ke=0, toa_1p5ke_ns=20.747, follower_n_ua=0.23647, follower_p_ua=0.08606
+threshold ff_hot_lowv: iref_ua=1.1746, gain_mv_per_ke=25.885, lsb_mv=1.7049, lsb_e=65.863, code=4, untrimmed_e=232.25, trimmed_e=-21.441, branch_ua=1.1228, branch_p31_ua=1.6605, branch_m31_ua=1.7049, threshold_e=1021.4, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.143, follower_n_ua=0.44621, follower_p_ua=0.16814
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
-row pileup_fires, missed on the schematic: 0 (at least 1, at most 1) at ff_hot_lowv
+row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row pileup_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_hot_lowv -j 1 --out build/crossings/startup_ff_hot_lowv` (bias)
 
 ```
-startup ff_hot_lowv: iref_ua=1.1745, settled_1us_us=11.573, startup_gate_1us_mv=3.5783, settled_100us_us=64.511, startup_gate_100us_mv=3.5783, started=1
+startup ff_hot_lowv: iref_ua=1.1746, settled_1us_us=11.433, startup_gate_1us_mv=3.5779, settled_100us_us=63.115, startup_gate_100us_mv=3.5779, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ff_hot_lowv -j 1 --out build/crossings/headroom_ff_hot_lowv` (every block)
 
 ```
-headroom ff_hot_lowv: iref_ua=1.1745, devices=62, headroom_mv=-80.748
-row headroom, missed on the schematic: -80.7479 mV (at least 50) at ff_hot_lowv
+headroom ff_hot_lowv: iref_ua=1.1746, devices=73, headroom_mv=-10.423, headroom_bias_mv=107.74, headroom_csa_mv=107.5, headroom_discriminator_mv=-10.423, headroom_trim_dac_mv=106.55
+row headroom, missed on the schematic: -10.423 mV (at least 50) at ff_hot_lowv
 ```
 
 ## ss_passives_bcs (ss, 1.2 V, 27 C, resistors and capacitors bcs)
@@ -105,7 +105,7 @@ row headroom, missed on the schematic: -80.7479 mV (at least 50) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_passives_bcs -j 1 --out build/crossings/channel_ss_passives_bcs` (whole channel, injection)
 
 ```
-channel ss_passives_bcs: trip_level=0.44671, gain_base=0.44842, gain_peak=0.5028, iref_ua=1.0115, hits=1, toa_ns=7.8248, tot_ns=242.59, hole_hits=0, injected_hits=1, csa_rise_ns=3.0155, csa_slope_mv_per_ns=70.519, disc_delay_ns=6.4021
+channel ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, iref_ua=1.011, hits=1, toa_ns=6.1995, tot_ns=252.38, hole_hits=0, injected_hits=1, csa_rise_ns=2.922, csa_slope_mv_per_ns=69.315, disc_delay_ns=4.7834
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 ```
@@ -113,21 +113,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_pass
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_passives_bcs -j 1 --out build/crossings/loop_ss_passives_bcs` (csa)
 
 ```
-loop ss_passives_bcs: iref_ua=1.0115, phase_margin_deg=67.702, unity_gain_mhz=82.334
-row csa_phase_margin, met on the schematic: 67.7024 deg (at least 55) at ss_passives_bcs
+loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=67.622, unity_gain_mhz=81.436
+row csa_phase_margin, met on the schematic: 67.6218 deg (at least 55) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_passives_bcs -j 1 --out build/crossings/comparator_loop_ss_passives_bcs` (discriminator)
 
 ```
-comparator_loop ss_passives_bcs: iref_ua=1.0115, phase_margin_deg=120.4, unity_gain_mhz=15.319, dc_loop_gain=1.7418, follower_n_ua=0.11698, follower_p_ua=0.10315, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 120.404 deg (at least 45) at ss_passives_bcs
+comparator_loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=110.15, unity_gain_mhz=26.311, dc_loop_gain=1.7448, follower_n_ua=0.20333, follower_p_ua=0.2141, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 110.146 deg (at least 45) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_passives_bcs -j 1 --out build/crossings/threshold_ss_passives_bcs` (trim_dac)
 
 ```
-threshold ss_passives_bcs: iref_ua=1.0115, gain_mv_per_ke=27.429, lsb_mv=1.1423, lsb_e=41.648, code=2, untrimmed_e=75.177, trimmed_e=-6.9635, branch_ua=0.81657, branch_p31_ua=1.1755, branch_m31_ua=1.2281, threshold_e=1007, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=19.559, follower_n_ua=0.21818, follower_p_ua=0.063681
+threshold ss_passives_bcs: iref_ua=1.011, gain_mv_per_ke=27.398, lsb_mv=1.0536, lsb_e=38.457, code=3, untrimmed_e=118.15, trimmed_e=4.4164, branch_ua=0.75791, branch_p31_ua=1.0899, branch_m31_ua=1.1166, threshold_e=995.58, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.396, follower_n_ua=0.4331, follower_p_ua=0.13959
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
@@ -137,15 +137,15 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_passives_bcs -j 1 --out build/crossings/startup_ss_passives_bcs` (bias)
 
 ```
-startup ss_passives_bcs: iref_ua=1.0115, settled_1us_us=19.598, startup_gate_1us_mv=4.0034, settled_100us_us=72.353, startup_gate_100us_mv=4.0034, started=1
+startup ss_passives_bcs: iref_ua=1.011, settled_1us_us=19.71, startup_gate_1us_mv=4.0073, settled_100us_us=69.641, startup_gate_100us_mv=4.0073, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_passives_bcs -j 1 --out build/crossings/headroom_ss_passives_bcs` (every block)
 
 ```
-headroom ss_passives_bcs: iref_ua=1.0115, devices=62, headroom_mv=42.306
-row headroom, missed on the schematic: 42.306 mV (at least 50) at ss_passives_bcs
+headroom ss_passives_bcs: iref_ua=1.011, devices=73, headroom_mv=3.845, headroom_bias_mv=39.633, headroom_csa_mv=39.008, headroom_discriminator_mv=3.845, headroom_trim_dac_mv=38.493
+row headroom, missed on the schematic: 3.845 mV (at least 50) at ss_passives_bcs
 ```
 
 ## ff_passives_wcs (ff, 1.2 V, 27 C, resistors and capacitors wcs)
@@ -153,7 +153,7 @@ row headroom, missed on the schematic: 42.306 mV (at least 50) at ss_passives_bc
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_passives_wcs -j 1 --out build/crossings/channel_ff_passives_wcs` (whole channel, injection)
 
 ```
-channel ff_passives_wcs: trip_level=0.35324, gain_base=0.35556, gain_peak=0.40235, iref_ua=0.94577, hits=1, toa_ns=7.8578, tot_ns=281.11, hole_hits=0, injected_hits=1, csa_rise_ns=2.7632, csa_slope_mv_per_ns=65.9, disc_delay_ns=6.5315
+channel ff_passives_wcs: trip_level=0.35441, gain_base=0.35563, gain_peak=0.40243, iref_ua=0.94596, hits=1, toa_ns=5.8117, tot_ns=300.3, hole_hits=0, injected_hits=1, csa_rise_ns=2.6439, csa_slope_mv_per_ns=65.882, disc_delay_ns=4.4838
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 ```
@@ -161,37 +161,37 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_pass
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_passives_wcs -j 1 --out build/crossings/loop_ff_passives_wcs` (csa)
 
 ```
-loop ff_passives_wcs: iref_ua=0.94577, phase_margin_deg=64.646, unity_gain_mhz=88.993
-row csa_phase_margin, met on the schematic: 64.6457 deg (at least 55) at ff_passives_wcs
+loop ff_passives_wcs: iref_ua=0.94598, phase_margin_deg=64.674, unity_gain_mhz=88.514
+row csa_phase_margin, met on the schematic: 64.6745 deg (at least 55) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ff_passives_wcs -j 1 --out build/crossings/comparator_loop_ff_passives_wcs` (discriminator)
 
 ```
-comparator_loop ff_passives_wcs: the command of bench comparator_loop exited with 1: error: loop gain 0.639 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_passives_wcs/spec/comparator_loop/ff_passives_wcs/command.log
-row comparator_phase_margin, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench comparator_loop exited with 1: error: loop gain 0.639 at the lowest frequency is not above 1; see build/crossings/comparator_loop_ff_passives_wcs/spec/comparator_loop/ff_passives_wcs/command.log
+comparator_loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=138.04, unity_gain_mhz=13.678, dc_loop_gain=1.1908, follower_n_ua=0.19615, follower_p_ua=0.1888, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 138.039 deg (at least 45) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_passives_wcs -j 1 --out build/crossings/threshold_ff_passives_wcs` (trim_dac)
 
 ```
-threshold ff_passives_wcs: iref_ua=0.94576, gain_mv_per_ke=24.141, lsb_mv=1.4048, lsb_e=58.192, code=3, untrimmed_e=158.44, trimmed_e=-9.2787, branch_ua=0.96985, branch_p31_ua=1.388, branch_m31_ua=1.4481, threshold_e=1009.3, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=0, pileup_hits_0p5ke=0, toa_1p5ke_ns=25.034, follower_n_ua=0.17713, follower_p_ua=0.059058
+threshold ff_passives_wcs: iref_ua=0.94596, gain_mv_per_ke=24.132, lsb_mv=1.3299, lsb_e=55.11, code=4, untrimmed_e=202.68, trimmed_e=-10.028, branch_ua=0.9357, branch_p31_ua=1.3368, branch_m31_ua=1.3752, threshold_e=1010, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.971, follower_n_ua=0.36875, follower_p_ua=0.13336
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 row threshold_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
-row pileup_fires, missed on the schematic: 0 (at least 1, at most 1) at ff_passives_wcs
+row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 row pileup_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_passives_wcs -j 1 --out build/crossings/startup_ff_passives_wcs` (bias)
 
 ```
-startup ff_passives_wcs: iref_ua=0.94576, settled_1us_us=13.093, startup_gate_1us_mv=5.4584, settled_100us_us=58.195, startup_gate_100us_mv=5.4584, started=1
+startup ff_passives_wcs: iref_ua=0.94596, settled_1us_us=12.793, startup_gate_1us_mv=5.4559, settled_100us_us=56.135, startup_gate_100us_mv=5.4559, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ff_passives_wcs -j 1 --out build/crossings/headroom_ff_passives_wcs` (every block)
 
 ```
-headroom ff_passives_wcs: iref_ua=0.94577, devices=62, headroom_mv=-89.604
-row headroom, missed on the schematic: -89.6041 mV (at least 50) at ff_passives_wcs
+headroom ff_passives_wcs: iref_ua=0.94596, devices=73, headroom_mv=-32.293, headroom_bias_mv=180.5, headroom_csa_mv=180.83, headroom_discriminator_mv=-32.293, headroom_trim_dac_mv=169.95
+row headroom, missed on the schematic: -32.293 mV (at least 50) at ff_passives_wcs
 ```

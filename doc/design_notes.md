@@ -186,7 +186,7 @@ The rest is spread along the chain (OTA and folded nodes, `cmp`, the mirrors abo
 `decision` slewing 5 fF about 2.8 ns), and the idle OTA current of about 0.4 uA must be undone
 first. More standing current would help, and the 5 uA budget leaves 0.25 uA.
 
-**Comparator loop at ff_hot (open, attempts 1 to 3).** The loop bench gives 120 to 130 deg at tt and
+**Comparator loop at ff_hot (attempts 1 to 3; fixed in the third design).** The loop bench gives 120 to 130 deg at tt and
 ss_cold, and at ff_hot the loop gain is 0.77, so it has no crossover. There XMP6, the output
 cascode on `cmp`, sits in triode (75 mV against a Vdsat of 161 mV), because `cmp` hangs one PMOS
 Vsg below VDD. 1. A weaker mirror and longer MP7/MP8 lowered `cmp` and gave 115 deg at ff_hot, but
@@ -245,7 +245,7 @@ falls only to 1.0 to 1.07 V). Larger keeps do not help, most likely because the 
 in the decision copies lowers the gain at the decision node. On the schematic the same sizes give
 11.7, 12.5 and 15.4 ns at ff_hot, tt and ss_cold, so the drawn wiring still adds about 8 ns.
 
-**Pile-up hit at ff_hot, a lower trip of the decision inverter (attempt 5, not kept).** Traced on
+**Pile-up hit at ff_hot, a lower trip of the decision inverter (attempt 5, not kept; fixed in the third design).** Traced on
 the extracted netlist at ff_hot, the lone and the pile-up 1.5 ke- hits take the same path: decision
 rises to about 0.58 V, where the inverter XMN14/XMP14 has only begun to pull DISC down, and the
 pile-up hit, whose baseline sits 1.2 mV lower 1 us after the 29 ke- hit, turns back there (DISC
@@ -385,6 +385,83 @@ LSB stays at 48.9 e- and the trimmed dispersion reads 13.3 e- against 11.2 e- be
 LSB over the square root of 12. A first shared gate bar shorted the reference to VSS through a
 centre dummy's contact, and the bare ITRIM strips were below the Metal1 area rule. Reaching 400 um2
 would need narrower end dummies or no centre break, which the matching rules forbid.
+
+# Third design
+
+## Discriminator, third design: a faster decision and a lower comparison node
+
+The architecture stays: folded-cascode OTA, Traff comparator with a standing follower current,
+decision from the followers' drain currents, hysteresis switched by the output state. A probe of
+the 10 ke- hit on the schematic at tt showed where the 4.9 ns went. The OTA output crossed zero
+only about 1 ns after CSAOUT crossed VTH, because XMN4 followed at once while the PMOS mirror side
+lagged. Then `cmp` fell by about 110 mV before XMN9 took the current from its 20 nA idle level, the
+XMP11 mirror lagged XMN9 by about 0.5 ns, and `decision` slewed for about 1.5 ns against NMOS copies
+whose diode discharged slowly from 0.55 uA.
+
+**Smaller devices on the signal path (kept).** The OTA mirror went from 2u/1u to 0.35u/0.7u (0.25
+um2, W/L 0.5 so that `mirror` sits low enough for XMP5 at ff_hot), its cascodes XMP5/XMP6 to
+1u/0.25u, the folded cascodes XMN3/XMN4 to 0.5u/0.25u, the PMOS decision diode and copies to
+0.45u/0.3u (W/L 1.5 keeps follower_n about 65 mV above `cmp`, so XMN9 stays saturated), the NMOS
+diode and copies to 0.15u/0.3u (so that diode turns off fast after a hit), and the first inverter to
+0.3u and 0.15u. Tried and not kept: a mirror of 0.5u/0.25u (0.2 ns faster, untrimmed spread 355
+against 301 e- in 6 samples), copies of 0.15u/0.3u on both sides (XMN9 left with 19 mV of Vds and
+a loop gain of 0.98 at tt), PMOS copies of 0.45u/0.15u (two hits at ff_hot), a third copy a side,
+a three-stage output, longer XMP14, wider followers (no gain, 0.17 uA more), 1u/1u input fingers,
+doubled keep currents, and the keep currents removed (0.1 ns faster but an extra edge in the
+retrigger bench at ff_hot).
+
+**Comparison node and loop amplifier (kept: longer MP7 and MP8).** cmp sits one MP8 Vsg below VDD,
+XMP6 needs it at most about VDD less 0.46 V, and the PMOS follower's sink needs it at least one
+XMP10 Vsg plus a Vdsat above VSS. XMP7A/B and XMP8 went from 1 um to 2 um long, which lowers `cmp`
+at ff_hot; the XMN81-84 stack became one 1u/8u device (the same 0.25 uA, one Vdsat for drive_low),
+and XMP10A/B and its replicas XMP9A-C have their wells on their sources, so no body effect raises
+their Vsg. The comparator loop now crosses over at every corner (102, 146 and 131 deg at tt,
+ss_cold and ff_hot, 114 deg at ff 70 C 1.08 V; schematic). Headroom rose from 22 / -55 / -43 to
+70 / -38 / 27 mV (schematic): XMN8 at ss_cold and the folded sinks at code -31 at ff_hot are the
+smallest. At 3 um the loop lost its gain at ss_cold (0.84) and XMN8 fell to -59 mV; at 6 um XMN8
+read -39 mV; half the sink current (0.5u/8u) gave 31 mV at ss_cold but put XMP6 at -8 mV at ff_hot
+and halved the standing current. Followers and replicas at 0.5u/0.25u read 87 / 79 / 81 ps of
+jitter and 0.2 ns less delay, but the loop gain fell below 1 at every corner and the 1.5 ke- hit
+fired twice at ff_hot. An NMOS pair comparing `cmp` with a local reference near 0.6 V met the loop
+(102 to 112 deg) and every headroom (67 mV or more) at every corner, but its 43 nA input current
+left `cmp` with a higher impedance from 10 to 100 MHz, the gain from CSAOUT to `cmp` peaked at 4.3
+to 4.6 near 30 to 56 MHz, and the jitter bench read 173 / 187 / 154 ps (schematic), so it was not
+kept. Variants of that pair (other ratios, no tail capacitor, more gain) read 183 to 295 ps.
+
+Schematic figures of the kept version, tt / ss_cold / ff_hot: disc_delay 3.38 / 4.13 / 3.07 ns,
+1.5 ke- ToA 7.6 / 10.1 / 6.7 ns, pile-up hit fires at every corner, jitter 109 / 89 / 104 ps, step
+delay 5.4 / 6.4 / 5.3 ns, untrimmed spread 264 e- at tt (8 samples), walk 3.2 to 4.0 ns.
+
+**Drawn again.** The OTA mirror at 0.35u/0.7u would need ABBA fingers of 0.175 um, which is off
+the kit's 10 nm grid for narrow fingers, so XMP3 and XMP4 are one finger each on a shared VDD strip
+(A|B), each cascode as two fingers on its own mirror drain; at 0.36u/0.72u ABBA would fit again.
+The new wells on `middle` and `cmp` keep 1.8 um from the VDD wells, so the block grew from 580 to
+668 um2. Extracted, cmp carries 6.6 fF (7.4 before), mirror 3.3 (6.0), follower_p 2.6 (3.5),
+decision 1.5 (2.0) and drive_low 7.4 (6.0). Removing one net's extracted capacitance at a time on
+the ss_cold step found `decision` the costliest net (about 1.9 ns for 1.5 fF, mostly its coupling
+to the follower lines), so it keeps off them. fire first ran under the input pair, and its edge
+coupling into tail (0.57 fF) and cmp (0.30 fF) fired the 1.5 ke- hit twice at ff_hot; it now runs
+over the pair's well.
+
+**Refire after a release (fixed).** On the extracted block the retrigger bench saw an extra edge,
+a refire about 1.4 ns after a release, at ff_hot (the schematic saw none). Moving fire away from
+drive_low and VBP, halving fire's capacitance in the netlist and a fire inverter of twice the width
+did not remove it. Hysteresis of about 17 mV (stacks of five VBN units in place of seven) removed it
+at ff_hot but it appeared at tt, with the same 1.4 ns. A narrower switch (0.15 um) did not remove
+it either. The cause is the switch itself: fire's falling edge at a release puts about 0.25 fC on
+ITRIM_P through XMN6's channel and overlap, and a step down of ITRIM_P turns XMN4 on harder, which
+is the direction of a hit. A half-size dummy XMN6D with both ends on ITRIM_P and its gate on DISC
+takes that charge back, and the retrigger bench sees no extra edge at any corner. DISC reaches the
+dummy on Metal3 beside fire's drop, which added about 0.1 ns to the 10 ke- delay. The 17 mV
+hysteresis is kept as margin against the noise on a slow trailing edge, and the block's step bench
+now starts 25 mV below VTH, outside the wider band.
+
+Extracted figures, tt / ss_cold / ff_hot: disc_delay 4.55 / 5.66 / 4.05 ns (6.20 / 7.56 / 5.56
+before), 1.5 ke- ToA 11.0 / 17.2 / 10.0 ns (20.0 / 24.1 / 19.2), the pile-up hit fires once at
+every corner, jitter 125 / 106 / 121 ps (131 / 147 / 118), comparator loop 112 / 145 / 138 deg,
+headroom 70 / -38 / 27 mV, block step delay 7.3 / 9.4 / 7.7 ns. The 3 ns budget at tt and the
+15 ns budget at ss_cold are still missed. The extracted wiring adds about 1.2 ns to the 10 ke-
+delay and 3.4 to 7 ns to the 1.5 ke- arrival, most of it on `decision` and the follower nodes.
 
 # Model and test mode
 
