@@ -121,8 +121,9 @@ corners.
      - The decision compares mirrored copies of both followers' drain currents (R17). Budgets of
        3 ns at 10 ke- at tt and 15 ns for a 1.5 ke- hit at every corner.
      - Now: the channel bench prints ``disc_delay_ns``, the threshold bench ``toa_1p5ke_ns``, and
-       pileup_fires runs at every corner. Both budgets are still missed on the extracted
-       discriminator (pending).
+       pileup_fires runs and is met at every corner. On the extracted third design the delay is
+       4.55 ns at tt and the 1.5 ke- hit arrives in 10 to 17 ns, so both budgets are still missed
+       (pending).
    * - R12
      - high
      - Jitter at 10 ke-. CSAOUT rose in 7.5 ns with its loop crossing over at 34 MHz and about
@@ -195,5 +196,5 @@ corners.
      - A Tian probe between the loop amplifier's output (FB_OUT) and the followers' gates (FB_IN),
        both brought out of the discriminator and tied in the bench frame.
      - Now: the comparator loop bench at the unfired balance, held by a nodeset of every node,
-       and the row comparator_phase_margin (at least 45 deg), which has no crossover at ff_hot
-       (pending).
+       and the row comparator_phase_margin (at least 45 deg), met at every corner and crossing
+       since the comparison node sits lower (112 to 145 deg extracted).
