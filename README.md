@@ -41,7 +41,7 @@ parameters come from block simulations at each corner.
 ## Results
 
 The table comes from `.ci/run` (which calls `make test`) on a clean clone on 2026-12-22 at
-07:21 UTC, at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors
+17:12 UTC, at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors
 and capacitors at their worst case) and ff_hot (ff, 1.32 V, 70 C, best case). The view column says
 which netlists a figure comes from. "Extracted" rows of the channel ran on the extracted
 discriminator and trim DAC (Magic, capacitance only) with the CSA, the bias and the injection from
@@ -55,26 +55,26 @@ samples. Rows marked "own" are the project's own rows beside the specification's
 | Burst of 4 injected 10 ke- pulses, counted by the test-mode logic | 4 | 4 | 4 | 4 | extracted | met |
 | 1.5 ke- hit, threshold trimmed to 1 ke- | fires once | 1 | 1 | 1 | extracted | met |
 | 0.5 ke- hit, threshold trimmed to 1 ke- | never fires | 0 | 0 | 0 | extracted | met |
-| Dispersion after trim (e- rms) | 50 | 11.9 | 11.9 | 17.2 | extracted | met |
-| Dispersion before trim (e- rms) | printed | 263 | 276 | 246 | extracted | printed |
-| Jitter at 10 ke- (ps) | 150 (80 stretch) | 131 | 147 | 118 | extracted | met, stretch missed |
-| ENC at 110 fF (e- rms) | 200 | 128 | 119 | 135 | extracted | met |
-| Time walk, 2 to 29 ke- (ns) | 20 (10 stretch) | 6.7 | 7.6 | 6.3 | extracted | met, stretch met |
-| ToT deviation from a line, 2 to 20 ke- (% of range) | 5 | 3.1 | 2.4 | 3.6 | extracted | met |
-| Idle power (uW) | 48 | 39.6 | | | extracted | met |
+| Dispersion after trim (e- rms) | 50 | 13.1 | 10.8 | 15.8 | extracted | met |
+| Dispersion before trim (e- rms) | printed | 365 | 382 | 338 | extracted | printed |
+| Jitter at 10 ke- (ps) | 150 (80 stretch) | 125 | 106 | 121 | extracted | met, stretch missed |
+| ENC at 110 fF (e- rms) | 200 | 128 | 118 | 135 | extracted | met |
+| Time walk, 2 to 29 ke- (ns) | 20 (10 stretch) | 4.2 | 5.2 | 3.9 | extracted | met, stretch met |
+| ToT deviation from a line, 2 to 20 ke- (% of range) | 5 | 2.3 | 1.8 | 2.8 | extracted | met |
+| Idle power (uW) | 48 | 40.1 | | | extracted | met |
 | CSA phase margin (deg) | 55 | 66.0 | 65.3 | 67.0 | extracted | met |
 | Bias starts after 1 us and 100 us ramps | started | 1 | 1 | 1 | extracted | met |
-| Model's ToT at 10 ke- against the transistors (%) | 5 | 0.02 | 1.32 | 0.88 | model, extracted | met |
+| Model's ToT at 10 ke- against the transistors (%) | 5 | 2.62 | 0.56 | 3.52 | model, extracted | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model | met |
 | Flow: routing violations, worst slack slow and fast (ns) | 0, 0, 0 | 0, 0.296, 0.124 | | | routed | met |
-| 1.5 ke- hit 1 us after 29 ke- (own) | fires once | 1 | 1 | **0** | extracted | pending |
+| 1.5 ke- hit 1 us after 29 ke- (own) | fires once | 1 | 1 | 1 | extracted | met |
 | 0.5 ke- hit 1 us after 29 ke- (own) | never fires | 0 | 0 | 0 | extracted | met |
 | Extra or missing OUT edges, three noisy 10 ke- hits (own) | 0 | 0 | 0 | 0 | extracted | met |
-| VDD step at idle, as charge (e-/mV, own) | 5 | 4.7 | 4.5 | 4.5 | extracted | met |
+| VDD step at idle, as charge (e-/mV, own) | 5 | 4.8 | 4.7 | 4.5 | extracted | met |
 | Hits from a 20 mV VDD step (own) | 0 | 0 | 0 | 0 | extracted | met |
-| Comparator loop phase margin (deg, own) | 45 | 132 | 123 | **none** | extracted | pending |
-| Smallest Vds - Vdsat of sources and cascodes (mV, own) | 50 | **22** | **-55** | **-43** | extracted | pending |
-| Discriminator alone, delay for a 30 mV step (ns, own) | 15 | 13.1 | 14.7 | 13.1 | block | met |
+| Comparator loop phase margin (deg, own) | 45 | 112 | 145 | 138 | extracted | met |
+| Smallest Vds - Vdsat of sources and cascodes (mV, own) | 50 | 70 | **-38** | **27** | extracted | pending |
+| Discriminator alone, delay for a step from 25 mV below to 15 mV above VTH (ns, own) | 15 | 7.3 | 9.4 | 7.7 | block | met |
 | Trim DAC alone, full scale over 31 units (own) | 0.97 to 1.03 | 0.993 | 0.982 | 0.980 | block | met |
 | Trim DAC alone, +31 over -31 (own) | 0.97 to 1.03 | 1.000 | 1.000 | 1.000 | block | met |
 
@@ -84,20 +84,20 @@ them as the only blocks taken from the SPICE netlist.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| CSA rise, 10 to 90 % at 10 ke- (ns) | 2.82 | 3.04 | 2.68 | 5 |
-| CSA slope at the 1 ke- crossing (mV/ns) | 70.2 | 61.1 | 76.9 | 50 |
-| CSA loop crossover (MHz) | 87.3 | 81.5 | 90.9 | 80 |
-| Jitter from CSAOUT alone (ps) | 43.9 | 41.9 | 47.0 | 60 |
-| Delay from CSAOUT crossing VTH to DISC at 10 ke- (ns) | 6.20 | 7.56 | 5.56 | 3 at tt |
-| ToA of the 1.5 ke- hit after CSAOUT crosses VTH (ns) | 20.0 | 24.1 | 19.2 | 15 |
-| Trim LSB (e-) | 48.9 | 39.3 | 61.5 | |
-| ToA of the 4 test-mode pulses after the injecting edge (ns) | 7.10 | 8.69 | 6.34 | |
+| CSA rise, 10 to 90 % at 10 ke- (ns) | 2.70 | 2.99 | 2.60 | 5 |
+| CSA slope at the 1 ke- crossing (mV/ns) | 70.1 | 61.1 | 76.1 | 50 |
+| CSA loop crossover (MHz) | 86.9 | 81.3 | 89.7 | 80 |
+| Jitter from CSAOUT alone (ps) | 43.0 | 41.2 | 46.0 | 60 |
+| Delay from CSAOUT crossing VTH to DISC at 10 ke- (ns) | 4.53 | 5.64 | 4.03 | 3 at tt |
+| ToA of the 1.5 ke- hit after CSAOUT crosses VTH (ns) | 10.7 | 14.6 | 9.2 | 15 |
+| Trim LSB (e-) | 45.8 | 36.3 | 58.3 | |
+| ToA of the 4 test-mode pulses after the injecting edge (ns) | 5.43 | 6.72 | 4.83 | |
 | Krummenacher knee, fitted (mV) | 67.5 | 55.3 | 79.4 | |
 | Baseline shift from 1 nA of leakage (mV) | 3.9 | 4.8 | 3.3 | 10 |
 
 The drawn discriminator passes DRC with no error and matches its schematic in LVS, and the planted
 fault that wires one input-pair finger to the other input fails its LVS. Its configuration and the
-trim DAC's end SIGNOFF PASS. The discriminator covers 580 um2 and the trim DAC 1806 um2, against an
+trim DAC's end SIGNOFF PASS. The discriminator covers 668 um2 and the trim DAC 408 um2, against an
 aim of 400 um2 each (pictures: `doc/layout_discriminator.png`, `doc/layout_trim_dac.png`, made by
 `make plots` from the built GDS).
 
@@ -105,14 +105,15 @@ The planted slip of the Krummenacher's leakage mirror (1:2) moves the transistor
 about 42 % while the model's stays, so the model row fails under it, and the planted early end of
 the burst counter fails the logic bench (29 failures). The datasheet is `doc/datasheet.md`.
 
-Open items, each with its figure in `signoff/pending`: the 1.5 ke- hit 1 us after a 29 ke- hit is
-lost at ff_hot on the extracted discriminator, the comparator loop has no crossover at ff_hot where
-its output cascode leaves saturation, and several current sources and cascodes have less than
-50 mV of headroom. `doc/design_notes.md` records the attempts on each. The crossings of the supply,
-temperature and passive corners are in `doc/crossings.md`.
+Open items, each with its figure in `signoff/pending`: several current sources and cascodes of the
+discriminator keep less than 50 mV of headroom at ss_cold and ff_hot, the jitter misses the 80 ps
+stretch figure, and the plan's budgets for the discriminator's delay (3 ns at tt), ENC (120 e-),
+ToT deviation at ff_hot and the Krummenacher current, and the 400 um2 area aim of both drawn blocks,
+are missed. `doc/design_notes.md` records the attempts on each. The crossings
+of the supply, temperature and passive corners are in `doc/crossings.md`.
 
-The whole of `.ci/run` (which calls `make test`) took 12 min 44 s of wall time and 74 min of CPU
-time (4410 s user, 54 s system) on a clean clone with an empty HOME on this 8-core machine, ending
+The whole of `.ci/run` (which calls `make test`) took 16 min 17 s of wall time and 94 min of CPU
+time (5573 s user, 57 s system) on a clean clone with an empty HOME on this 8-core machine, ending
 SIGNOFF OPEN for the channel and SIGNOFF PASS for the discriminator and the trim DAC.
 
 ## Using it

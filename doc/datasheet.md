@@ -47,7 +47,9 @@ worst case) and ff_hot (ff, 1.32 V, 70 C, best case).
 The discriminator's OTA compares CSAOUT with VTH and drives a Traff current comparator. Its two
 followers carry a standing current of about 0.2 uA, so the comparison node stays resistive at
 balance, and the decision is taken where mirrored copies of the two followers' drain currents
-cross, which is at zero OTA current. About 12 mV of hysteresis is switched by the output state.
+cross, which is at zero OTA current. About 17 mV of hysteresis is switched by the output state,
+and a half-size dummy switch on DISC takes back the charge that the hysteresis switch's gate puts
+on the folded node at each edge.
 
 ## Pins
 
@@ -93,24 +95,24 @@ The test-mode logic (`test_mode`) has these ports:
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Jitter | 10 ke-, noise at the comparison node over its slope | 131 | 147 | 118 | 150 | ps rms |
-| Jitter from CSAOUT alone | 10 ke- | 43.9 | 41.9 | 47.0 | | ps rms |
-| ENC | 110 fF, 1 nA leakage | 128 | 119 | 135 | 200 | e- rms |
-| Time walk | 2 to 29 ke- | 6.7 | 7.6 | 6.3 | 20 | ns |
-| ToT at 10 ke- | | 257 | 354 | 203 | | ns |
-| ToT deviation from a line | 2 to 20 ke-, % of range | 3.1 | 2.4 | 3.6 | 5 | % |
+| Jitter | 10 ke-, noise at the comparison node over its slope | 125 | 106 | 121 | 150 | ps rms |
+| Jitter from CSAOUT alone | 10 ke- | 43.0 | 41.2 | 46.0 | | ps rms |
+| ENC | 110 fF, 1 nA leakage | 128 | 118 | 135 | 200 | e- rms |
+| Time walk | 2 to 29 ke- | 4.2 | 5.2 | 3.9 | 20 | ns |
+| ToT at 10 ke- | | 272 | 366 | 219 | | ns |
+| ToT deviation from a line | 2 to 20 ke-, % of range | 2.3 | 1.8 | 2.8 | 5 | % |
 | CSA gain | 2 ke- hit, peak | 25.2 | 23.4 | 27.1 | | mV/ke- |
-| CSA rise | 10 to 90 %, 10 ke- | 2.82 | 3.04 | 2.68 | | ns |
+| CSA rise | 10 to 90 %, 10 ke- | 2.70 | 2.99 | 2.60 | | ns |
 | CSA phase margin | 110 fF sensor, discriminator load | 66.0 | 65.3 | 67.0 | 55 | deg |
-| CSA loop crossover | | 87.3 | 81.5 | 90.9 | | MHz |
-| Delay, CSAOUT at VTH to DISC | 10 ke- | 6.20 | 7.56 | 5.56 | | ns |
-| ToA of a 1.5 ke- hit | threshold trimmed to 1 ke- | 20.0 | 24.1 | 19.2 | | ns |
-| Threshold dispersion before trim | 30 mismatch samples | 263 | 276 | 246 | | e- rms |
-| Threshold dispersion after trim | 30 mismatch samples | 11.9 | 11.9 | 17.2 | 50 | e- rms |
-| Trim LSB | | 48.9 | 39.3 | 61.5 | | e- |
-| Hysteresis | discriminator alone | 12.5 | 10.0 | 15.2 | | mV |
-| Supply coupling | VDD step at idle, as charge | 4.7 | 4.5 | 4.5 | | e-/mV |
-| Idle power | no hit | 39.6 | | | 48 | uW |
+| CSA loop crossover | | 86.9 | 81.3 | 89.7 | | MHz |
+| Delay, CSAOUT at VTH to DISC | 10 ke- | 4.53 | 5.64 | 4.03 | | ns |
+| ToA of a 1.5 ke- hit | threshold trimmed to 1 ke- | 10.7 | 14.6 | 9.2 | | ns |
+| Threshold dispersion before trim | 30 mismatch samples | 365 | 382 | 338 | | e- rms |
+| Threshold dispersion after trim | 30 mismatch samples | 13.1 | 10.8 | 15.8 | 50 | e- rms |
+| Trim LSB | | 45.8 | 36.3 | 58.3 | | e- |
+| Hysteresis | discriminator alone | 16.5 | 13.1 | 20.2 | | mV |
+| Supply coupling | VDD step at idle, as charge | 4.8 | 4.7 | 4.5 | | e-/mV |
+| Idle power | no hit | 40.1 | | | 48 | uW |
 
 A 1.5 ke- hit fires once and a 0.5 ke- hit never fires at every corner with the threshold trimmed
 to 1 ke-, and a 10 ke- hit gives exactly one OUT pulse. The bias starts after supply ramps of 1 us
@@ -184,15 +186,15 @@ transient.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Gain G, 10 ke- step | 21.9 | 20.3 | 23.7 | mV/ke- |
-| Cf, from the incremental gain | 7.51 | 8.08 | 6.98 | fF |
+| Gain G, 10 ke- step | 21.9 | 20.4 | 23.8 | mV/ke- |
+| Cf, from the incremental gain | 7.42 | 8.06 | 6.86 | fF |
 | IK | 17.7 | 12.1 | 24.0 | nA |
 | Knee a | 67.5 | 55.3 | 79.4 | mV |
-| Lag of the pair's tail | 8.98 | 11.0 | 7.57 | ns |
-| ENC, in the model's electrons | 147 | 137 | 155 | e- |
-| ToT at 10 ke-, transistors | 258 | 354 | 203 | ns |
-| ToT at 10 ke-, model | 258 | 359 | 201 | ns |
-| Disagreement (limit 5 %) | 0.02 | 1.32 | 0.88 | % |
+| Lag of the pair's tail | 8.99 | 11.0 | 7.58 | ns |
+| ENC, in the model's electrons | 147 | 136 | 154 | e- |
+| ToT at 10 ke-, transistors | 272 | 366 | 219 | ns |
+| ToT at 10 ke-, model | 264 | 368 | 211 | ns |
+| Disagreement (limit 5 %) | 2.62 | 0.56 | 3.52 | % |
 
 The model uses one gain, the secant gain of a 10 ke- hit, and fires only when v stays above the
 threshold for the whole delay of its overdrive, so its threshold for a small injected pulse (about
@@ -202,11 +204,12 @@ the transistors' threshold.
 
 ## Layout
 
-The discriminator (28.2 x 20.6 um, 580 um2) and the trim DAC (83.7 x 21.6 um, 1806 um2) are drawn
+The discriminator (30.7 x 21.8 um, 668 um2) and the trim DAC (29.5 x 13.8 um, 408 um2) are drawn
 by `layout/draw_core.py` from the PDK's PCells. The input pair is a common-centroid ABBA array with
-dummies at both ends, the OTA's mirrors are interdigitated, and the DAC's 31 unit sources form one
-array with dummies around it, with the 16-unit bit placed symmetrically. Both pass DRC and match
-their schematics in LVS.
+dummies at both ends, and the OTA's mirror devices stand side by side on a shared VDD strip, each
+under its own cascode. The DAC's units, diodes and dummies share one array of 2u/2u fingers in four
+rows, with the 16-unit bit on the outer pair of every row and the other bits mirrored through the
+centre, and the switches under the array. Both pass DRC and match their schematics in LVS.
 
 ![Discriminator](layout_discriminator.png)
 
@@ -214,15 +217,9 @@ their schematics in LVS.
 
 ## Limitations
 
-- A 1.5 ke- hit 1 us after a 29 ke- hit is lost at ff_hot (it fires at tt and ss_cold, and the
-  lone 1.5 ke- hit fires at every corner).
-- The comparator's internal loop has a loop gain below 1 at ff_hot, because its output cascode
-  leaves saturation there, so its phase margin can only be shown at tt (132 deg) and ss_cold
-  (123 deg).
-- Several current sources and cascodes keep less than 50 mV above their saturation voltage (22 mV
-  at tt, -55 mV at ss_cold and -43 mV at ff_hot at the worst device).
-- The delay from CSAOUT crossing VTH to DISC is 6.2 ns at tt at 10 ke-, and a 1.5 ke- hit arrives
-  19 to 24 ns after its crossing.
+- Several current sources and cascodes of the discriminator keep less than 50 mV above their
+  saturation voltage (-38 mV at ss_cold and 27 mV at ff_hot at the worst device, 70 mV at tt).
+- The delay from CSAOUT crossing VTH to DISC is 4.5 ns at tt at 10 ke- (3 ns in the plan's budget).
 - Jitter misses the 80 ps stretch figure.
-- The areas of both drawn blocks exceed the 400 um2 that a 55 um pixel leaves them, and the CSA's
-  gate filters add about 724 um2 of MIM.
+- The discriminator (668 um2) and the trim DAC (408 um2) exceed the 400 um2 that a 55 um pixel
+  leaves each of them, and the CSA's gate filters add about 724 um2 of MIM.
