@@ -121,9 +121,9 @@ corners.
      - The decision compares mirrored copies of both followers' drain currents (R17). Budgets of
        3 ns at 10 ke- at tt and 15 ns for a 1.5 ke- hit at every corner.
      - Now: the channel bench prints ``disc_delay_ns``, the threshold bench ``toa_1p5ke_ns``, and
-       pileup_fires runs and is met at every corner. On the extracted third design the delay is
-       4.55 ns at tt and the 1.5 ke- hit arrives in 10 to 17 ns, so both budgets are still missed
-       (pending).
+       pileup_fires runs and is met at every corner. On the extracted third design (clean-clone
+       run named in the README) the delay is 4.53 ns at tt, so that budget is still missed
+       (pending), and the 1.5 ke- hit arrives in 9.2 to 14.6 ns, within its 15 ns.
    * - R12
      - high
      - Jitter at 10 ke-. CSAOUT rose in 7.5 ns with its loop crossing over at 34 MHz and about

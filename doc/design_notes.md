@@ -351,6 +351,12 @@ source) and sums the magnitudes of its fingers. The headroom bench had the same 
 lower members of stacks as outputs and a swapped device's Vds as negative. It now takes a device's
 ends as a pair and keeps the member of a stack that has an end outside it.
 
+**Solver stop in the ToT bench (worked round).** With the third discriminator design, the first
+clean-clone run stopped with "timestep too small" at node vdd on the release edge of the 20 ke- hit
+at ss_cold (745 ns), under the bench's 10 ns step ceiling. With a 2 ns ceiling the same charge runs
+through in 16 s, and the bench now uses it for every charge. The cause inside the solver was not
+found, as for the other stops of this kind.
+
 **Dispersion time.** Each round of the trim search is now one transient that changes code and ramp
 at stop points, and the codes searched are predicted from each sign's own step: 18 to 23 s a sample,
 where the first cut took about 70.
@@ -456,12 +462,17 @@ dummy on Metal3 beside fire's drop, which added about 0.1 ns to the 10 ke- delay
 hysteresis is kept as margin against the noise on a slow trailing edge, and the block's step bench
 now starts 25 mV below VTH, outside the wider band.
 
-Extracted figures, tt / ss_cold / ff_hot: disc_delay 4.55 / 5.66 / 4.05 ns (6.20 / 7.56 / 5.56
-before), 1.5 ke- ToA 11.0 / 17.2 / 10.0 ns (20.0 / 24.1 / 19.2), the pile-up hit fires once at
-every corner, jitter 125 / 106 / 121 ps (131 / 147 / 118), comparator loop 112 / 145 / 138 deg,
-headroom 70 / -38 / 27 mV, block step delay 7.3 / 9.4 / 7.7 ns. The 3 ns budget at tt and the
-15 ns budget at ss_cold are still missed. The extracted wiring adds about 1.2 ns to the 10 ke-
-delay and 3.4 to 7 ns to the 1.5 ke- arrival, most of it on `decision` and the follower nodes.
+Extracted figures from the clean-clone `.ci/run` named in the README, tt / ss_cold / ff_hot:
+disc_delay 4.53 / 5.64 / 4.03 ns (6.20 / 7.56 / 5.56 before), 1.5 ke- ToA 10.7 / 14.6 / 9.2 ns
+(20.0 / 24.1 / 19.2), the pile-up hit fires once at every corner, jitter 125 / 106 / 121 ps (131 /
+147 / 118), comparator loop 112 / 145 / 138 deg, headroom 70 / -38 / 27 mV, untrimmed spread 365 /
+382 / 338 e- (30 samples, 263 / 276 / 246 before, from the smaller OTA mirror). The block's step
+delay on its own extracted netlist is 7.3 / 9.4 / 7.7 ns (signoff run of its configuration). The
+15 ns budget for the 1.5 ke- hit is now met; the 3 ns budget at tt is still missed, and the
+extracted wiring adds about 1.2 ns to the 10 ke- delay, most of it on `decision` and the follower
+nodes. Runs of the same block with the first drawing of the trim DAC read 17.2 ns for the 1.5 ke-
+hit at ss_cold, so the compact DAC's smaller capacitance on ITRIM_P and ITRIM_N is worth about
+2.6 ns there.
 
 # Model and test mode
 
