@@ -437,6 +437,7 @@ def bar_pads(drawing, contacts, edge, up=True):
         drawing.rect("poly", x - 0.15, edge + sign * 0.16, x + 0.15, edge + sign * 0.52)
 
 
+# two 2.38 um unit pitches in from the left edge, where the seven-unit stacks began
 HYSTERESIS_X = 4.76
 
 
