@@ -73,7 +73,7 @@ wrdata comparator_loop_current current_re current_im
 
 def run(folder):
     root = os.getcwd()
-    body = f".include {root}/benches/threshold_setup.inc\n"
+    body = f".include {root}/benches/trip_setup.inc\n"
     threshold.run_deck(folder, "sweep", deck(body, sweep_control()))
     swept = posts.wf.read_values(os.path.join(folder, "sweep.txt"))
     supply = posts.wf.read_values(os.path.join(folder, "setup.txt"))["supply_level"]

@@ -25,7 +25,25 @@ def setup(folder):
     values = wf.read_values(path(folder, "setup.txt"))
     current = bias.check_reference(values, corner_temperature())
     emit("iref_ua", current * 1e6)
+    if "threshold" in values:
+        check_half_point(values)
     return values
+
+
+# the bisection for the 50 % point may end this far from it, in volts
+HALF_POINT_WIDTH = 0.15e-3
+
+
+def check_half_point(values):
+    """The threshold search must have fired at its lower end, stayed quiet at its upper end, and closed."""
+    for key in ("half_point_fires", "half_point_quiet", "half_point_width"):
+        if key not in values:
+            raise MeasureError(f"the threshold search gave no {key}")
+    if values["half_point_fires"] != 1 or values["half_point_quiet"] != 0:
+        raise MeasureError("the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, "
+                           "so the threshold search has no bracket")
+    if not 0 < values["half_point_width"] <= HALF_POINT_WIDTH:
+        raise MeasureError(f"the threshold search ended {values['half_point_width'] * 1e3:.3g} mV wide")
 
 
 def corner_temperature():
@@ -115,28 +133,70 @@ def walk(folder):
 
 
 TOT_CHARGES = (2, 4, 6, 8, 10, 12, 14, 16, 18, 20)
+# every record of the tot bench, in ke-; each hit is at 100 ns and its record ends at 1.6 us
+PULSE_CHARGES = (1.5,) + TOT_CHARGES
+TOT_HIT = 100e-9
+TOT_STOP = 1.6e-6
+
+
+def record_name(kilo):
+    return f"tot_{kilo:g}"
+
+
+def hit_pulses(folder, name, level):
+    """Rises of OUT after the hit, and whether OUT is back low at the end of the record."""
+    rises, _, time, out = out_edges(folder, name, level, TOT_HIT, TOT_STOP)
+    if time[-1] < TOT_STOP * 0.999:
+        raise MeasureError(f"{name} ends at {time[-1] * 1e9:.4g} ns")
+    return rises, out[-1] < level
 
 
 def tot_pulses(folder, level):
-    """ToA and ToT of the single pulse of each charge of the tot bench."""
+    """ToA and ToT of the single pulse of each charge from 2 to 20 ke-."""
     arrivals, widths = [], []
     for kilo in TOT_CHARGES:
-        rises, falls, _, _ = out_edges(folder, f"tot_{kilo}", level, 100e-9, 900e-9)
+        rises, falls, _, _ = out_edges(folder, record_name(kilo), level, TOT_HIT, TOT_STOP)
         if len(rises) != 1:
-            raise MeasureError(f"tot_{kilo}: {len(rises)} pulses, expected one")
-        arrival, width = pulse_after(rises, falls, 100e-9)
+            raise MeasureError(f"{record_name(kilo)}: {len(rises)} pulses, expected one")
+        arrival, width = pulse_after(rises, falls, TOT_HIT)
         arrivals.append(arrival)
         widths.append(width)
     return np.array(arrivals), np.array(widths)
 
 
 def tot(folder):
+    """Single pulses of every hit, then the ToT line over 2 to 20 ke-.
+
+    A hit counts as a fault unless OUT gives exactly one pulse and is low again at the end of its
+    record. The line needs the first pulse of every charge from 2 ke- to end inside its record.
+    """
     values = setup(folder)
-    _, widths = tot_pulses(folder, values["supply_level"] / 2)
-    emit("tot_2ke_ns", widths[0] * 1e9)
-    emit("tot_10ke_ns", widths[TOT_CHARGES.index(10)] * 1e9)
-    emit("tot_20ke_ns", widths[-1] * 1e9)
-    emit("nonlinearity_pct", wf.line_deviation_pct(np.array(TOT_CHARGES, dtype=float), widths))
+    level = values["supply_level"] / 2
+    faults = 0
+    widths = {}
+    for kilo in PULSE_CHARGES:
+        name = record_name(kilo)
+        rises, released = hit_pulses(folder, name, level)
+        if len(rises) != 1 or not released:
+            faults += 1
+            print(f"{name}: {len(rises)} pulses, OUT {'low' if released else 'high'} at the end",
+                  file=sys.stderr)
+        table = wf.read_table(path(folder, name))
+        falls = wf.crossings(wf.column(table, "time"), wf.column(table, "v(out)"), level, "fall")
+        if len(rises) and (falls > rises[0]).any():
+            widths[kilo] = pulse_after(rises, falls, TOT_HIT)[1]
+    emit("pulse_faults", faults)
+    if widths:
+        emit("tot_longest_ns", max(widths.values()) * 1e9)
+    missing = [kilo for kilo in TOT_CHARGES if kilo not in widths]
+    if missing:
+        print(f"no ToT line: OUT never fell after the hits of {missing} ke-", file=sys.stderr)
+        return
+    line = np.array([widths[kilo] for kilo in TOT_CHARGES])
+    emit("tot_2ke_ns", widths[2] * 1e9)
+    emit("tot_10ke_ns", widths[10] * 1e9)
+    emit("tot_20ke_ns", widths[20] * 1e9)
+    emit("nonlinearity_pct", wf.line_deviation_pct(np.array(TOT_CHARGES, dtype=float), line))
 
 
 def power(folder):

@@ -6,6 +6,7 @@ import sys
 
 from . import bias
 from . import devices
+from . import posts
 from . import waveform as wf
 from .waveform import MeasureError
 
@@ -510,19 +511,31 @@ def count_hits(folder, name, level, start, stop):
 FOLLOWER_ROLES = ("follower_n", "follower_p")
 
 
-def hits(folder, supply, code, threshold, probes=None):
-    """0.5 and 1.5 ke- hits alone, and 1 us after a 29 ke- hit."""
+def half_point_body(supply, code, trip, gain):
+    """Deck lines that set the chosen code, then bisect VTH for the 50 % point of a 1.0 ke- hit."""
+    root = os.getcwd()
+    return f""".control
+set electron = {ELECTRON:.10g}
+set half_supply = {supply / 2:.6g}
+set trip = {trip:.9g}
+set gain = {gain:.9g}
+{alter_trim(code, supply)}
+.endc
+.include {root}/benches/half_point.inc
+"""
+
+
+def hits(folder, supply, code, trip, gain, probes=None):
+    """The 50 % point of a 1.0 ke- hit at the chosen code, then 0.5 and 1.5 ke- hits alone and 1 us
+    after a 29 ke- hit. Returns the threshold and the figures."""
     def pulse(charge, start):
         return f"[ 0 {charge * ELECTRON / 1e-9:.6g} {start} 100p 100p 900p 40u ]"
 
     probes = probes or netlist_probes()
     followers = {role: probes[role] for role in FOLLOWER_ROLES}
     currents = [name for names in followers.values() for name in names]
-    body = ".save all " + " ".join(currents)
+    body = half_point_body(supply, code, trip, gain) + ".save all " + " ".join(currents)
     control = f"""
-{alter_trim(code, supply)}
-alter vthreshold dc = 0.6
-alter @vthreshold[pwl] = [ 0 0.6 20n 0.6 60n {threshold:.6f} 1 {threshold:.6f} ]
 alter @isignal[pulse] = {pulse(1500, "100n")}
 tran 0.2n 700n 0 10n
 wrdata hit_1p5ke v(out) v(xch.xpix.csaout) v(xch.xpix.disc) {" ".join(currents)}
@@ -538,6 +551,11 @@ tran 0.2n 1.8u 0 10n
 wrdata pileup_0p5ke v(out)
 """
     simulate(folder, "hits", deck(body, control))
+    values = wf.read_values(os.path.join(folder, "setup.txt"))
+    if "threshold" not in values:
+        raise MeasureError("the threshold search gave no threshold")
+    posts.check_half_point(values)
+    threshold = values["threshold"]
     level = supply / 2
     result = {
         "hits_1p5ke": count_hits(folder, "hit_1p5ke", level, 100e-9, 700e-9),
@@ -548,7 +566,7 @@ wrdata pileup_0p5ke v(out)
     # a missed hit fails its own row; its arrival has nothing to measure
     if result["hits_1p5ke"]:
         result.update(arrival(folder, "hit_1p5ke", supply, threshold, 100e-9, followers))
-    return result
+    return threshold, result
 
 
 def arrival(folder, name, supply, threshold, start, followers):
@@ -595,9 +613,12 @@ def run(kind):
     emit("branch_m31_ua", values["branch_m31"] * 1e6)
     if kind == "dispersion":
         return
-    threshold = target + 1000 * gain
-    emit("threshold_e", (threshold - trimmed) / gain)
-    for name, count in hits(folder, supply, code, threshold).items():
+    threshold, figures = hits(folder, supply, code, trimmed, gain)
+    # The 50 % point lies below 1 ke- times the peak gain, by the overdrive that the comparator
+    # needs to fire within the CSA's peak.
+    emit("vth_above_trip_mv", (threshold - trimmed) * 1e3)
+    emit("vth_above_trip_e", (threshold - trimmed) / gain)
+    for name, count in figures.items():
         emit(name, count)
 
 

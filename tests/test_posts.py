@@ -13,7 +13,8 @@ def write_setup(folder, **extra):
     current = bias.design_current(resistance, 27)
     values = {"supply_level": SUPPLY, "reference_drop": current * resistance,
               "replica_current": bias.REPLICA_VOLTAGE / resistance, "baseline": 0.4, "vbl": 0.4,
-              "trip": 0.401, "gain": 27e-6, "threshold": 0.428}
+              "trip": 0.401, "gain": 27e-6, "threshold": 0.428, "half_point_fires": 1,
+              "half_point_quiet": 0, "half_point_width": 0.1e-3}
     values.update(extra)
     (folder / "setup.txt").write_text("".join(f"{key} {value}\n" for key, value in values.items()))
 
@@ -125,6 +126,20 @@ def test_channel_with_dead_bias_fails(tmp_path, monkeypatch):
         posts.channel(str(tmp_path))
 
 
+@pytest.mark.parametrize("broken", [{"half_point_fires": 0}, {"half_point_quiet": 1},
+                                    {"half_point_width": 0.2e-3}, {"half_point_width": 0}])
+def test_setup_refuses_a_threshold_search_without_bracket(folder, broken):
+    write_setup(folder, **broken)
+    with pytest.raises(MeasureError):
+        posts.setup(str(folder))
+
+
+def test_setup_refuses_a_threshold_without_its_search(folder):
+    (folder / "setup.txt").write_text((folder / "setup.txt").read_text().replace("half_point_width", "width"))
+    with pytest.raises(MeasureError):
+        posts.setup(str(folder))
+
+
 def test_walk_is_small_minus_large(folder, capsys):
     write_out(folder, "walk_small", [(112e-9, 150e-9)], 400e-9)
     write_out(folder, "walk_large", [(103e-9, 390e-9)], 400e-9)
@@ -144,22 +159,60 @@ def test_walk_without_a_hit_fails(folder):
         posts.walk(str(folder))
 
 
+def write_tot(folder, pulses=None, stop=1.6e-6):
+    """Records of every tot charge, one pulse of 16 ns per ke- each, unless pulses gives others."""
+    pulses = pulses or {}
+    for kilo in posts.PULSE_CHARGES:
+        edges = pulses.get(kilo, [(105e-9, 105e-9 + kilo * 16e-9)])
+        write_out(folder, posts.record_name(kilo), edges, stop)
+
+
 def test_tot_of_a_straight_line_and_of_a_bend(folder, capsys):
-    for kilo in posts.TOT_CHARGES:
-        write_out(folder, f"tot_{kilo}", [(105e-9, 105e-9 + kilo * 16e-9)], 900e-9)
+    write_tot(folder)
     posts.tot(str(folder))
     result = figures(capsys)
     assert result["nonlinearity_pct"] == pytest.approx(0, abs=0.01)
     assert result["tot_10ke_ns"] == pytest.approx(160, abs=0.01)
-    write_out(folder, "tot_2", [(105e-9, 105e-9 + 32e-9 - 8e-9)], 900e-9)
+    assert result["pulse_faults"] == 0
+    write_tot(folder, {2: [(105e-9, 105e-9 + 32e-9 - 8e-9)]})
     posts.tot(str(folder))
     # 8 ns short at the first point: 8 (1 - h) over a span of (16 + 72/330) x 18 ns
     assert figures(capsys)["nonlinearity_pct"] == pytest.approx(1.794, abs=0.01)
 
 
-def test_tot_with_a_missing_record_fails(folder):
-    for kilo in posts.TOT_CHARGES[:-1]:
-        write_out(folder, f"tot_{kilo}", [(105e-9, 105e-9 + kilo * 16e-9)], 900e-9)
+def test_tot_counts_a_refire_and_a_hit_that_never_ends(folder, capsys):
+    # 1.5 ke- fires twice; 4 ke- rises and is still high when its record ends
+    write_tot(folder, {1.5: [(110e-9, 130e-9), (131.7e-9, 135e-9)]})
+    (folder / "tot_4").write_text(f"time v(out)\n0 0\n103.95e-9 0\n104.05e-9 {SUPPLY}\n1.6e-6 {SUPPLY}\n")
+    posts.tot(str(folder))
+    result = figures(capsys)
+    assert result["pulse_faults"] == 2
+    # 4 ke- has no ToT, so the line is not drawn
+    assert "nonlinearity_pct" not in result
+
+
+def test_tot_counts_a_missed_hit_and_keeps_the_line_of_the_others(folder, capsys):
+    write_tot(folder, {1.5: []})
+    posts.tot(str(folder))
+    result = figures(capsys)
+    assert result["pulse_faults"] == 1
+    assert result["nonlinearity_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_tot_refire_keeps_the_first_pulse_as_tot(folder, capsys):
+    write_tot(folder, {20: [(102e-9, 102e-9 + 320e-9), (102e-9 + 322e-9, 102e-9 + 326e-9)]})
+    posts.tot(str(folder))
+    result = figures(capsys)
+    assert result["pulse_faults"] == 1
+    assert result["tot_20ke_ns"] == pytest.approx(320, abs=0.01)
+
+
+def test_tot_with_a_missing_or_short_record_fails(folder):
+    write_tot(folder)
+    (folder / "tot_20").unlink()
+    with pytest.raises(MeasureError):
+        posts.tot(str(folder))
+    write_tot(folder, stop=0.9e-6)
     with pytest.raises(MeasureError):
         posts.tot(str(folder))
 

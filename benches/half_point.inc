@@ -1,0 +1,66 @@
+* threshold at the 50 % point of a 1.0 ke- hit
+* VTH is bisected between 0.5 ke- and 1 ke- times the 2 ke- peak gain above the trip level. A
+* 1.0 ke- hit must fire at the lower end and stay quiet at the upper one, which its peak barely
+* reaches. Needs $trip, $gain, $electron and $half_supply, and leaves $threshold.
+.control
+let unit_hit = 1000 * $electron / 1n
+set unit_hit = "$&unit_hit"
+let quiet = $trip + 1000 * $gain
+let fires = $trip + 500 * $gain
+set quiet = "$&quiet"
+set fires = "$&fires"
+set trial_number = 0
+echo "trip $trip" > half_point.txt
+
+* trials 0 and 1 check the two ends, the rest halve the bracket
+* Each trial parks VTH at its resting level again before the run ends, so that the next operating
+* point starts from an unfired solution even where the hit never released.
+repeat 9
+  if $trial_number = 0
+    set trial = "$fires"
+  else
+    if $trial_number = 1
+      set trial = "$quiet"
+    else
+      let middle = ($fires + $quiet) / 2
+      set trial = "$&middle"
+    end
+  end
+  alter @isignal[pulse] = [ 0 $unit_hit 100n 100p 100p 900p 40u ]
+  alter @vthreshold[pwl] = [ 0 0.6 20n 0.6 60n $trial 230n $trial 260n 0.6 1 0.6 ]
+  tran 0.2n 300n 0 2n
+  meas tran trial_peak max v(out) from=100n to=230n
+  let fired = trial_peak gt $half_supply
+  set fired = "$&fired"
+  echo "trial $trial fired $fired" >> half_point.txt
+  if $trial_number = 0
+    set bracket_fires = "$fired"
+  end
+  if $trial_number = 1
+    set bracket_quiet = "$fired"
+  end
+  if $trial_number gt 1
+    if $fired = 1
+      set fires = "$trial"
+    else
+      set quiet = "$trial"
+    end
+  end
+  let next = $trial_number + 1
+  set trial_number = "$&next"
+  destroy
+end
+
+let level = ($fires + $quiet) / 2
+let width = $quiet - $fires
+set threshold = "$&level"
+echo "half_point_fires $bracket_fires" >> setup.txt
+echo "half_point_quiet $bracket_quiet" >> setup.txt
+echo "half_point_width $&width" >> setup.txt
+echo "threshold $threshold" >> setup.txt
+
+* Operating points keep VTH at its resting 0.6 V; transients ramp it to the threshold.
+alter vthreshold dc = 0.6
+alter @vthreshold[pwl] = [ 0 0.6 20n 0.6 60n $threshold 1 $threshold ]
+alter @isignal[pulse] = [ 0 0 100n 100p 100p 900p 40u ]
+.endc
