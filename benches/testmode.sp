@@ -17,12 +17,14 @@ Xburst_strobe burst_inject burst_strobe bench_vdd 0 sg13g2_buf_1
 * Icarus runs once in a process, so the threshold search and the burst share one transient. The
 * control section only alters levels at its stops: a source whose times change in a paused run
 * loses its breakpoints, and the solver then steps over its edges.
-.param rest=200n ramp_start=300n ramp_end=18.3u gain_hit=19.5u gain_end=19.9u threshold_at=20u
-+ burst_start=20.2u
+.param rest=200n ramp_start=300n ramp_end=18.3u gain_hit=19.5u gain_end=19.9u
++ search_start=20u trial_slot=2u trials=9 threshold_at={search_start + trials * trial_slot}
++ burst_start={threshold_at + 200n}
 .param reset_at={burst_start + 30n} step_at={burst_start + 50n} start_at={burst_start + 60n}
 + start_end={burst_start + 85n} burst_stop={burst_start + 6.55u}
 .csparam rest={rest} ramp_start={ramp_start} ramp_end={ramp_end}
-.csparam gain_hit={gain_hit} gain_end={gain_end} threshold_at={threshold_at}
+.csparam gain_hit={gain_hit} gain_end={gain_end} search_start={search_start}
+.csparam trial_slot={trial_slot} trials={trials} threshold_at={threshold_at}
 .csparam burst_start={burst_start} step_at={step_at} burst_stop={burst_stop}
 
 * clock, reset, TEST_EN and start of the logic
@@ -62,32 +64,68 @@ save v(vdd) v(vth) v(vinj) v(out) v(burst_inject) v(busy)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 + v(xch.xpix.csaout) v(xch.xpix.disc) v(xch.vbl) v(xch.xbias.nref) vreplica#branch vcap_drive#branch
 
+* trial slots of the threshold search
+* Each slot holds one trial of the search in the other benches, timed from the slot's start. VTH
+* leaves 0.6 V at 20 ns and reaches the trial level at 60 ns, the 1.0 ke- hit comes at 100 ns,
+* OUT is judged up to 230 ns, and VTH is back at 0.6 V at 260 ns. Every slot's corners are in
+* VTH's schedule from the start, and the stops only change the trial levels.
+let slot_levels = vector(trials) * 0 + 0.6
+set vth_trials = ( )
+let slot = 0
+repeat $&trials
+  let slot_start = search_start + slot * trial_slot
+  let ramp_from = slot_start + 20n
+  let ramp_to = slot_start + 60n
+  let back_from = slot_start + 230n
+  let back_to = slot_start + 260n
+  let level = slot_levels[slot]
+  set vth_trials = ( $vth_trials $&ramp_from 0.6 $&ramp_to $&level $&back_from $&level $&back_to 0.6 )
+  let slot = slot + 1
+end
+
 * VTH and VINJ get their corners now and their levels at the stops
 let threshold_ramped = threshold_at + 40n
 let step_done = step_at + 1n
-alter @vthreshold[pwl] = [ 0 0.6 $&rest 0.6 $&ramp_start 0.6 $&ramp_end 0.6 $&threshold_at 0.6 $&threshold_ramped 0.6 1 0.6 ]
+alter @vthreshold[pwl] = [ 0 0.6 $&rest 0.6 $&ramp_start 0.6 $&ramp_end 0.6 $vth_trials $&threshold_at 0.6 $&threshold_ramped 0.6 1 0.6 ]
 alter @vinject_level[pwl] = [ 0 0 $&step_at 0 $&step_done 0 1 0 ]
 
-* 2 ke- hit of 1 ns for the gain, with corners every 0.1 ns through the pulse and every 0.2 ns
-* through the CSA's rise
+* hits on the sensor, 2 ke- for the gain and 1.0 ke- in every trial slot
+* The gain hit has corners every 0.1 ns through the pulse and every 0.2 ns through the CSA's rise.
 * Each corner is a breakpoint, so the step stays short there. Under the run's 10 ns ceiling the
-* CSA's peak read 3 % high.
+* CSA's peak read 3 % high. A trial hit has only the pulse's own four corners, as in the other
+* benches' threshold search, so that both read the same 50 % point (see the design notes).
+* The list outgrows a shell variable, so it is built as a vector.
 let gain_current = 2000 * $electron / 1n
-set gain_shape = ( 0 0 )
+let trial_current = 1000 * $electron / 1n
+let signal_shape = vector(2 * (2 + 57 + 4 * trials)) * 0
+let point = 2
 let corner = 0
 repeat 12
-  let corner_time = gain_hit + corner * 0.1n
-  let corner_level = gain_current * (corner gt 0) * (corner lt 11)
-  set gain_shape = ( $gain_shape $&corner_time $&corner_level )
+  let signal_shape[point] = gain_hit + corner * 0.1n
+  let signal_shape[point + 1] = gain_current * (corner gt 0) * (corner lt 11)
+  let point = point + 2
   let corner = corner + 1
 end
 let corner = 0
 repeat 45
-  let corner_time = gain_hit + 1.3n + corner * 0.2n
-  set gain_shape = ( $gain_shape $&corner_time 0 )
+  let signal_shape[point] = gain_hit + 1.3n + corner * 0.2n
+  let point = point + 2
   let corner = corner + 1
 end
-alter @isignal[pwl] = [ $gain_shape 1 0 ]
+let slot = 0
+repeat $&trials
+  let hit_time = search_start + slot * trial_slot + 100n
+  let signal_shape[point] = hit_time
+  let signal_shape[point + 2] = hit_time + 0.1n
+  let signal_shape[point + 3] = trial_current
+  let signal_shape[point + 4] = hit_time + 1n
+  let signal_shape[point + 5] = trial_current
+  let signal_shape[point + 6] = hit_time + 1.1n
+  let point = point + 8
+  let slot = slot + 1
+end
+let signal_shape[point] = 1
+alter @isignal[pwl] = signal_shape
 
 * The first pause repeats the operating point's iteration-limit message from before gmin stepping
 * converged. It is stale, and the run goes on.
@@ -123,7 +161,7 @@ let top = rest_csaout + 0.08
 let bottom = rest_csaout - 0.1
 let injection_level = 10000 * $electron / cinj
 echo "injection_level $&injection_level" >> setup.txt
-alter @vthreshold[pwl] = [ 0 0.6 $&rest 0.6 $&ramp_start $&top $&ramp_end $&bottom $&threshold_at 0.6 $&threshold_ramped 0.6 1 0.6 ]
+alter @vthreshold[pwl] = [ 0 0.6 $&rest 0.6 $&ramp_start $&top $&ramp_end $&bottom $vth_trials $&threshold_at 0.6 $&threshold_ramped 0.6 1 0.6 ]
 alter @vinject_level[pwl] = [ 0 0 $&step_at 0 $&step_done $&injection_level 1 $&injection_level ]
 delete all
 stop when v(xch.xpix.disc) < $upper_level
@@ -138,20 +176,108 @@ let trip_stop = time[length(time) - 1]
 let trip_vth = top + (bottom - top) * (trip_stop - ramp_start) / (ramp_end - ramp_start)
 let trip_back = trip_stop + 100n
 set vth_ramp = "0 0.6 $&rest 0.6 $&ramp_start $&top $&trip_stop $&trip_vth $&trip_back 0.6 $&ramp_end 0.6"
-alter @vthreshold[pwl] = [ $vth_ramp $&threshold_at 0.6 $&threshold_ramped 0.6 1 0.6 ]
+alter @vthreshold[pwl] = [ $vth_ramp $vth_trials $&threshold_at 0.6 $&threshold_ramped 0.6 1 0.6 ]
 delete all
 stop when time > $&gain_end
 resume
 
-* gain from a 2 ke- hit, and VTH 1 ke- above the trip
+* gain from a 2 ke- hit
 let gain_before = gain_hit - 1n
 meas tran gain_base find v(xch.xpix.csaout) at=$&gain_before
 meas tran gain_peak max v(xch.xpix.csaout) from=$&gain_hit to=$&gain_end
 let gain = (gain_peak - gain_base) / 2000
-let threshold = trip_level + 1000 * gain
 echo "gain $&gain" >> setup.txt
+
+* threshold at the 50 % point of a 1.0 ke- hit
+* The trials run as in the other benches, between 0.5 ke- and 1 ke- times the gain above the trip
+* level. Trials 0 and 1 check the two ends and the rest halve the bracket.
+* Each hit leaves CSAOUT some 20 uV low for tens of microseconds (the leakage compensation), and a
+* fired trial more for a few. The other benches start every trial from the operating point, so a
+* stop at the start of each slot adds CSAOUT's departure from its resting level to the trial's VTH.
+let quiet_end = trip_level + 1000 * gain
+let fires_end = trip_level + 500 * gain
+set quiet = "$&quiet_end"
+set fires = "$&fires_end"
+set reached = 1
+echo "trip $&trip_level" > half_point.txt
+let trial_number = 0
+repeat $&trials
+  if trial_number = 0
+    set trial = "$fires"
+  else
+    if trial_number = 1
+      set trial = "$quiet"
+    else
+      let middle = ($fires + $quiet) / 2
+      set trial = "$&middle"
+    end
+  end
+
+  let trial_start = search_start + trial_number * trial_slot
+  delete all
+  stop when time > $&trial_start
+  resume
+  meas tran slot_rest find v(xch.xpix.csaout) at=$&trial_start
+  let drift = slot_rest - rest_csaout
+  let slot_levels[trial_number] = $trial + drift
+
+  set vth_trials = ( )
+  let slot = 0
+  repeat $&trials
+    let slot_start = search_start + slot * trial_slot
+    let ramp_from = slot_start + 20n
+    let ramp_to = slot_start + 60n
+    let back_from = slot_start + 230n
+    let back_to = slot_start + 260n
+    let level = slot_levels[slot]
+    set vth_trials = ( $vth_trials $&ramp_from 0.6 $&ramp_to $&level $&back_from $&level $&back_to 0.6 )
+    let slot = slot + 1
+  end
+  alter @vthreshold[pwl] = [ $vth_ramp $vth_trials $&threshold_at 0.6 $&threshold_ramped 0.6 1 0.6 ]
+
+  let trial_hit = trial_start + 100n
+  let judged_until = trial_start + 230n
+  let trial_end = trial_start + 260n
+  delete all
+  stop when time > $&trial_end
+  resume
+
+  * A window past the last point reads 0 V, so a run that ended early must not judge.
+  if time[length(time) - 1] lt judged_until
+    set reached = 0
+  end
+  meas tran trial_peak max v(out) from=$&trial_hit to=$&judged_until
+  let fired = trial_peak gt $half_supply
+  set fired = "$&fired"
+  echo "trial $trial drift $&drift fired $fired" >> half_point.txt
+  if trial_number = 0
+    set bracket_fires = "$fired"
+  end
+  if trial_number = 1
+    set bracket_quiet = "$fired"
+  end
+  if trial_number gt 1
+    if $fired = 1
+      set fires = "$trial"
+    else
+      set quiet = "$trial"
+    end
+  end
+  let trial_number = trial_number + 1
+end
+
+* A search that did not reach every trial leaves out its width, which fails the post.
+let threshold = ($fires + $quiet) / 2
+let width = $quiet - $fires
+echo "half_point_fires $bracket_fires" >> setup.txt
+echo "half_point_quiet $bracket_quiet" >> setup.txt
+if $reached = 1
+  echo "half_point_width $&width" >> setup.txt
+end
 echo "threshold $&threshold" >> setup.txt
-alter @vthreshold[pwl] = [ $vth_ramp $&threshold_at 0.6 $&threshold_ramped $&threshold 1 $&threshold ]
+
+* burst at the threshold
+alter @vthreshold[pwl] = [ $vth_ramp $vth_trials $&threshold_at 0.6 $&threshold_ramped $&threshold 1 $&threshold ]
 delete all
 resume
 

@@ -508,13 +508,13 @@ to 240.4 ns, so all three stay in.
 ## Test mode at transistor level
 
 The testmode bench runs `test_mode` in Icarus through d_cosim with the extracted discriminator and
-trim DAC, and counts 4 of 4 at every corner (ToA 7.24, 8.88 and 6.45 ns after the injecting edge at
-tt, ss_cold and ff_hot).
+trim DAC. With the threshold at the 50 % point of a 1.0 ke- hit it counts 4 of 4 at every corner
+(ToA 5.32, 6.54 and 4.72 ns after the injecting edge at tt, ss_cold and ff_hot).
 
 **One analysis a process (fixed).** Icarus's engine runs once for each ngspice process, and even an
 operating point counts. With the threshold set-up in its own analyses, the burst's analysis printed
 "This VVP simulation has already run and can not be reused" and ngspice hung. The set-up and the
-burst now share one 26.75 us transient, paused and resumed at stop points.
+burst now share one 44.75 us transient, paused and resumed at stop points.
 
 **Breakpoints lost at the pauses (fixed).** Sources whose times were changed by `alter` at a pause
 lost their breakpoints, the 1 ns gain hit was stepped over (gain read as 2e-10 V/e-), the threshold
@@ -529,6 +529,26 @@ bench was not changed.
 
 **Ramp held the discriminator fired.** A trip ramp that ran down to 100 mV below the baseline left
 the discriminator fired for about 10 us. The ramp now stops at the trip.
+
+**Threshold search in the one transient.** The bench runs the threshold search of the other benches
+with its nine trials in 2 us slots from 20 us. Each slot is timed from its start as a trial of the
+other benches is timed from zero, and the burst begins at 38.2 us. The search made the bench about
+12 s longer (49 to 52 s against 37 to 38 s a corner, three corners at once).
+
+**Baseline drift between trials (fixed in the bench).** Each 1.0 ke- hit leaves CSAOUT about 20 uV
+low, and the leakage compensation takes that back with a time constant near 30 us. A fired trial
+leaves it some 30 uV lower still after 1 us, which is gone within 3 us. With 1 us slots CSAOUT sat
+up to 0.2 mV low in the last trials, and the search ended 0.15, 0.08 and 0.17 mV below the channel
+bench at tt, ss_cold and ff_hot. A stop at the start of each slot now adds CSAOUT's departure from
+its resting level to the trial's VTH, and the two benches agree within 0.05 mV.
+
+**Trial hits integrated as in the other benches.** From the operating point at fixed levels, a
+1.0 ke- hit with breakpoints every 0.1 and 0.2 ns through it, as for the gain, fires at 0.4207 V and
+stays quiet at 0.4209 V at tt, and so does the plain pulse under a 0.5 ns ceiling. Under the other
+benches' 2 ns ceiling the plain pulse fires at 0.4211 V and stays quiet at 0.4213 V, and the CSA's
+peak reads 1 mV high (0.42656 against 0.42557 V). The trial hits therefore keep only the pulse's own
+four corners, so that this bench reads the same point as the others. Every bench's threshold is
+thus about 0.4 mV (16 e-) above the converged 50 % point at tt. Those benches were not changed.
 
 ## Logic bench
 
