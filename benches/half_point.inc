@@ -3,8 +3,25 @@
 * 1.0 ke- hit must fire at the lower end and stay quiet at the upper one, which its peak barely
 * reaches. Needs $trip, $gain, $electron and $half_supply, and leaves $threshold.
 .control
+* 1.0 ke- hit at 100 ns, with corners every 0.1 ns through the pulse and every 0.2 ns through the
+* CSA's rise
+* Each corner is a breakpoint, so the step stays short there. Under the trials' 2 ns ceiling the
+* plain pulse read the CSA's peak 3 % high.
 let unit_hit = 1000 * $electron / 1n
-set unit_hit = "$&unit_hit"
+set hit_shape = ( 0 0 )
+let corner = 0
+repeat 12
+  let corner_time = 100n + corner * 0.1n
+  let corner_level = unit_hit * (corner gt 0) * (corner lt 11)
+  set hit_shape = ( $hit_shape $&corner_time $&corner_level )
+  let corner = corner + 1
+end
+let corner = 0
+repeat 45
+  let corner_time = 101.3n + corner * 0.2n
+  set hit_shape = ( $hit_shape $&corner_time 0 )
+  let corner = corner + 1
+end
 let quiet = $trip + 1000 * $gain
 let fires = $trip + 500 * $gain
 set quiet = "$&quiet"
@@ -26,7 +43,7 @@ repeat 9
       set trial = "$&middle"
     end
   end
-  alter @isignal[pulse] = [ 0 $unit_hit 100n 100p 100p 900p 40u ]
+  alter @isignal[pwl] = [ $hit_shape 1 0 ]
   alter @vthreshold[pwl] = [ 0 0.6 20n 0.6 60n $trial 230n $trial 260n 0.6 1 0.6 ]
   tran 0.2n 300n 0 2n
   meas tran trial_peak max v(out) from=100n to=230n

@@ -90,39 +90,41 @@ alter @vthreshold[pwl] = [ 0 0.6 $&rest 0.6 $&ramp_start 0.6 $&ramp_end 0.6 $vth
 alter @vinject_level[pwl] = [ 0 0 $&step_at 0 $&step_done 0 1 0 ]
 
 * hits on the sensor, 2 ke- for the gain and 1.0 ke- in every trial slot
-* The gain hit has corners every 0.1 ns through the pulse and every 0.2 ns through the CSA's rise.
-* Each corner is a breakpoint, so the step stays short there. Under the run's 10 ns ceiling the
-* CSA's peak read 3 % high. A trial hit has only the pulse's own four corners, as in the other
-* benches' threshold search, so that both read the same 50 % point (see the design notes).
+* Every hit has corners every 0.1 ns through the pulse and every 0.2 ns through the CSA's rise, as
+* the trials of the other benches have. Each corner is a breakpoint, so the step stays short there.
+* Under the run's 10 ns ceiling the CSA's peak read 3 % high.
 * The list outgrows a shell variable, so it is built as a vector.
 let gain_current = 2000 * $electron / 1n
 let trial_current = 1000 * $electron / 1n
-let signal_shape = vector(2 * (2 + 57 + 4 * trials)) * 0
-let point = 2
-let corner = 0
-repeat 12
-  let signal_shape[point] = gain_hit + corner * 0.1n
-  let signal_shape[point + 1] = gain_current * (corner gt 0) * (corner lt 11)
-  let point = point + 2
-  let corner = corner + 1
-end
-let corner = 0
-repeat 45
-  let signal_shape[point] = gain_hit + 1.3n + corner * 0.2n
-  let point = point + 2
-  let corner = corner + 1
-end
+let hit_times = vector(trials + 1)
+let hit_currents = vector(trials + 1)
+let hit_times[0] = gain_hit
+let hit_currents[0] = gain_current
 let slot = 0
 repeat $&trials
-  let hit_time = search_start + slot * trial_slot + 100n
-  let signal_shape[point] = hit_time
-  let signal_shape[point + 2] = hit_time + 0.1n
-  let signal_shape[point + 3] = trial_current
-  let signal_shape[point + 4] = hit_time + 1n
-  let signal_shape[point + 5] = trial_current
-  let signal_shape[point + 6] = hit_time + 1.1n
-  let point = point + 8
+  let hit_times[slot + 1] = search_start + slot * trial_slot + 100n
+  let hit_currents[slot + 1] = trial_current
   let slot = slot + 1
+end
+let hit_count = trials + 1
+let signal_shape = vector(2 * (2 + 57 * hit_count)) * 0
+let point = 2
+let hit = 0
+repeat $&hit_count
+  let corner = 0
+  repeat 12
+    let signal_shape[point] = hit_times[hit] + corner * 0.1n
+    let signal_shape[point + 1] = hit_currents[hit] * (corner gt 0) * (corner lt 11)
+    let point = point + 2
+    let corner = corner + 1
+  end
+  let corner = 0
+  repeat 45
+    let signal_shape[point] = hit_times[hit] + 1.3n + corner * 0.2n
+    let point = point + 2
+    let corner = corner + 1
+  end
+  let hit = hit + 1
 end
 let signal_shape[point] = 1
 alter @isignal[pwl] = signal_shape

@@ -583,6 +583,72 @@ def arrival(folder, name, supply, threshold, start, followers):
     return result
 
 
+# release check: VTH is pulled this far below the trip to fire, then ramped up this far above it
+RELEASE_DIP = 0.005
+RELEASE_SPAN = 0.035
+RELEASE_HOLD = 0.3e-6
+# A fired pixel must let go with CSAOUT at least this far above its baseline, in ke- of the 2 ke-
+# peak gain, so that its ToT ends where the tail still falls. The hit fires at VTH this far above
+# the release level only if its 50 % point lies higher.
+RELEASE_MARGIN_KE = 0.2
+
+
+def hit_corners(charge, start):
+    """PWL corners of a 1 ns hit, every 0.1 ns through the pulse and every 0.2 ns through the CSA's
+    rise, as the threshold search's trials have, so that a 2 ns ceiling still resolves the peak."""
+    current = charge * ELECTRON / 1e-9
+    corners = [(0.0, 0.0)]
+    corners += [(start + step * 0.1e-9, current if 0 < step < 11 else 0.0) for step in range(12)]
+    corners += [(start + 1.3e-9 + step * 0.2e-9, 0.0) for step in range(45)]
+    return " ".join(f"{time * 1e9:.4f}n {level:.6g}" for time, level in corners)
+
+
+def release_control(supply, code, trip, gain, listing):
+    """Control lines that fire the comparator with CSAOUT at rest, ramp VTH up until it releases, and
+    then send a 1.0 ke- hit with VTH RELEASE_MARGIN_KE above that release level."""
+    ramp = Ramp(QUIET_LEVEL)
+    ramp.hold(SETTLE)
+    ramp.move(trip - RELEASE_DIP)
+    ramp.hold(RELEASE_HOLD)
+    fired_at = ramp.time
+    ramp.slope(trip + RELEASE_SPAN, RELEASE_DIP + RELEASE_SPAN, FINE_RATE)
+    ramp.move(QUIET_LEVEL)
+    ramp.hold(HOLD)
+    margin = RELEASE_MARGIN_KE * 1000 * gain
+    return f"""
+save v(vth) v(xch.xpix.disc) v(out)
+{alter_trim(code, supply)}
+let upper = {0.9 * supply:.6f}
+set upper_level = "$&upper"
+{ramp.alter()}
+tran 10n {ramp.time * 1e6:.6g}u 0 10n
+meas tran fired_disc find {DISC} at={fired_at * 1e6:.6g}u
+meas tran release_level find v(vth) when {DISC}=$upper_level rise=1 td={fired_at * 1e6:.6g}u
+echo "fired_disc $&fired_disc" > {listing}
+echo "release_level $&release_level" >> {listing}
+let trial = release_level + {margin:.6g}
+set trial = "$&trial"
+alter @vthreshold[pwl] = [ 0 {QUIET_LEVEL} 20n {QUIET_LEVEL} 60n $trial 230n $trial 260n {QUIET_LEVEL} 1 {QUIET_LEVEL} ]
+alter @isignal[pwl] = [ {hit_corners(1000, 100e-9)} 1 0 ]
+tran 0.2n 300n 0 2n
+meas tran trial_peak max v(out) from=100n to=230n
+echo "trial_peak $&trial_peak" >> {listing}
+"""
+
+
+def release(folder, supply, code, trip, gain):
+    """Release level of VTH at the chosen code with CSAOUT at rest, and whether a 1.0 ke- hit still
+    fires with VTH RELEASE_MARGIN_KE above it."""
+    simulate(folder, "release", deck("", release_control(supply, code, trip, gain, "release.txt")))
+    values = wf.read_values(os.path.join(folder, "release.txt"))
+    for key in ("fired_disc", "release_level", "trial_peak"):
+        if key not in values:
+            raise MeasureError(f"the release check gave no {key}")
+    if values["fired_disc"] > 0.1 * supply:
+        raise MeasureError(f"VTH {RELEASE_DIP * 1e3:g} mV below the trip did not fire the comparator")
+    return values["release_level"], int(values["trial_peak"] > supply / 2)
+
+
 def emit(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -611,9 +677,13 @@ def run(kind):
     emit("branch_ua", min(values["branch_p0"], values["branch_n0"]) * 1e6)
     emit("branch_p31_ua", values["branch_p31"] * 1e6)
     emit("branch_m31_ua", values["branch_m31"] * 1e6)
+    released, clear = release(folder, supply, code, trimmed, gain)
+    emit("hysteresis_mv", (released - trimmed) * 1e3)
+    emit("release_clear", clear)
     if kind == "dispersion":
         return
     threshold, figures = hits(folder, supply, code, trimmed, gain)
+    emit("release_margin_mv", (threshold - released) * 1e3)
     # The 50 % point lies below 1 ke- times the peak gain, by the overdrive that the comparator
     # needs to fire within the CSA's peak.
     emit("vth_above_trip_mv", (threshold - trimmed) * 1e3)

@@ -398,3 +398,61 @@ def test_baseline_far_from_vbl_fails(monkeypatch, tmp_path, baseline):
 def test_search_that_stayed_fired_fails(monkeypatch, tmp_path):
     with pytest.raises(MeasureError):
         fake_first_round(monkeypatch, tmp_path, released_p31=0.01)
+
+
+def fake_release(monkeypatch, tmp_path, text):
+    decks = []
+
+    def fake_simulate(folder, name, deck_text):
+        decks.append(deck_text)
+        (tmp_path / "release.txt").write_text(text)
+
+    monkeypatch.setattr(threshold, "simulate", fake_simulate)
+    monkeypatch.setattr(threshold, "deck", lambda body, control: control)
+    return decks
+
+
+def test_release_level_and_a_hit_that_still_fires(monkeypatch, tmp_path):
+    decks = fake_release(monkeypatch, tmp_path, "fired_disc 0.01\nrelease_level 0.412\ntrial_peak 1.19\n")
+    level, clear = threshold.release(str(tmp_path), 1.2, 3, 0.401, 25e-6)
+    assert level == pytest.approx(0.412)
+    assert clear == 1
+    # the trial sits 0.2 ke- of the 2 ke- gain above the measured release level, 5 mV here
+    assert "let trial = release_level + 0.005\n" in decks[0]
+    # the ramp fires below the trip and lets go above it
+    assert "0.396000" in decks[0] and "0.436000" in decks[0]
+
+
+def test_release_with_a_hit_that_stays_quiet(monkeypatch, tmp_path):
+    fake_release(monkeypatch, tmp_path, "fired_disc 0.01\nrelease_level 0.42\ntrial_peak 0.02\n")
+    assert threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6)[1] == 0
+
+
+def test_release_that_never_fired_or_lost_its_level_fails(monkeypatch, tmp_path):
+    fake_release(monkeypatch, tmp_path, "fired_disc 1.2\nrelease_level 0.42\ntrial_peak 1.2\n")
+    with pytest.raises(MeasureError):
+        threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6)
+    fake_release(monkeypatch, tmp_path, "fired_disc 0.01\ntrial_peak 1.2\n")
+    with pytest.raises(MeasureError):
+        threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6)
+
+
+def test_half_point_search_runs_at_the_chosen_code(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    body = threshold.half_point_body(1.2, -5, 0.401, 25e-6)
+    assert "set trip = 0.401\n" in body and "set gain = 2.5e-05\n" in body
+    # code -5 sets bits 0 and 2 and leaves the sign low
+    assert "alter vtrim0 dc = 1.2\nalter vtrim1 dc = 0\nalter vtrim2 dc = 1.2" in body
+    assert "alter vtrim_sign dc = 0\n" in body
+    assert body.index(".endc") < body.index("half_point.inc")
+
+
+def test_hit_corners_carry_the_charge_in_one_nanosecond():
+    fields = threshold.hit_corners(1000, 100e-9).split()
+    times = [float(text[:-1]) * 1e-9 for text in fields[0::2]]
+    levels = [float(text) for text in fields[1::2]]
+    assert times == sorted(times) and times[0] == 0
+    charge = sum((t1 - t0) * (a + b) / 2 for t0, t1, a, b in zip(times, times[1:], levels, levels[1:]))
+    assert charge == pytest.approx(1000 * threshold.ELECTRON, rel=1e-6)
+    assert times[levels.index(max(levels))] == pytest.approx(100.1e-9)
+    assert times[-1] == pytest.approx(110.1e-9)
