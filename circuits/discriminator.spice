@@ -29,18 +29,13 @@ XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.2
 XMP6 cmp VCP output_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * hysteresis, sunk from ITRIM_P while fired
-* The current is about 17 mV times the pair's gm, enough to ride out the noise on a slow
-* trailing edge of the faster comparator. Series stacks of the VBN unit make it.
-XMNHA1 hysteresis_source VBN mnha_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two stacks of five VBN units, 0.41 uA, about 17 mV
-XMNHA2 mnha_1 VBN mnha_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA3 mnha_2 VBN mnha_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA4 mnha_3 VBN mnha_4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHA5 mnha_4 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB1 hysteresis_source VBN mnhb_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB2 mnhb_1 VBN mnhb_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB3 mnhb_2 VBN mnhb_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB4 mnhb_3 VBN mnhb_4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNHB5 mnhb_4 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* The current is about 10 mV times the pair's gm at tt (8 mV at ss_cold, 12 mV at ff_hot, since it
+* follows kT/q). At a 1 ke- threshold VTH sits only 18 to 22 mV above the trip, so that much leaves
+* a fired pixel letting go some 9 mV above the baseline, where the tail still falls.
+XMNH1 hysteresis_source VBN mnh_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ a stack of four VBN units, 0.26 uA at tt
+XMNH2 mnh_1 VBN mnh_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMNH3 mnh_2 VBN mnh_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMNH4 mnh_3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ switch
 XMN6D ITRIM_P DISC ITRIM_P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ half of XMN6 on DISC, so fire's falling edge leaves no charge on ITRIM_P to refire
 

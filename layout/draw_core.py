@@ -403,7 +403,7 @@ def draw_trim_dac(path):
 
 
 # discriminator
-# The VBN units (folded sinks and the two hysteresis stacks) and the drive_low sink face each other
+# The VBN units (folded sinks and the hysteresis stack) and the drive_low sink face each other
 # in two rows across one poly bar. The OTA's PMOS sit above them: the tail and the cascoded mirror
 # in the VDD well, the mirror at its right end next to the input pair, which has its own well on
 # the tail, so that mirror and cmp run only a few um to the folded cascodes below the pair.
@@ -437,18 +437,17 @@ def bar_pads(drawing, contacts, edge, up=True):
         drawing.rect("poly", x - 0.15, edge + sign * 0.16, x + 0.15, edge + sign * 0.52)
 
 
-# two 2.38 um unit pitches in from the left edge, where the seven-unit stacks began
-HYSTERESIS_X = 4.76
+# three 2.38 um unit pitches in from the left edge, so that the stack's top end lies under the
+# hysteresis switch
+HYSTERESIS_X = 7.14
 
 
 def draw_vbn_array(drawing, nets):
     """Both rows of 1u/2u VBN units, their gate bar, the VSS rails and the sinks' outputs."""
-    # five-unit stacks, placed so that their top ends stay under the hysteresis switch
-    hysteresis_a = drawing.device("nmos", HYSTERESIS_X, 0.0, 5.0, 2.0, ng=5)
+    hysteresis = drawing.device("nmos", HYSTERESIS_X, 0.0, 4.0, 2.0, ng=4)
     sinks = drawing.device("nmos", 17.36, 0.0, 4.0, 2.0, ng=4)
-    hysteresis_b = drawing.device("nmos", HYSTERESIS_X, VBN_TOP, 5.0, 2.0, ng=5, flip=True)
-    fingers = hysteresis_a["fingers"] + sinks["fingers"]
-    bus_y = drawing.gate_bar(fingers + hysteresis_b["fingers"], 1.0)
+    fingers = hysteresis["fingers"] + sinks["fingers"]
+    bus_y = drawing.gate_bar(fingers, 1.0)
     drawing.label("metal1", fingers[0][0] + 1.0, bus_y, "VBN")
     nets["VBN"] = bus_y
 
@@ -458,13 +457,12 @@ def draw_vbn_array(drawing, nets):
     drawing.rect("metal1", -0.6, VBN_TOP + 0.24, right, VBN_TOP + 0.50)
     drawing.rect("metal1", -0.6, -0.50, -0.35, VBN_TOP + 0.50)
     drawing.label("metal1", -0.47, 1.3, "VSS")
-    drawing.strip(hysteresis_a["strips"][0], -0.50, 0.0)
-    drawing.strip(hysteresis_b["strips"][0], VBN_TOP, VBN_TOP + 0.50)
+    drawing.strip(hysteresis["strips"][0], -0.50, 0.0)
     for x in (sinks["strips"][1], sinks["strips"][3]):
         drawing.strip(x, -0.50, 0.0)
 
-    # hysteresis stacks meet at their top ends, and rise on Metal3 to the switch
-    source_x = hysteresis_a["strips"][-1]
+    # the stack's top end rises on Metal3 to the switch
+    source_x = hysteresis["strips"][-1]
     drawing.via1(source_x, 0.5)
     drawing.via_stack(source_x, VBN_TOP - 0.5)
     drawing.wire("metal2", source_x, 0.5, source_x, VBN_TOP - 0.5)
