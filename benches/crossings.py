@@ -10,6 +10,7 @@ CONFIG = "signoff/crossings/channel_crossings.toml"
 CORNERS = {
     "ss_cold_lowv": "ss, 1.08 V, -20 C, passives typical",
     "ff_hot_lowv": "ff, 1.08 V, 70 C, passives typical",
+    "ss_hot_lowv": "ss, 1.08 V, 70 C, passives typical",
     "ss_passives_bcs": "ss, 1.2 V, 27 C, resistors and capacitors bcs",
     "ff_passives_wcs": "ff, 1.2 V, 27 C, resistors and capacitors wcs",
 }
@@ -19,6 +20,7 @@ BENCHES = {
     "loop": "csa",
     "comparator_loop": "discriminator",
     "threshold": "trim_dac",
+    "tot": "discriminator at the 1 ke- threshold, one pulse a hit and the ToT line",
     "startup": "bias",
     "headroom": "every block",
 }

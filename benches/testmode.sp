@@ -18,7 +18,7 @@ Xburst_strobe burst_inject burst_strobe bench_vdd 0 sg13g2_buf_1
 * control section only alters levels at its stops: a source whose times change in a paused run
 * loses its breakpoints, and the solver then steps over its edges.
 .param rest=200n ramp_start=300n ramp_end=18.3u gain_hit=19.5u gain_end=19.9u
-+ search_start=20u trial_slot=2u trials=9 threshold_at={search_start + trials * trial_slot}
++ search_start=20u trial_slot=2u trials=10 threshold_at={search_start + trials * trial_slot}
 + burst_start={threshold_at + 200n}
 .param reset_at={burst_start + 30n} step_at={burst_start + 50n} start_at={burst_start + 60n}
 + start_end={burst_start + 85n} burst_stop={burst_start + 6.55u}
@@ -191,16 +191,17 @@ let gain = (gain_peak - gain_base) / 2000
 echo "gain $&gain" >> setup.txt
 
 * threshold at the 50 % point of a 1.0 ke- hit
-* The trials run as in the other benches, between 0.5 ke- and 1 ke- times the gain above the trip
+* The trials run as in the other benches, between 0.5 ke- and 1.5 ke- times the gain above the trip
 * level. Trials 0 and 1 check the two ends and the rest halve the bracket.
 * Each hit leaves CSAOUT some 20 uV low for tens of microseconds (the leakage compensation), and a
 * fired trial more for a few. The other benches start every trial from the operating point, so a
 * stop at the start of each slot adds CSAOUT's departure from its resting level to the trial's VTH.
-let quiet_end = trip_level + 1000 * gain
+let quiet_end = trip_level + 1500 * gain
 let fires_end = trip_level + 500 * gain
 set quiet = "$&quiet_end"
 set fires = "$&fires_end"
 set reached = 1
+set rest_error = 0
 echo "trip $&trip_level" > half_point.txt
 let trial_number = 0
 repeat $&trials
@@ -222,6 +223,9 @@ repeat $&trials
   meas tran slot_rest find v(xch.xpix.csaout) at=$&trial_start
   let drift = slot_rest - rest_csaout
   let slot_levels[trial_number] = $trial + drift
+  let departure = abs(drift)
+  let largest = departure * (departure gt $rest_error) + $rest_error * (departure le $rest_error)
+  set rest_error = "$&largest"
 
   set vth_trials = ( )
   let slot = 0
@@ -271,6 +275,7 @@ end
 * A search that did not reach every trial leaves out its width, which fails the post.
 let threshold = ($fires + $quiet) / 2
 let width = $quiet - $fires
+echo "half_point_rest_error $rest_error" >> setup.txt
 echo "half_point_fires $bracket_fires" >> setup.txt
 echo "half_point_quiet $bracket_quiet" >> setup.txt
 if $reached = 1

@@ -198,3 +198,39 @@ corners.
      - Now: the comparator loop bench at the unfired balance, held by a nodeset of every node,
        and the row comparator_phase_margin (at least 45 deg), met at every corner and crossing
        since the comparison node sits lower (112 to 145 deg extracted).
+   * - R21
+     - high
+     - At a true 1 ke- threshold, 13 to 20 mV of hysteresis let pixels go on the flat tail and
+       refire.
+     - VTH at the 50 % point in every bench, hysteresis about 10 mV.
+     - Now: rows single_pulse and release_clear.
+   * - R22
+     - medium
+     - Review of that change. release_clear passes a sample that lets go 0.2 ke- (4.7 to 5.4 mV)
+       above the baseline, and runs only at the three corners, while the hot crossings let go
+       lowest.
+     - The line stays at 0.2 ke-. The old design gave one pulse a hit down to a release 1.3 mV
+       above the baseline and refired at 0.7 mV, and met the ToT row at 4.0 and 5.3 mV. The
+       dispersion bench was run with 30 samples at ss and ff, 1.08 V, 70 C.
+     - Now: release_clear at every corner. Once, outside CI: the dispersion bench at both hot
+       crossings (design notes).
+   * - R23
+     - medium
+     - Review of that change. 8 to 12 mV of hysteresis is about 3 sigma of CSAOUT's noise, so a
+       noisy release can refire, and noiseless transients cannot show it.
+     - None in this change, since more hysteresis lowers the release level again. A 20-hit noisy
+       run counted 0 extra edges at tt and 2 at ff_hot (1 and 2 before). Listed as open.
+     - The retrigger rows at every corner. Once, outside CI: the 20-hit run (design notes).
+   * - R24
+     - low
+     - Review of that change. The testmode bench's nine trial slots lengthen its one transient,
+       while its 10 ke- count does not depend on where in the bracket VTH lies.
+     - Kept, so that every bench and the datasheet set the threshold the same way. The bench
+       takes about 50 s a corner against 38 s.
+     - Now: the testmode bench at every corner, within 0.05 mV of the channel bench's threshold.
+   * - R25
+     - low
+     - Review of that change. CSAOUT carries 3.2 to 3.7 mV at tt and ff_hot against the 3 mV
+       budget.
+     - None: the budget was missed before this change and stands in the pending list.
+     - The enc bench prints ``csaout_noise_mv`` at every corner.

@@ -30,18 +30,23 @@ def setup(folder):
     return values
 
 
-# the bisection for the 50 % point may end this far from it, in volts
+# the bisection for the 50 % point may end this far from it, and CSAOUT may rest this far from its
+# baseline before a trial's hit, in volts
 HALF_POINT_WIDTH = 0.15e-3
+HALF_POINT_REST = 2e-3
 
 
 def check_half_point(values):
     """The threshold search must have fired at its lower end, stayed quiet at its upper end, and closed."""
-    for key in ("half_point_fires", "half_point_quiet", "half_point_width"):
+    for key in ("half_point_fires", "half_point_quiet", "half_point_width", "half_point_rest_error"):
         if key not in values:
             raise MeasureError(f"the threshold search gave no {key}")
+    if values["half_point_rest_error"] > HALF_POINT_REST:
+        raise MeasureError(f"CSAOUT rested {values['half_point_rest_error'] * 1e3:.3g} mV from its baseline "
+                           "before a trial's hit, so an operating point landed in another state")
     if values["half_point_fires"] != 1 or values["half_point_quiet"] != 0:
-        raise MeasureError("the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, "
-                           "so the threshold search has no bracket")
+        raise MeasureError("the 1.0 ke- hit does not fire 0.5 ke- above the trip level and stay quiet 1.5 ke- "
+                           "above it, so the threshold search has no bracket")
     if not 0 < values["half_point_width"] <= HALF_POINT_WIDTH:
         raise MeasureError(f"the threshold search ended {values['half_point_width'] * 1e3:.3g} mV wide")
 

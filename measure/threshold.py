@@ -44,6 +44,8 @@ CATCH_SPAN = 0.02
 # The CSA has a second DC state with CSAOUT about 66 mV below VBL at ss_cold, which a transient's
 # operating point can land in. A baseline this far from VBL is refused rather than measured.
 BASELINE_LIMIT = 0.03
+# and the gain hit must find CSAOUT this close to the baseline that the search read
+GAIN_REST_LIMIT = 0.003
 
 DISC = "v(xch.xpix.disc)"
 SAVED_NODES = "v(vth) v(xch.xpix.disc) v(xch.xpix.csaout) v(xch.vbl) v(xch.xbias.nref) vreplica#branch"
@@ -226,13 +228,17 @@ def first_round(supply, listing="search.txt", probes=None):
     end = ramp.time + HOLD
 
     # gain from a 2 ke- hit, in a run of its own with a fine step so that the peak is resolved
-    lines += [alter_trim(0, supply), f"alter vthreshold dc = {QUIET_LEVEL}",
-              f"alter @vthreshold[pwl] = [ 0 {QUIET_LEVEL} 1 {QUIET_LEVEL} ]",
+    # VTH rests 0.2 V above the trip, since at ff with passives wcs the operating point with VTH at
+    # 0.6 V could land in the CSA's other DC state (CSAOUT near 0.98 V), which reads a third of the
+    # gain. The CSA's level before the hit is listed and checked against the baseline.
+    lines += [alter_trim(0, supply), level("gain_rest", "$trip_p0 + 0.2"), "alter vthreshold dc = $gain_rest",
+              "alter @vthreshold[pwl] = [ 0 $gain_rest 1 $gain_rest ]",
               f"alter @isignal[pulse] = [ 0 {2000 * ELECTRON / 1e-9:.6g} {GAIN_HIT * 1e6:.6g}u 100p 100p 900p 40u ]",
               f"tran 0.2n {GAIN_END * 1e6:.6g}u 0 1n",
               f"meas tran gain_base find v(xch.xpix.csaout) at={(GAIN_HIT - 1e-9) * 1e6:.6g}u",
               f"meas tran gain_peak max v(xch.xpix.csaout) from={GAIN_HIT * 1e6:.6g}u to={GAIN_END * 1e6:.6g}u",
               "let gain = (gain_peak - gain_base) / 2000",
+              f"echo \"gain_base $&gain_base\" >> {listing}",
               f"echo \"gain $&gain\" >> {listing}"]
     return "\n".join(lines).replace("{end}", f"{end * 1e6:.6g}")
 
@@ -356,7 +362,7 @@ def operating_point(folder, supply):
     """Bias, baseline, gain, the fine trip of code 0 and the coarse trips of codes +31 and -31."""
     simulate(folder, "search", deck("", first_round(supply)))
     values = wf.read_values(os.path.join(folder, "search.txt"))
-    for key in ("baseline", "vbl", "reference_drop", "replica_current", "gain", "trip_p0", "coarse_p0",
+    for key in ("baseline", "vbl", "reference_drop", "replica_current", "gain", "gain_base", "trip_p0", "coarse_p0",
                 "coarse_p31", "coarse_m31", "branch_p0", "branch_n0", "branch_p31", "branch_m31"):
         if key not in values:
             raise MeasureError(f"the first search gave no {key}")
@@ -364,6 +370,9 @@ def operating_point(folder, supply):
     offset = values["baseline"] - values["vbl"]
     if abs(offset) > BASELINE_LIMIT:
         raise MeasureError(f"CSAOUT rests {offset * 1e3:.1f} mV from VBL, so the CSA is not at its operating point")
+    if abs(values["gain_base"] - values["baseline"]) > GAIN_REST_LIMIT:
+        raise MeasureError(f"CSAOUT sat {(values['gain_base'] - values['baseline']) * 1e3:.1f} mV from its "
+                           "baseline before the gain hit, so that run started in another state")
     if values["gain"] <= 0:
         raise MeasureError("the CSA gives no gain")
     return values
@@ -511,7 +520,7 @@ def count_hits(folder, name, level, start, stop):
 FOLLOWER_ROLES = ("follower_n", "follower_p")
 
 
-def half_point_body(supply, code, trip, gain):
+def half_point_body(supply, code, trip, gain, baseline):
     """Deck lines that set the chosen code, then bisect VTH for the 50 % point of a 1.0 ke- hit."""
     root = os.getcwd()
     return f""".control
@@ -519,13 +528,14 @@ set electron = {ELECTRON:.10g}
 set half_supply = {supply / 2:.6g}
 set trip = {trip:.9g}
 set gain = {gain:.9g}
+set baseline = {baseline:.9g}
 {alter_trim(code, supply)}
 .endc
 .include {root}/benches/half_point.inc
 """
 
 
-def hits(folder, supply, code, trip, gain, probes=None):
+def hits(folder, supply, code, trip, gain, baseline, probes=None):
     """The 50 % point of a 1.0 ke- hit at the chosen code, then 0.5 and 1.5 ke- hits alone and 1 us
     after a 29 ke- hit. Returns the threshold and the figures."""
     def pulse(charge, start):
@@ -534,7 +544,7 @@ def hits(folder, supply, code, trip, gain, probes=None):
     probes = probes or netlist_probes()
     followers = {role: probes[role] for role in FOLLOWER_ROLES}
     currents = [name for names in followers.values() for name in names]
-    body = half_point_body(supply, code, trip, gain) + ".save all " + " ".join(currents)
+    body = half_point_body(supply, code, trip, gain, baseline) + ".save all " + " ".join(currents)
     control = f"""
 alter @isignal[pulse] = {pulse(1500, "100n")}
 tran 0.2n 700n 0 10n
@@ -606,13 +616,16 @@ def hit_corners(charge, start):
 def release_control(supply, code, trip, gain, listing):
     """Control lines that fire the comparator with CSAOUT at rest, ramp VTH up until it releases, and
     then send a 1.0 ke- hit with VTH RELEASE_MARGIN_KE above that release level."""
-    ramp = Ramp(QUIET_LEVEL)
+    # VTH rests 0.2 V above the trip, as in the threshold search, where the operating point lands
+    # in the CSA's normal state at every corner and crossing
+    rest = trip + 0.2
+    ramp = Ramp(rest)
     ramp.hold(SETTLE)
     ramp.move(trip - RELEASE_DIP)
     ramp.hold(RELEASE_HOLD)
     fired_at = ramp.time
     ramp.slope(trip + RELEASE_SPAN, RELEASE_DIP + RELEASE_SPAN, FINE_RATE)
-    ramp.move(QUIET_LEVEL)
+    ramp.move(rest)
     ramp.hold(HOLD)
     margin = RELEASE_MARGIN_KE * 1000 * gain
     return f"""
@@ -620,6 +633,7 @@ save v(vth) v(xch.xpix.disc) v(out)
 {alter_trim(code, supply)}
 let upper = {0.9 * supply:.6f}
 set upper_level = "$&upper"
+alter vthreshold dc = {rest:.6f}
 {ramp.alter()}
 tran 10n {ramp.time * 1e6:.6g}u 0 10n
 meas tran fired_disc find {DISC} at={fired_at * 1e6:.6g}u
@@ -628,7 +642,7 @@ echo "fired_disc $&fired_disc" > {listing}
 echo "release_level $&release_level" >> {listing}
 let trial = release_level + {margin:.6g}
 set trial = "$&trial"
-alter @vthreshold[pwl] = [ 0 {QUIET_LEVEL} 20n {QUIET_LEVEL} 60n $trial 230n $trial 260n {QUIET_LEVEL} 1 {QUIET_LEVEL} ]
+alter @vthreshold[pwl] = [ 0 {rest:.6f} 20n {rest:.6f} 60n $trial 230n $trial 260n {rest:.6f} 1 {rest:.6f} ]
 alter @isignal[pwl] = [ {hit_corners(1000, 100e-9)} 1 0 ]
 tran 0.2n 300n 0 2n
 meas tran trial_peak max v(out) from=100n to=230n
@@ -682,7 +696,7 @@ def run(kind):
     emit("release_clear", clear)
     if kind == "dispersion":
         return
-    threshold, figures = hits(folder, supply, code, trimmed, gain)
+    threshold, figures = hits(folder, supply, code, trimmed, gain, values["baseline"])
     emit("release_margin_mv", (threshold - released) * 1e3)
     # The 50 % point lies below 1 ke- times the peak gain, by the overdrive that the comparator
     # needs to fire within the CSA's peak.

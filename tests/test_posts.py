@@ -14,7 +14,7 @@ def write_setup(folder, **extra):
     values = {"supply_level": SUPPLY, "reference_drop": current * resistance,
               "replica_current": bias.REPLICA_VOLTAGE / resistance, "baseline": 0.4, "vbl": 0.4,
               "trip": 0.401, "gain": 27e-6, "threshold": 0.428, "half_point_fires": 1,
-              "half_point_quiet": 0, "half_point_width": 0.1e-3}
+              "half_point_quiet": 0, "half_point_width": 0.1e-3, "half_point_rest_error": 0.1e-3}
     values.update(extra)
     (folder / "setup.txt").write_text("".join(f"{key} {value}\n" for key, value in values.items()))
 
@@ -127,7 +127,8 @@ def test_channel_with_dead_bias_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("broken", [{"half_point_fires": 0}, {"half_point_quiet": 1},
-                                    {"half_point_width": 0.2e-3}, {"half_point_width": 0}])
+                                    {"half_point_width": 0.2e-3}, {"half_point_width": 0},
+                                    {"half_point_rest_error": 2.5e-3}])
 def test_setup_refuses_a_threshold_search_without_bracket(folder, broken):
     write_setup(folder, **broken)
     with pytest.raises(MeasureError):

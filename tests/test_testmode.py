@@ -96,6 +96,7 @@ def write_setup(folder, **changes):
               "replica_current": bias.REPLICA_VOLTAGE / resistance, "baseline": 0.4, "vbl": 0.4,
               "cinj": 5e-15, "injection_level": 0.32, "trip": 0.4, "gain": 27e-6, "threshold": 0.427,
               "half_point_fires": 1, "half_point_quiet": 0, "half_point_width": 0.1e-3,
+              "half_point_rest_error": 0.2e-3,
               "burst_start": START}
     values.update(changes)
     (folder / "setup.txt").write_text("".join(f"{key} {value}\n" for key, value in values.items()
@@ -151,7 +152,8 @@ def test_missing_burst_start_fails(tmp_path, monkeypatch):
         testmode.testmode(str(tmp_path))
 
 
-@pytest.mark.parametrize("key", ["half_point_fires", "half_point_quiet", "half_point_width"])
+@pytest.mark.parametrize("key", ["half_point_fires", "half_point_quiet", "half_point_width",
+                                 "half_point_rest_error"])
 def test_threshold_without_its_search_fails(tmp_path, monkeypatch, key):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     write_setup(tmp_path, **{key: None})
@@ -162,7 +164,8 @@ def test_threshold_without_its_search_fails(tmp_path, monkeypatch, key):
 
 @pytest.mark.parametrize("broken, message", [({"half_point_fires": 0}, "no bracket"),
                                              ({"half_point_quiet": 1}, "no bracket"),
-                                             ({"half_point_width": 0.3e-3}, "0.3 mV wide")])
+                                             ({"half_point_width": 0.3e-3}, "0.3 mV wide"),
+                                             ({"half_point_rest_error": 3e-3}, "another state")])
 def test_open_bracket_fails(tmp_path, monkeypatch, broken, message):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     write_setup(tmp_path, **broken)

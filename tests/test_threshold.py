@@ -365,7 +365,7 @@ def test_garbled_listing_fails(monkeypatch, tmp_path):
 
 
 FIRST_ROUND = {"supply_level": 1.2, "baseline": 0.40, "vbl": 0.392, "reference_drop": 0.06,
-               "replica_current": 1.6e-6, "gain": 23e-6, "trip_p0": 0.389, "coarse_p31": 0.37,
+               "replica_current": 1.6e-6, "gain": 23e-6, "gain_base": 0.4002, "trip_p0": 0.389, "coarse_p31": 0.37,
                "coarse_m31": 0.41, "coarse_p0": 0.388, "branch_p0": 1e-6, "branch_n0": 0.9e-6, "branch_p31": 1.2e-6,
                "branch_m31": 1.3e-6, "released_coarse": 1.2, "released_p0": 1.2, "released_p31": 1.2,
                "released_m31": 1.2}
@@ -393,6 +393,12 @@ def test_first_round_reads_its_figures(monkeypatch, tmp_path):
 def test_baseline_far_from_vbl_fails(monkeypatch, tmp_path, baseline):
     with pytest.raises(MeasureError):
         fake_first_round(monkeypatch, tmp_path, baseline=baseline)
+
+
+@pytest.mark.parametrize("gain_base", [0.9793, 0.4 - 0.0035])
+def test_gain_hit_from_another_state_fails(monkeypatch, tmp_path, gain_base):
+    with pytest.raises(MeasureError):
+        fake_first_round(monkeypatch, tmp_path, gain_base=gain_base)
 
 
 def test_search_that_stayed_fired_fails(monkeypatch, tmp_path):
@@ -439,8 +445,9 @@ def test_release_that_never_fired_or_lost_its_level_fails(monkeypatch, tmp_path)
 
 def test_half_point_search_runs_at_the_chosen_code(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
-    body = threshold.half_point_body(1.2, -5, 0.401, 25e-6)
+    body = threshold.half_point_body(1.2, -5, 0.401, 25e-6, 0.402)
     assert "set trip = 0.401\n" in body and "set gain = 2.5e-05\n" in body
+    assert "set baseline = 0.402\n" in body
     # code -5 sets bits 0 and 2 and leaves the sign low
     assert "alter vtrim0 dc = 1.2\nalter vtrim1 dc = 0\nalter vtrim2 dc = 1.2" in body
     assert "alter vtrim_sign dc = 0\n" in body

@@ -474,6 +474,42 @@ nodes. Runs of the same block with the first drawing of the trim DAC read 17.2 n
 hit at ss_cold, so the compact DAC's smaller capacitance on ITRIM_P and ITRIM_N is worth about
 2.6 ns there.
 
+## Release at the 1 ke- threshold
+
+**A fired pixel let go on the flat end of the tail (fixed).** The benches used to set VTH at the
+trip level plus 1 ke- times the 2 ke- peak gain, where the 50 % point of a hit lies at 1.16 to
+1.37 ke-, because the comparator needs overdrive to fire within the CSA's short peak. At the 50 %
+point of a 1.0 ke- hit, which every bench now uses, VTH sits only 20.3, 18.3 and 21.7 mV above the
+static trip at tt, ss_cold and ff_hot (20.1 and 20.4 mV at ss and ff, 1.08 V, 70 C). The hysteresis
+of two five-unit stacks was 16.3, 13.0 and 19.3 mV (18.7 and 19.7 mV at the two hot crossings),
+because the VBN current follows the pair's gm and the input-referred step follows kT/q. A fired
+pixel therefore let go only 0.7 to 5.3 mV above the baseline, where the Krummenacher tail hardly
+moves. On the schematic at ff_hot every hit from 1.5 to 20 ke- gave two OUT pulses, the second
+about 1 ns after the first fell. On the extracted block the 18 ke- hit at ff 1.08 V 70 C did so,
+and at tt the threshold bench's release check failed (3.8 mV of release margin). The tot bench now
+counts the pulses of every hit over 1.5 us (row single_pulse), and the threshold and dispersion
+benches check where the comparator lets go (row release_clear, over 30 mismatch samples).
+
+The fix is less hysteresis current, since the release level is VTH less the hysteresis and VTH is
+fixed by the threshold. Attempts on the schematic, hysteresis at tt / ss_cold / ff_hot and release
+margin over the five corners and crossings: 1. one stack of five units, 8.4 / 6.7 / 9.8 mV, margin
+11.5 to 13.2 mV. 2. two stacks of eight, 10.2 / 8.2 / 12.1 mV, margin 9.1 to 11.2 mV. 3. one stack
+of four (the same current as two stacks of eight in a quarter of the devices), 10.4 / 8.3 / 12.2
+mV, margin 9.0 to 11.0 mV. All three gave one pulse a hit at all five corners. The third is kept,
+as the largest step that keeps about 9 mV of margin at the hot crossings. Extracted, it gives one
+pulse a hit at every corner and crossing, ToT deviations of 2.35 / 1.75 / 2.80 % (3.03 and 3.32 %
+at the hot crossings), and 10.3 mV of hysteresis with 9.8 mV of release margin at tt. The jitter
+reads 142 ps at tt and 137 ps at ff_hot, because the lower threshold meets the CSA's edge where it
+is slower.
+
+**Noise on the release (open).** A 20-hit form of the retrigger bench (2 ke- hits 400 ns apart with
+the same sized series noise, run outside the project on the schematic) counted extra OUT edges on
+2 of 20 hits at tt and 1 at ff_hot with the old hysteresis, and 0 at tt and 2 at ff_hot with one
+stack of four (none at ss_cold with either). The extra edge is a release that wobbles: OUT falls
+over some 3 ns, dipping to 0.74 V and back, while CSAOUT's noise swings by up to 14 mV in 3 ns. It
+is not a kick of the release itself. A charge injected 0.5 ns after the release needs 690 e- to
+refire at ff_hot, against 880 e- 40 ns later. A faster snap at the release is the next step.
+
 # Model and test mode
 
 ## Model
@@ -542,13 +578,12 @@ up to 0.2 mV low in the last trials, and the search ended 0.15, 0.08 and 0.17 mV
 bench at tt, ss_cold and ff_hot. A stop at the start of each slot now adds CSAOUT's departure from
 its resting level to the trial's VTH, and the two benches agree within 0.05 mV.
 
-**Trial hits integrated as in the other benches.** From the operating point at fixed levels, a
-1.0 ke- hit with breakpoints every 0.1 and 0.2 ns through it, as for the gain, fires at 0.4207 V and
-stays quiet at 0.4209 V at tt, and so does the plain pulse under a 0.5 ns ceiling. Under the other
-benches' 2 ns ceiling the plain pulse fires at 0.4211 V and stays quiet at 0.4213 V, and the CSA's
-peak reads 1 mV high (0.42656 against 0.42557 V). The trial hits therefore keep only the pulse's own
-four corners, so that this bench reads the same point as the others. Every bench's threshold is
-thus about 0.4 mV (16 e-) above the converged 50 % point at tt. Those benches were not changed.
+**Trial hits read high under a 2 ns ceiling (fixed).** A plain 1 ns pulse under the trials' 2 ns
+step ceiling read the 1.0 ke- peak 3 % high at tt (26.07 against 25.27 mV with a 0.1 ns ceiling),
+which put every bench's threshold 0.3 mV (12 e-) above the 50 % point. Every trial hit, here and in
+`benches/half_point.inc`, now has corners every 0.1 ns through the pulse and every 0.2 ns through
+the CSA's rise, as the gain hit has. That reads 25.23 mV at 0.7 s a trial, where a 0.2 ns ceiling
+took 4.6 s, and both benches then set 0.4208 V at tt.
 
 ## Logic bench
 
