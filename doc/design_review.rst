@@ -218,8 +218,9 @@ corners.
      - medium
      - Review of that change. 8 to 12 mV of hysteresis is about 3 sigma of CSAOUT's noise, so a
        noisy release can refire, and noiseless transients cannot show it.
-     - None in this change, since more hysteresis lowers the release level again. A 20-hit noisy
-       run counted 0 extra edges at tt and 2 at ff_hot (1 and 2 before). Listed as open.
+     - More hysteresis would lower the release level again. The dummy switch on DISC is as wide
+       as the hysteresis switch, so a release ends with a kick away from firing. Rare noisy
+       refires remain open (design notes).
      - The retrigger rows at every corner. Once, outside CI: the 20-hit run (design notes).
    * - R24
      - low

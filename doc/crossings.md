@@ -9,7 +9,7 @@ Each block's shortest bench was run once at each crossing of the specification's
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_cold_lowv -j 1 --out build/crossings/channel_ss_cold_lowv` (whole channel, injection)
 
 ```
-channel ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, trial_peak=3.5837e-08..1.0812, iref_ua=0.77315, hits=1, toa_ns=6.7905, tot_ns=331.97, hole_hits=0, injected_hits=1, csa_rise_ns=2.9435, csa_slope_mv_per_ns=65.886, disc_delay_ns=5.4054
+channel ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, trial_peak=2.3982e-08..1.0811, trial_rest=0.4341..0.43418, iref_ua=0.77315, hits=1, toa_ns=6.7903, tot_ns=331.96, hole_hits=0, injected_hits=1, csa_rise_ns=2.9435, csa_slope_mv_per_ns=65.886, disc_delay_ns=5.4052
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 ```
@@ -31,7 +31,7 @@ row comparator_phase_margin, met on the schematic: 154.656 deg (at least 45) at 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_cold_lowv -j 1 --out build/crossings/threshold_ss_cold_lowv` (trim_dac)
 
 ```
-threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.621, lsb_mv=0.84482, lsb_e=32.974, code=4, untrimmed_e=138.21, trimmed_e=8.5477, branch_ua=0.59235, branch_p31_ua=0.8393, branch_m31_ua=0.86395, hysteresis_mv=8.365, release_clear=1, release_margin_mv=11.201, vth_above_trip_mv=19.566, vth_above_trip_e=763.67, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.567, follower_n_ua=0.42429, follower_p_ua=0.073988
+threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.717, lsb_mv=0.84482, lsb_e=32.851, code=4, untrimmed_e=137.69, trimmed_e=8.5158, branch_ua=0.59235, branch_p31_ua=0.8393, branch_m31_ua=0.86395, hysteresis_mv=8.365, release_clear=1, release_margin_mv=11.172, vth_above_trip_mv=19.537, vth_above_trip_e=759.69, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.557, follower_n_ua=0.42504, follower_p_ua=0.073858
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
@@ -41,8 +41,8 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_cold_lowv -j 1 --out build/crossings/tot_ss_cold_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, trial_peak=3.5837e-08..1.0812, iref_ua=0.77315, pulse_faults=0, tot_longest_ns=594.54, tot_2ke_ns=110.37, tot_10ke_ns=332.2, tot_20ke_ns=594.54, nonlinearity_pct=1.4709
-row tot_linearity, met on the schematic: 1.47091 % (at most 5) at ss_cold_lowv
+tot ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, trial_peak=2.3982e-08..1.0811, trial_rest=0.4341..0.43418, iref_ua=0.77315, pulse_faults=0, tot_longest_ns=594.57, tot_2ke_ns=110.4, tot_10ke_ns=332.22, tot_20ke_ns=594.57, nonlinearity_pct=1.4697
+row tot_linearity, met on the schematic: 1.46966 % (at most 5) at ss_cold_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ss_cold_lowv
 ```
 
@@ -65,7 +65,7 @@ row headroom, missed on the schematic: -43.6405 mV (at least 50) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_hot_lowv -j 1 --out build/crossings/channel_ff_hot_lowv` (whole channel, injection)
 
 ```
-channel ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, trial_peak=3.0967e-06..1.0801, iref_ua=1.1746, hits=1, toa_ns=5.3745, tot_ns=243.31, hole_hits=0, injected_hits=1, csa_rise_ns=2.6136, csa_slope_mv_per_ns=70.77, disc_delay_ns=4.1368
+channel ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.8004e-06..1.0801, trial_rest=0.37373..0.37384, iref_ua=1.1746, hits=1, toa_ns=5.3746, tot_ns=243.3, hole_hits=0, injected_hits=1, csa_rise_ns=2.6136, csa_slope_mv_per_ns=70.77, disc_delay_ns=4.1369
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 ```
@@ -87,7 +87,7 @@ row comparator_phase_margin, met on the schematic: 122.754 deg (at least 45) at 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_hot_lowv -j 1 --out build/crossings/threshold_ff_hot_lowv` (trim_dac)
 
 ```
-threshold ff_hot_lowv: iref_ua=1.1746, gain_mv_per_ke=25.886, lsb_mv=1.7049, lsb_e=65.861, code=4, untrimmed_e=232.33, trimmed_e=-21.402, branch_ua=1.1233, branch_p31_ua=1.6607, branch_m31_ua=1.7053, hysteresis_mv=12.303, release_clear=1, release_margin_mv=7.769, vth_above_trip_mv=20.072, vth_above_trip_e=775.4, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=8.5506, follower_n_ua=0.55734, follower_p_ua=0.14213
+threshold ff_hot_lowv: iref_ua=1.1746, gain_mv_per_ke=25.763, lsb_mv=1.7049, lsb_e=66.176, code=4, untrimmed_e=233.44, trimmed_e=-21.504, branch_ua=1.1233, branch_p31_ua=1.6607, branch_m31_ua=1.7053, hysteresis_mv=12.303, release_clear=1, release_margin_mv=7.773, vth_above_trip_mv=20.076, vth_above_trip_e=779.27, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=8.5539, follower_n_ua=0.55706, follower_p_ua=0.14219
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
@@ -97,8 +97,8 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ff_hot_lowv -j 1 --out build/crossings/tot_ff_hot_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, trial_peak=3.0967e-06..1.0801, iref_ua=1.1746, pulse_faults=0, tot_longest_ns=400.3, tot_2ke_ns=101.31, tot_10ke_ns=243.88, tot_20ke_ns=400.3, nonlinearity_pct=3.3178
-row tot_linearity, met on the schematic: 3.31776 % (at most 5) at ff_hot_lowv
+tot ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.8004e-06..1.0801, trial_rest=0.37373..0.37384, iref_ua=1.1746, pulse_faults=0, tot_longest_ns=400.27, tot_2ke_ns=101.28, tot_10ke_ns=243.85, tot_20ke_ns=400.27, nonlinearity_pct=3.3202
+row tot_linearity, met on the schematic: 3.32022 % (at most 5) at ff_hot_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ff_hot_lowv
 ```
 
@@ -121,7 +121,7 @@ row headroom, missed on the schematic: -10.418 mV (at least 50) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_hot_lowv -j 1 --out build/crossings/channel_ss_hot_lowv` (whole channel, injection)
 
 ```
-channel ss_hot_lowv: trip_level=0.45057, gain_base=0.45097, gain_peak=0.50074, trial_peak=1.0459e-07..1.0804, iref_ua=1.0831, hits=1, toa_ns=6.1581, tot_ns=268.64, hole_hits=0, injected_hits=1, csa_rise_ns=2.8482, csa_slope_mv_per_ns=64.569, disc_delay_ns=4.791
+channel ss_hot_lowv: trip_level=0.45057, gain_base=0.45097, gain_peak=0.50074, trial_peak=7.1755e-08..1.0804, trial_rest=0.45125..0.45134, iref_ua=1.0831, hits=1, toa_ns=6.1609, tot_ns=268.01, hole_hits=0, injected_hits=1, csa_rise_ns=2.8485, csa_slope_mv_per_ns=64.57, disc_delay_ns=4.7922
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
 ```
@@ -143,7 +143,7 @@ row comparator_phase_margin, met on the schematic: 139.209 deg (at least 45) at 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_hot_lowv -j 1 --out build/crossings/threshold_ss_hot_lowv` (trim_dac)
 
 ```
-threshold ss_hot_lowv: iref_ua=1.0831, gain_mv_per_ke=25.261, lsb_mv=1.3437, lsb_e=53.191, code=3, untrimmed_e=172.99, trimmed_e=16.785, branch_ua=0.92388, branch_p31_ua=1.3166, branch_m31_ua=1.3469, hysteresis_mv=11.883, release_clear=1, release_margin_mv=7.902, vth_above_trip_mv=19.785, vth_above_trip_e=783.22, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.9518, follower_n_ua=0.49201, follower_p_ua=0.12779
+threshold ss_hot_lowv: iref_ua=1.0831, gain_mv_per_ke=25.48, lsb_mv=1.3437, lsb_e=52.734, code=3, untrimmed_e=171.5, trimmed_e=16.64, branch_ua=0.92388, branch_p31_ua=1.3166, branch_m31_ua=1.3469, hysteresis_mv=11.883, release_clear=1, release_margin_mv=7.874, vth_above_trip_mv=19.757, vth_above_trip_e=775.38, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.9362, follower_n_ua=0.49322, follower_p_ua=0.12755
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_hot_lowv
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
@@ -153,8 +153,8 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_hot_lowv -j 1 --out build/crossings/tot_ss_hot_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_hot_lowv: trip_level=0.45057, gain_base=0.45097, gain_peak=0.50074, trial_peak=1.0459e-07..1.0804, iref_ua=1.0831, pulse_faults=0, tot_longest_ns=442.6, tot_2ke_ns=112.76, tot_10ke_ns=269.02, tot_20ke_ns=442.6, nonlinearity_pct=3.029
-row tot_linearity, met on the schematic: 3.02897 % (at most 5) at ss_hot_lowv
+tot ss_hot_lowv: trip_level=0.45057, gain_base=0.45097, gain_peak=0.50074, trial_peak=7.1755e-08..1.0804, trial_rest=0.45125..0.45134, iref_ua=1.0831, pulse_faults=0, tot_longest_ns=442.06, tot_2ke_ns=112.19, tot_10ke_ns=268.45, tot_20ke_ns=442.06, nonlinearity_pct=3.0245
+row tot_linearity, met on the schematic: 3.02451 % (at most 5) at ss_hot_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ss_hot_lowv
 ```
 
@@ -177,7 +177,7 @@ row headroom, missed on the schematic: -41.001 mV (at least 50) at ss_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_passives_bcs -j 1 --out build/crossings/channel_ss_passives_bcs` (whole channel, injection)
 
 ```
-channel ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, trial_peak=6.3231e-08..1.2007, iref_ua=1.011, hits=1, toa_ns=6.0622, tot_ns=251.48, hole_hits=0, injected_hits=1, csa_rise_ns=2.9238, csa_slope_mv_per_ns=69.227, disc_delay_ns=4.7261
+channel ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, trial_peak=2.7252e-08..1.2007, trial_rest=0.44868..0.44881, iref_ua=1.011, hits=1, toa_ns=6.0647, tot_ns=251.09, hole_hits=0, injected_hits=1, csa_rise_ns=2.9235, csa_slope_mv_per_ns=69.228, disc_delay_ns=4.727
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 ```
@@ -199,7 +199,7 @@ row comparator_phase_margin, met on the schematic: 110.13 deg (at least 45) at s
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_passives_bcs -j 1 --out build/crossings/threshold_ss_passives_bcs` (trim_dac)
 
 ```
-threshold ss_passives_bcs: iref_ua=1.011, gain_mv_per_ke=27.398, lsb_mv=1.0536, lsb_e=38.455, code=3, untrimmed_e=118.18, trimmed_e=4.4163, branch_ua=0.75821, branch_p31_ua=1.0901, branch_m31_ua=1.1168, hysteresis_mv=9.917, release_clear=1, release_margin_mv=11.754, vth_above_trip_mv=21.671, vth_above_trip_e=790.96, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.0966, follower_n_ua=0.54275, follower_p_ua=0.11811
+threshold ss_passives_bcs: iref_ua=1.011, gain_mv_per_ke=27.877, lsb_mv=1.0536, lsb_e=37.795, code=3, untrimmed_e=116.15, trimmed_e=4.3405, branch_ua=0.75821, branch_p31_ua=1.0901, branch_m31_ua=1.1168, hysteresis_mv=9.917, release_clear=1, release_margin_mv=11.807, vth_above_trip_mv=21.724, vth_above_trip_e=779.28, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.0976, follower_n_ua=0.54267, follower_p_ua=0.11809
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
@@ -209,8 +209,8 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_passives_bcs -j 1 --out build/crossings/tot_ss_passives_bcs` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, trial_peak=6.3231e-08..1.2007, iref_ua=1.011, pulse_faults=0, tot_longest_ns=442.45, tot_2ke_ns=88.043, tot_10ke_ns=251.67, tot_20ke_ns=442.45, nonlinearity_pct=1.8557
-row tot_linearity, met on the schematic: 1.85565 % (at most 5) at ss_passives_bcs
+tot ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, trial_peak=2.7252e-08..1.2007, trial_rest=0.44868..0.44881, iref_ua=1.011, pulse_faults=0, tot_longest_ns=442.11, tot_2ke_ns=87.689, tot_10ke_ns=251.32, tot_20ke_ns=442.11, nonlinearity_pct=1.855
+row tot_linearity, met on the schematic: 1.85502 % (at most 5) at ss_passives_bcs
 row single_pulse, met on the schematic: 0 (at most 0) at ss_passives_bcs
 ```
 
@@ -233,9 +233,9 @@ row headroom, missed on the schematic: 3.844 mV (at least 50) at ss_passives_bcs
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_passives_wcs -j 1 --out build/crossings/channel_ff_passives_wcs` (whole channel, injection)
 
 ```
-channel ff_passives_wcs: the post of bench channel exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/channel_ff_passives_wcs/spec/channel/ff_passives_wcs/post.log
-row function_typical, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the post of bench channel exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/channel_ff_passives_wcs/spec/channel/ff_passives_wcs/post.log
-row function_corners, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the post of bench channel exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/channel_ff_passives_wcs/spec/channel/ff_passives_wcs/post.log
+channel ff_passives_wcs: trip_level=0.35441, gain_base=0.35563, gain_peak=0.40243, trial_peak=5.6519e-07..1.2001, trial_rest=0.35584..0.35592, iref_ua=0.94596, hits=1, toa_ns=5.683, tot_ns=291.08, hole_hits=0, injected_hits=1, csa_rise_ns=2.6342, csa_slope_mv_per_ns=65.842, disc_delay_ns=4.437
+row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
+row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_passives_wcs -j 1 --out build/crossings/loop_ff_passives_wcs` (csa)
@@ -255,19 +255,19 @@ row comparator_phase_margin, met on the schematic: 138.064 deg (at least 45) at 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_passives_wcs -j 1 --out build/crossings/threshold_ff_passives_wcs` (trim_dac)
 
 ```
-threshold ff_passives_wcs: the command of bench threshold exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
-row threshold_fires, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
-row threshold_quiet, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
-row pileup_fires, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
-row pileup_quiet, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
+threshold ff_passives_wcs: iref_ua=0.94596, gain_mv_per_ke=24.048, lsb_mv=1.3298, lsb_e=55.298, code=4, untrimmed_e=203.43, trimmed_e=-9.98, branch_ua=0.93604, branch_p31_ua=1.3371, branch_m31_ua=1.3755, hysteresis_mv=10.527, release_clear=1, release_margin_mv=7.837, vth_above_trip_mv=18.364, vth_above_trip_e=763.64, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.1115, follower_n_ua=0.4778, follower_p_ua=0.11038
+row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
+row threshold_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
+row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
+row pileup_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ff_passives_wcs -j 1 --out build/crossings/tot_ff_passives_wcs` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ff_passives_wcs: the post of bench tot exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/tot_ff_passives_wcs/spec/tot/ff_passives_wcs/post.log
-row tot_linearity, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the post of bench tot exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/tot_ff_passives_wcs/spec/tot/ff_passives_wcs/post.log
-row single_pulse, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the post of bench tot exited with 1: error: the 1.0 ke- hit does not fire at the trip level and stay quiet 1 ke- above it, so the threshold search has no bracket; see build/crossings/tot_ff_passives_wcs/spec/tot/ff_passives_wcs/post.log
+tot ff_passives_wcs: trip_level=0.35441, gain_base=0.35563, gain_peak=0.40243, trial_peak=5.6519e-07..1.2001, trial_rest=0.35584..0.35592, iref_ua=0.94596, pulse_faults=0, tot_longest_ns=487.45, tot_2ke_ns=115.9, tot_10ke_ns=291.51, tot_20ke_ns=487.45, nonlinearity_pct=2.8949
+row tot_linearity, met on the schematic: 2.89486 % (at most 5) at ff_passives_wcs
+row single_pulse, met on the schematic: 0 (at most 0) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_passives_wcs -j 1 --out build/crossings/startup_ff_passives_wcs` (bias)

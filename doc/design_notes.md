@@ -508,7 +508,14 @@ the same sized series noise, run outside the project on the schematic) counted e
 stack of four (none at ss_cold with either). The extra edge is a release that wobbles: OUT falls
 over some 3 ns, dipping to 0.74 V and back, while CSAOUT's noise swings by up to 14 mV in 3 ns. It
 is not a kick of the release itself. A charge injected 0.5 ns after the release needs 690 e- to
-refire at ff_hot, against 880 e- 40 ns later. A faster snap at the release is the next step.
+refire at ff_hot, against 880 e- 40 ns later. In the first clean-clone run of this design the
+retrigger bench counted one extra edge at tt, a release that wobbled back 2.8 ns after OUT fell.
+The dummy XMN6D is now as wide as XMN6 (0.3 um, half that before), so it takes back more charge
+than fire's edge leaves and a release ends with a small kick away from firing. The retrigger bench
+then sees no extra edge at tt, ss_cold or ff_hot (extracted), and the 20-hit run on the extracted
+block counts none at tt (0.3 um), and 1 at tt and none at ff_hot with a 0.45 um dummy. In a
+noiseless release the decision node's rebound after OUT falls shrinks only from 23 to 12 mV, so
+this is margin on a rare event and not a cure. A faster snap at the release is the next step.
 
 # Model and test mode
 
