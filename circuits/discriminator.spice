@@ -37,7 +37,7 @@ XMNH2 mnh_1 VBN mnh_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u
 XMNH3 mnh_2 VBN mnh_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNH4 mnh_3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ switch
-XMN6D ITRIM_P DISC ITRIM_P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ as XMN6, on DISC: takes back more than fire's edge leaves, so a release ends with a kick away from firing
+XMN6D ITRIM_P DISC ITRIM_P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ half of XMN6 on DISC, so fire's falling edge leaves no charge on ITRIM_P to refire
 
 * loop amplifier around cmp
 * middle copies the level of cmp. MP7 is twice MP8, so the loop gain is about 2.5 and cmp balances

@@ -218,9 +218,9 @@ corners.
      - medium
      - Review of that change. 8 to 12 mV of hysteresis is about 3 sigma of CSAOUT's noise, so a
        noisy release can refire, and noiseless transients cannot show it.
-     - More hysteresis would lower the release level again. The dummy switch on DISC is as wide
-       as the hysteresis switch, so a release ends with a kick away from firing. Rare noisy
-       refires remain open (design notes).
+     - None yet. More hysteresis would lower the release level again, and a wider dummy switch
+       cost the model's agreement at ff_hot (design notes). The retrigger bench's extra edge at
+       tt stands in the pending list.
      - The retrigger rows at every corner. Once, outside CI: the 20-hit run (design notes).
    * - R24
      - low

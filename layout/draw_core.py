@@ -533,7 +533,7 @@ def draw_folded_cascodes(drawing, nets):
     nets["fire"] = fire
 
     # dummy switch on ITRIM_P, gated by DISC, takes back the charge that fire's edge puts there
-    dummy = drawing.device("nmos", DUMMY_X, NMOS_Y, 0.3, 0.13)
+    dummy = drawing.device("nmos", DUMMY_X, NMOS_Y, 0.15, 0.13)
     left, right = dummy["strips"]
     for x in (left, right):
         drawing.via1(x, NMOS_Y + 0.15)

@@ -22,8 +22,7 @@ FINE_RATE = 10e3
 MOVE = 0.1e-6
 HOLD = 0.1e-6
 SETTLE = 0.2e-6
-GAIN_HIT = 0.1e-6
-GAIN_END = 0.3e-6
+GAIN_RECORD = 0.2e-6
 
 # VTH levels: the quiet level of the bench frame, and windows in volts
 QUIET_LEVEL = 0.6
@@ -171,6 +170,7 @@ def first_round(supply, listing="search.txt", probes=None):
         "set upper_level = \"$&upper\"",
         f"echo \"supply_level {supply:.6g}\" > {listing}",
         ramp.alter(),
+        "{gain_hit}",
         f"stop when time > {SETTLE * 1e6:.6g}u",
         "tran 10n {end}u 0 10n",
     ]
@@ -224,23 +224,24 @@ def first_round(supply, listing="search.txt", probes=None):
                   *branch_measure(f"branch_{tag}", sign, probes, start),
                   f"echo \"branch_{tag} $&branch_{tag}\" >> {listing}",
                   released(f"released_{tag}", ramp.time - HOLD / 2, listing)]
-    lines += ["delete all", "resume"]
-    end = ramp.time + HOLD
-
-    # gain from a 2 ke- hit, in a run of its own with a fine step so that the peak is resolved
-    # VTH rests 0.2 V above the trip, since at ff with passives wcs the operating point with VTH at
-    # 0.6 V could land in the CSA's other DC state (CSAOUT near 0.98 V), which reads a third of the
-    # gain. The CSA's level before the hit is listed and checked against the baseline.
-    lines += [alter_trim(0, supply), level("gain_rest", "$trip_p0 + 0.2"), "alter vthreshold dc = $gain_rest",
-              "alter @vthreshold[pwl] = [ 0 $gain_rest 1 $gain_rest ]",
-              f"alter @isignal[pulse] = [ 0 {2000 * ELECTRON / 1e-9:.6g} {GAIN_HIT * 1e6:.6g}u 100p 100p 900p 40u ]",
-              f"tran 0.2n {GAIN_END * 1e6:.6g}u 0 1n",
-              f"meas tran gain_base find v(xch.xpix.csaout) at={(GAIN_HIT - 1e-9) * 1e6:.6g}u",
-              f"meas tran gain_peak max v(xch.xpix.csaout) from={GAIN_HIT * 1e6:.6g}u to={GAIN_END * 1e6:.6g}u",
+    # gain from a 2 ke- hit at the end of the same run, VTH well above the band
+    # A run of its own needed an operating point of its own, which at ff_hot in one mismatch sample
+    # (and at ff with passives wcs with VTH at 0.6 V) landed in another DC state of the CSA. The
+    # hit's corners resolve its peak under the run's 10 ns ceiling.
+    ramp.move(QUIET_LEVEL)
+    ramp.hold(SETTLE)
+    gain_at = ramp.time
+    ramp.hold(GAIN_RECORD)
+    lines += [ramp.alter(), "delete all", "resume",
+              f"meas tran gain_base find v(xch.xpix.csaout) at={(gain_at - 1e-9) * 1e6:.6g}u",
+              f"meas tran gain_peak max v(xch.xpix.csaout) from={gain_at * 1e6:.6g}u to={ramp.time * 1e6:.6g}u",
               "let gain = (gain_peak - gain_base) / 2000",
               f"echo \"gain_base $&gain_base\" >> {listing}",
               f"echo \"gain $&gain\" >> {listing}"]
-    return "\n".join(lines).replace("{end}", f"{end * 1e6:.6g}")
+    end = ramp.time
+    text = "\n".join(lines).replace("{end}", f"{end * 1e6:.6g}")
+    return text.replace("{gain_hit}", f"alter @isignal[pwl] = [ {hit_corners(2000, gain_at)} 1 0 ]")
+
 
 
 def fine_window(distance):
@@ -613,12 +614,10 @@ def hit_corners(charge, start):
     return " ".join(f"{time * 1e9:.4f}n {level:.6g}" for time, level in corners)
 
 
-def release_control(supply, code, trip, gain, listing):
+def release_control(supply, code, trip, gain, listing, rest):
     """Control lines that fire the comparator with CSAOUT at rest, ramp VTH up until it releases, and
-    then send a 1.0 ke- hit with VTH RELEASE_MARGIN_KE above that release level."""
-    # VTH rests 0.2 V above the trip, as in the threshold search, where the operating point lands
-    # in the CSA's normal state at every corner and crossing
-    rest = trip + 0.2
+    then send a 1.0 ke- hit with VTH RELEASE_MARGIN_KE above that release level. VTH starts at rest,
+    and CSAOUT's level there is listed first, so that a run in another DC state can be told."""
     ramp = Ramp(rest)
     ramp.hold(SETTLE)
     ramp.move(trip - RELEASE_DIP)
@@ -636,9 +635,11 @@ set upper_level = "$&upper"
 alter vthreshold dc = {rest:.6f}
 {ramp.alter()}
 tran 10n {ramp.time * 1e6:.6g}u 0 10n
+meas tran rest_csaout find v(xch.xpix.csaout) at={SETTLE * 1e6:.6g}u
+echo "rest_csaout $&rest_csaout" > {listing}
 meas tran fired_disc find {DISC} at={fired_at * 1e6:.6g}u
 meas tran release_level find v(vth) when {DISC}=$upper_level rise=1 td={fired_at * 1e6:.6g}u
-echo "fired_disc $&fired_disc" > {listing}
+echo "fired_disc $&fired_disc" >> {listing}
 echo "release_level $&release_level" >> {listing}
 let trial = release_level + {margin:.6g}
 set trial = "$&trial"
@@ -650,17 +651,39 @@ echo "trial_peak $&trial_peak" >> {listing}
 """
 
 
-def release(folder, supply, code, trip, gain):
+def release(folder, supply, code, trip, gain, baseline):
     """Release level of VTH at the chosen code with CSAOUT at rest, and whether a 1.0 ke- hit still
-    fires with VTH RELEASE_MARGIN_KE above it."""
-    simulate(folder, "release", deck("", release_control(supply, code, trip, gain, "release.txt")))
-    values = wf.read_values(os.path.join(folder, "release.txt"))
-    for key in ("fired_disc", "release_level", "trial_peak"):
-        if key not in values:
-            raise MeasureError(f"the release check gave no {key}")
-    if values["fired_disc"] > 0.1 * supply:
-        raise MeasureError(f"VTH {RELEASE_DIP * 1e3:g} mV below the trip did not fire the comparator")
-    return values["release_level"], int(values["trial_peak"] > supply / 2)
+    fires with VTH RELEASE_MARGIN_KE above it.
+
+    The CSA has more than one DC state, and the run's operating point landed in another one for a
+    mismatch sample at ff_hot with VTH resting 0.2 V above the trip, and at ff with passives wcs at
+    0.6 V. The run is repeated from the other resting level when CSAOUT does not start at its
+    baseline, and refused when neither does.
+    """
+    listing = os.path.join(folder, "release.txt")
+    for rest in (trip + 0.2, QUIET_LEVEL):
+        if os.path.exists(listing):
+            os.remove(listing)
+        failure = None
+        try:
+            simulate(folder, "release", deck("", release_control(supply, code, trip, gain, "release.txt", rest)))
+        except MeasureError as error:
+            failure = error
+        values = wf.read_values(listing) if os.path.exists(listing) else {}
+        if "rest_csaout" not in values:
+            raise failure or MeasureError("the release check gave no rest_csaout")
+        if abs(values["rest_csaout"] - baseline) > GAIN_REST_LIMIT:
+            continue
+        if failure:
+            raise failure
+        for key in ("fired_disc", "release_level", "trial_peak"):
+            if key not in values:
+                raise MeasureError(f"the release check gave no {key}")
+        if values["fired_disc"] > 0.1 * supply:
+            raise MeasureError(f"VTH {RELEASE_DIP * 1e3:g} mV below the trip did not fire the comparator")
+        return values["release_level"], int(values["trial_peak"] > supply / 2)
+    raise MeasureError("the release check started away from the baseline at both resting levels, so the "
+                       "CSA sat in another DC state")
 
 
 def emit(name, value):
@@ -691,7 +714,7 @@ def run(kind):
     emit("branch_ua", min(values["branch_p0"], values["branch_n0"]) * 1e6)
     emit("branch_p31_ua", values["branch_p31"] * 1e6)
     emit("branch_m31_ua", values["branch_m31"] * 1e6)
-    released, clear = release(folder, supply, code, trimmed, gain)
+    released, clear = release(folder, supply, code, trimmed, gain, values["baseline"])
     emit("hysteresis_mv", (released - trimmed) * 1e3)
     emit("release_clear", clear)
     if kind == "dispersion":

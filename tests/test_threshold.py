@@ -406,12 +406,13 @@ def test_search_that_stayed_fired_fails(monkeypatch, tmp_path):
         fake_first_round(monkeypatch, tmp_path, released_p31=0.01)
 
 
-def fake_release(monkeypatch, tmp_path, text):
+def fake_release(monkeypatch, tmp_path, *texts):
+    """Each run writes the next listing; the last one repeats."""
     decks = []
 
     def fake_simulate(folder, name, deck_text):
         decks.append(deck_text)
-        (tmp_path / "release.txt").write_text(text)
+        (tmp_path / "release.txt").write_text(texts[min(len(decks), len(texts)) - 1])
 
     monkeypatch.setattr(threshold, "simulate", fake_simulate)
     monkeypatch.setattr(threshold, "deck", lambda body, control: control)
@@ -419,28 +420,44 @@ def fake_release(monkeypatch, tmp_path, text):
 
 
 def test_release_level_and_a_hit_that_still_fires(monkeypatch, tmp_path):
-    decks = fake_release(monkeypatch, tmp_path, "fired_disc 0.01\nrelease_level 0.412\ntrial_peak 1.19\n")
-    level, clear = threshold.release(str(tmp_path), 1.2, 3, 0.401, 25e-6)
+    decks = fake_release(monkeypatch, tmp_path,
+                         "rest_csaout 0.4021\nfired_disc 0.01\nrelease_level 0.412\ntrial_peak 1.19\n")
+    level, clear = threshold.release(str(tmp_path), 1.2, 3, 0.401, 25e-6, 0.402)
     assert level == pytest.approx(0.412)
     assert clear == 1
     # the trial sits 0.2 ke- of the 2 ke- gain above the measured release level, 5 mV here
     assert "let trial = release_level + 0.005\n" in decks[0]
-    # the ramp fires below the trip and lets go above it
-    assert "0.396000" in decks[0] and "0.436000" in decks[0]
+    # the ramp fires below the trip and lets go above it, from a rest 0.2 V above the trip
+    assert "0.396000" in decks[0] and "0.436000" in decks[0] and "0.601000" in decks[0]
+    assert len(decks) == 1
 
 
 def test_release_with_a_hit_that_stays_quiet(monkeypatch, tmp_path):
-    fake_release(monkeypatch, tmp_path, "fired_disc 0.01\nrelease_level 0.42\ntrial_peak 0.02\n")
-    assert threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6)[1] == 0
+    fake_release(monkeypatch, tmp_path, "rest_csaout 0.402\nfired_disc 0.01\nrelease_level 0.42\ntrial_peak 0.02\n")
+    assert threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6, 0.402)[1] == 0
+
+
+def test_release_in_another_state_is_run_again_from_the_other_rest(monkeypatch, tmp_path):
+    decks = fake_release(monkeypatch, tmp_path, "rest_csaout 0.98\nfired_disc 0.0\n",
+                         "rest_csaout 0.402\nfired_disc 0.01\nrelease_level 0.413\ntrial_peak 1.2\n")
+    level, clear = threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6, 0.402)
+    assert len(decks) == 2 and level == pytest.approx(0.413) and clear == 1
+    assert f"{threshold.QUIET_LEVEL:.6f}" in decks[1]
+
+
+def test_release_in_another_state_at_both_rests_fails(monkeypatch, tmp_path):
+    fake_release(monkeypatch, tmp_path, "rest_csaout 0.372\nfired_disc 0.0\nrelease_level 0.42\ntrial_peak 1.2\n")
+    with pytest.raises(MeasureError):
+        threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6, 0.402)
 
 
 def test_release_that_never_fired_or_lost_its_level_fails(monkeypatch, tmp_path):
-    fake_release(monkeypatch, tmp_path, "fired_disc 1.2\nrelease_level 0.42\ntrial_peak 1.2\n")
+    fake_release(monkeypatch, tmp_path, "rest_csaout 0.402\nfired_disc 1.2\nrelease_level 0.42\ntrial_peak 1.2\n")
     with pytest.raises(MeasureError):
-        threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6)
-    fake_release(monkeypatch, tmp_path, "fired_disc 0.01\ntrial_peak 1.2\n")
+        threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6, 0.402)
+    fake_release(monkeypatch, tmp_path, "rest_csaout 0.402\nfired_disc 0.01\ntrial_peak 1.2\n")
     with pytest.raises(MeasureError):
-        threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6)
+        threshold.release(str(tmp_path), 1.2, 0, 0.401, 25e-6, 0.402)
 
 
 def test_half_point_search_runs_at_the_chosen_code(monkeypatch, tmp_path):

@@ -508,14 +508,27 @@ the same sized series noise, run outside the project on the schematic) counted e
 stack of four (none at ss_cold with either). The extra edge is a release that wobbles: OUT falls
 over some 3 ns, dipping to 0.74 V and back, while CSAOUT's noise swings by up to 14 mV in 3 ns. It
 is not a kick of the release itself. A charge injected 0.5 ns after the release needs 690 e- to
-refire at ff_hot, against 880 e- 40 ns later. In the first clean-clone run of this design the
-retrigger bench counted one extra edge at tt, a release that wobbled back 2.8 ns after OUT fell.
-The dummy XMN6D is now as wide as XMN6 (0.3 um, half that before), so it takes back more charge
-than fire's edge leaves and a release ends with a small kick away from firing. The retrigger bench
-then sees no extra edge at tt, ss_cold or ff_hot (extracted), and the 20-hit run on the extracted
-block counts none at tt (0.3 um), and 1 at tt and none at ff_hot with a 0.45 um dummy. In a
-noiseless release the decision node's rebound after OUT falls shrinks only from 23 to 12 mV, so
-this is margin on a rare event and not a cure. A faster snap at the release is the next step.
+refire at ff_hot, against 880 e- 40 ns later. In the clean-clone run of this design the
+retrigger bench counted one extra edge at tt, a release that wobbled back 2.8 ns after OUT fell,
+so its row stands in the pending list. Attempts: 1. the dummy XMN6D as wide as XMN6 (0.3 um), so
+that it takes back more charge than fire's edge leaves and a release ends with a small kick away
+from firing. The retrigger bench then saw no extra edge at tt, ss_cold or ff_hot (extracted), and
+the 20-hit run none at tt, but the release delay of the discriminator alone no longer fell with
+the overdrive at ff_hot, and the model's ToT there fell to 5.09 % below the transistors' (limit
+5 %), so it was not kept. 2. a 0.45 um dummy: no extra edge in the retrigger bench at tt and
+ff_hot, but one in the 20-hit run at tt and none at ff_hot, so no better. In a noiseless release
+the decision node's rebound after OUT falls shrank only from 23 to 12 mV with the 0.3 um dummy.
+A faster snap at the release, such as a decision stage that regenerates once it has crossed, is
+the next step.
+
+**Operating points in the CSA's other DC state (fixed in the benches).** The CSA has more than one
+DC state. At ff with passives wcs every other operating point with VTH resting at 0.6 V landed
+with CSAOUT near 0.98 V, so half the trials of the threshold search "fired" and the threshold
+bench's separate gain run read 7.4 mV/ke- instead of 24. In one mismatch sample at ff_hot the same
+happened with VTH resting 0.2 V above the trip. The search's trials now rest 0.2 V above the trip
+and each one's CSAOUT before the hit is checked against the baseline (at most 2 mV away), the gain
+hit of the threshold and dispersion benches runs at the end of the search's own transient, and
+the release check is repeated from VTH at 0.6 V when its run starts away from the baseline.
 
 # Model and test mode
 
