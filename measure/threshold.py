@@ -628,7 +628,7 @@ def release_control(supply, code, trip, gain, listing, rest):
     ramp.hold(HOLD)
     margin = RELEASE_MARGIN_KE * 1000 * gain
     return f"""
-save v(vth) v(xch.xpix.disc) v(out)
+save v(vth) v(xch.xpix.disc) v(out) v(xch.xpix.csaout)
 {alter_trim(code, supply)}
 let upper = {0.9 * supply:.6f}
 set upper_level = "$&upper"

@@ -9,7 +9,7 @@ Each block's shortest bench was run once at each crossing of the specification's
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_cold_lowv -j 1 --out build/crossings/channel_ss_cold_lowv` (whole channel, injection)
 
 ```
-channel ss_cold_lowv: trip_level=0.43362, gain_base=0.43386, gain_peak=0.48411, trial_peak=2.1527e-08..1.0813, trial_rest=0.4341..0.43418, iref_ua=0.77315, hits=1, toa_ns=6.8028, tot_ns=331.16, hole_hits=0, injected_hits=1, csa_rise_ns=2.9435, csa_slope_mv_per_ns=65.891, disc_delay_ns=5.4167
+channel ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, trial_peak=2.3982e-08..1.0811, trial_rest=0.4341..0.43418, iref_ua=0.77315, hits=1, toa_ns=6.7903, tot_ns=331.96, hole_hits=0, injected_hits=1, csa_rise_ns=2.9435, csa_slope_mv_per_ns=65.886, disc_delay_ns=5.4052
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 ```
@@ -17,47 +17,47 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_cold_lowv -j 1 --out build/crossings/loop_ss_cold_lowv` (csa)
 
 ```
-loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=66.404, unity_gain_mhz=81.571
-row csa_phase_margin, met on the schematic: 66.4042 deg (at least 55) at ss_cold_lowv
+loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=66.424, unity_gain_mhz=81.534
+row csa_phase_margin, met on the schematic: 66.4241 deg (at least 55) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_cold_lowv -j 1 --out build/crossings/comparator_loop_ss_cold_lowv` (discriminator)
 
 ```
-comparator_loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=154.71, unity_gain_mhz=7.3751, dc_loop_gain=1.109, follower_n_ua=0.13665, follower_p_ua=0.15168, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 154.709 deg (at least 45) at ss_cold_lowv
+comparator_loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=154.66, unity_gain_mhz=7.3948, dc_loop_gain=1.1094, follower_n_ua=0.13682, follower_p_ua=0.15155, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 154.656 deg (at least 45) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_cold_lowv -j 1 --out build/crossings/threshold_ss_cold_lowv` (trim_dac)
 
 ```
-threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.721, lsb_mv=0.84464, lsb_e=32.839, code=4, untrimmed_e=138.45, trimmed_e=9.331, branch_ua=0.59274, branch_p31_ua=0.83947, branch_m31_ua=0.86715, hysteresis_mv=8.268, release_clear=1, release_margin_mv=11.373, vth_above_trip_mv=19.641, vth_above_trip_e=763.63, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.586, follower_n_ua=0.42694, follower_p_ua=0.073262
-row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
-row threshold_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
-row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
-row pileup_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
+threshold ss_cold_lowv: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
+row threshold_fires, not measured: 1 of 1 runs gave no value: at ss_cold_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
+row threshold_quiet, not measured: 1 of 1 runs gave no value: at ss_cold_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
+row pileup_fires, not measured: 1 of 1 runs gave no value: at ss_cold_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
+row pileup_quiet, not measured: 1 of 1 runs gave no value: at ss_cold_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_cold_lowv -j 1 --out build/crossings/tot_ss_cold_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_cold_lowv: trip_level=0.43362, gain_base=0.43386, gain_peak=0.48411, trial_peak=2.1527e-08..1.0813, trial_rest=0.4341..0.43418, iref_ua=0.77315, pulse_faults=0, tot_longest_ns=593.84, tot_2ke_ns=109.56, tot_10ke_ns=331.44, tot_20ke_ns=593.84, nonlinearity_pct=1.4766
-row tot_linearity, met on the schematic: 1.47658 % (at most 5) at ss_cold_lowv
+tot ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, trial_peak=2.3982e-08..1.0811, trial_rest=0.4341..0.43418, iref_ua=0.77315, pulse_faults=0, tot_longest_ns=594.57, tot_2ke_ns=110.4, tot_10ke_ns=332.22, tot_20ke_ns=594.57, nonlinearity_pct=1.4697
+row tot_linearity, met on the schematic: 1.46966 % (at most 5) at ss_cold_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_cold_lowv -j 1 --out build/crossings/startup_ss_cold_lowv` (bias)
 
 ```
-startup ss_cold_lowv: iref_ua=0.77315, settled_1us_us=24.407, startup_gate_1us_mv=3.7058, settled_100us_us=78.857, startup_gate_100us_mv=3.7058, started=1
+startup ss_cold_lowv: iref_ua=0.77315, settled_1us_us=24.399, startup_gate_1us_mv=3.7058, settled_100us_us=78.859, startup_gate_100us_mv=3.7058, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_cold_lowv -j 1 --out build/crossings/headroom_ss_cold_lowv` (every block)
 
 ```
-headroom ss_cold_lowv: iref_ua=0.77315, devices=72, headroom_mv=-43.654, headroom_bias_mv=90.122, headroom_csa_mv=89.921, headroom_discriminator_mv=-43.654, headroom_trim_dac_mv=75.398
-row headroom, missed on the schematic: -43.6543 mV (at least 50) at ss_cold_lowv
+headroom ss_cold_lowv: iref_ua=0.77315, devices=72, headroom_mv=-43.641, headroom_bias_mv=90.122, headroom_csa_mv=89.921, headroom_discriminator_mv=-43.641, headroom_trim_dac_mv=75.407
+row headroom, missed on the schematic: -43.6405 mV (at least 50) at ss_cold_lowv
 ```
 
 ## ff_hot_lowv (ff, 1.08 V, 70 C, passives typical)
@@ -65,7 +65,7 @@ row headroom, missed on the schematic: -43.6543 mV (at least 50) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_hot_lowv -j 1 --out build/crossings/channel_ff_hot_lowv` (whole channel, injection)
 
 ```
-channel ff_hot_lowv: trip_level=0.37214, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.7999e-06..1.0801, trial_rest=0.37373..0.37384, iref_ua=1.1746, hits=1, toa_ns=5.3862, tot_ns=241.76, hole_hits=0, injected_hits=1, csa_rise_ns=2.6158, csa_slope_mv_per_ns=70.775, disc_delay_ns=4.1455
+channel ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.8004e-06..1.0801, trial_rest=0.37373..0.37384, iref_ua=1.1746, hits=1, toa_ns=5.3746, tot_ns=243.3, hole_hits=0, injected_hits=1, csa_rise_ns=2.6136, csa_slope_mv_per_ns=70.77, disc_delay_ns=4.1369
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 ```
@@ -73,47 +73,47 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_hot_lowv -j 1 --out build/crossings/loop_ff_hot_lowv` (csa)
 
 ```
-loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=65.756, unity_gain_mhz=89.14
-row csa_phase_margin, met on the schematic: 65.7564 deg (at least 55) at ff_hot_lowv
+loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=65.76, unity_gain_mhz=89.099
+row csa_phase_margin, met on the schematic: 65.7596 deg (at least 55) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ff_hot_lowv -j 1 --out build/crossings/comparator_loop_ff_hot_lowv` (discriminator)
 
 ```
-comparator_loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=122.44, unity_gain_mhz=19.023, dc_loop_gain=1.4176, follower_n_ua=0.24, follower_p_ua=0.22788, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 122.445 deg (at least 45) at ff_hot_lowv
+comparator_loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=122.75, unity_gain_mhz=18.975, dc_loop_gain=1.4174, follower_n_ua=0.24022, follower_p_ua=0.2277, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 122.754 deg (at least 45) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_hot_lowv -j 1 --out build/crossings/threshold_ff_hot_lowv` (trim_dac)
 
 ```
-threshold ff_hot_lowv: iref_ua=1.1746, gain_mv_per_ke=25.764, lsb_mv=1.7045, lsb_e=66.16, code=4, untrimmed_e=234.09, trimmed_e=-20.727, branch_ua=1.1234, branch_p31_ua=1.6612, branch_m31_ua=1.7068, hysteresis_mv=12.23, release_clear=1, release_margin_mv=8.049, vth_above_trip_mv=20.279, vth_above_trip_e=787.12, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=8.5846, follower_n_ua=0.55844, follower_p_ua=0.14186
-row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
-row threshold_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
-row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
-row pileup_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
+threshold ff_hot_lowv: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
+row threshold_fires, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
+row threshold_quiet, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
+row pileup_fires, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
+row pileup_quiet, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ff_hot_lowv -j 1 --out build/crossings/tot_ff_hot_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ff_hot_lowv: trip_level=0.37214, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.7999e-06..1.0801, trial_rest=0.37373..0.37384, iref_ua=1.1746, pulse_faults=0, tot_longest_ns=398.76, tot_2ke_ns=99.618, tot_10ke_ns=242.29, tot_20ke_ns=398.76, nonlinearity_pct=3.3318
-row tot_linearity, met on the schematic: 3.33177 % (at most 5) at ff_hot_lowv
+tot ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.8004e-06..1.0801, trial_rest=0.37373..0.37384, iref_ua=1.1746, pulse_faults=0, tot_longest_ns=400.27, tot_2ke_ns=101.28, tot_10ke_ns=243.85, tot_20ke_ns=400.27, nonlinearity_pct=3.3202
+row tot_linearity, met on the schematic: 3.32022 % (at most 5) at ff_hot_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_hot_lowv -j 1 --out build/crossings/startup_ff_hot_lowv` (bias)
 
 ```
-startup ff_hot_lowv: iref_ua=1.1746, settled_1us_us=11.433, startup_gate_1us_mv=3.5778, settled_100us_us=63.105, startup_gate_100us_mv=3.5778, started=1
+startup ff_hot_lowv: iref_ua=1.1746, settled_1us_us=11.433, startup_gate_1us_mv=3.5778, settled_100us_us=63.114, startup_gate_100us_mv=3.5778, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ff_hot_lowv -j 1 --out build/crossings/headroom_ff_hot_lowv` (every block)
 
 ```
-headroom ff_hot_lowv: iref_ua=1.1746, devices=72, headroom_mv=-10.426, headroom_bias_mv=107.74, headroom_csa_mv=107.49, headroom_discriminator_mv=-10.426, headroom_trim_dac_mv=106.54
-row headroom, missed on the schematic: -10.426 mV (at least 50) at ff_hot_lowv
+headroom ff_hot_lowv: iref_ua=1.1746, devices=72, headroom_mv=-10.418, headroom_bias_mv=107.74, headroom_csa_mv=107.49, headroom_discriminator_mv=-10.418, headroom_trim_dac_mv=106.55
+row headroom, missed on the schematic: -10.418 mV (at least 50) at ff_hot_lowv
 ```
 
 ## ss_hot_lowv (ss, 1.08 V, 70 C, passives typical)
@@ -121,7 +121,7 @@ row headroom, missed on the schematic: -10.426 mV (at least 50) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_hot_lowv -j 1 --out build/crossings/channel_ss_hot_lowv` (whole channel, injection)
 
 ```
-channel ss_hot_lowv: trip_level=0.45059, gain_base=0.45097, gain_peak=0.50074, trial_peak=6.8729e-08..1.0805, trial_rest=0.45125..0.45134, iref_ua=1.0831, hits=1, toa_ns=6.1723, tot_ns=267.03, hole_hits=0, injected_hits=1, csa_rise_ns=2.8483, csa_slope_mv_per_ns=64.575, disc_delay_ns=4.8017
+channel ss_hot_lowv: trip_level=0.45057, gain_base=0.45097, gain_peak=0.50074, trial_peak=7.1755e-08..1.0804, trial_rest=0.45125..0.45134, iref_ua=1.0831, hits=1, toa_ns=6.1609, tot_ns=268.01, hole_hits=0, injected_hits=1, csa_rise_ns=2.8485, csa_slope_mv_per_ns=64.57, disc_delay_ns=4.7922
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
 ```
@@ -129,47 +129,47 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_hot_
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_hot_lowv -j 1 --out build/crossings/loop_ss_hot_lowv` (csa)
 
 ```
-loop ss_hot_lowv: iref_ua=1.0831, phase_margin_deg=66.379, unity_gain_mhz=81.907
-row csa_phase_margin, met on the schematic: 66.3794 deg (at least 55) at ss_hot_lowv
+loop ss_hot_lowv: iref_ua=1.0831, phase_margin_deg=66.397, unity_gain_mhz=81.867
+row csa_phase_margin, met on the schematic: 66.3971 deg (at least 55) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_hot_lowv -j 1 --out build/crossings/comparator_loop_ss_hot_lowv` (discriminator)
 
 ```
-comparator_loop ss_hot_lowv: iref_ua=1.0831, phase_margin_deg=139.2, unity_gain_mhz=11.518, dc_loop_gain=1.2653, follower_n_ua=0.20177, follower_p_ua=0.21308, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 139.204 deg (at least 45) at ss_hot_lowv
+comparator_loop ss_hot_lowv: iref_ua=1.0831, phase_margin_deg=139.21, unity_gain_mhz=11.525, dc_loop_gain=1.2658, follower_n_ua=0.20204, follower_p_ua=0.21288, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 139.209 deg (at least 45) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_hot_lowv -j 1 --out build/crossings/threshold_ss_hot_lowv` (trim_dac)
 
 ```
-threshold ss_hot_lowv: iref_ua=1.0831, gain_mv_per_ke=25.482, lsb_mv=1.3435, lsb_e=52.724, code=3, untrimmed_e=172.56, trimmed_e=17.66, branch_ua=0.92427, branch_p31_ua=1.317, branch_m31_ua=1.3496, hysteresis_mv=11.686, release_clear=1, release_margin_mv=8.27, vth_above_trip_mv=19.956, vth_above_trip_e=783.16, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.9821, follower_n_ua=0.49288, follower_p_ua=0.12746
-row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
-row threshold_quiet, met on the schematic: 0 (at most 0) at ss_hot_lowv
-row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
-row pileup_quiet, met on the schematic: 0 (at most 0) at ss_hot_lowv
+threshold ss_hot_lowv: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
+row threshold_fires, not measured: 1 of 1 runs gave no value: at ss_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
+row threshold_quiet, not measured: 1 of 1 runs gave no value: at ss_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
+row pileup_fires, not measured: 1 of 1 runs gave no value: at ss_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
+row pileup_quiet, not measured: 1 of 1 runs gave no value: at ss_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_hot_lowv -j 1 --out build/crossings/tot_ss_hot_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_hot_lowv: trip_level=0.45059, gain_base=0.45097, gain_peak=0.50074, trial_peak=6.8729e-08..1.0805, trial_rest=0.45125..0.45134, iref_ua=1.0831, pulse_faults=0, tot_longest_ns=441.08, tot_2ke_ns=111.12, tot_10ke_ns=267.44, tot_20ke_ns=441.08, nonlinearity_pct=3.0313
-row tot_linearity, met on the schematic: 3.03128 % (at most 5) at ss_hot_lowv
+tot ss_hot_lowv: trip_level=0.45057, gain_base=0.45097, gain_peak=0.50074, trial_peak=7.1755e-08..1.0804, trial_rest=0.45125..0.45134, iref_ua=1.0831, pulse_faults=0, tot_longest_ns=442.06, tot_2ke_ns=112.19, tot_10ke_ns=268.45, tot_20ke_ns=442.06, nonlinearity_pct=3.0245
+row tot_linearity, met on the schematic: 3.02451 % (at most 5) at ss_hot_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_hot_lowv -j 1 --out build/crossings/startup_ss_hot_lowv` (bias)
 
 ```
-startup ss_hot_lowv: iref_ua=1.0831, settled_1us_us=17.113, startup_gate_1us_mv=2.6875, settled_100us_us=72.351, startup_gate_100us_mv=2.6875, started=1
+startup ss_hot_lowv: iref_ua=1.0831, settled_1us_us=17.113, startup_gate_1us_mv=2.6875, settled_100us_us=72.346, startup_gate_100us_mv=2.6875, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_hot_lowv -j 1 --out build/crossings/headroom_ss_hot_lowv` (every block)
 
 ```
-headroom ss_hot_lowv: iref_ua=1.0831, devices=72, headroom_mv=-41.024, headroom_bias_mv=66.431, headroom_csa_mv=65.205, headroom_discriminator_mv=-41.024, headroom_trim_dac_mv=62.679
-row headroom, missed on the schematic: -41.024 mV (at least 50) at ss_hot_lowv
+headroom ss_hot_lowv: iref_ua=1.0831, devices=72, headroom_mv=-41.001, headroom_bias_mv=66.431, headroom_csa_mv=65.205, headroom_discriminator_mv=-41.001, headroom_trim_dac_mv=62.688
+row headroom, missed on the schematic: -41.001 mV (at least 50) at ss_hot_lowv
 ```
 
 ## ss_passives_bcs (ss, 1.2 V, 27 C, resistors and capacitors bcs)
@@ -177,7 +177,7 @@ row headroom, missed on the schematic: -41.024 mV (at least 50) at ss_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_passives_bcs -j 1 --out build/crossings/channel_ss_passives_bcs` (whole channel, injection)
 
 ```
-channel ss_passives_bcs: trip_level=0.4478, gain_base=0.44829, gain_peak=0.50268, trial_peak=2.5276e-08..1.2007, trial_rest=0.44868..0.44881, iref_ua=1.011, hits=1, toa_ns=6.0754, tot_ns=250.49, hole_hits=0, injected_hits=1, csa_rise_ns=2.9248, csa_slope_mv_per_ns=69.235, disc_delay_ns=4.7362
+channel ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, trial_peak=2.7252e-08..1.2007, trial_rest=0.44868..0.44881, iref_ua=1.011, hits=1, toa_ns=6.0647, tot_ns=251.09, hole_hits=0, injected_hits=1, csa_rise_ns=2.9235, csa_slope_mv_per_ns=69.228, disc_delay_ns=4.727
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 ```
@@ -185,47 +185,47 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_pass
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_passives_bcs -j 1 --out build/crossings/loop_ss_passives_bcs` (csa)
 
 ```
-loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=67.6, unity_gain_mhz=81.474
-row csa_phase_margin, met on the schematic: 67.6002 deg (at least 55) at ss_passives_bcs
+loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=67.619, unity_gain_mhz=81.433
+row csa_phase_margin, met on the schematic: 67.6191 deg (at least 55) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_passives_bcs -j 1 --out build/crossings/comparator_loop_ss_passives_bcs` (discriminator)
 
 ```
-comparator_loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=110.07, unity_gain_mhz=26.336, dc_loop_gain=1.7446, follower_n_ua=0.20306, follower_p_ua=0.21431, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 110.073 deg (at least 45) at ss_passives_bcs
+comparator_loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=110.13, unity_gain_mhz=26.348, dc_loop_gain=1.7448, follower_n_ua=0.20333, follower_p_ua=0.2141, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 110.13 deg (at least 45) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_passives_bcs -j 1 --out build/crossings/threshold_ss_passives_bcs` (trim_dac)
 
 ```
-threshold ss_passives_bcs: iref_ua=1.011, gain_mv_per_ke=27.883, lsb_mv=1.0533, lsb_e=37.775, code=3, untrimmed_e=117.31, trimmed_e=5.5948, branch_ua=0.75878, branch_p31_ua=1.0905, branch_m31_ua=1.12, hysteresis_mv=9.802, release_clear=1, release_margin_mv=12.143, vth_above_trip_mv=21.945, vth_above_trip_e=787.04, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.1391, follower_n_ua=0.54272, follower_p_ua=0.11793
-row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
-row threshold_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
-row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
-row pileup_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
+threshold ss_passives_bcs: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
+row threshold_fires, not measured: 1 of 1 runs gave no value: at ss_passives_bcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
+row threshold_quiet, not measured: 1 of 1 runs gave no value: at ss_passives_bcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
+row pileup_fires, not measured: 1 of 1 runs gave no value: at ss_passives_bcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
+row pileup_quiet, not measured: 1 of 1 runs gave no value: at ss_passives_bcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_passives_bcs -j 1 --out build/crossings/tot_ss_passives_bcs` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_passives_bcs: trip_level=0.4478, gain_base=0.44829, gain_peak=0.50268, trial_peak=2.5276e-08..1.2007, trial_rest=0.44868..0.44881, iref_ua=1.011, pulse_faults=0, tot_longest_ns=441.51, tot_2ke_ns=87.013, tot_10ke_ns=250.7, tot_20ke_ns=441.51, nonlinearity_pct=1.8612
-row tot_linearity, met on the schematic: 1.86117 % (at most 5) at ss_passives_bcs
+tot ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, trial_peak=2.7252e-08..1.2007, trial_rest=0.44868..0.44881, iref_ua=1.011, pulse_faults=0, tot_longest_ns=442.11, tot_2ke_ns=87.689, tot_10ke_ns=251.32, tot_20ke_ns=442.11, nonlinearity_pct=1.855
+row tot_linearity, met on the schematic: 1.85502 % (at most 5) at ss_passives_bcs
 row single_pulse, met on the schematic: 0 (at most 0) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_passives_bcs -j 1 --out build/crossings/startup_ss_passives_bcs` (bias)
 
 ```
-startup ss_passives_bcs: iref_ua=1.011, settled_1us_us=19.776, startup_gate_1us_mv=4.0073, settled_100us_us=69.607, startup_gate_100us_mv=4.0073, started=1
+startup ss_passives_bcs: iref_ua=1.011, settled_1us_us=19.778, startup_gate_1us_mv=4.0073, settled_100us_us=69.608, startup_gate_100us_mv=4.0073, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_passives_bcs -j 1 --out build/crossings/headroom_ss_passives_bcs` (every block)
 
 ```
-headroom ss_passives_bcs: iref_ua=1.011, devices=72, headroom_mv=3.836, headroom_bias_mv=39.633, headroom_csa_mv=39.008, headroom_discriminator_mv=3.836, headroom_trim_dac_mv=38.481
-row headroom, missed on the schematic: 3.836 mV (at least 50) at ss_passives_bcs
+headroom ss_passives_bcs: iref_ua=1.011, devices=72, headroom_mv=3.844, headroom_bias_mv=39.633, headroom_csa_mv=39.008, headroom_discriminator_mv=3.844, headroom_trim_dac_mv=38.492
+row headroom, missed on the schematic: 3.844 mV (at least 50) at ss_passives_bcs
 ```
 
 ## ff_passives_wcs (ff, 1.2 V, 27 C, resistors and capacitors wcs)
@@ -233,7 +233,7 @@ row headroom, missed on the schematic: 3.836 mV (at least 50) at ss_passives_bcs
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_passives_wcs -j 1 --out build/crossings/channel_ff_passives_wcs` (whole channel, injection)
 
 ```
-channel ff_passives_wcs: trip_level=0.35443, gain_base=0.35562, gain_peak=0.40242, trial_peak=5.6375e-07..1.2001, trial_rest=0.35583..0.35592, iref_ua=0.94596, hits=1, toa_ns=5.6967, tot_ns=288.7, hole_hits=0, injected_hits=1, csa_rise_ns=2.6334, csa_slope_mv_per_ns=65.848, disc_delay_ns=4.4458
+channel ff_passives_wcs: trip_level=0.35441, gain_base=0.35563, gain_peak=0.40243, trial_peak=5.6519e-07..1.2001, trial_rest=0.35584..0.35592, iref_ua=0.94596, hits=1, toa_ns=5.683, tot_ns=291.08, hole_hits=0, injected_hits=1, csa_rise_ns=2.6342, csa_slope_mv_per_ns=65.842, disc_delay_ns=4.437
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 ```
@@ -241,45 +241,45 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_pass
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_passives_wcs -j 1 --out build/crossings/loop_ff_passives_wcs` (csa)
 
 ```
-loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=64.669, unity_gain_mhz=88.552
-row csa_phase_margin, met on the schematic: 64.6691 deg (at least 55) at ff_passives_wcs
+loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=64.671, unity_gain_mhz=88.513
+row csa_phase_margin, met on the schematic: 64.6709 deg (at least 55) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ff_passives_wcs -j 1 --out build/crossings/comparator_loop_ff_passives_wcs` (discriminator)
 
 ```
-comparator_loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=137.75, unity_gain_mhz=13.765, dc_loop_gain=1.1912, follower_n_ua=0.19586, follower_p_ua=0.18904, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 137.751 deg (at least 45) at ff_passives_wcs
+comparator_loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=138.06, unity_gain_mhz=13.69, dc_loop_gain=1.1908, follower_n_ua=0.19615, follower_p_ua=0.18881, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 138.064 deg (at least 45) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_passives_wcs -j 1 --out build/crossings/threshold_ff_passives_wcs` (trim_dac)
 
 ```
-threshold ff_passives_wcs: iref_ua=0.94596, gain_mv_per_ke=24.049, lsb_mv=1.3296, lsb_e=55.286, code=4, untrimmed_e=204.66, trimmed_e=-8.649, branch_ua=0.93627, branch_p31_ua=1.3376, branch_m31_ua=1.3773, hysteresis_mv=10.437, release_clear=1, release_margin_mv=8.209, vth_above_trip_mv=18.646, vth_above_trip_e=775.33, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.1625, follower_n_ua=0.47819, follower_p_ua=0.11023
-row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
-row threshold_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
-row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
-row pileup_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
+threshold ff_passives_wcs: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
+row threshold_fires, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
+row threshold_quiet, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
+row pileup_fires, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
+row pileup_quiet, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ff_passives_wcs -j 1 --out build/crossings/tot_ff_passives_wcs` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ff_passives_wcs: trip_level=0.35443, gain_base=0.35562, gain_peak=0.40242, trial_peak=5.6375e-07..1.2001, trial_rest=0.35583..0.35592, iref_ua=0.94596, pulse_faults=0, tot_longest_ns=485.09, tot_2ke_ns=113.23, tot_10ke_ns=289.02, tot_20ke_ns=485.09, nonlinearity_pct=2.9225
-row tot_linearity, met on the schematic: 2.92252 % (at most 5) at ff_passives_wcs
+tot ff_passives_wcs: trip_level=0.35441, gain_base=0.35563, gain_peak=0.40243, trial_peak=5.6519e-07..1.2001, trial_rest=0.35584..0.35592, iref_ua=0.94596, pulse_faults=0, tot_longest_ns=487.45, tot_2ke_ns=115.9, tot_10ke_ns=291.51, tot_20ke_ns=487.45, nonlinearity_pct=2.8949
+row tot_linearity, met on the schematic: 2.89486 % (at most 5) at ff_passives_wcs
 row single_pulse, met on the schematic: 0 (at most 0) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_passives_wcs -j 1 --out build/crossings/startup_ff_passives_wcs` (bias)
 
 ```
-startup ff_passives_wcs: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.42409e-05, timestep = 2.5e-20: trouble with node "vdd", tran simulation(s) aborted and 1 more; see build/crossings/startup_ff_passives_wcs/spec/startup/ff_passives_wcs/run.log
-row bias_startup, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.42409e-05, timestep = 2.5e-20: trouble with node "vdd", tran simulation(s) aborted and 1 more; see build/crossings/startup_ff_passives_wcs/spec/startup/ff_passives_wcs/run.log
+startup ff_passives_wcs: iref_ua=0.94596, settled_1us_us=12.813, startup_gate_1us_mv=5.4558, settled_100us_us=56.124, startup_gate_100us_mv=5.4558, started=1
+row bias_startup, met on the schematic: 1 (at least 1) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ff_passives_wcs -j 1 --out build/crossings/headroom_ff_passives_wcs` (every block)
 
 ```
-headroom ff_passives_wcs: iref_ua=0.94596, devices=72, headroom_mv=-32.389, headroom_bias_mv=180.5, headroom_csa_mv=180.83, headroom_discriminator_mv=-32.389, headroom_trim_dac_mv=144.39
-row headroom, missed on the schematic: -32.389 mV (at least 50) at ff_passives_wcs
+headroom ff_passives_wcs: iref_ua=0.94596, devices=72, headroom_mv=-32.29, headroom_bias_mv=180.5, headroom_csa_mv=180.83, headroom_discriminator_mv=-32.29, headroom_trim_dac_mv=170.24
+row headroom, missed on the schematic: -32.29 mV (at least 50) at ff_passives_wcs
 ```
