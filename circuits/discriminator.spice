@@ -31,7 +31,7 @@ XMP6 cmp VCP output_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p 
 * hysteresis, sunk from ITRIM_P while fired
 * The current is about 10 mV times the pair's gm at tt (8 mV at ss_cold, 12 mV at ff_hot, since it
 * follows kT/q). At a 1 ke- threshold VTH sits only 18 to 22 mV above the trip, so that much leaves
-* a fired pixel letting go some 9 mV above the baseline, where the tail still falls.
+* a fired pixel letting go 8 to 10 mV above the baseline, where the tail still falls.
 XMNH1 hysteresis_source VBN mnh_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ a stack of four VBN units, 0.26 uA at tt
 XMNH2 mnh_1 VBN mnh_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMNH3 mnh_2 VBN mnh_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u

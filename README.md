@@ -40,14 +40,18 @@ parameters come from block simulations at each corner.
 
 ## Results
 
-The table comes from `.ci/run` (which calls `make test`) on a clean clone on 2026-12-22 at
-17:12 UTC, at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors
-and capacitors at their worst case) and ff_hot (ff, 1.32 V, 70 C, best case). The view column says
-which netlists a figure comes from. "Extracted" rows of the channel ran on the extracted
-discriminator and trim DAC (Magic, capacitance only) with the CSA, the bias and the injection from
-their schematics, "block" rows ran on one extracted block alone, and the model row compares the
-real-number model with an extracted transient. Dispersion rows take 30 fixed-seed mismatch
-samples. Rows marked "own" are the project's own rows beside the specification's.
+The table comes from `.ci/run` (which calls `make test`) on a clean clone on 2026-12-23, at the
+three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at
+their worst case) and ff_hot (ff, 1.32 V, 70 C, best case). The view column says which netlists a
+figure comes from. "Extracted" rows of the channel ran on the extracted discriminator and trim DAC
+(Magic, capacitance only) with the CSA, the bias and the injection from their schematics, "block"
+rows ran on one extracted block alone, and the model row compares the real-number model with an
+extracted transient. Dispersion rows take 30 fixed-seed mismatch samples. Rows marked "own" are
+the project's own rows beside the specification's.
+
+The threshold of 1 ke- is the 50 % point of a noise-free 1.0 ke- hit: every bench finds the trip
+level of VTH, then bisects VTH until a 1.0 ke- hit sits at the edge of firing (see the datasheet's
+"Setting the threshold"). The threshold bench does this at the trim code it chose.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | State |
 |---|---|---|---|---|---|---|
@@ -55,26 +59,28 @@ samples. Rows marked "own" are the project's own rows beside the specification's
 | Burst of 4 injected 10 ke- pulses, counted by the test-mode logic | 4 | 4 | 4 | 4 | extracted | met |
 | 1.5 ke- hit, threshold trimmed to 1 ke- | fires once | 1 | 1 | 1 | extracted | met |
 | 0.5 ke- hit, threshold trimmed to 1 ke- | never fires | 0 | 0 | 0 | extracted | met |
-| Dispersion after trim (e- rms) | 50 | 13.1 | 10.8 | 15.8 | extracted | met |
-| Dispersion before trim (e- rms) | printed | 365 | 382 | 338 | extracted | printed |
-| Jitter at 10 ke- (ps) | 150 (80 stretch) | 125 | 106 | 121 | extracted | met, stretch missed |
+| Dispersion after trim (e- rms) | 50 | 13.3 | 29.8 | 16.0 | extracted | met |
+| Dispersion before trim (e- rms) | printed | 327 | 344 | 302 | extracted | printed |
+| Jitter at 10 ke- (ps) | 150 (80 stretch) | 142 | 120 | 137 | extracted | met, stretch missed |
 | ENC at 110 fF (e- rms) | 200 | 128 | 118 | 135 | extracted | met |
-| Time walk, 2 to 29 ke- (ns) | 20 (10 stretch) | 4.2 | 5.2 | 3.9 | extracted | met, stretch met |
-| ToT deviation from a line, 2 to 20 ke- (% of range) | 5 | 2.3 | 1.8 | 2.8 | extracted | met |
-| Idle power (uW) | 48 | 40.1 | | | extracted | met |
-| CSA phase margin (deg) | 55 | 66.0 | 65.3 | 67.0 | extracted | met |
+| Time walk, 2 to 29 ke- (ns) | 20 (10 stretch) | 3.6 | 4.2 | 3.3 | extracted | met, stretch met |
+| ToT deviation from a line, 2 to 20 ke- (% of range) | 5 | 2.35 | 1.75 | 2.80 | extracted | met |
+| Idle power (uW) | 48 | 40.0 | | | extracted | met |
+| CSA phase margin (deg) | 55 | 66.0 | 65.2 | 67.1 | extracted | met |
 | Bias starts after 1 us and 100 us ramps | started | 1 | 1 | 1 | extracted | met |
-| Model's ToT at 10 ke- against the transistors (%) | 5 | 2.62 | 0.56 | 3.52 | model, extracted | met |
+| Model's ToT at 10 ke- against the transistors (%) | 5 | 2.96 | 0.38 | 4.61 | model, extracted | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model | met |
 | Flow: routing violations, worst slack slow and fast (ns) | 0, 0, 0 | 0, 0.296, 0.124 | | | routed | met |
+| Hits of 1.5, 2, 4, ... 20 ke- not giving exactly one OUT pulse within 1.5 us (own) | 0 | 0 | 0 | 0 | extracted | met |
+| Mismatch samples letting go less than 0.2 ke- above the baseline (own) | 0 of 30 | 0 | 0 | 0 | extracted | met |
 | 1.5 ke- hit 1 us after 29 ke- (own) | fires once | 1 | 1 | 1 | extracted | met |
 | 0.5 ke- hit 1 us after 29 ke- (own) | never fires | 0 | 0 | 0 | extracted | met |
-| Extra or missing OUT edges, three noisy 10 ke- hits (own) | 0 | 0 | 0 | 0 | extracted | met |
+| Extra or missing OUT edges, three noisy 10 ke- hits (own) | 0 | **1** | 0 | 0 | extracted | pending |
 | VDD step at idle, as charge (e-/mV, own) | 5 | 4.8 | 4.7 | 4.5 | extracted | met |
 | Hits from a 20 mV VDD step (own) | 0 | 0 | 0 | 0 | extracted | met |
-| Comparator loop phase margin (deg, own) | 45 | 112 | 145 | 138 | extracted | met |
+| Comparator loop phase margin (deg, own) | 45 | 112 | 146 | 138 | extracted | met |
 | Smallest Vds - Vdsat of sources and cascodes (mV, own) | 50 | 70 | **-38** | **27** | extracted | pending |
-| Discriminator alone, delay for a step from 25 mV below to 15 mV above VTH (ns, own) | 15 | 7.3 | 9.4 | 7.7 | block | met |
+| Discriminator alone, delay for a step from 25 mV below to 15 mV above VTH (ns, own) | 15 | 7.9 | 9.8 | 7.5 | block | met |
 | Trim DAC alone, full scale over 31 units (own) | 0.97 to 1.03 | 0.993 | 0.982 | 0.980 | block | met |
 | Trim DAC alone, +31 over -31 (own) | 0.97 to 1.03 | 1.000 | 1.000 | 1.000 | block | met |
 
@@ -84,14 +90,18 @@ them as the only blocks taken from the SPICE netlist.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| CSA rise, 10 to 90 % at 10 ke- (ns) | 2.70 | 2.99 | 2.60 | 5 |
-| CSA slope at the 1 ke- crossing (mV/ns) | 70.1 | 61.1 | 76.1 | 50 |
+| VTH above the trip level for a 1 ke- threshold (mV) | 20.0 | 18.1 | 21.4 | |
+| Hysteresis, VTH ramped up from the fired state (mV) | 10.3 | 8.4 | 12.0 | |
+| Release level above the baseline at the 1 ke- threshold (mV) | 9.7 | 9.8 | 9.4 | |
+| CSA rise, 10 to 90 % at 10 ke- (ns) | 2.68 | 2.98 | 2.64 | 5 |
+| CSA slope at the 1 ke- crossing (mV/ns) | 70.0 | 61.1 | 76.1 | 50 |
 | CSA loop crossover (MHz) | 86.9 | 81.3 | 89.7 | 80 |
-| Jitter from CSAOUT alone (ps) | 43.0 | 41.2 | 46.0 | 60 |
-| Delay from CSAOUT crossing VTH to DISC at 10 ke- (ns) | 4.53 | 5.64 | 4.03 | 3 at tt |
-| ToA of the 1.5 ke- hit after CSAOUT crosses VTH (ns) | 10.7 | 14.6 | 9.2 | 15 |
-| Trim LSB (e-) | 45.8 | 36.3 | 58.3 | |
-| ToA of the 4 test-mode pulses after the injecting edge (ns) | 5.43 | 6.72 | 4.83 | |
+| Noise at CSAOUT (mV rms) | 3.22 | 2.77 | 3.67 | 3 |
+| Jitter from CSAOUT alone (ps) | 48.6 | 46.4 | 52.6 | 60 |
+| Delay from CSAOUT crossing VTH to DISC at 10 ke- (ns) | 4.48 | 5.53 | 3.99 | 3 at tt |
+| ToA of the 1.5 ke- hit after CSAOUT crosses VTH (ns) | 8.9 | 11.4 | 8.0 | 15 |
+| Trim LSB (e-) | 46.6 | 36.8 | 59.3 | |
+| ToA of the 4 test-mode pulses after the injecting edge (ns) | 5.31 | 6.54 | 4.71 | |
 | Krummenacher knee, fitted (mV) | 67.5 | 55.3 | 79.4 | |
 | Baseline shift from 1 nA of leakage (mV) | 3.9 | 4.8 | 3.3 | 10 |
 
@@ -101,20 +111,22 @@ trim DAC's end SIGNOFF PASS. The discriminator covers 668 um2 and the trim DAC 4
 aim of 400 um2 each (pictures: `doc/layout_discriminator.png`, `doc/layout_trim_dac.png`, made by
 `make plots` from the built GDS).
 
-The planted slip of the Krummenacher's leakage mirror (1:2) moves the transistors' ToT at 10 ke- by
-about 42 % while the model's stays, so the model row fails under it, and the planted early end of
-the burst counter fails the logic bench (29 failures). The datasheet is `doc/datasheet.md`.
+The planted slip of the Krummenacher's leakage mirror (1:2) fails the model row, and the planted
+early end of the burst counter fails the logic bench, as both must.
 
-Open items, each with its figure in `signoff/pending`: several current sources and cascodes of the
-discriminator keep less than 50 mV of headroom at ss_cold and ff_hot, the jitter misses the 80 ps
-stretch figure, and the plan's budgets for the discriminator's delay (3 ns at tt), ENC (120 e-),
-ToT deviation at ff_hot and the Krummenacher current, and the 400 um2 area aim of both drawn blocks,
-are missed. `doc/design_notes.md` records the attempts on each. The crossings
-of the supply, temperature and passive corners are in `doc/crossings.md`.
+Open items, each with its figure in `signoff/pending`: one of the three noisy 10 ke- hits of the
+retrigger bench gives an extra OUT edge at tt, where a noisy release wobbles back about 3 ns after
+OUT fell; several current sources and cascodes of the discriminator keep less than 50 mV of
+headroom at ss_cold and ff_hot; the jitter misses the 80 ps stretch figure; and the plan's budgets
+for the discriminator's delay (3 ns at tt), ENC (120 e-), the noise at CSAOUT (3 mV), the ToT
+deviation at ff_hot and the Krummenacher current, and the 400 um2 area aim of both drawn blocks,
+are missed. `doc/design_notes.md` records the attempts on each. The crossings of the supply,
+temperature and passive corners, ss at 1.08 V and 70 C among them, are in `doc/crossings.md`.
 
-The whole of `.ci/run` (which calls `make test`) took 16 min 17 s of wall time and 94 min of CPU
-time (5573 s user, 57 s system) on a clean clone with an empty HOME on this 8-core machine, ending
-SIGNOFF OPEN for the channel and SIGNOFF PASS for the discriminator and the trim DAC.
+The whole of `.ci/run` (which calls `make test`) took 20 min 40 s of wall time and 105 min of CPU
+time (6249 s user, 57 s system) on a clean clone with an empty HOME on this 8-core machine, while
+the crossing runs used three of its cores, ending SIGNOFF OPEN for the channel and SIGNOFF PASS
+for the discriminator and the trim DAC.
 
 ## Using it
 

@@ -31,11 +31,11 @@ row comparator_phase_margin, met on the schematic: 154.656 deg (at least 45) at 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_cold_lowv -j 1 --out build/crossings/threshold_ss_cold_lowv` (trim_dac)
 
 ```
-threshold ss_cold_lowv: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
-row threshold_fires, not measured: 1 of 1 runs gave no value: at ss_cold_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
-row threshold_quiet, not measured: 1 of 1 runs gave no value: at ss_cold_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
-row pileup_fires, not measured: 1 of 1 runs gave no value: at ss_cold_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
-row pileup_quiet, not measured: 1 of 1 runs gave no value: at ss_cold_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_cold_lowv/spec/threshold/ss_cold_lowv/command.log
+threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.423, lsb_mv=0.84482, lsb_e=33.231, code=4, untrimmed_e=139.28, trimmed_e=8.6143, branch_ua=0.59235, branch_p31_ua=0.8393, branch_m31_ua=0.86395, hysteresis_mv=8.365, release_clear=1, release_margin_mv=11.148, vth_above_trip_mv=19.513, vth_above_trip_e=767.54, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.55, follower_n_ua=0.4255, follower_p_ua=0.073776
+row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
+row threshold_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
+row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
+row pileup_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_cold_lowv -j 1 --out build/crossings/tot_ss_cold_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
@@ -87,11 +87,11 @@ row comparator_phase_margin, met on the schematic: 122.754 deg (at least 45) at 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_hot_lowv -j 1 --out build/crossings/threshold_ff_hot_lowv` (trim_dac)
 
 ```
-threshold ff_hot_lowv: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
-row threshold_fires, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
-row threshold_quiet, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
-row pileup_fires, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
-row pileup_quiet, not measured: 1 of 1 runs gave no value: at ff_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_hot_lowv/spec/threshold/ff_hot_lowv/command.log
+threshold ff_hot_lowv: iref_ua=1.1746, gain_mv_per_ke=25.337, lsb_mv=1.7049, lsb_e=67.287, code=4, untrimmed_e=237.36, trimmed_e=-21.865, branch_ua=1.1233, branch_p31_ua=1.6607, branch_m31_ua=1.7053, hysteresis_mv=12.303, release_clear=1, release_margin_mv=7.739, vth_above_trip_mv=20.042, vth_above_trip_e=791.01, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=8.5481, follower_n_ua=0.55757, follower_p_ua=0.14208
+row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
+row threshold_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
+row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
+row pileup_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ff_hot_lowv -j 1 --out build/crossings/tot_ff_hot_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
@@ -143,11 +143,11 @@ row comparator_phase_margin, met on the schematic: 139.209 deg (at least 45) at 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_hot_lowv -j 1 --out build/crossings/threshold_ss_hot_lowv` (trim_dac)
 
 ```
-threshold ss_hot_lowv: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
-row threshold_fires, not measured: 1 of 1 runs gave no value: at ss_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
-row threshold_quiet, not measured: 1 of 1 runs gave no value: at ss_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
-row pileup_fires, not measured: 1 of 1 runs gave no value: at ss_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
-row pileup_quiet, not measured: 1 of 1 runs gave no value: at ss_hot_lowv, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_hot_lowv/spec/threshold/ss_hot_lowv/command.log
+threshold ss_hot_lowv: iref_ua=1.0831, gain_mv_per_ke=24.993, lsb_mv=1.3437, lsb_e=53.761, code=3, untrimmed_e=174.85, trimmed_e=16.965, branch_ua=0.92388, branch_p31_ua=1.3166, branch_m31_ua=1.3469, hysteresis_mv=11.883, release_clear=1, release_margin_mv=7.886, vth_above_trip_mv=19.769, vth_above_trip_e=790.97, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.9388, follower_n_ua=0.49301, follower_p_ua=0.1276
+row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
+row threshold_quiet, met on the schematic: 0 (at most 0) at ss_hot_lowv
+row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
+row pileup_quiet, met on the schematic: 0 (at most 0) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_hot_lowv -j 1 --out build/crossings/tot_ss_hot_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
@@ -199,11 +199,11 @@ row comparator_phase_margin, met on the schematic: 110.13 deg (at least 45) at s
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_passives_bcs -j 1 --out build/crossings/threshold_ss_passives_bcs` (trim_dac)
 
 ```
-threshold ss_passives_bcs: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
-row threshold_fires, not measured: 1 of 1 runs gave no value: at ss_passives_bcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
-row threshold_quiet, not measured: 1 of 1 runs gave no value: at ss_passives_bcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
-row pileup_fires, not measured: 1 of 1 runs gave no value: at ss_passives_bcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
-row pileup_quiet, not measured: 1 of 1 runs gave no value: at ss_passives_bcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ss_passives_bcs/spec/threshold/ss_passives_bcs/command.log
+threshold ss_passives_bcs: iref_ua=1.011, gain_mv_per_ke=27.261, lsb_mv=1.0536, lsb_e=38.649, code=3, untrimmed_e=118.78, trimmed_e=4.4386, branch_ua=0.75821, branch_p31_ua=1.0901, branch_m31_ua=1.1168, hysteresis_mv=9.917, release_clear=1, release_margin_mv=11.859, vth_above_trip_mv=21.776, vth_above_trip_e=798.8, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.1064, follower_n_ua=0.54173, follower_p_ua=0.11826
+row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
+row threshold_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
+row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
+row pileup_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_passives_bcs -j 1 --out build/crossings/tot_ss_passives_bcs` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
@@ -255,11 +255,11 @@ row comparator_phase_margin, met on the schematic: 138.064 deg (at least 45) at 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_passives_wcs -j 1 --out build/crossings/threshold_ff_passives_wcs` (trim_dac)
 
 ```
-threshold ff_passives_wcs: the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
-row threshold_fires, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
-row threshold_quiet, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
-row pileup_fires, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
-row pileup_quiet, not measured: 1 of 1 runs gave no value: at ff_passives_wcs, the command of bench threshold exited with 1: error: /work/main/build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/release.txt:1: expected 'name value', got 'rest_csaout'; see build/crossings/threshold_ff_passives_wcs/spec/threshold/ff_passives_wcs/command.log
+threshold ff_passives_wcs: iref_ua=0.94596, gain_mv_per_ke=23.582, lsb_mv=1.3298, lsb_e=56.392, code=4, untrimmed_e=207.45, trimmed_e=-10.177, branch_ua=0.93604, branch_p31_ua=1.3371, branch_m31_ua=1.3755, hysteresis_mv=10.527, release_clear=1, release_margin_mv=7.85, vth_above_trip_mv=18.377, vth_above_trip_e=779.29, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.1142, follower_n_ua=0.47759, follower_p_ua=0.11042
+row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
+row threshold_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
+row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
+row pileup_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ff_passives_wcs -j 1 --out build/crossings/tot_ff_passives_wcs` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)

@@ -16,12 +16,12 @@ worst case) and ff_hot (ff, 1.32 V, 70 C, best case).
 
 ## Features
 
-- 131 ps rms jitter at 10 ke- at tt, 147 ps at the slow cold corner
-- ENC of 119 to 135 e- rms at 110 fF
-- time walk of 6.3 to 7.6 ns from 2 to 29 ke-
-- ToT within 3.6 % of a straight line from 2 to 20 ke-
-- threshold dispersion of 12 to 17 e- rms after trim
-- 39.6 uW idle at tt, from one 1.2 V supply
+- 142 ps rms jitter at 10 ke- at tt, 120 to 137 ps at the other corners, with a 1 ke- threshold
+- ENC of 118 to 135 e- rms at 110 fF
+- time walk of 3.3 to 4.2 ns from 2 to 29 ke-
+- ToT within 2.8 % of a straight line from 2 to 20 ke-, one OUT pulse a hit from 1.5 to 20 ke-
+- threshold dispersion of 13 to 30 e- rms after trim
+- 40.0 uW idle at tt, from one 1.2 V supply
 - a test mode that fires bursts of injections and counts the hits, in synthesisable SystemVerilog
 
 ## Block diagram
@@ -47,9 +47,10 @@ worst case) and ff_hot (ff, 1.32 V, 70 C, best case).
 The discriminator's OTA compares CSAOUT with VTH and drives a Traff current comparator. Its two
 followers carry a standing current of about 0.2 uA, so the comparison node stays resistive at
 balance, and the decision is taken where mirrored copies of the two followers' drain currents
-cross, which is at zero OTA current. About 17 mV of hysteresis is switched by the output state,
-and a half-size dummy switch on DISC takes back the charge that the hysteresis switch's gate puts
-on the folded node at each edge.
+cross, which is at zero OTA current. About 10 mV of hysteresis (8 mV at ss_cold, 12 mV at
+ff_hot) is switched by the output state, so that at a 1 ke- threshold a fired pixel lets go some
+8 to 10 mV above the baseline, where the CSA's tail still falls. A half-size dummy switch on DISC
+takes back the charge that the hysteresis switch's gate puts on the folded node at each edge.
 
 ## Pins
 
@@ -95,28 +96,33 @@ The test-mode logic (`test_mode`) has these ports:
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Jitter | 10 ke-, noise at the comparison node over its slope | 125 | 106 | 121 | 150 | ps rms |
-| Jitter from CSAOUT alone | 10 ke- | 43.0 | 41.2 | 46.0 | | ps rms |
+| Jitter | 10 ke-; .noise at the comparison node, held unfired with VTH 1 mV above its trip level and reached from above, over the node's slope at the crossing | 142 | 120 | 137 | 150 | ps rms |
+| Jitter from CSAOUT alone | 10 ke- | 48.6 | 46.4 | 52.6 | | ps rms |
 | ENC | 110 fF, 1 nA leakage | 128 | 118 | 135 | 200 | e- rms |
-| Time walk | 2 to 29 ke- | 4.2 | 5.2 | 3.9 | 20 | ns |
-| ToT at 10 ke- | | 272 | 366 | 219 | | ns |
-| ToT deviation from a line | 2 to 20 ke-, % of range | 2.3 | 1.8 | 2.8 | 5 | % |
+| Time walk | 2 to 29 ke- | 3.6 | 4.2 | 3.3 | 20 | ns |
+| ToT at 10 ke- | | 267 | 370 | 211 | | ns |
+| ToT deviation from a line | 2 to 20 ke-, % of range | 2.35 | 1.75 | 2.80 | 5 | % |
 | CSA gain | 2 ke- hit, peak | 25.2 | 23.4 | 27.1 | | mV/ke- |
-| CSA rise | 10 to 90 %, 10 ke- | 2.70 | 2.99 | 2.60 | | ns |
-| CSA phase margin | 110 fF sensor, discriminator load | 66.0 | 65.3 | 67.0 | 55 | deg |
+| CSA rise | 10 to 90 %, 10 ke- | 2.68 | 2.98 | 2.64 | | ns |
+| CSA phase margin | 110 fF sensor, discriminator load | 66.0 | 65.2 | 67.1 | 55 | deg |
 | CSA loop crossover | | 86.9 | 81.3 | 89.7 | | MHz |
-| Delay, CSAOUT at VTH to DISC | 10 ke- | 4.53 | 5.64 | 4.03 | | ns |
-| ToA of a 1.5 ke- hit | threshold trimmed to 1 ke- | 10.7 | 14.6 | 9.2 | | ns |
-| Threshold dispersion before trim | 30 mismatch samples | 365 | 382 | 338 | | e- rms |
-| Threshold dispersion after trim | 30 mismatch samples | 13.1 | 10.8 | 15.8 | 50 | e- rms |
-| Trim LSB | | 45.8 | 36.3 | 58.3 | | e- |
-| Hysteresis | discriminator alone | 16.5 | 13.1 | 20.2 | | mV |
-| Supply coupling | VDD step at idle, as charge | 4.8 | 4.7 | 4.5 | | e-/mV |
+| Delay, CSAOUT at VTH to DISC | 10 ke- | 4.48 | 5.53 | 3.99 | | ns |
+| ToA of a 1.5 ke- hit | threshold at 1 ke-, after CSAOUT crosses VTH | 8.9 | 11.4 | 8.0 | | ns |
+| VTH above the trip level | threshold at 1 ke- | 20.0 | 18.1 | 21.4 | | mV |
+| Threshold dispersion before trim | 30 mismatch samples | 327 | 344 | 302 | | e- rms |
+| Threshold dispersion after trim | 30 mismatch samples | 13.3 | 29.8 | 16.0 | 50 | e- rms |
+| Trim LSB | | 46.6 | 36.8 | 59.3 | | e- |
+| Hysteresis | VTH ramped up from the fired state, CSAOUT at rest | 10.3 | 8.4 | 12.0 | | mV |
+| Release level above the baseline | threshold at 1 ke- | 9.7 | 9.8 | 9.4 | | mV |
+| Supply coupling | 20 mV VDD step at idle with 1 ns edges, through 1 Ohm and 1 nF, as charge | 4.8 | 4.7 | 4.5 | | e-/mV |
 | Idle power | no hit | 40.1 | | | 48 | uW |
 
 A 1.5 ke- hit fires once and a 0.5 ke- hit never fires at every corner with the threshold trimmed
-to 1 ke-, and a 10 ke- hit gives exactly one OUT pulse. The bias starts after supply ramps of 1 us
-and 100 us at every corner.
+to 1 ke-, and every hit from 1.5 to 20 ke- gives exactly one OUT pulse. In each of 30 mismatch
+samples at each corner the fired comparator lets go at least 0.2 ke- above the baseline. One of
+three 10 ke- hits with the CSA's noise added gives an extra OUT edge at tt, where a slow release
+wobbles back (see Limitations). The bias starts after supply ramps of 1 us and 100 us at every
+corner.
 
 ## Typical curves
 
@@ -125,19 +131,34 @@ and 100 us at every corner.
 ![ToA against charge](curve_toa.png)
 
 Both curves come from the tot bench at each corner (`make curves`, which runs `signoff sim
-signoff/channel.toml tot` at tt, ss_cold and ff_hot) on the extracted discriminator and trim DAC.
+signoff/channel.toml tot` at tt, ss_cold and ff_hot) on the extracted discriminator and trim DAC,
+with the threshold at 1 ke-.
 ToA is taken from the start of the sensor's current pulse to the rising edge of OUT. The ToT rises
-by 20 ns per ke- at tt (30 ns at ss_cold, 15 ns at ff_hot) because the Krummenacher tail follows
+by 20 ns per ke- at tt (29 ns at ss_cold, 15 ns at ff_hot) because the Krummenacher tail follows
 the bias current, so a tester calibrates ToT per corner, or per chip with the injection.
 
 ## Setting the threshold
 
-VTH sets the threshold of every pixel, and the trim code moves each pixel's own threshold by one
-LSB a code. We find the trip level of VTH with the CSA at its baseline, measure the gain from a 2 ke-
-hit, and set VTH 1 ke- above the trip level, which is what every bench does at its corner. The trim
-code of each pixel is then the one whose trip level lies closest to nominal. The 31 codes each side
-cover about 1.5 ke- at tt, against an untrimmed spread of about 260 e- rms. Near full scale the
-input pair leaves its linear range, so code +31 moves the threshold further than 31 LSB.
+The threshold of a pixel is the 50 % point of its S-curve, the charge that fires in half of the
+hits. VTH sets it for every pixel, and the trim code moves each pixel's own trip level by one LSB a
+code. The comparator needs some overdrive to fire within the CSA's short peak, so VTH for a 1 ke-
+threshold lies well below 1 ke- times the peak gain above the trip level: 20.0 mV above it at tt
+(18.1 mV at ss_cold, 21.4 mV at ff_hot), against 25.2 mV per ke-.
+
+Every bench sets the threshold as follows, and a tester can do the same with the injection:
+
+1. Find the trip level of VTH with the CSA at its baseline, with VTH ramped down at 10 mV/us until
+   DISC leaves its upper rail. The trim code of each pixel is chosen here, as the code whose trip
+   level lies closest to the baseline.
+2. Measure the CSA's gain from the peak of a 2 ke- hit.
+3. Bisect VTH between 0.5 ke- and 1.5 ke- times that gain above the trip level, each trial being a
+   1.0 ke- hit from rest, until the hit sits at the edge of firing (ten trials end within 0.1 mV).
+
+The trip level moves with supply and temperature (0.401 V at tt, 0.429 V at ss_cold and 0.381 V at
+ff_hot), so VTH and the trim codes are set at the supply and temperature of operation and set
+again after either changes. The 31 codes each side cover about 1.4 ke- at tt, against an untrimmed
+spread of 327 e- rms. Near full scale the input pair leaves its linear range, so code +31 moves
+the threshold further than 31 LSB.
 
 In the test mode the tester sets VINJ between bursts (the injection plate idles on VSS, so a step
 of VINJ injects nothing), fires a burst of 64 and reads hit_count. Stepping VINJ gives the S-curve,
@@ -162,7 +183,8 @@ count                                          ^ clock 62
 
 On the extracted discriminator and trim DAC, with the logic in ngspice through d_cosim, a burst of
 4 injected 10 ke- pulses with VINJ stepped 25 ns before the burst is counted as 4 at every corner,
-and OUT rises 7.10, 8.69 and 6.34 ns after the injecting edge at tt, ss_cold and ff_hot. The logic
+and OUT rises 5.31, 6.54 and 4.71 ns after the injecting edge at tt, ss_cold and ff_hot, with the
+threshold at 1 ke-. The logic
 bench in Icarus runs test_mode with the channel model (RTL and model): hits 0.1 ns and 24 ns after
 the injecting edge, a 5 ns hit, a hit in the high half (not counted), bursts of 1, 4, 64 and 127,
 saturation, test_en low, start during a burst and a reset in the middle of a burst give no failure,
@@ -186,15 +208,15 @@ transient.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Gain G, 10 ke- step | 21.9 | 20.4 | 23.8 | mV/ke- |
-| Cf, from the incremental gain | 7.42 | 8.06 | 6.86 | fF |
+| Gain G, 10 ke- step | 22.0 | 20.4 | 23.8 | mV/ke- |
+| Cf, from the incremental gain | 7.39 | 8.06 | 6.81 | fF |
 | IK | 17.7 | 12.1 | 24.0 | nA |
 | Knee a | 67.5 | 55.3 | 79.4 | mV |
 | Lag of the pair's tail | 8.99 | 11.0 | 7.58 | ns |
 | ENC, in the model's electrons | 147 | 136 | 154 | e- |
-| ToT at 10 ke-, transistors | 272 | 366 | 219 | ns |
-| ToT at 10 ke-, model | 264 | 368 | 211 | ns |
-| Disagreement (limit 5 %) | 2.62 | 0.56 | 3.52 | % |
+| ToT at 10 ke-, transistors | 267 | 370 | 211 | ns |
+| ToT at 10 ke-, model | 259 | 371 | 201 | ns |
+| Disagreement (limit 5 %) | 2.96 | 0.38 | 4.61 | % |
 
 The model uses one gain, the secant gain of a 10 ke- hit, and fires only when v stays above the
 threshold for the whole delay of its overdrive, so its threshold for a small injected pulse (about
@@ -221,5 +243,11 @@ centre, and the switches under the array. Both pass DRC and match their schemati
   saturation voltage (-38 mV at ss_cold and 27 mV at ff_hot at the worst device, 70 mV at tt).
 - The delay from CSAOUT crossing VTH to DISC is 4.5 ns at tt at 10 ke- (3 ns in the plan's budget).
 - Jitter misses the 80 ps stretch figure.
+- With the CSA's noise, a release on the slow tail can wobble back for a few ns and give a second
+  OUT edge: one of three noisy 10 ke- hits at tt, and 0 to 2 of 20 noisy 2 ke- hits in longer runs
+  on the schematic outside CI. The hysteresis cannot grow without lowering the release level at
+  a 1 ke- threshold.
+- One of 30 mismatch samples at ss_cold lies 1254 e- below nominal, beyond the trim range, and
+  keeps 160 e- after trim.
 - The discriminator (668 um2) and the trim DAC (408 um2) exceed the 400 um2 that a 55 um pixel
   leaves each of them, and the CSA's gate filters add about 724 um2 of MIM.

@@ -496,16 +496,19 @@ margin over the five corners and crossings: 1. one stack of five units, 8.4 / 6.
 11.5 to 13.2 mV. 2. two stacks of eight, 10.2 / 8.2 / 12.1 mV, margin 9.1 to 11.2 mV. 3. one stack
 of four (the same current as two stacks of eight in a quarter of the devices), 10.4 / 8.3 / 12.2
 mV, margin 9.0 to 11.0 mV. All three gave one pulse a hit at all five corners. The third is kept,
-as the largest step that keeps about 9 mV of margin at the hot crossings. Extracted, it gives one
-pulse a hit at every corner and crossing, ToT deviations of 2.35 / 1.75 / 2.80 % (3.03 and 3.32 %
-at the hot crossings), and 10.3 mV of hysteresis with 9.8 mV of release margin at tt. The jitter
-reads 142 ps at tt and 137 ps at ff_hot, because the lower threshold meets the CSA's edge where it
-is slower.
+as the largest step that keeps about 8 mV of margin (extracted) at the hot crossings. Extracted,
+it gives one pulse a hit at every corner and crossing, ToT deviations of 2.35 / 1.75 / 2.80 %
+(3.02 and 3.32 % at the hot crossings), 10.3 / 8.4 / 12.0 mV of hysteresis and 9.7 / 9.8 / 9.4 mV
+of release margin (7.9 and 7.7 mV at ss and ff, 1.08 V, 70 C), and every one of 30 mismatch
+samples lets go at least 0.2 ke- above the baseline at the three corners and the two hot
+crossings (hysteresis sigma 0.47 mV). The jitter reads 142 ps at tt and 137 ps at ff_hot, because
+the lower threshold meets the CSA's edge where it is slower.
 
 **Noise on the release (open).** A 20-hit form of the retrigger bench (2 ke- hits 400 ns apart with
 the same sized series noise, run outside the project on the schematic) counted extra OUT edges on
 2 of 20 hits at tt and 1 at ff_hot with the old hysteresis, and 0 at tt and 2 at ff_hot with one
-stack of four (none at ss_cold with either). The extra edge is a release that wobbles: OUT falls
+stack of four (none at ss_cold with the old hysteresis, nor with two stacks of eight, which
+carry the same current). The extra edge is a release that wobbles: OUT falls
 over some 3 ns, dipping to 0.74 V and back, while CSAOUT's noise swings by up to 14 mV in 3 ns. It
 is not a kick of the release itself. A charge injected 0.5 ns after the release needs 690 e- to
 refire at ff_hot, against 880 e- 40 ns later. In the clean-clone run of this design the
@@ -570,7 +573,7 @@ trim DAC. With the threshold at the 50 % point of a 1.0 ke- hit it counts 4 of 4
 **One analysis a process (fixed).** Icarus's engine runs once for each ngspice process, and even an
 operating point counts. With the threshold set-up in its own analyses, the burst's analysis printed
 "This VVP simulation has already run and can not be reused" and ngspice hung. The set-up and the
-burst now share one 44.75 us transient, paused and resumed at stop points.
+burst now share one 46.75 us transient, paused and resumed at stop points.
 
 **Breakpoints lost at the pauses (fixed).** Sources whose times were changed by `alter` at a pause
 lost their breakpoints, the 1 ns gain hit was stepped over (gain read as 2e-10 V/e-), the threshold
@@ -579,16 +582,15 @@ written before the run, and only levels are altered at the pauses.
 
 **Gain read 2.8 % high (fixed).** Under a 10 ns or 1 ns step ceiling the 2 ke- peak read 0.45336 V
 against 0.45194 V with 0.2 ns steps. The hit is a PWL source with breakpoints every 0.1 ns through
-the pulse and every 0.2 ns for 10 ns after it, which reads 0.45182 V. The threshold bench reads its
-gain under a 1 ns ceiling and may set its threshold about 0.03 ke- high for the same reason. That
-bench was not changed.
+the pulse and every 0.2 ns for 10 ns after it, which reads 0.45182 V. The threshold bench's gain
+hit now has the same corners, at the end of its search transient.
 
 **Ramp held the discriminator fired.** A trip ramp that ran down to 100 mV below the baseline left
 the discriminator fired for about 10 us. The ramp now stops at the trip.
 
 **Threshold search in the one transient.** The bench runs the threshold search of the other benches
-with its nine trials in 2 us slots from 20 us. Each slot is timed from its start as a trial of the
-other benches is timed from zero, and the burst begins at 38.2 us. The search made the bench about
+with its ten trials in 2 us slots from 20 us. Each slot is timed from its start as a trial of the
+other benches is timed from zero, and the burst begins at 40.2 us. The search made the bench about
 12 s longer (49 to 52 s against 37 to 38 s a corner, three corners at once).
 
 **Baseline drift between trials (fixed in the bench).** Each 1.0 ke- hit leaves CSAOUT about 20 uV
