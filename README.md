@@ -123,10 +123,9 @@ deviation at ff_hot and the Krummenacher current, and the 400 um2 area aim of bo
 are missed. `doc/design_notes.md` records the attempts on each. The crossings of the supply,
 temperature and passive corners, ss at 1.08 V and 70 C among them, are in `doc/crossings.md`.
 
-The whole of `.ci/run` (which calls `make test`) took 20 min 40 s of wall time and 105 min of CPU
-time (6249 s user, 57 s system) on a clean clone with an empty HOME on this 8-core machine, while
-the crossing runs used three of its cores, ending SIGNOFF OPEN for the channel and SIGNOFF PASS
-for the discriminator and the trim DAC.
+The whole of `.ci/run` (which calls `make test`) took 15 min 56 s of wall time and 98 min of CPU
+time (5852 s user, 54 s system) on a clean clone with an empty HOME on this 8-core machine, ending
+SIGNOFF OPEN for the channel and SIGNOFF PASS for the discriminator and the trim DAC.
 
 ## Using it
 
