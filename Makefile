@@ -9,7 +9,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := discriminator trim_dac
 
-.PHONY: channel bench unit test signoff pending crossings layout plots curves cosim logic flow clean
+.PHONY: channel bench unit test signoff pending crossings release-noise layout plots curves cosim logic flow clean
 
 # the main job: one 10 ke- hit through the whole channel
 channel:
@@ -58,6 +58,10 @@ test: unit pending layout cosim signoff
 # outside CI: the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# outside CI: eight trains of twelve noisy 2 ke- hits at the corners and two crossings, into doc/release_noise.md
+release-noise: layout
+	$(PYTHON) benches/release_noise.py
 
 # test-mode logic: Icarus bench with the channel model, and the stock OpenROAD flow on two cores
 logic:

@@ -399,28 +399,71 @@ def startup(folder):
 
 RETRIGGER_HITS = 3
 RETRIGGER_PERIOD = 1e-6
+# each train: twelve 2 ke- hits 500 ns apart from 200 ns
+TRAIN_HITS = 12
+TRAIN_PERIOD = 500e-9
+FIRST_HIT = 200e-9
+
+
+def noise_sizing(folder):
+    sizing = wf.read_values(path(folder, "noise_sizing.txt"))
+    if sizing["unit_rms"] <= 0 or sizing["sigma"] <= 0:
+        raise MeasureError("the series noise did not reach CSAOUT")
+    emit("noise_mv", sizing["target"] * 1e3)
+    emit("series_noise_mv", sizing["sigma"] * 1e3)
+
+
+def edges_per_hit(folder, name, level, hits, period):
+    """OUT's rising crossings of level in the window of each hit, from the hit to the next one."""
+    table = wf.read_table(path(folder, name))
+    time = wf.column(table, "time")
+    out = wf.column(table, "v(out)")
+    stop = FIRST_HIT + hits * period
+    if time[-1] < stop * 0.999:
+        raise MeasureError(f"{name} ends at {time[-1]:g} s, before {stop:g} s")
+    rises = wf.crossings(time, out, level, "rise")
+    counts = []
+    for index in range(hits):
+        start = FIRST_HIT + index * period
+        if wf.value_at(time, out, start) > level:
+            raise MeasureError(f"{name}: OUT is high before hit {index + 1}")
+        counts.append(int(((rises >= start) & (rises < start + period)).sum()))
+    return counts
+
+
+def train_counts(folder, level):
+    """Edge counts of every hit of every train that trains.txt announces."""
+    announced = wf.read_values(path(folder, "trains.txt"))["trains"]
+    if announced < 1 or announced != int(announced):
+        raise MeasureError(f"trains.txt announces {announced:g} trains")
+    counts = []
+    for number in range(1, int(announced) + 1):
+        counts += edges_per_hit(folder, f"train_wave_{number}", level, TRAIN_HITS, TRAIN_PERIOD)
+    return counts
+
+
+def emit_trains(counts):
+    emit("train_hits", len(counts))
+    emit("train_missed_hits", sum(1 for count in counts if count == 0))
+    emit("train_extra_edges", sum(max(count - 1, 0) for count in counts))
 
 
 def retrigger(folder):
+    """Three noisy 10 ke- hits, then the trains of noisy 2 ke- hits."""
     values = setup(folder)
-    sizing = wf.read_values(path(folder, "retrigger.txt"))
-    if sizing["unit_rms"] <= 0 or sizing["sigma"] <= 0:
-        raise MeasureError("the series noise did not reach CSAOUT")
+    noise_sizing(folder)
     level = values["supply_level"] / 2
-    table = wf.read_table(path(folder, "retrigger_wave"))
-    time = wf.column(table, "time")
-    out = wf.column(table, "v(out)")
-    rises = wf.crossings(time, out, level, "rise")
-    counts = []
-    for index in range(RETRIGGER_HITS):
-        start = 200e-9 + index * RETRIGGER_PERIOD
-        if wf.value_at(time, out, start) > level:
-            raise MeasureError(f"OUT is high before hit {index + 1}")
-        counts.append(int(((rises >= start) & (rises < start + RETRIGGER_PERIOD)).sum()))
-    emit("noise_mv", sizing["target"] * 1e3)
-    emit("series_noise_mv", sizing["sigma"] * 1e3)
+    counts = edges_per_hit(folder, "retrigger_wave", level, RETRIGGER_HITS, RETRIGGER_PERIOD)
     emit("missed_hits", sum(1 for count in counts if count == 0))
     emit("extra_edges", sum(max(count - 1, 0) for count in counts))
+    emit_trains(train_counts(folder, level))
+
+
+def release_noise(folder):
+    """The long form: trains of noisy 2 ke- hits only."""
+    values = setup(folder)
+    noise_sizing(folder)
+    emit_trains(train_counts(folder, values["supply_level"] / 2))
 
 
 # the supply bench steps VDD up at 1 us and down at 4 us and records to 7 us
@@ -475,6 +518,7 @@ BENCHES = {
     "comparator_loop": comparator_loop,
     "startup": startup,
     "retrigger": retrigger,
+    "release_noise": release_noise,
     "supply": supply,
 }
 

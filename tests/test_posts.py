@@ -351,21 +351,95 @@ def test_startup_at_half_current_is_not_started(folder, capsys):
     assert figures(capsys)["started"] == 0
 
 
+def write_trains(folder, trains):
+    """trains.txt and one OUT record a train, each train a list of per-hit pulse lists (offsets from the hit)."""
+    (folder / "trains.txt").write_text(f"trains {len(trains)}\n")
+    for number, hits in enumerate(trains, 1):
+        pulses = [(200e-9 + index * 500e-9 + rise, 200e-9 + index * 500e-9 + fall)
+                  for index, hit in enumerate(hits) for rise, fall in hit]
+        write_out(folder, f"train_wave_{number}", pulses, 6.2e-6)
+
+
+ONE_PULSE = [(5e-9, 60e-9)]
+# OUT falls at 60 ns and fires again 2 ns later
+SPLIT = [(5e-9, 60e-9), (62e-9, 70e-9)]
+
+
+def write_sizing(folder, unit_rms=1.3e-3, sigma=2e-3):
+    (folder / "noise_sizing.txt").write_text(f"target 2.6e-3\nunit_rms {unit_rms}\nsigma {sigma}\n")
+
+
 def test_retrigger_counts_extra_edges_and_misses(folder, capsys):
-    (folder / "retrigger.txt").write_text("target 2.6e-3\nunit_rms 1.3e-3\nsigma 2e-3\n")
+    write_sizing(folder)
     # the first hit is split, the second fires once, the third is missed
     pulses = [(205e-9, 300e-9), (310e-9, 400e-9), (1.205e-6, 1.4e-6)]
     write_out(folder, "retrigger_wave", pulses, 3.2e-6)
+    # train 1: hit 3 split and hit 12 missed, train 2: hit 1 split
+    first = [ONE_PULSE] * 12
+    first[2] = SPLIT
+    first[11] = []
+    second = [ONE_PULSE] * 12
+    second[0] = SPLIT
+    write_trains(folder, [first, second])
     posts.retrigger(str(folder))
     result = figures(capsys)
     assert result["extra_edges"] == 1
     assert result["missed_hits"] == 1
     assert result["series_noise_mv"] == pytest.approx(2.0)
+    assert result["train_hits"] == 24
+    assert result["train_extra_edges"] == 2
+    assert result["train_missed_hits"] == 1
+
+
+def test_release_noise_counts_every_announced_train(folder, capsys):
+    write_sizing(folder)
+    trains = [[ONE_PULSE] * 12 for _ in range(8)]
+    trains[7][11] = SPLIT
+    write_trains(folder, trains)
+    posts.release_noise(str(folder))
+    result = figures(capsys)
+    assert result["train_hits"] == 96
+    assert result["train_extra_edges"] == 1
+    assert result["train_missed_hits"] == 0
+
+
+def test_release_noise_with_a_missing_train_fails(folder):
+    write_sizing(folder)
+    write_trains(folder, [[ONE_PULSE] * 12 for _ in range(8)])
+    (folder / "train_wave_5").unlink()
+    with pytest.raises(MeasureError):
+        posts.release_noise(str(folder))
+
+
+def test_release_noise_with_a_short_train_fails(folder):
+    write_sizing(folder)
+    write_trains(folder, [[ONE_PULSE] * 12])
+    write_out(folder, "train_wave_1", [(205e-9, 260e-9)], 3.0e-6)
+    with pytest.raises(MeasureError):
+        posts.release_noise(str(folder))
+
+
+def test_release_noise_with_out_high_before_a_hit_fails(folder):
+    write_sizing(folder)
+    hits = [ONE_PULSE] * 12
+    # the fourth hit's pulse runs on past the fifth hit
+    hits[3] = [(5e-9, 560e-9)]
+    write_trains(folder, [hits])
+    with pytest.raises(MeasureError):
+        posts.release_noise(str(folder))
+
+
+def test_release_noise_with_no_trains_announced_fails(folder):
+    write_sizing(folder)
+    (folder / "trains.txt").write_text("trains 0\n")
+    with pytest.raises(MeasureError):
+        posts.release_noise(str(folder))
 
 
 def test_retrigger_without_sizing_fails(folder):
-    (folder / "retrigger.txt").write_text("target 2.6e-3\nunit_rms 0\nsigma 0\n")
+    write_sizing(folder, unit_rms=0, sigma=0)
     write_out(folder, "retrigger_wave", [], 3.2e-6)
+    write_trains(folder, [[ONE_PULSE] * 12])
     with pytest.raises(MeasureError):
         posts.retrigger(str(folder))
 
