@@ -28,17 +28,6 @@ XMP4 output_source mirror VDD VDD sg13_lv_pmos w=0.35u l=0.7u ng=1 ad=0.1015p as
 XMP5 mirror VCP mirror_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ small drain on mirror and cmp
 XMP6 cmp VCP output_source VDD sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* hysteresis, sunk from ITRIM_P while fired
-* The current is about 10 mV times the pair's gm at tt (8 mV at ss_cold, 12 mV at ff_hot, since it
-* follows kT/q). At a 1 ke- threshold VTH sits only 18 to 22 mV above the trip, so that much leaves
-* a fired pixel letting go 8 to 10 mV above the baseline, where the tail still falls.
-XMNH1 hysteresis_source VBN mnh_1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ a stack of four VBN units, 0.26 uA at tt
-XMNH2 mnh_1 VBN mnh_2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNH3 mnh_2 VBN mnh_3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNH4 mnh_3 VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMN6 ITRIM_P fire hysteresis_source VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ switch
-XMN6D ITRIM_P DISC ITRIM_P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ half of XMN6 on DISC, so fire's falling edge leaves no charge on ITRIM_P to refire
-
 * loop amplifier around cmp
 * middle copies the level of cmp. MP7 is twice MP8, so the loop gain is about 2.5 and cmp balances
 * near middle, between the OTA's cascodes at every corner.
@@ -71,10 +60,18 @@ XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p a
 XMKN follower_n VBN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 10 um, since this narrow NMOS draws 1.6 times its W/L share of the VBN unit
 XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ a twentieth of the VBP unit's W/L
 
-* output inverters
+* hysteresis, sourced into decision while fired
+* While DISC is low the current holds decision up, so the pixel lets go only once the OTA's current
+* has reversed by half of it, through the two decision copies: about 11 mV of CSAOUT at tt (10 mV at
+* ss_cold, 12 mV at ff_hot, since a VBP current over the pair's gm follows kT/q). Its loop runs through
+* XMN14/XMP14 alone, so a release, once DISC begins to rise, completes at decision and leaves the OTA
+* undisturbed. At a 1 ke- threshold VTH sits only 18 to 22 mV above the trip, so a fired pixel still
+* lets go 8 to 10 mV above the baseline, where the tail still falls.
+XMPH decision DISC hysteresis_source VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ switch on the decision side, so no charge stored on the source's side leaks into decision after DISC rises
+XMPHS hysteresis_source VBP VDD VDD sg13_lv_pmos w=1u l=2.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ about 0.45 uA at tt, a little under half a VBP unit
+
+* output inverter
 XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ low trip level, decision rises on a hit
 XMP14 DISC decision VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weaker than XMN14, for the low trip
-XMN15 fire DISC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives only the hysteresis switch
-XMP15 fire DISC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ twice the NMOS, trip near mid-supply
 
 .ends discriminator

@@ -54,6 +54,23 @@ class Drawing:
         active = (y - finger_width, y) if flip else (y, y + finger_width)
         return {"strips": strips, "fingers": fingers, "active": active}
 
+    def turned_device(self, kind, x, y, w, l):
+        """A one-finger MOS PCell turned a quarter left, its lower left active corner at (x, y).
+
+        Its gate then runs along x. Returns the y centres of its source and drain rows, the
+        gate's span in y and the active span in x.
+        """
+        cell = self.layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
+        trans = db.Trans(db.Trans.R90, um(x + w), um(y))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        metal = self.layout.layer(8, 0)
+        poly = self.layout.layer(5, 0)
+        rows = sorted({(shape.bbox().left + shape.bbox().right) / 2000 + y
+                       for shape in cell.shapes(metal).each()})
+        gate = cell.bbox_per_layer(poly)
+        return {"rows": rows, "gate": (gate.left / 1000 + y, gate.right / 1000 + y),
+                "active": (x, x + w)}
+
     def gate_contact(self, finger, edge, up=True):
         """Poly pad and contact on a gate past the active edge; returns the centre of its Metal1 pad.
 
@@ -403,10 +420,10 @@ def draw_trim_dac(path):
 
 
 # discriminator
-# The VBN units (folded sinks and the hysteresis stack) and the drive_low sink face each other
-# in two rows across one poly bar. The OTA's PMOS sit above them: the tail and the cascoded mirror
-# in the VDD well, the mirror at its right end next to the input pair, which has its own well on
-# the tail, so that mirror and cmp run only a few um to the folded cascodes below the pair.
+# The VBN sinks and the drive_low sink face each other in two rows across one poly bar. The OTA's
+# PMOS sit above them: the tail and the cascoded mirror in the VDD well, the mirror at its right end
+# next to the input pair, which has its own well on the tail, so that mirror and cmp run only a few
+# um to the folded cascodes below the pair.
 VBN_TOP = 2.68
 NMOS_Y = 4.6
 PMOS_Y = 7.0
@@ -415,14 +432,6 @@ MIRROR_X = 13.6
 MIRROR_Y = 8.2
 CASCODE_Y = 9.2
 CMP_LINE_Y = NMOS_Y + 0.75
-# fire reaches the switch well above the cmp line, past the end of the VDD rail, from its drop
-# between drive_low's riser and the input pair
-FIRE_Y = NMOS_Y + 1.7
-FIRE_DROP_X = 18.3
-# the dummy switch sits on the ITRIM_P line between drive_low's riser and XMN4
-DUMMY_X = 18.9
-# DISC drops to it on Metal3 between fire's drop and the mirror's risers
-DISC_DROP_X = 18.9
 # VBP crosses over the mirror on Metal2 to the keep current's riser
 VBP_Y = 10.95
 VDD_TAP_X = 7.6
@@ -437,19 +446,13 @@ def bar_pads(drawing, contacts, edge, up=True):
         drawing.rect("poly", x - 0.15, edge + sign * 0.16, x + 0.15, edge + sign * 0.52)
 
 
-# three 2.38 um unit pitches in from the left edge, so that the stack's top end lies under the
-# hysteresis switch
-HYSTERESIS_X = 7.14
-
-
 def draw_vbn_array(drawing, nets):
     """Both rows of 1u/2u VBN units, their gate bar, the VSS rails and the sinks' outputs."""
-    hysteresis = drawing.device("nmos", HYSTERESIS_X, 0.0, 4.0, 2.0, ng=4)
     sinks = drawing.device("nmos", 17.36, 0.0, 4.0, 2.0, ng=4)
-    fingers = hysteresis["fingers"] + sinks["fingers"]
+    fingers = sinks["fingers"]
     bus_y = drawing.gate_bar(fingers, 1.0)
     drawing.label("metal1", fingers[0][0] + 1.0, bus_y, "VBN")
-    nets["VBN"] = bus_y
+    nets["VBN"] = (sum(fingers[0]) / 2, bus_y)
 
     # VSS rails below and above, joined at the left
     right = 27.5
@@ -457,16 +460,8 @@ def draw_vbn_array(drawing, nets):
     drawing.rect("metal1", -0.6, VBN_TOP + 0.24, right, VBN_TOP + 0.50)
     drawing.rect("metal1", -0.6, -0.50, -0.35, VBN_TOP + 0.50)
     drawing.label("metal1", -0.47, 1.3, "VSS")
-    drawing.strip(hysteresis["strips"][0], -0.50, 0.0)
     for x in (sinks["strips"][1], sinks["strips"][3]):
         drawing.strip(x, -0.50, 0.0)
-
-    # the stack's top end rises on Metal3 to the switch
-    source_x = hysteresis["strips"][-1]
-    drawing.via1(source_x, 0.5)
-    drawing.via_stack(source_x, VBN_TOP - 0.5)
-    drawing.wire("metal2", source_x, 0.5, source_x, VBN_TOP - 0.5)
-    nets["hysteresis_source"] = (source_x, VBN_TOP - 0.5)
 
     # sinks, ABBA: ITRIM_P on the outer drains, ITRIM_N in the middle
     p_left, p_right = sinks["strips"][0], sinks["strips"][4]
@@ -488,8 +483,7 @@ def draw_vbn_array(drawing, nets):
 
 
 def draw_folded_cascodes(drawing, nets):
-    """XMN4 on ITRIM_P and XMN3 on ITRIM_N, their sources on the two Metal3 lines from the sinks,
-    and the hysteresis switch XMN6."""
+    """XMN4 on ITRIM_P and XMN3 on ITRIM_N, their sources on the two Metal3 lines from the sinks."""
     p_x, n_x = 20.51, nets["ITRIM_N"][0]
     cmp_cascode = drawing.device("nmos", p_x - 0.15, NMOS_Y, 0.5, 0.25)
     mirror_cascode = drawing.device("nmos", n_x - 0.15, NMOS_Y, 0.5, 0.25)
@@ -515,36 +509,6 @@ def draw_folded_cascodes(drawing, nets):
     drawing.strip(mirror_x, NMOS_Y - 1.155, NMOS_Y)
     drawing.via1(mirror_x, NMOS_Y - 1.0)
     nets["mirror_line"] = (mirror_x, NMOS_Y - 1.0)
-
-    # hysteresis switch: source down to its Metal3 line, drain along Metal2 to ITRIM_P
-    source_x = nets["hysteresis_source"][0]
-    switch = drawing.device("nmos", source_x - 0.15, NMOS_Y, 0.3, 0.13)
-    drain_x = switch["strips"][1]
-    drawing.strip(source_x, NMOS_Y - 0.6, NMOS_Y + 0.3)
-    drawing.via_stack(source_x, NMOS_Y - 0.45)
-    drawing.wire("metal3", source_x, nets["hysteresis_source"][1], source_x, NMOS_Y - 0.45)
-    drawing.via1(drain_x, NMOS_Y + 0.15)
-    drawing.wire("metal2", drain_x, NMOS_Y + 0.15, p_x, NMOS_Y + 0.15)
-    gate_x, gate_y = drawing.gate_contact(switch["fingers"][0], NMOS_Y + 0.3)
-    # fire comes in on Metal2 above the cmp line
-    fire = (gate_x, FIRE_Y)
-    drawing.rect("metal1", gate_x - 0.08, gate_y, gate_x + 0.08, fire[1])
-    drawing.via1(*fire)
-    nets["fire"] = fire
-
-    # dummy switch on ITRIM_P, gated by DISC, takes back the charge that fire's edge puts there
-    dummy = drawing.device("nmos", DUMMY_X, NMOS_Y, 0.15, 0.13)
-    left, right = dummy["strips"]
-    for x in (left, right):
-        drawing.via1(x, NMOS_Y + 0.15)
-    drawing.wire("metal2", left, NMOS_Y + 0.15, right, NMOS_Y + 0.15, 0.38)
-    drawing.wire("metal2", drain_x, NMOS_Y + 0.15, left, NMOS_Y + 0.15)
-    gate_x, gate_y = drawing.gate_contact(dummy["fingers"][0], NMOS_Y, up=False)
-    # the gate leaves on Metal1, since the mirror line and ITRIM_P leave no room for Metal2 there
-    stack_y = NMOS_Y - 0.45
-    drawing.rect("metal1", DISC_DROP_X - 0.155, stack_y - 0.155, gate_x + 0.155, stack_y + 0.155)
-    drawing.via_stack(DISC_DROP_X, stack_y)
-    nets["disc_dummy"] = (DISC_DROP_X, stack_y)
 
 
 def draw_input_pair(drawing, nets):
@@ -612,6 +576,7 @@ def draw_input_pair(drawing, nets):
     right = pair_x + 4.12 + 1.18 + 0.31
     tap_x, tap_y = drawing.tap("ntap1", left + 0.62, top + 0.8)
     drawing.rect("nwell", left, PMOS_Y - 0.31, right, tap_y + 0.84)
+    nets["tail_well"] = right
     drawing.via_stack(tap_x, tap_y)
     drawing.via2(tap_x, tail_y)
     drawing.wire("metal3", tap_x, tail_y, tap_x, tap_y)
@@ -693,7 +658,8 @@ def draw_mirror(drawing, nets):
 # a channel of gate lines, with a channel of drain lines on the outer side of each row. Lines are
 # Metal2 and are given by hand, several nets to a line where they do not overlap. Nets leave a
 # channel on Metal3, from a line or straight from a strip. The PMOS row has four wells: middle
-# (XMP9), VDD (XMP8, XMP7), cmp (XMP10) and VDD again (the decision mirror and the inverters).
+# (XMP9), VDD (XMP8, XMP7), cmp (XMP10) and VDD again (the decision mirror, the inverter and the
+# hysteresis switch).
 TRACK = 0.6
 
 
@@ -903,9 +869,9 @@ BAND_PMOS = [
     (1.0, 0.5, 2, ["follower_p", "cmp", "follower_p"], "drive_low", 0.3),  # XMP10A/B
     ("well", "VDD", WELL_GAP),
     (0.45, 0.3, 3, [None, "VDD", None, "VDD"], "follower_n", 0.0),  # XMP11, XMP12A/B
-    (0.15, 0.13, 1, ["VDD", "DISC"], "decision", 0.3),  # XMP14
-    (0.6, 0.13, 1, ["VDD", "fire"], "DISC", 0.3),  # XMP15
-    ("tap", "VDD", 0.3),
+    (0.15, 0.13, 1, ["VDD", None], "decision", 0.3),  # XMP14
+    # XMPH, its strips wired by hand, far enough off XMP14 for the pSD gap (pSD.b)
+    (0.15, 0.13, 1, [None, None], "DISC", 0.36 + 0.31),
 ]
 # NMOS: (w, l, ng, strips, gate, (own strip, PMOS device, its strip) to stand over, or a gap)
 BAND_NMOS = [
@@ -915,10 +881,9 @@ BAND_NMOS = [
     # XMN11, XMN12A/B
     (0.15, 0.3, 3, ["follower_p", "VSS", "decision", "VSS"], "follower_p", (2, "XMP11", 2)),
     (0.3, 0.13, 1, ["VSS", "DISC"], "decision", (1, "XMP14", 1)),  # XMN14
-    (0.3, 0.13, 1, ["VSS", "fire"], "DISC", (1, "XMP15", 1)),  # XMN15
     ("tap", "VSS", 0.3),
 ]
-BAND_PMOS_NAMES = ["XMP9", "XMP8", "XMP7", "XMP10", "XMP11", "XMP14", "XMP15"]
+BAND_PMOS_NAMES = ["XMP9", "XMP8", "XMP7", "XMP10", "XMP11", "XMP14", "XMPH"]
 _OFFSETS = {}
 
 
@@ -958,16 +923,17 @@ def band_nmos(pmos_strips):
 
 
 def draw_comparator(drawing, nets):
-    """Loop amplifier, followers, decision mirrors and inverters in the band above the OTA."""
+    """Loop amplifier, followers, decision mirrors, inverter and hysteresis in the band above the
+    OTA."""
     band = Band(drawing, BAND_LEFT, BAND_BASE, {
-        "p": [["middle", "FB_OUT", "follower_p"], ["drive_low", "DISC"]],
+        "p": [["middle", "FB_OUT", "follower_p"], ["drive_low"]],
         "g": [["drive_low", "follower_n"], ["FB_IN", "follower_p", "DISC"],
               ["middle", "cmp", "decision"]],
         "n": []})
     # XMP7's gate leaves from its right finger, nearer XMP10
     band.right_gates = {"cmp"}
-    # the first inverter's gates share one poly line across the channel, contacted on the
-    # decision line, so that no Metal1 riser runs beside the DISC link
+    # the inverter's gates share one poly line across the channel, contacted on the decision
+    # line, so that no Metal1 riser runs beside the DISC link
     band.poly_gates = {"decision"}
     placed = band.place_pmos(BAND_PMOS)
     devices = [entry[0] for entry in placed if entry[0] != "tap"]
@@ -975,10 +941,10 @@ def draw_comparator(drawing, nets):
     pmos_devices = dict(zip(BAND_PMOS_NAMES, devices))
     pmos = {name: device["strips"] for name, device in pmos_devices.items()}
     nmos_devices = band.place_nmos(band_nmos(pmos), 1.0, clearance=0.6)
-    mn7, mn9, mn12, mn14, mn15 = [device["strips"] for device in nmos_devices]
-    mp9, mp10, mp11, mp14, mp15 = (pmos[name]
-                                   for name in ("XMP9", "XMP10", "XMP11", "XMP14", "XMP15"))
-    draw_keep_currents(drawing, band, nets, mp11[2], mn9[1], [mp14[0], mp15[0], taps["VDD"]])
+    mn7, mn9, mn12, mn14 = [device["strips"] for device in nmos_devices]
+    mp9, mp10, mp11, mp14 = (pmos[name] for name in ("XMP9", "XMP10", "XMP11", "XMP14"))
+    draw_keep_currents(drawing, band, nets, mp11[0], mn9[1])
+    draw_hysteresis(drawing, band, nets, pmos_devices["XMPH"])
 
     # links between the channels, each at a strip of its net
     band.link("middle", mn7[0])
@@ -989,32 +955,17 @@ def draw_comparator(drawing, nets):
     band.link("follower_n", mn9[1])
     band.link("follower_p", mn12[0])
     band.link("decision", mn12[2], channels="g")
-    band.link("DISC", mp14[1])
+    # DISC leaves XMP14 just under the row, above XMKP's gate
+    disc_x, disc_y = mp14[1], band.p_row - 0.25
+    drawing.strip(disc_x, disc_y, band.p_row + 0.1)
+    drawing.via_stack(disc_x, disc_y)
+    band.link("DISC", disc_x, [disc_y])
     draw_decision_row(drawing, band, pmos_devices)
     # cmp straight up from the cascodes, drive_low straight up from its sink
     cmp_x, cmp_y = nets["cmp_top"]
     band.link("cmp", cmp_x, [cmp_y], channels="g")
     drive_x, drive_y = nets["drive_low"]
     band.link("drive_low", drive_x, [drive_y], channels="g")
-    # fire runs back over the input pair's well and drops beside it to the hysteresis switch, well
-    # clear of tail and cmp, since its edge kicked the pair enough to refire at ff_hot
-    fire_x = mp15[1]
-    run_y = BAND_BASE - 0.8
-    band.link("fire", fire_x, [run_y])
-    drawing.via2(fire_x, run_y)
-    drawing.wire("metal2", FIRE_DROP_X, run_y, fire_x, run_y)
-    drawing.via2(FIRE_DROP_X, run_y)
-    drawing.wire("metal3", FIRE_DROP_X, FIRE_Y, FIRE_DROP_X, run_y)
-    drawing.via2(FIRE_DROP_X, FIRE_Y)
-    drawing.wire("metal2", nets["fire"][0], FIRE_Y, FIRE_DROP_X, FIRE_Y)
-    # DISC down from XMP14 to the dummy switch beside the hysteresis switch, under fire's run
-    disc_x, disc_y = nets["disc_dummy"]
-    disc_run_y = run_y - 0.5
-    band.link("DISC", mp14[1], [disc_run_y])
-    drawing.via2(mp14[1], disc_run_y)
-    drawing.wire("metal2", disc_x, disc_run_y, mp14[1], disc_run_y)
-    drawing.via2(disc_x, disc_run_y)
-    drawing.wire("metal3", disc_x, disc_y, disc_x, disc_run_y)
     band.finish(-0.6)
 
     drawing.label("metal2", pmos["XMP7"][1], band.track_y[("p", "FB_OUT")], "FB_OUT")
@@ -1032,8 +983,9 @@ def draw_decision_row(drawing, band, devices):
     """The PMOS side of decision and XMP11's diode, kept off the channel.
 
     XMP11's drain joins its own gate contact in Metal1, and XMP12's drain reaches the top of
-    XMP14's gate on Metal2 just over the row, so that decision crosses neither follower line.
-    XMP14's poly runs on across the channel to XMN14 and meets the NMOS side there.
+    XMP14's gate on Metal2 just over the row and runs on to XMPH's drain, so that decision crosses
+    neither follower line. XMP14's poly runs on across the channel to XMN14 and meets the NMOS
+    side there.
     """
     mirror = devices["XMP11"]
     top = band.p_row + max(mirror["active"][1] - mirror["active"][0], 0.3)
@@ -1051,8 +1003,14 @@ def draw_decision_row(drawing, band, devices):
     drawing.wire("metal2", decision_x, gate_y, gate_x, gate_y)
     drawing.via1(gate_x, gate_y)
 
+    # the via sits low on XMPH's strip, clear of its gate pad
+    switch_x = devices["XMPH"]["strips"][0]
+    drawing.wire("metal2", gate_x, gate_y, switch_x, gate_y)
+    drawing.wire("metal2", switch_x, band.p_row + 0.15, switch_x, gate_y, 0.38)
+    drawing.via1(switch_x, band.p_row + 0.15)
 
-def draw_keep_currents(drawing, band, nets, follower_p_x, follower_n_x, vdd_strips):
+
+def draw_keep_currents(drawing, band, nets, follower_p_x, follower_n_x):
     """XMKN over the NMOS row on follower_n and XMKP under the PMOS row on follower_p.
 
     Their long gates do not fit in the rows without pulling the mirror strips apart, so each one
@@ -1077,10 +1035,12 @@ def draw_keep_currents(drawing, band, nets, follower_p_x, follower_n_x, vdd_stri
     drawing.rect("cont", gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
     drawing.rect("metal1", gate_x - 0.18, gate_y - 0.13, gate_x + 0.18, gate_y + 0.13)
     drawing.via_stack(gate_x, gate_y)
-    drawing.via_stack(gate_x, nets["VBN"])
-    drawing.wire("metal3", gate_x, nets["VBN"], gate_x, gate_y)
+    bus_x, bus_y = nets["VBN"]
+    drawing.via_stack(gate_x, bus_y)
+    drawing.wire("metal3", gate_x, bus_y, gate_x, gate_y)
+    drawing.wire("metal1", gate_x, bus_y, bus_x, bus_y, 0.26)
 
-    # XMKP: in the VDD well under XMP12, drain up to the follower_p line under XMP12's decision
+    # XMKP: at the left end of the VDD well, drain up to the follower_p line under XMP11's drain
     # strip, which does not come down, and source down to the VDD rail
     keep_y = band.vdd_rail[1] + 0.34
     keep = drawing.device("pmos", follower_p_x - 0.15, keep_y, 0.15, 3.0)
@@ -1089,17 +1049,12 @@ def draw_keep_currents(drawing, band, nets, follower_p_x, follower_n_x, vdd_stri
     drawing.via1(drain_x, band.track_y[("p", "follower_p")])
     band.points[("p", "follower_p")].append(drain_x)
     drawing.strip(source_x, band.vdd_rail[0], keep_y + 0.28)
-    # a VDD strip of the row that comes down close beside the source is filled up to it
-    for x in vdd_strips:
-        if abs(x - source_x) < 0.4:
-            drawing.rect("metal1", min(x, source_x), band.vdd_rail[0], max(x, source_x),
-                         keep_y + 0.28)
-    # the well runs on to the row well's end, leaving no notch in the buried layer under its tap
+    # the well runs on to the row well's end, where the hysteresis source's well joins it
     drawing.rect("nwell", drain_x - 0.46, keep_y - 0.31, band.p_right + 0.31, band.p_row)
 
     # the gate leaves on poly along the top of the device, above the drain pad and under the VDD
-    # strip beside it, to a contact left of both and below the follower_p line, where the VBP
-    # riser lands
+    # strip beside it, to a contact left of both in the gap between the wells and below the
+    # follower_p line, where the VBP riser lands
     finger = keep["fingers"][0]
     gate_x = drain_x - 1.21
     gate_y = keep_y + 0.1
@@ -1112,6 +1067,52 @@ def draw_keep_currents(drawing, band, nets, follower_p_x, follower_n_x, vdd_stri
     drawing.via2(gate_x, VBP_Y)
     drawing.wire("metal3", gate_x, VBP_Y, gate_x, gate_y)
     drawing.wire("metal2", nets["VBP"][0], VBP_Y, gate_x, VBP_Y)
+    # XMPHS takes VBP from this riser
+    nets["VBP"] = (gate_x, VBP_Y)
+
+
+def draw_hysteresis(drawing, band, nets, switch):
+    """XMPHS at the band's right end, turned so that its gate runs along x, its drain row just
+    under the switch XMPH.
+
+    Lying along the row, XMPHS would not fit beside XMKP, so it stands on its end across the VDD
+    rail, clear of the input pair's well (NW.b1). Its drain row meets XMPH's source strip straight
+    above, so hysteresis_source is hardly more than the two devices' own metal.
+    """
+    switch_x = switch["strips"][1]
+    x = switch_x - 0.15
+    assert x - 0.31 >= nets["tail_well"] + 1.8
+    # its active 0.23 um under the row's, its poly 0.46 um under XMPH's gate
+    bottom = band.p_row - 0.23 - 2.93
+    source = drawing.turned_device("pmos", x, bottom, 1.0, 2.25)
+    source_y, drain_y = source["rows"]
+    right = source["active"][1]
+    drawing.strip(switch_x, drain_y, band.p_row + 0.1)
+
+    # source row up to the VDD rail, which crosses the gate
+    drawing.rect("metal1", x + 0.3, source_y - 0.08, right, band.vdd_rail[0])
+    drawing.rect("metal1", band.p_right, band.vdd_rail[0], right, band.vdd_rail[1])
+
+    # gate from the left under the rail, on Metal2 from XMKP's VBP riser
+    gate_y = bottom + 0.6
+    assert source["gate"][0] + 0.15 <= gate_y <= band.vdd_rail[0] - 0.5
+    drawing.rect("poly", x - 0.48, gate_y - 0.15, x - 0.18, gate_y + 0.15)
+    drawing.rect("cont", x - 0.41, gate_y - 0.08, x - 0.25, gate_y + 0.08)
+    drawing.rect("metal1", x - 0.46, gate_y - 0.18, x - 0.20, gate_y + 0.18)
+    drawing.via1(x - 0.33, gate_y)
+    riser_x = nets["VBP"][0]
+    drawing.via2(riser_x, gate_y)
+    drawing.wire("metal2", riser_x, gate_y, x - 0.33, gate_y)
+
+    # well tap below, its buried layer 2.2 um from the pair's well (NBL.d)
+    tap_x = nets["tail_well"] + 2.2 + 0.24
+    tap_y = bottom - 0.3 - 1.2
+    drawing.tap("ntap1", tap_x, tap_y)
+    drawing.rect("metal1", tap_x + 0.18, tap_y + 1.0, right, source_y)
+
+    # One well from the tap up to the row's top, as wide as the pair's well and the tap allow,
+    # since the extraction puts part of the fringe of metal near a well edge on the substrate.
+    drawing.rect("nwell", nets["tail_well"] + 1.82, tap_y - 0.24, tap_x + 1.44, band.p_top + 0.31)
 
 
 def draw_discriminator(path):
@@ -1132,7 +1133,7 @@ def draw_discriminator(path):
     drawing.wire("metal3", -0.475, 2.0, -0.475, vss_top)
     drawing.label("metal1", TAIL_X, sum(nets["vdd_rail"]) / 2, "VDD")
 
-    # substrate ties over both ends of the VBN rows
+    # substrate ties on the upper VSS rail, at the left edge and over the sinks
     tap_x, tap_y = drawing.tap("ptap1", 0.3, NMOS_Y)
     drawing.rect("metal1", tap_x - 0.15, VBN_TOP + 0.24, tap_x + 0.15, tap_y)
     tap_x, tap_y = drawing.tap("ptap1", 24.6, NMOS_Y)
