@@ -28,6 +28,16 @@ GAIN_HITS = (9000, 11000)
 GAIN_TIMES = (20e-9, 25e-9, 30e-9)
 GAIN_SPREAD = 0.1
 
+# Two hits away from the compared one, run until they return, set the Krummenacher's discharge rate.
+# Their tails are fitted on the model's own equation from TAIL_START after the hit, past the rise and
+# the pair's kick, down to TAIL_END above the baseline, with IK scaled over TAIL_SCALES.
+TAIL_HITS = (5000, 20000)
+TAIL_START = 20e-9
+TAIL_END = 3e-3
+TAIL_RECORD = 900e-9
+TAIL_SCALES = (0.7, 1.3)
+TAIL_STEP = 0.05e-9
+
 # DC sweep of CSAOUT about VBL, and the part of it that the knee fit uses (V)
 SWEEP_SPAN = (-0.15, 0.35)
 FIT_SPAN = (-0.1, 0.3)
@@ -160,6 +170,11 @@ def channel_control():
         lines += [f"alter @isignal[pulse] = {pulse(charge, HIT_TIME)}",
                   f"tran 0.05n {(HIT_TIME + max(GAIN_TIMES) + 10e-9) * 1e9:.6g}n 0 0.2n",
                   f"wrdata model_gain_{charge} v(xch.xpix.csaout)"]
+    lines += ["", "* tail hits"]
+    for charge in TAIL_HITS:
+        lines += [f"alter @isignal[pulse] = {pulse(charge, HIT_TIME)}",
+                  f"tran 0.2n {(HIT_TIME + TAIL_RECORD) * 1e9:.6g}n 0 1n",
+                  f"wrdata model_tail_{charge} v(xch.xpix.csaout)"]
     lines += ["",
               "* compared hit",
               "alter @vthreshold[pwl] = [ 0 0.6 20n 0.6 60n $threshold 1 $threshold ]",
@@ -441,6 +456,70 @@ def csa_gains(time, low, high, charges, start, times, current, lag):
     return secant, increment, float(np.ptp(secants) / secant), float(np.ptp(increments) / increment)
 
 
+def discharge_track(time, level, pair, decay, slew, knee, x0, baseline):
+    """The model's discharge from CSAOUT and the pair's level at time[0], in TAIL_STEP steps."""
+    grid = np.arange(time[0], time[-1] + TAIL_STEP, TAIL_STEP)
+    track = np.empty_like(grid)
+    v, vp = level, pair
+    for index in range(len(grid)):
+        track[index] = v
+        vp += (v - vp) * decay
+        v -= TAIL_STEP * slew * (math.tanh(x0 + (vp - baseline) / knee) - math.tanh(x0))
+    return np.interp(time, grid, track)
+
+
+def fit_discharge_scale(tails, baseline, knee, lag, tail_reference, feedback):
+    """Scale of IK that makes the model's discharge follow the tails of hits, by golden section.
+
+    tails: (time, level) records of hits at HIT_TIME. Each is compared from TAIL_START after its hit
+    to where it first comes within TAIL_END of the baseline. feedback is the model's Cf. Returns
+    (scale, rms residual in volts).
+    """
+    pieces = []
+    for time, level in tails:
+        time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
+        if len(time) < 10 or not np.all(np.isfinite(level)):
+            raise MeasureError("a tail record is empty or garbled")
+        after = time >= HIT_TIME
+        followed = follow(time[after], level[after], lag)
+        start = HIT_TIME + TAIL_START
+        close = np.nonzero((time > start) & (level - baseline < TAIL_END))[0]
+        if not len(close):
+            raise MeasureError("a tail hit does not come back to the baseline in its record")
+        keep = (time >= start) & (time <= time[close[0]])
+        if keep.sum() < 10:
+            raise MeasureError("a tail hit returns before its fit begins")
+        pair = float(np.interp(start, time[after], followed))
+        pieces.append((time[keep], level[keep], pair))
+    decay = 1 - math.exp(-TAIL_STEP / lag) if lag > 0 else 1.0
+
+    def residual(scale):
+        current = tail_reference * scale
+        slew = current / (2 * feedback)
+        x0 = math.atanh(LEAKAGE / current)
+        errors = [discharge_track(time, level[0], pair, decay, slew, knee, x0, baseline) - level
+                  for time, level, pair in pieces]
+        return float(np.sqrt(np.mean(np.concatenate(errors) ** 2)))
+
+    low, high = TAIL_SCALES
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    left_error, right_error = residual(left), residual(right)
+    while high - low > 1e-4:
+        if left_error < right_error:
+            high, right, right_error = right, left, left_error
+            left = high - ratio * (high - low)
+            left_error = residual(left)
+        else:
+            low, left, left_error = left, right, right_error
+            right = low + ratio * (high - low)
+            right_error = residual(right)
+    scale = (low + high) / 2
+    if min(scale - TAIL_SCALES[0], TAIL_SCALES[1] - scale) < 1e-3:
+        raise MeasureError(f"the discharge scale {scale:.3f} lies at the end of its search")
+    return scale, residual(scale)
+
+
 def rise_time(time, signal, start):
     """10 to 90 % rise of a pulse to its peak after a time."""
     base = wf.value_at(time, signal, start)
@@ -701,14 +780,23 @@ def run(folder, supply, temperature):
     def discharge(above_baseline):
         return tail_reference / 2 * (np.tanh(x0 + above_baseline / knee) - math.tanh(x0))
 
-    # CSA gain and rise
+    # CSA gain, then the discharge rate from the tail hits, then the gain again at that rate
+    # The bias branch's IK over the incremental Cf ran 5 % faster than the CSA's own tails at ff_hot.
     time, low = read_wave(folder, f"model_gain_{GAIN_HITS[0]}", ["v(xch.xpix.csaout)"])
     high_time, high = read_wave(folder, f"model_gain_{GAIN_HITS[1]}", ["v(xch.xpix.csaout)"])
     high = np.interp(time, high_time, high)
-    secant, increment, *spreads = csa_gains(time, low - low[0], high - high[0], GAIN_HITS, HIT_TIME, GAIN_TIMES,
-                                            discharge, lag)
-    if max(spreads) > GAIN_SPREAD:
-        raise MeasureError(f"the gain readings spread by {max(spreads) * 100:.1f} %")
+    tails = [read_wave(folder, f"model_tail_{charge}", ["v(xch.xpix.csaout)"]) for charge in TAIL_HITS]
+    scale = 1.0
+    for _ in range(2):
+        def scaled(above_baseline, scale=scale):
+            return scale * discharge(above_baseline)
+        secant, increment, *spreads = csa_gains(time, low - low[0], high - high[0], GAIN_HITS, HIT_TIME,
+                                                GAIN_TIMES, scaled, lag)
+        if max(spreads) > GAIN_SPREAD:
+            raise MeasureError(f"the gain readings spread by {max(spreads) * 100:.1f} %")
+        scale, tail_residual = fit_discharge_scale(tails, baseline, knee, lag, tail_reference,
+                                                   ELECTRON / increment)
+    discharge_current = tail_reference * scale
     rise = (rise_time(time, low, HIT_TIME) + rise_time(time, high, HIT_TIME)) / 2
 
     noise_volts = noise(folder)
@@ -720,7 +808,7 @@ def run(folder, supply, temperature):
     curves = {kind: fit_delay(points[kind]) for kind in points}
 
     # model
-    parameters = model_parameters(values, knee, lag, tail_reference, (secant, increment), rise, noise_volts,
+    parameters = model_parameters(values, knee, lag, discharge_current, (secant, increment), rise, noise_volts,
                                   trips, curves)
     hits = run_model(folder, parameters)
     model_tot = float(np.mean(hits[:, 1])) * 1e-9
@@ -732,7 +820,10 @@ def run(folder, supply, temperature):
     emit("toa_ns", toa * 1e9)
     emit("model_toa_ns", float(np.mean(hits[:, 0])))
     emit("knee_mv", knee * 1e3)
-    emit("ik_na", tail_reference * 1e9)
+    emit("ik_na", discharge_current * 1e9)
+    emit("reference_ik_na", tail_reference * 1e9)
+    emit("discharge_scale", scale)
+    emit("tail_fit_rms_mv", tail_residual * 1e3)
     emit("baseline_shift_mv", (values["rest_csaout"] - values["dry_csaout"]) * 1e3)
     emit("model_shift_mv", knee * x0 * 1e3)
     emit("reference_side_na", side_swing * 2e9)

@@ -189,6 +189,60 @@ def test_gains_refuse_a_record_that_ends_early():
                         lambda at: np.full_like(at, 8e-9), 0.0)
 
 
+def model_tail(charge, scale, knee=0.07, lag=8e-9, reference=18e-9, feedback=7e-15, baseline=0.4):
+    """A hit's CSAOUT on the model's own equation, its discharge scaled from the reference IK."""
+    time = np.arange(0, model.HIT_TIME + 700e-9, 0.2e-9)
+    current = reference * scale
+    x0 = math.atanh(model.LEAKAGE / current)
+    level = np.full_like(time, baseline)
+    after = time >= model.HIT_TIME
+    decay = 1 - math.exp(-0.2e-9 / lag)
+    v = vp = baseline + charge * ELECTRON / feedback
+    for index in np.nonzero(after)[0]:
+        level[index] = v
+        vp += (v - vp) * decay
+        v -= 0.2e-9 * current / (2 * feedback) * (math.tanh(x0 + (vp - baseline) / knee) - math.tanh(x0))
+    return time, level
+
+
+@pytest.mark.parametrize("scale", [0.93, 1.06])
+def test_discharge_scale_of_model_tails(scale):
+    tails = [model_tail(charge, scale) for charge in model.TAIL_HITS]
+    found, residual = model.fit_discharge_scale(tails, 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+    assert found == pytest.approx(scale, abs=0.005)
+    assert residual < 0.5e-3
+
+
+def test_discharge_scale_tells_tails_apart():
+    slow = model.fit_discharge_scale([model_tail(charge, 0.9) for charge in model.TAIL_HITS],
+                                     0.4, 0.07, 8e-9, 18e-9, 7e-15)[0]
+    fast = model.fit_discharge_scale([model_tail(charge, 1.1) for charge in model.TAIL_HITS],
+                                     0.4, 0.07, 8e-9, 18e-9, 7e-15)[0]
+    assert fast - slow == pytest.approx(0.2, abs=0.01)
+
+
+def test_discharge_scale_refuses_a_tail_that_never_returns():
+    time, level = model_tail(model.TAIL_HITS[1], 1.0)
+    cut = time < model.HIT_TIME + 150e-9
+    with pytest.raises(MeasureError):
+        model.fit_discharge_scale([(time[cut], level[cut])], 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+
+
+def test_discharge_scale_refuses_garbled_tails():
+    time, level = model_tail(model.TAIL_HITS[0], 1.0)
+    level[50] = np.nan
+    with pytest.raises(MeasureError):
+        model.fit_discharge_scale([(time, level)], 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+    with pytest.raises(MeasureError):
+        model.fit_discharge_scale([(time[:5], level[:5])], 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+
+
+def test_discharge_scale_at_the_end_of_its_search_fails():
+    tails = [model_tail(charge, 1.6) for charge in model.TAIL_HITS]
+    with pytest.raises(MeasureError):
+        model.fit_discharge_scale(tails, 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+
+
 def test_rise_of_an_exponential():
     time = np.linspace(0, 50e-9, 50001)
     signal = 0.4 + 0.2 * (1 - np.exp(-np.clip(time - 10e-9, 0, None) / 1.2e-9))
