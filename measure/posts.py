@@ -433,15 +433,9 @@ def edges_per_hit(folder, name, level, hits, period):
 
 def train_counts(folder, level):
     """Edge counts of every hit of every train that trains.txt announces."""
-    listing = wf.read_values(path(folder, "trains.txt"))
-    missing = [key for key in ("trains", "retries") if key not in listing]
-    if missing:
-        raise MeasureError(f"trains.txt gives no {' and no '.join(missing)}")
-    announced = listing["trains"]
+    announced = wf.read_values(path(folder, "trains.txt"))["trains"]
     if announced < 1 or announced != int(announced):
         raise MeasureError(f"trains.txt announces {announced:g} trains")
-    # trains rerun under a finer step ceiling after a solver stop
-    emit("train_retries", listing["retries"])
     counts = []
     for number in range(1, int(announced) + 1):
         counts += edges_per_hit(folder, f"train_wave_{number}", level, TRAIN_HITS, TRAIN_PERIOD)

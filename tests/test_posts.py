@@ -351,9 +351,9 @@ def test_startup_at_half_current_is_not_started(folder, capsys):
     assert figures(capsys)["started"] == 0
 
 
-def write_trains(folder, trains, retries=0):
+def write_trains(folder, trains):
     """trains.txt and one OUT record a train, each train a list of per-hit pulse lists (offsets from the hit)."""
-    (folder / "trains.txt").write_text(f"trains {len(trains)}\nretries {retries}\n")
+    (folder / "trains.txt").write_text(f"trains {len(trains)}\n")
     for number, hits in enumerate(trains, 1):
         pulses = [(200e-9 + index * 500e-9 + rise, 200e-9 + index * 500e-9 + fall)
                   for index, hit in enumerate(hits) for rise, fall in hit]
@@ -395,10 +395,9 @@ def test_release_noise_counts_every_announced_train(folder, capsys):
     write_sizing(folder)
     trains = [[ONE_PULSE] * 12 for _ in range(8)]
     trains[7][11] = SPLIT
-    write_trains(folder, trains, retries=1)
+    write_trains(folder, trains)
     posts.release_noise(str(folder))
     result = figures(capsys)
-    assert result["train_retries"] == 1
     assert result["train_hits"] == 96
     assert result["train_extra_edges"] == 1
     assert result["train_missed_hits"] == 0
@@ -426,14 +425,6 @@ def test_release_noise_with_out_high_before_a_hit_fails(folder):
     # the fourth hit's pulse runs on past the fifth hit
     hits[3] = [(5e-9, 560e-9)]
     write_trains(folder, [hits])
-    with pytest.raises(MeasureError):
-        posts.release_noise(str(folder))
-
-
-def test_release_noise_without_its_retry_count_fails(folder):
-    write_sizing(folder)
-    write_trains(folder, [[ONE_PULSE] * 12])
-    (folder / "trains.txt").write_text("trains 1\n")
     with pytest.raises(MeasureError):
         posts.release_noise(str(folder))
 
