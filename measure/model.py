@@ -514,9 +514,12 @@ def fit_discharge_scale(tails, baseline, knee, lag, tail_reference, feedback):
             low, left, left_error = left, right, right_error
             right = low + ratio * (high - low)
             right_error = residual(right)
+    # A scale at the end of the search stays there, so that a CSA whose tails run far from its IK
+    # shows as a model that disagrees.
     scale = (low + high) / 2
     if min(scale - TAIL_SCALES[0], TAIL_SCALES[1] - scale) < 1e-3:
-        raise MeasureError(f"the discharge scale {scale:.3f} lies at the end of its search")
+        scale = min(max(scale, TAIL_SCALES[0]), TAIL_SCALES[1])
+        print(f"note: the discharge scale stops at the end of its search, {scale:.3f}", file=sys.stderr)
     return scale, residual(scale)
 
 

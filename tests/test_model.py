@@ -237,10 +237,11 @@ def test_discharge_scale_refuses_garbled_tails():
         model.fit_discharge_scale([(time[:5], level[:5])], 0.4, 0.07, 8e-9, 18e-9, 7e-15)
 
 
-def test_discharge_scale_at_the_end_of_its_search_fails():
+def test_discharge_scale_stops_at_the_end_of_its_search():
     tails = [model_tail(charge, 1.6) for charge in model.TAIL_HITS]
-    with pytest.raises(MeasureError):
-        model.fit_discharge_scale(tails, 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+    scale, residual = model.fit_discharge_scale(tails, 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+    assert scale == pytest.approx(model.TAIL_SCALES[1], abs=1e-3)
+    assert residual > 1e-3
 
 
 def test_rise_of_an_exponential():

@@ -504,25 +504,56 @@ samples lets go at least 0.2 ke- above the baseline at the three corners and the
 crossings (hysteresis sigma 0.47 mV). The jitter reads 142 ps at tt and 137 ps at ff_hot, because
 the lower threshold meets the CSA's edge where it is slower.
 
-**Noise on the release (open).** A 20-hit form of the retrigger bench (2 ke- hits 400 ns apart with
-the same sized series noise, run outside the project on the schematic) counted extra OUT edges on
-2 of 20 hits at tt and 1 at ff_hot with the old hysteresis, and 0 at tt and 2 at ff_hot with one
-stack of four (none at ss_cold with the old hysteresis, nor with two stacks of eight, which
-carry the same current). The extra edge is a release that wobbles: OUT falls
-over some 3 ns, dipping to 0.74 V and back, while CSAOUT's noise swings by up to 14 mV in 3 ns. It
-is not a kick of the release itself. A charge injected 0.5 ns after the release needs 690 e- to
-refire at ff_hot, against 880 e- 40 ns later. In the clean-clone run of this design the
-retrigger bench counted one extra edge at tt, a release that wobbled back 2.8 ns after OUT fell,
-so its row stands in the pending list. Attempts: 1. the dummy XMN6D as wide as XMN6 (0.3 um), so
-that it takes back more charge than fire's edge leaves and a release ends with a small kick away
-from firing. The retrigger bench then saw no extra edge at tt, ss_cold or ff_hot (extracted), and
-the 20-hit run none at tt, but the release delay of the discriminator alone no longer fell with
-the overdrive at ff_hot, and the model's ToT there fell to 5.09 % below the transistors' (limit
-5 %), so it was not kept. 2. a 0.45 um dummy: no extra edge in the retrigger bench at tt and
-ff_hot, but one in the 20-hit run at tt and none at ff_hot, so no better. In a noiseless release
-the decision node's rebound after OUT falls shrank only from 23 to 12 mV with the 0.3 um dummy.
-A faster snap at the release, such as a decision stage that regenerates once it has crossed, is
-the next step.
+**Noise on the release (fixed, fourth design of the hysteresis).** With the hysteresis sunk from
+ITRIM_P, a release did not snap. Decision falls from VDD to the inverter's trip on a current that
+grows with the overdrive, and once DISC began to rise, the removal of the hysteresis current had to
+pass through the folded node, the cascode, the followers and their mirrors before it took hold. On
+its way, DISC's edge kicked the OTA back toward firing: the extracted block coupled DISC 0.87 fF
+onto VBP, 0.36 fF onto tail and 0.27 fF onto ITRIM_P (its run down to the dummy switch), and fire
+ran beside drive_low, cmp and tail. In a noise-free 2 ke- release at ff_hot, cmp dipped 30 mV
+toward firing and decision lingered near its trip for about 7 ns, long enough for CSAOUT's noise to
+move by 10 mV and turn the release back. The retrigger bench's three 10 ke- hits could not resolve
+that rate, so the bench now adds two trains of twelve noisy 2 ke- hits, and `make release-noise`
+runs eight trains. Before the fix that long form counted extra OUT edges on 1 of 72 hits at tt, 2
+of 72 at ff_hot, 2 of 72 at ff 1.08 V 70 C, 1 of 84 at ff 1.32 V -20 C and none of 84 at ss_cold
+(its runs stopped at signoff's 30-minute limit after six or seven of the eight trains). Earlier
+attempts on that design, a wider dummy switch (0.3 and 0.45 um), are described above.
+
+The hysteresis now sits in the current comparator: a VBP-biased PMOS (1u/2.25u, about 0.45 uA)
+sources into decision through a minimum PMOS switch gated by DISC, and the fire inverter, the VBN
+stack, the OTA's switch and its dummy are gone. The loop decision, DISC, switch closes through one
+inverter, and the OTA sees no switching edge. Attempts, on the old extracted core with the new
+devices added to its netlist: 1. the switch on the source's side (between VDD and the current
+source). The charge left on the source node kept flowing into decision for about 1.3 ns after DISC
+rose, and decision still lingered at its trip. 2. the switch on decision's side. The lingering
+halved, but DISC's old wiring still kicked cmp. 3. the same with the fire inverter, the dummy
+switch and DISC's run to it removed, which the redrawn block does. Decision then passes its trip
+without a rebound. With the noise doubled at ff_hot, 4 of 48 noisy 2 ke- hits refired on the old
+design and 0 of 48 on the third attempt (same noise sequences, run outside the project). The
+redrawn block couples DISC 0.02 fF onto VBP and nothing onto the OTA's nodes.
+
+**Mismatch of the hysteresis source (open).** The clean-clone run of this design failed
+release_clear in mismatch sample 8 at all three corners: its hysteresis read 15.2, 15.2 and 15.7 mV
+against about 10.5 mV nominal, so that pixel lets go less than 0.2 ke- above the baseline. The
+other 29 samples passed at every corner (smallest release margin 6.9 mV). The hysteresis current
+comes from one 1u/2.25u PMOS near weak inversion, whose 2.25 um2 gives far more current spread than
+the old four-unit VBN stack (hysteresis sigma 0.47 mV). The next step is a source of four times
+the area at the same W/L (2u/4.5u). A first try of it in the drawing left the turned device's
+gate unconnected (LVS open), so it was not run. The same run read -196 mV of headroom at ff_hot
+(pending row) and the planted Krummenacher-mirror fault errored instead of failing its row; the
+discharge scale now stays at the end of its search instead of refusing, so that fault shows as a
+disagreeing model.
+
+**The model's discharge rate (fixed).** The faster release put the model's ToT 6.9 % short of the
+transistors at ff_hot (limit 5 %), where it had been 4.6 % short. The release delays of model and
+transistors agreed within 1.1 ns. The error came from the CSA's tail: with IK from the bias branch
+and Cf from the incremental gain, the model discharged 5 % faster than the CSA and crossed the
+release level 16 ns early. The old release had hidden part of that by a longer fitted delay. The
+model bench now fits a scale of IK so that the model's own equation follows the tails of a 5 ke- and
+a 20 ke- hit, from 20 ns after each hit down to 3 mV above the baseline (0.986, 0.992 and 0.954 at
+tt, ss_cold and ff_hot, 0.5 to 0.8 mV rms). It keeps the scale within 0.7 to 1.3, so the planted
+slip of the Krummenacher's leakage mirror, whose tails fall far slower than its IK, still fails the
+model row at every corner.
 
 **Operating points in the CSA's other DC state (fixed in the benches).** The CSA has more than one
 DC state. At ff with passives wcs every other operating point with VTH resting at 0.6 V landed
