@@ -218,10 +218,8 @@ corners.
      - medium
      - Review of that change. 8 to 12 mV of hysteresis is about 3 sigma of CSAOUT's noise, so a
        noisy release can refire, and noiseless transients cannot show it.
-     - None yet. More hysteresis would lower the release level again, and a wider dummy switch
-       cost the model's agreement at ff_hot (design notes). The retrigger bench's extra edge at
-       tt stands in the pending list.
-     - The retrigger rows at every corner. Once, outside CI: the 20-hit run (design notes).
+     - R26.
+     - The retrigger rows at every corner. Outside CI: ``make release-noise``.
    * - R24
      - low
      - Review of that change. The testmode bench's nine trial slots lengthen its one transient,
@@ -235,3 +233,9 @@ corners.
        budget.
      - None: the budget was missed before this change and stands in the pending list.
      - The enc bench prints ``csaout_noise_mv`` at every corner.
+   * - R26
+     - high
+     - A noisy 2 ke- release at ff_hot lingers at decision while DISC's edge kicks the OTA, and
+       refires (2 of 72 hits).
+     - Hysteresis sourced into decision through a switch on DISC, no switching edge on the OTA.
+     - The retrigger rows at every corner. Outside CI: ``make release-noise``.

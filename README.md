@@ -114,14 +114,21 @@ aim of 400 um2 each (pictures: `doc/layout_discriminator.png`, `doc/layout_trim_
 The planted slip of the Krummenacher's leakage mirror (1:2) fails the model row, and the planted
 early end of the burst counter fails the logic bench, as both must.
 
-Open items, each with its figure in `signoff/pending`: one of the three noisy 10 ke- hits of the
-retrigger bench gives an extra OUT edge at tt, where a noisy release wobbles back about 3 ns after
-OUT fell; several current sources and cascodes of the discriminator keep less than 50 mV of
-headroom at ss_cold and ff_hot; the jitter misses the 80 ps stretch figure; and the plan's budgets
+With the CSA's noise added in the transient, `make release-noise` counted no second OUT edge in 96
+hits of 2 ke- at tt, ss_cold, ff_hot and ff 1.08 V 70 C, and none in 84 at ff 1.32 V -20 C, where
+the solver stopped in one of the eight trains (`doc/release_noise.md`, extracted). The retrigger
+bench in CI runs two of those trains and three 10 ke- hits at each corner.
+
+The last clean-clone run of this design failed the release_clear row in one of 30 mismatch samples at each corner, whose hysteresis reads about 15 mV (see the design notes), so the channel is not signed off and the results table below dates from the design before it.
+
+Open items, each with its figure in `signoff/pending`: several current sources and cascodes of the
+discriminator keep less than 50 mV of headroom at ss_cold and ff_hot; the jitter misses the 80 ps
+stretch figure; the noisy release at ff 1.32 V -20 C has no signed figure; and the plan's budgets
 for the discriminator's delay (3 ns at tt), ENC (120 e-), the noise at CSAOUT (3 mV), the ToT
 deviation at ff_hot and the Krummenacher current, and the 400 um2 area aim of both drawn blocks,
 are missed. `doc/design_notes.md` records the attempts on each. The crossings of the supply,
-temperature and passive corners, ss at 1.08 V and 70 C among them, are in `doc/crossings.md`.
+temperature and passive corners are in `doc/crossings.md`, which dates from the discriminator with
+its hysteresis at the folded node and has not been rerun since.
 
 The whole of `.ci/run` (which calls `make test`) took 15 min 56 s of wall time and 98 min of CPU
 time (5852 s user, 54 s system) on a clean clone with an empty HOME on this 8-core machine, ending
@@ -139,6 +146,7 @@ SIGNOFF OPEN for the channel and SIGNOFF PASS for the discriminator and the trim
 | `make flow` | runs test_mode through the PDK's stock OpenROAD flow and prints violations and slacks |
 | `make test` | runs the measurement tests, prints `signoff/pending`, draws the layout, compiles the logic, and runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.md` (outside CI) |
+| `make release-noise` | runs eight trains of twelve noisy 2 ke- hits at the three corners and at ff 1.08 V 70 C and ff 1.32 V -20 C, and writes `doc/release_noise.md` (outside CI) |
 | `make plots` | writes the pictures of the drawn blocks into `doc/` |
 | `make curves` | runs the tot bench at the three corners and writes the datasheet's ToT and ToA curves into `doc/` (outside CI) |
 

@@ -47,10 +47,12 @@ worst case) and ff_hot (ff, 1.32 V, 70 C, best case).
 The discriminator's OTA compares CSAOUT with VTH and drives a Traff current comparator. Its two
 followers carry a standing current of about 0.2 uA, so the comparison node stays resistive at
 balance, and the decision is taken where mirrored copies of the two followers' drain currents
-cross, which is at zero OTA current. About 10 mV of hysteresis (8 mV at ss_cold, 12 mV at
-ff_hot) is switched by the output state, so that at a 1 ke- threshold a fired pixel lets go some
-8 to 10 mV above the baseline, where the CSA's tail still falls. A half-size dummy switch on DISC
-takes back the charge that the hysteresis switch's gate puts on the folded node at each edge.
+cross, which is at zero OTA current. While the pixel is fired, a switch on DISC lets a small
+VBP-biased current into the decision node, so the OTA's current must reverse by that much before
+the pixel lets go. This gives about 11 mV of hysteresis (10 mV at ss_cold, 12 mV at ff_hot), and at
+a 1 ke- threshold a fired pixel lets go some 8 to 10 mV above the baseline, where the CSA's tail
+still falls. The hysteresis loop closes through the output inverter alone, so a release completes
+at the decision node within a few ns of starting, and no switching edge reaches the OTA.
 
 ## Pins
 
@@ -202,9 +204,10 @@ output up by G x Q with the CSA's rise, and the Krummenacher pair takes it back 
 where a is the knee of the Krummenacher pair and the pair's tail follows v with a lag. The
 discriminator fires when v passes the threshold and releases one hysteresis lower, each after a
 delay that shrinks with the overdrive, and each hit adds one Gaussian noise sample of ENC x G from a
-fixed seed. The model bench takes every parameter from block simulations at the corner, IK from the
-bias branch that sets the Krummenacher tail, and compares the model's ToT at 10 ke- with a channel
-transient.
+fixed seed. The model bench takes every parameter from block simulations at the corner. IK starts
+from the bias branch that sets the Krummenacher tail and is scaled (by 0.95 to 0.99) so that the
+model's equation follows the tails of a 5 ke- and a 20 ke- hit. The bench then compares the model's
+ToT at 10 ke- with a channel transient.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -220,9 +223,9 @@ transient.
 
 The model uses one gain, the secant gain of a 10 ke- hit, and fires only when v stays above the
 threshold for the whole delay of its overdrive, so its threshold for a small injected pulse (about
-1.7 ke- at tt) lies above the transistors'. Its S-curve width agrees with ENC (149 e- read from the
-logic bench's bursts of 64, against 147 e- in the model), but its 50 % point is no prediction of
-the transistors' threshold.
+1.1 ke- at tt) lies above the transistors'. Its S-curve width agrees with ENC within the bench's
+tolerance (135 e- read from the logic bench's bursts of 64, against 146 e- in the model, tolerance
+19 e-), but its 50 % point is no prediction of the transistors' threshold.
 
 ## Layout
 
@@ -243,10 +246,11 @@ centre, and the switches under the array. Both pass DRC and match their schemati
   saturation voltage (-38 mV at ss_cold and 27 mV at ff_hot at the worst device, 70 mV at tt).
 - The delay from CSAOUT crossing VTH to DISC is 4.5 ns at tt at 10 ke- (3 ns in the plan's budget).
 - Jitter misses the 80 ps stretch figure.
-- With the CSA's noise, a release on the slow tail can wobble back for a few ns and give a second
-  OUT edge: one of three noisy 10 ke- hits at tt, and 0 to 2 of 20 noisy 2 ke- hits in longer runs
-  on the schematic outside CI. The hysteresis cannot grow without lowering the release level at
-  a 1 ke- threshold.
+- The noisy release has been counted on 96 hits of 2 ke- at tt, ss_cold, ff_hot and ff at 1.08 V
+  and 70 C with no second edge. At ff, 1.32 V and -20 C the solver stopped in one of the eight
+  trains, so that condition has 84 counted hits (none with a second edge) and no signed figure.
+  The crossings record (`doc/crossings.md`) dates from the discriminator with its hysteresis at the
+  folded node and has not been rerun.
 - One of 30 mismatch samples at ss_cold lies 1254 e- below nominal, beyond the trim range, and
   keeps 160 e- after trim.
 - The discriminator (668 um2) and the trim DAC (408 um2) exceed the 400 um2 that a 55 um pixel
