@@ -537,8 +537,8 @@ release_clear in mismatch sample 8 at all three corners: its hysteresis read 15.
 against about 10.5 mV nominal, so that pixel lets go less than 0.2 ke- above the baseline. The
 other 29 samples passed at every corner (smallest release margin 6.9 mV). The hysteresis current
 comes from one 1u/2.25u PMOS near weak inversion, whose 2.25 um2 gives far more current spread than
-the old four-unit VBN stack (hysteresis sigma 0.47 mV). The next step is a source of four times
-the area at the same W/L (2u/4.5u). A first try of it in the drawing left the turned device's
+the old four-unit VBN stack (hysteresis sigma 0.47 mV). The row stands in the pending list. The next step is a source of four
+times the area at the same W/L (2u/4.5u). A first try of it in the drawing left the turned device's
 gate unconnected (LVS open), so it was not run. The same run read -196 mV of headroom at ff_hot
 (pending row) and the planted Krummenacher-mirror fault errored instead of failing its row; the
 discharge scale now stays at the end of its search instead of refusing, so that fault shows as a
