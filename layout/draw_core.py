@@ -867,7 +867,8 @@ BAND_PMOS = [
     ("well", "cmp", WELL_GAP),
     ("tap", "cmp", 0.0),
     (1.0, 0.5, 2, ["follower_p", "cmp", "follower_p"], "drive_low", 0.3),  # XMP10A/B
-    ("well", "VDD", WELL_GAP),
+    # 0.6 um past the well gap, so that the longer XMN11/XMN12 below clear XMN9
+    ("well", "VDD", WELL_GAP + 0.6),
     (0.45, 0.3, 3, [None, "VDD", None, "VDD"], "follower_n", 0.0),  # XMP11, XMP12A/B
     (0.15, 0.13, 1, ["VDD", None], "decision", 0.3),  # XMP14
     # XMPH, its strips wired by hand, far enough off XMP14 for the pSD gap (pSD.b)
@@ -879,7 +880,7 @@ BAND_NMOS = [
     ("tap", "VSS", 1.6),
     (1.0, 0.5, 1, ["cmp", "follower_n"], "FB_IN", (0, "XMP10", 1)),  # XMN9
     # XMN11, XMN12A/B
-    (0.15, 0.3, 3, ["follower_p", "VSS", "decision", "VSS"], "follower_p", (2, "XMP11", 2)),
+    (0.6, 1.2, 3, ["follower_p", "VSS", "decision", "VSS"], "follower_p", (3, "XMP11", 3)),
     (0.3, 0.13, 1, ["VSS", "DISC"], "decision", (1, "XMP14", 1)),  # XMN14
     ("tap", "VSS", 0.3),
 ]
@@ -1100,8 +1101,9 @@ def draw_hysteresis(drawing, band, nets, switch):
     drawing.rect("cont", x - 0.41, gate_y - 0.08, x - 0.25, gate_y + 0.08)
     drawing.rect("metal1", x - 0.46, gate_y - 0.18, x - 0.20, gate_y + 0.18)
     drawing.via1(x - 0.33, gate_y)
-    riser_x = nets["VBP"][0]
+    riser_x, riser_y = nets["VBP"]
     drawing.via2(riser_x, gate_y)
+    drawing.wire("metal3", riser_x, gate_y, riser_x, riser_y)
     drawing.wire("metal2", riser_x, gate_y, x - 0.33, gate_y)
 
     # well tap below, its buried layer 2.2 um from the pair's well (NBL.d)
@@ -1112,7 +1114,8 @@ def draw_hysteresis(drawing, band, nets, switch):
 
     # One well from the tap up to the row's top, as wide as the pair's well and the tap allow,
     # since the extraction puts part of the fringe of metal near a well edge on the substrate.
-    drawing.rect("nwell", nets["tail_well"] + 1.82, tap_y - 0.24, tap_x + 1.44, band.p_top + 0.31)
+    drawing.rect("nwell", nets["tail_well"] + 1.82, tap_y - 0.24, max(tap_x + 1.44, right + 0.31),
+                 band.p_top + 0.31)
 
 
 def draw_discriminator(path):

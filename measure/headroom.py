@@ -23,6 +23,10 @@ TRIODE_BY_DESIGN = {("bias", "su_gate")}
 # The leakage mirror's input XLD is a diode whose gate comes through the follower XLF, so it is
 # left out like every other diode.
 MIRROR_INPUTS = {("csa", "lcomp")}
+# The hysteresis source feeds decision only through the switch XMPH, which is off while the pixel
+# is not fired, so at the balanced point it carries the switch's leakage (0.7 nA at ff_hot, above
+# OFF_CURRENT) with its drain at VDD; it conducts only while fired.
+SWITCHED_SOURCES = {("discriminator", "hysteresis_source")}
 # devices below this current are switched off at the operating point (DAC bits, hysteresis)
 OFF_CURRENT = 0.5e-9
 # trim codes at which the headroom is read: rest, and full scale on either side
@@ -62,7 +66,7 @@ def current_sources(devices):
         ends = {device["drain"], device["source"]}
         if device["gate"] not in gates or device["gate"] in ends:
             continue
-        if any((device["block"], end) in TRIODE_BY_DESIGN | MIRROR_INPUTS for end in ends):
+        if any((device["block"], end) in TRIODE_BY_DESIGN | MIRROR_INPUTS | SWITCHED_SOURCES for end in ends):
             continue
         parent = device["path"].rsplit(".", 1)[0]
         stack = [other for other in devices if other["path"].rsplit(".", 1)[0] == parent

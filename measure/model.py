@@ -472,7 +472,7 @@ def fit_discharge_scale(tails, baseline, knee, lag, tail_reference, feedback):
     """Scale of IK that makes the model's discharge follow the tails of hits, by golden section.
 
     tails: (time, level) records of hits at HIT_TIME. Each is compared from TAIL_START after its hit
-    to where it first comes within TAIL_END of the baseline. feedback is the model's Cf. Returns
+    to where it first comes within TAIL_END of the baseline, or to its end. feedback is the model's Cf. Returns
     (scale, rms residual in volts).
     """
     pieces = []
@@ -484,9 +484,10 @@ def fit_discharge_scale(tails, baseline, knee, lag, tail_reference, feedback):
         followed = follow(time[after], level[after], lag)
         start = HIT_TIME + TAIL_START
         close = np.nonzero((time > start) & (level - baseline < TAIL_END))[0]
-        if not len(close):
-            raise MeasureError("a tail hit does not come back to the baseline in its record")
-        keep = (time >= start) & (time <= time[close[0]])
+        # a tail still above TAIL_END at the record's end (a CSA that discharges too slowly) is
+        # compared to the record's end, so that it shows as a model that disagrees
+        end = time[close[0]] if len(close) else time[-1]
+        keep = (time >= start) & (time <= end)
         if keep.sum() < 10:
             raise MeasureError("a tail hit returns before its fit begins")
         pair = float(np.interp(start, time[after], followed))

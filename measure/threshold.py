@@ -317,28 +317,26 @@ set wr_singlescale
 
 def simulate(folder, name, text):
     """Run one deck; a run whose solver stops is run once more with a 2 ns ceiling on the time step,
-    and then with the default truncation tolerance.
+    and then also with the default truncation tolerance. The last failure is raised.
 
     The discriminator's edges now and then stop the solver with 'timestep too small' at the 10 ns
-    ceiling. The second run takes five times the steps, so it is kept for the runs that need it.
+    ceiling. The second run takes five times the steps, so it is kept for the runs that need it. The
+    hysteresis switch on decision regenerates within a step, and at ff_hot a few runs stopped again
+    under the 2 ns ceiling; the default truncation tolerance passes them.
     """
-    try:
-        run_deck(folder, name, text)
-        return
-    except MeasureError:
-        finer = text.replace(" 0 10n\n", " 0 2n\n")
-        if finer != text:
-            try:
-                run_deck(folder, f"{name}_fine", finer)
-                return
-            except MeasureError:
-                pass
-    # The hysteresis switch on decision regenerates within a step, and at ff_hot a few runs stopped
-    # again under the 2 ns ceiling. The default truncation tolerance passes them.
-    loose = (finer if finer != text else text).replace(" trtol=1 ", " ")
-    if loose == text:
-        raise MeasureError(f"ngspice failed on {name}")
-    run_deck(folder, f"{name}_loose", loose)
+    finer = text.replace(" 0 10n\n", " 0 2n\n")
+    loose = finer.replace(" trtol=1 ", " ")
+    variants = [(name, text)]
+    for suffix, variant in (("_fine", finer), ("_loose", loose)):
+        if variant != variants[-1][1]:
+            variants.append((name + suffix, variant))
+    for index, (run_name, variant) in enumerate(variants):
+        try:
+            run_deck(folder, run_name, variant)
+            return
+        except MeasureError:
+            if index == len(variants) - 1:
+                raise
 
 
 def run_deck(folder, name, text):

@@ -37,6 +37,21 @@ def test_picks_sources_and_tops_of_stacks():
     assert paths == ["xch.xbias.xmp1", "xch.xpix.xcsa.xmsnk"]
 
 
+def test_the_hysteresis_source_is_left_out_and_a_like_source_is_kept():
+    disc = """.subckt discriminator DISC decision VBP VDD VSS
+XMPHS hysteresis_source VBP VDD VDD sg13_lv_pmos w=2u l=4.5u
+XMPH decision DISC hysteresis_source VDD sg13_lv_pmos w=0.15u l=0.13u
+XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u
+.ends
+.subckt top DISC decision VBP VDD VSS
+Xdisc DISC decision VBP VDD VSS discriminator
+.ends
+"""
+    devices = headroom.transistors(headroom.read_subcircuits([disc]), "top", "x")
+    paths = [device["path"] for device in headroom.current_sources(devices)]
+    assert paths == ["x.xdisc.xmkp"]
+
+
 def test_probe_names_the_model_instance():
     device = chosen()[1]
     assert headroom.probe(device, "vdss") == "@n.xch.xpix.xcsa.xmsnk.nsg13_lv_nmos[vdss]"

@@ -221,11 +221,20 @@ def test_discharge_scale_tells_tails_apart():
     assert fast - slow == pytest.approx(0.2, abs=0.01)
 
 
-def test_discharge_scale_refuses_a_tail_that_never_returns():
-    time, level = model_tail(model.TAIL_HITS[1], 1.0)
+def test_discharge_scale_of_a_tail_cut_before_it_returns():
+    time, level = model_tail(model.TAIL_HITS[1], 0.93)
     cut = time < model.HIT_TIME + 150e-9
-    with pytest.raises(MeasureError):
-        model.fit_discharge_scale([(time[cut], level[cut])], 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+    assert level[cut][-1] - 0.4 > model.TAIL_END
+    found, residual = model.fit_discharge_scale([(time[cut], level[cut])], 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+    assert found == pytest.approx(0.93, abs=0.005)
+
+
+def test_discharge_scale_of_a_slow_tail_stays_at_the_low_end():
+    time, level = model_tail(model.TAIL_HITS[1], 0.4)
+    assert level[-1] - 0.4 > model.TAIL_END
+    scale, residual = model.fit_discharge_scale([(time, level)], 0.4, 0.07, 8e-9, 18e-9, 7e-15)
+    assert scale == pytest.approx(model.TAIL_SCALES[0], abs=1e-3)
+    assert residual > 1e-3
 
 
 def test_discharge_scale_refuses_garbled_tails():

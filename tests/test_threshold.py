@@ -300,6 +300,29 @@ def test_run_that_stops_twice_fails(monkeypatch, tmp_path):
         threshold.simulate(str(tmp_path), "search", "tran 10n 18.6u 0 10n\n")
 
 
+def test_run_that_stops_twice_gets_the_default_truncation_tolerance(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append((name, text))
+        if len(decks) < 3:
+            raise MeasureError(f"ngspice failed on {name}: timestep too small")
+
+    monkeypatch.setattr(threshold, "run_deck", fake_run)
+    threshold.simulate(str(tmp_path), "search", ".option trtol=1 rshunt=1e12\ntran 10n 18.6u 0 10n\n")
+    assert [name for name, _ in decks] == ["search", "search_fine", "search_loose"]
+    assert decks[2][1] == ".option rshunt=1e12\ntran 10n 18.6u 0 2n\n"
+
+
+def test_run_that_stops_every_time_raises_the_last_solver_message(monkeypatch, tmp_path):
+    def fake_run(folder, name, text):
+        raise MeasureError(f"ngspice failed on {name}: timestep too small")
+
+    monkeypatch.setattr(threshold, "run_deck", fake_run)
+    with pytest.raises(MeasureError, match="search_loose: timestep too small"):
+        threshold.simulate(str(tmp_path), "search", ".option trtol=1 rshunt=1e12\ntran 10n 18.6u 0 10n\n")
+
+
 def write_hit(folder, name, csaout_cross, disc_fall, out_rise, currents=(0.3e-6, 0.1e-6, 0.05e-6)):
     """CSAOUT, DISC and OUT ramps around given times, with constant follower currents."""
     rows = []

@@ -532,17 +532,29 @@ without a rebound. With the noise doubled at ff_hot, 4 of 48 noisy 2 ke- hits re
 design and 0 of 48 on the third attempt (same noise sequences, run outside the project). The
 redrawn block couples DISC 0.02 fF onto VBP and nothing onto the OTA's nodes.
 
-**Mismatch of the hysteresis source (open).** The clean-clone run of this design failed
-release_clear in mismatch sample 8 at all three corners: its hysteresis read 15.2, 15.2 and 15.7 mV
-against about 10.5 mV nominal, so that pixel lets go less than 0.2 ke- above the baseline. The
-other 29 samples passed at every corner (smallest release margin 6.9 mV). The hysteresis current
-comes from one 1u/2.25u PMOS near weak inversion, whose 2.25 um2 gives far more current spread than
-the old four-unit VBN stack (hysteresis sigma 0.47 mV). The row stands in the pending list. The next step is a source of four
-times the area at the same W/L (2u/4.5u). A first try of it in the drawing left the turned device's
-gate unconnected (LVS open), so it was not run. The same run read -196 mV of headroom at ff_hot
-(pending row) and the planted Krummenacher-mirror fault errored instead of failing its row; the
-discharge scale now stays at the end of its search instead of refusing, so that fault shows as a
-disagreeing model.
+**Spread of the hysteresis on the decision node (fixed).** The first clean-clone run of this
+design failed release_clear in mismatch sample 8 at all three corners: its hysteresis read 15.2 to
+15.7 mV against about 10.5 mV nominal, so that pixel let go less than 0.2 ke- above the baseline.
+Attempts, each with the dispersion bench on the extracted block: 1. the hysteresis source XMPHS at
+four times the area (2u/4.5u). The hysteresis sigma stayed at 1.5 to 1.8 mV and four samples failed
+at ss_cold, so the source was not the cause. A run of each device's VT offset by two sigma, without
+mismatch, at ss_cold gave the cause: while fired, the decision copies carry the hysteresis current
+and the keep current, so their ratio error scales the hysteresis. Per sigma of VT, XMN11 and
+XMN12A/B (0.15u/0.3u) moved it by 0.59, 0.43 and 0.43 mV, XMP11 and XMP12A/B by 0.43, 0.26 and
+0.26 mV, the OTA mirror by 0.12 mV and XMPHS by 0.09 mV. 2. XMN11/XMN12 at 0.3u/0.6u: sigma 1.5 mV,
+one sample failed at ss_cold with 15.3 mV. 3. XMN11/XMN12 at 0.6u/1.2u, the same W/L: sigma 0.66 to
+0.75 mV, all 30 samples pass at each corner. Larger PMOS copies too (0.9u/0.6u, on the schematic)
+halved the sigma again, but slowed the fire so much that a sample failed at ss_cold with 11.3 mV,
+so they stay at 0.45u/0.3u. The larger NMOS copies cost 0.4 ns of delay at 10 ke- and about 5 ps of
+jitter at tt (140 ps, limit 150), and the untrimmed threshold spread fell from 340 to 410 e- to 260
+to 290 e-. The 2u/4.5u source of attempt 1 was reverted: its gate carried the switch's edges onto
+VBP, which the CSA shares, so the CSA's tail fell slower while the pixel was fired, ToT at 10 ke-
+rose 14 ns and the model's ToT came out 7.2 % short at tt. The same run read -196 mV of headroom
+at ff_hot: that was XMPHS, off with the switch at the balanced point but carrying 0.7 nA of the
+switch's leakage, above the bench's 0.5 nA floor for a conducting device; the headroom bench now
+leaves the hysteresis source out by its net. The planted Krummenacher-mirror fault also stopped
+the model bench at ss_cold, because its 20 ke- tail did not come within 3 mV of the baseline in
+its record; such a tail is now compared to the record's end, so the fault fails the model row.
 
 **The model's discharge rate (fixed).** The faster release put the model's ToT 6.9 % short of the
 transistors at ff_hot (limit 5 %), where it had been 4.6 % short. The release delays of model and

@@ -9,7 +9,7 @@ Each run sets the threshold at the 50 % point of a noise-free 1.0 ke- hit, sizes
 `signoff sim signoff/crossings/channel_crossings.toml release_noise --corner tt -j 1 --out build/crossings/release_noise_tt`
 
 ```
-release_noise tt: trip_level=0.40067, gain_base=0.40147, gain_peak=0.45177, trial_peak=8.4051e-08..1.2022, trial_rest=0.40173..0.40183, unit_mean=0.40163, unit_rms=0.0059266, iref_ua=0.98295, noise_mv=3.2105, series_noise_mv=0.54172, train_retries=0, train_hits=96, train_missed_hits=0, train_extra_edges=0
+release_noise tt: trip_level=0.39989, gain_base=0.40147, gain_peak=0.45177, trial_peak=8.2991e-08..1.2021, trial_rest=0.40173..0.40184, unit_mean=0.40163, unit_rms=0.0059194, iref_ua=0.98295, noise_mv=3.2104, series_noise_mv=0.54235, train_hits=96, train_missed_hits=0, train_extra_edges=0
 row release_noise_single, met on the schematic: 0 (at most 0) at tt
 row release_noise_fires, met on the schematic: 0 (at most 0) at tt
 ```
@@ -19,7 +19,7 @@ row release_noise_fires, met on the schematic: 0 (at most 0) at tt
 `signoff sim signoff/crossings/channel_crossings.toml release_noise --corner ss_cold -j 1 --out build/crossings/release_noise_ss_cold`
 
 ```
-release_noise ss_cold: trip_level=0.42871, gain_base=0.42896, gain_peak=0.4756, trial_peak=7.3247e-09..1.0819, trial_rest=0.42914..0.42921, unit_mean=0.42913, unit_rms=0.005348, iref_ua=0.72051, noise_mv=2.7662, series_noise_mv=0.51725, train_retries=0, train_hits=96, train_missed_hits=0, train_extra_edges=0
+release_noise ss_cold: trip_level=0.42785, gain_base=0.42896, gain_peak=0.47559, trial_peak=9.1808e-09..1.0814, trial_rest=0.42915..0.42922, unit_mean=0.42913, unit_rms=0.005342, iref_ua=0.72051, noise_mv=2.7662, series_noise_mv=0.51781, train_hits=96, train_missed_hits=0, train_extra_edges=0
 row release_noise_single, met on the schematic: 0 (at most 0) at ss_cold
 row release_noise_fires, met on the schematic: 0 (at most 0) at ss_cold
 ```
@@ -29,7 +29,7 @@ row release_noise_fires, met on the schematic: 0 (at most 0) at ss_cold
 `signoff sim signoff/crossings/channel_crossings.toml release_noise --corner ff_hot -j 1 --out build/crossings/release_noise_ff_hot`
 
 ```
-release_noise ff_hot: trip_level=0.38112, gain_base=0.38273, gain_peak=0.43678, trial_peak=2.7676e-06..1.324, trial_rest=0.38305..0.38317, unit_mean=0.38289, unit_rms=0.0065208, iref_ua=1.2774, noise_mv=3.6477, series_noise_mv=0.55939, train_retries=0, train_hits=96, train_missed_hits=0, train_extra_edges=0
+release_noise ff_hot: trip_level=0.3808, gain_base=0.38273, gain_peak=0.43677, trial_peak=2.7664e-06..1.3233, trial_rest=0.38305..0.38317, unit_mean=0.38289, unit_rms=0.0065142, iref_ua=1.2774, noise_mv=3.6475, series_noise_mv=0.55994, train_hits=96, train_missed_hits=0, train_extra_edges=0
 row release_noise_single, met on the schematic: 0 (at most 0) at ff_hot
 row release_noise_fires, met on the schematic: 0 (at most 0) at ff_hot
 ```
@@ -39,7 +39,7 @@ row release_noise_fires, met on the schematic: 0 (at most 0) at ff_hot
 `signoff sim signoff/crossings/channel_crossings.toml release_noise --corner ff_hot_lowv -j 1 --out build/crossings/release_noise_ff_hot_lowv`
 
 ```
-release_noise ff_hot_lowv: trip_level=0.37207, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.7934e-06..1.0827, trial_rest=0.37373..0.37383, unit_mean=0.37359, unit_rms=0.0059759, iref_ua=1.1746, noise_mv=3.4566, series_noise_mv=0.57842, train_retries=0, train_hits=96, train_missed_hits=0, train_extra_edges=0
+release_noise ff_hot_lowv: trip_level=0.37172, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.792e-06..1.0826, trial_rest=0.37374..0.37384, unit_mean=0.37359, unit_rms=0.0059707, iref_ua=1.1746, noise_mv=3.4565, series_noise_mv=0.57891, train_hits=96, train_missed_hits=0, train_extra_edges=0
 row release_noise_single, met on the schematic: 0 (at most 0) at ff_hot_lowv
 row release_noise_fires, met on the schematic: 0 (at most 0) at ff_hot_lowv
 ```
@@ -49,7 +49,7 @@ row release_noise_fires, met on the schematic: 0 (at most 0) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml release_noise --corner ff_cold_highv -j 1 --out build/crossings/release_noise_ff_cold_highv`
 
 ```
-release_noise ff_cold_highv: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.70828e-06, timestep = 5e-22: trouble with node "vdd", tran simulation(s) aborted; see build/crossings/release_noise_ff_cold_highv/spec/release_noise/ff_cold_highv/run.log
-row release_noise_single, not measured: 1 of 1 runs gave no value: at ff_cold_highv, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.70828e-06, timestep = 5e-22: trouble with node "vdd", tran simulation(s) aborted; see build/crossings/release_noise_ff_cold_highv/spec/release_noise/ff_cold_highv/run.log
-row release_noise_fires, not measured: 1 of 1 runs gave no value: at ff_cold_highv, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.70828e-06, timestep = 5e-22: trouble with node "vdd", tran simulation(s) aborted; see build/crossings/release_noise_ff_cold_highv/spec/release_noise/ff_cold_highv/run.log
+release_noise ff_cold_highv: trip_level=0.35243, gain_base=0.35423, gain_peak=0.40448, trial_peak=1.4523e-07..1.323, trial_rest=0.35444..0.35454, unit_mean=0.35441, unit_rms=0.0059461, iref_ua=0.85376, noise_mv=2.981, series_noise_mv=0.50134, train_hits=96, train_missed_hits=0, train_extra_edges=0
+row release_noise_single, met on the schematic: 0 (at most 0) at ff_cold_highv
+row release_noise_fires, met on the schematic: 0 (at most 0) at ff_cold_highv
 ```
