@@ -10,17 +10,19 @@ capacitor with the test-mode logic lets a tester read threshold and noise pixel 
 
 Every figure here comes from the project's own benches on the extracted discriminator and trim DAC
 (Magic, capacitance only) with the CSA, the bias and the injection from their schematics, unless it
-says model or RTL. The run is the clean-clone `.ci/run` named in the README's results, at the
+says model or RTL. The runs are the `signoff sim` runs of commit 711564d named in the README's results, at the
 three locked corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors
 worst case) and ff_hot (ff, 1.32 V, 70 C, best case).
 
 ## Features
 
-- 142 ps rms jitter at 10 ke- at tt, 120 to 137 ps at the other corners, with a 1 ke- threshold
+- 140 ps rms jitter at 10 ke- at tt, 124 to 133 ps at the other corners, with a 1 ke- threshold
 - ENC of 118 to 135 e- rms at 110 fF
-- time walk of 3.3 to 4.2 ns from 2 to 29 ke-
-- ToT within 2.8 % of a straight line from 2 to 20 ke-, one OUT pulse a hit from 1.5 to 20 ke-
-- threshold dispersion of 13 to 30 e- rms after trim
+- time walk of 3.7 to 4.5 ns from 2 to 29 ke-
+- ToT within 3.1 % of a straight line from 2 to 20 ke-, one OUT pulse a hit from 1.5 to 20 ke-,
+  also with the CSA's noise: no second edge in 96 noisy 2 ke- hits at each corner and at ff, 70 C,
+  1.08 V and ff, -20 C, 1.32 V
+- threshold dispersion of 12 to 16 e- rms after trim
 - 40.0 uW idle at tt, from one 1.2 V supply
 - a test mode that fires bursts of injections and counts the hits, in synthesisable SystemVerilog
 
@@ -49,10 +51,12 @@ followers carry a standing current of about 0.2 uA, so the comparison node stays
 balance, and the decision is taken where mirrored copies of the two followers' drain currents
 cross, which is at zero OTA current. While the pixel is fired, a switch on DISC lets a small
 VBP-biased current into the decision node, so the OTA's current must reverse by that much before
-the pixel lets go. This gives about 11 mV of hysteresis (10 mV at ss_cold, 12 mV at ff_hot), and at
-a 1 ke- threshold a fired pixel lets go some 8 to 10 mV above the baseline, where the CSA's tail
-still falls. The hysteresis loop closes through the output inverter alone, so a release completes
-at the decision node within a few ns of starting, and no switching edge reaches the OTA.
+the pixel lets go. This gives about 10.5 mV of hysteresis (9 mV at ss_cold, 12 mV at ff_hot), and
+at a 1 ke- threshold a fired pixel lets go some 8 mV above the baseline, where the CSA's tail still
+falls. The hysteresis loop closes through the output inverter alone, so a release completes at the
+decision node within a few ns of starting, and no switching edge reaches the OTA. While fired, the
+NMOS decision copies carry the hysteresis current, so they are drawn at 0.72 um2 each to hold the
+hysteresis spread to about 0.7 mV rms.
 
 ## Pins
 
@@ -98,33 +102,35 @@ The test-mode logic (`test_mode`) has these ports:
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Jitter | 10 ke-; .noise at the comparison node, held unfired with VTH 1 mV above its trip level and reached from above, over the node's slope at the crossing | 142 | 120 | 137 | 150 | ps rms |
-| Jitter from CSAOUT alone | 10 ke- | 48.6 | 46.4 | 52.6 | | ps rms |
-| ENC | 110 fF, 1 nA leakage | 128 | 118 | 135 | 200 | e- rms |
-| Time walk | 2 to 29 ke- | 3.6 | 4.2 | 3.3 | 20 | ns |
-| ToT at 10 ke- | | 267 | 370 | 211 | | ns |
-| ToT deviation from a line | 2 to 20 ke-, % of range | 2.35 | 1.75 | 2.80 | 5 | % |
-| CSA gain | 2 ke- hit, peak | 25.2 | 23.4 | 27.1 | | mV/ke- |
-| CSA rise | 10 to 90 %, 10 ke- | 2.68 | 2.98 | 2.64 | | ns |
-| CSA phase margin | 110 fF sensor, discriminator load | 66.0 | 65.2 | 67.1 | 55 | deg |
-| CSA loop crossover | | 86.9 | 81.3 | 89.7 | | MHz |
-| Delay, CSAOUT at VTH to DISC | 10 ke- | 4.48 | 5.53 | 3.99 | | ns |
-| ToA of a 1.5 ke- hit | threshold at 1 ke-, after CSAOUT crosses VTH | 8.9 | 11.4 | 8.0 | | ns |
-| VTH above the trip level | threshold at 1 ke- | 20.0 | 18.1 | 21.4 | | mV |
-| Threshold dispersion before trim | 30 mismatch samples | 327 | 344 | 302 | | e- rms |
-| Threshold dispersion after trim | 30 mismatch samples | 13.3 | 29.8 | 16.0 | 50 | e- rms |
-| Trim LSB | | 46.6 | 36.8 | 59.3 | | e- |
-| Hysteresis | VTH ramped up from the fired state, CSAOUT at rest | 10.3 | 8.4 | 12.0 | | mV |
-| Release level above the baseline | threshold at 1 ke- | 9.7 | 9.8 | 9.4 | | mV |
-| Supply coupling | 20 mV VDD step at idle with 1 ns edges, through 1 Ohm and 1 nF, as charge | 4.8 | 4.7 | 4.5 | | e-/mV |
-| Idle power | no hit | 40.1 | | | 48 | uW |
+| Jitter | 10 ke-; .noise at the comparison node, held unfired with VTH 1 mV above its trip level and reached from above, over the node's slope at the crossing | 140 | 124 | 133 | 150 | ps rms |
+| Jitter from CSAOUT alone | 10 ke- | 52.0 | 49.1 | 55.9 | | ps rms |
+| ENC | 110 fF, 1 nA leakage | 127 | 118 | 135 | 200 | e- rms |
+| Time walk | 2 to 29 ke- | 3.9 | 4.5 | 3.7 | 20 | ns |
+| ToT at 10 ke- | | 285 | 388 | 227 | | ns |
+| ToT deviation from a line | 2 to 20 ke-, % of range | 2.65 | 2.04 | 3.09 | 5 | % |
+| CSA gain | 2 ke- hit, peak | 25.4 | 23.6 | 27.5 | | mV/ke- |
+| CSA rise | 10 to 90 %, 10 ke- | 2.75 | 2.98 | 2.66 | | ns |
+| CSA phase margin | 110 fF sensor, discriminator load | 66.3 | 65.6 | 67.4 | 55 | deg |
+| CSA loop crossover | | 86.2 | 80.7 | 89.0 | | MHz |
+| Delay, CSAOUT at VTH to DISC | 10 ke- | 4.78 | 5.83 | 4.26 | | ns |
+| ToA of a 1.5 ke- hit | threshold at 1 ke-, after CSAOUT crosses VTH | 10.0 | 12.3 | 9.0 | | ns |
+| VTH above the trip level | threshold at 1 ke- | 18.3 | 17.0 | 19.7 | | mV |
+| Threshold dispersion before trim | 30 mismatch samples | 280 | 294 | 260 | | e- rms |
+| Threshold dispersion after trim | 30 mismatch samples | 12.0 | 13.8 | 16.2 | 50 | e- rms |
+| Trim LSB | | 46.5 | 36.8 | 59.2 | | e- |
+| Hysteresis | VTH ramped up from the fired state, CSAOUT at rest | 10.5 | 9.1 | 11.9 | | mV |
+| Hysteresis spread | 30 mismatch samples | 0.69 | 0.75 | 0.66 | | mV rms |
+| Release level above the baseline | threshold at 1 ke- | 7.9 | 7.9 | 7.8 | | mV |
+| Supply coupling | 20 mV VDD step at idle with 1 ns edges, through 1 Ohm and 1 nF, as charge | 4.8 | 4.6 | 4.5 | | e-/mV |
+| Idle power | no hit | 40.0 | | | 48 | uW |
 
 A 1.5 ke- hit fires once and a 0.5 ke- hit never fires at every corner with the threshold trimmed
 to 1 ke-, and every hit from 1.5 to 20 ke- gives exactly one OUT pulse. In each of 30 mismatch
-samples at each corner the fired comparator lets go at least 0.2 ke- above the baseline. One of
-three 10 ke- hits with the CSA's noise added gives an extra OUT edge at tt, where a slow release
-wobbles back (see Limitations). The bias starts after supply ramps of 1 us and 100 us at every
-corner.
+samples at each corner the fired comparator lets go at least 0.2 ke- above the baseline. With the
+CSA's noise in the transient, no hit gave a second OUT edge: three 10 ke- hits and two trains of
+twelve 2 ke- hits at each corner in the retrigger bench, and eight trains (96 hits of 2 ke-) at
+each corner and at ff, 1.08 V, 70 C and ff, 1.32 V, -20 C in `make release-noise`
+(`doc/release_noise.md`). The bias starts after supply ramps of 1 us and 100 us at every corner.
 
 ## Typical curves
 
@@ -144,8 +150,8 @@ the bias current, so a tester calibrates ToT per corner, or per chip with the in
 The threshold of a pixel is the 50 % point of its S-curve, the charge that fires in half of the
 hits. VTH sets it for every pixel, and the trim code moves each pixel's own trip level by one LSB a
 code. The comparator needs some overdrive to fire within the CSA's short peak, so VTH for a 1 ke-
-threshold lies well below 1 ke- times the peak gain above the trip level: 20.0 mV above it at tt
-(18.1 mV at ss_cold, 21.4 mV at ff_hot), against 25.2 mV per ke-.
+threshold lies well below 1 ke- times the peak gain above the trip level: 18.3 mV above it at tt
+(17.0 mV at ss_cold, 19.7 mV at ff_hot), against 25.4 mV per ke-.
 
 Every bench sets the threshold as follows, and a tester can do the same with the injection:
 
@@ -159,7 +165,7 @@ Every bench sets the threshold as follows, and a tester can do the same with the
 The trip level moves with supply and temperature (0.401 V at tt, 0.429 V at ss_cold and 0.381 V at
 ff_hot), so VTH and the trim codes are set at the supply and temperature of operation and set
 again after either changes. The 31 codes each side cover about 1.4 ke- at tt, against an untrimmed
-spread of 327 e- rms. Near full scale the input pair leaves its linear range, so code +31 moves
+spread of 280 e- rms. Near full scale the input pair leaves its linear range, so code +31 moves
 the threshold further than 31 LSB.
 
 In the test mode the tester sets VINJ between bursts (the injection plate idles on VSS, so a step
@@ -185,7 +191,7 @@ count                                          ^ clock 62
 
 On the extracted discriminator and trim DAC, with the logic in ngspice through d_cosim, a burst of
 4 injected 10 ke- pulses with VINJ stepped 25 ns before the burst is counted as 4 at every corner,
-and OUT rises 5.31, 6.54 and 4.71 ns after the injecting edge at tt, ss_cold and ff_hot, with the
+and OUT rises 5.55, 6.80 and 4.92 ns after the injecting edge at tt, ss_cold and ff_hot, with the
 threshold at 1 ke-. The logic
 bench in Icarus runs test_mode with the channel model (RTL and model): hits 0.1 ns and 24 ns after
 the injecting edge, a 5 ns hit, a hit in the high half (not counted), bursts of 1, 4, 64 and 127,
@@ -211,25 +217,25 @@ ToT at 10 ke- with a channel transient.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Gain G, 10 ke- step | 22.0 | 20.4 | 23.8 | mV/ke- |
-| Cf, from the incremental gain | 7.39 | 8.06 | 6.81 | fF |
-| IK | 17.7 | 12.1 | 24.0 | nA |
+| Gain G, 10 ke- step | 21.9 | 20.3 | 23.7 | mV/ke- |
+| Cf, from the incremental gain | 7.41 | 8.04 | 6.82 | fF |
+| IK, scaled to the tails | 17.4 | 12.0 | 22.9 | nA |
 | Knee a | 67.5 | 55.3 | 79.4 | mV |
 | Lag of the pair's tail | 8.99 | 11.0 | 7.58 | ns |
-| ENC, in the model's electrons | 147 | 136 | 154 | e- |
-| ToT at 10 ke-, transistors | 267 | 370 | 211 | ns |
-| ToT at 10 ke-, model | 259 | 371 | 201 | ns |
-| Disagreement (limit 5 %) | 2.96 | 0.38 | 4.61 | % |
+| ENC, in the model's electrons | 146 | 136 | 154 | e- |
+| ToT at 10 ke-, transistors | 285 | 388 | 227 | ns |
+| ToT at 10 ke-, model | 278 | 390 | 221 | ns |
+| Disagreement (limit 5 %) | 2.25 | 0.43 | 2.89 | % |
 
 The model uses one gain, the secant gain of a 10 ke- hit, and fires only when v stays above the
 threshold for the whole delay of its overdrive, so its threshold for a small injected pulse (about
 1.1 ke- at tt) lies above the transistors'. Its S-curve width agrees with ENC within the bench's
-tolerance (135 e- read from the logic bench's bursts of 64, against 146 e- in the model, tolerance
-19 e-), but its 50 % point is no prediction of the transistors' threshold.
+tolerance (133 e- read from the logic bench's bursts of 64, against 146 e- in the model, tolerance
+20 e-), but its 50 % point is no prediction of the transistors' threshold.
 
 ## Layout
 
-The discriminator (30.7 x 21.8 um, 668 um2) and the trim DAC (29.5 x 13.8 um, 408 um2) are drawn
+The discriminator (30.9 x 21.8 um, 673 um2) and the trim DAC (29.5 x 13.8 um, 408 um2) are drawn
 by `layout/draw_core.py` from the PDK's PCells. The input pair is a common-centroid ABBA array with
 dummies at both ends, and the OTA's mirror devices stand side by side on a shared VDD strip, each
 under its own cascode. The DAC's units, diodes and dummies share one array of 2u/2u fingers in four
@@ -243,15 +249,11 @@ centre, and the switches under the array. Both pass DRC and match their schemati
 ## Limitations
 
 - Several current sources and cascodes of the discriminator keep less than 50 mV above their
-  saturation voltage (-38 mV at ss_cold and 27 mV at ff_hot at the worst device, 70 mV at tt).
-- The delay from CSAOUT crossing VTH to DISC is 4.5 ns at tt at 10 ke- (3 ns in the plan's budget).
-- Jitter misses the 80 ps stretch figure.
-- The noisy release has been counted on 96 hits of 2 ke- at tt, ss_cold, ff_hot and ff at 1.08 V
-  and 70 C with no second edge. At ff, 1.32 V and -20 C the solver stopped in one of the eight
-  trains, so that condition has 84 counted hits (none with a second edge) and no signed figure.
-  The crossings record (`doc/crossings.md`) dates from the discriminator with its hysteresis at the
-  folded node and has not been rerun.
-- One of 30 mismatch samples at ss_cold lies 1254 e- below nominal, beyond the trim range, and
-  keeps 160 e- after trim.
-- The discriminator (668 um2) and the trim DAC (408 um2) exceed the 400 um2 that a 55 um pixel
+  saturation voltage (-37 mV at ss_cold and 27 mV at ff_hot at the worst device, 71 mV at tt).
+- The delay from CSAOUT crossing VTH to DISC is 4.8 ns at tt at 10 ke- (3 ns in the plan's budget).
+- Jitter misses the 80 ps stretch figure, and at tt it keeps 10 ps of margin to its 150 ps limit.
+- The noisy release was counted on eight trains of twelve 2 ke- hits at each condition named
+  above, outside CI; CI runs two trains at each corner. The crossings record (`doc/crossings.md`)
+  dates from the discriminator with its hysteresis at the folded node and has not been rerun.
+- The discriminator (673 um2) and the trim DAC (408 um2) exceed the 400 um2 that a 55 um pixel
   leaves each of them, and the CSA's gate filters add about 724 um2 of MIM.
