@@ -40,14 +40,16 @@ parameters come from block simulations at each corner.
 
 ## Results
 
-The table comes from `.ci/run` (which calls `make test`) on a clean clone on 2026-12-23, at the
-three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at
-their worst case) and ff_hot (ff, 1.32 V, 70 C, best case). The view column says which netlists a
-figure comes from. "Extracted" rows of the channel ran on the extracted discriminator and trim DAC
-(Magic, capacitance only) with the CSA, the bias and the injection from their schematics, "block"
-rows ran on one extracted block alone, and the model row compares the real-number model with an
-extracted transient. Dispersion rows take 30 fixed-seed mismatch samples. Rows marked "own" are
-the project's own rows beside the specification's.
+The tables come from `signoff sim` runs of commit 711564d on 2026-12-23 (each bench of
+`signoff/channel.toml` at its corners, and `signoff run` of the drawn blocks), at the three locked
+corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst
+case) and ff_hot (ff, 1.32 V, 70 C, best case). The clean-clone `.ci/run` named below ran the same
+benches on the same design. The view column says which netlists a figure comes from. "Extracted"
+rows of the channel ran on the extracted discriminator and trim DAC (Magic, capacitance only) with
+the CSA, the bias and the injection from their schematics, "block" rows ran on one extracted block
+alone, and the model row compares the real-number model with an extracted transient. Dispersion
+rows take 30 fixed-seed mismatch samples. Rows marked "own" are the project's own rows beside the
+specification's.
 
 The threshold of 1 ke- is the 50 % point of a noise-free 1.0 ke- hit: every bench finds the trip
 level of VTH, then bisects VTH until a 1.0 ke- hit sits at the edge of firing (see the datasheet's
@@ -59,55 +61,58 @@ level of VTH, then bisects VTH until a 1.0 ke- hit sits at the edge of firing (s
 | Burst of 4 injected 10 ke- pulses, counted by the test-mode logic | 4 | 4 | 4 | 4 | extracted | met |
 | 1.5 ke- hit, threshold trimmed to 1 ke- | fires once | 1 | 1 | 1 | extracted | met |
 | 0.5 ke- hit, threshold trimmed to 1 ke- | never fires | 0 | 0 | 0 | extracted | met |
-| Dispersion after trim (e- rms) | 50 | 13.3 | 29.8 | 16.0 | extracted | met |
-| Dispersion before trim (e- rms) | printed | 327 | 344 | 302 | extracted | printed |
-| Jitter at 10 ke- (ps) | 150 (80 stretch) | 142 | 120 | 137 | extracted | met, stretch missed |
-| ENC at 110 fF (e- rms) | 200 | 128 | 118 | 135 | extracted | met |
-| Time walk, 2 to 29 ke- (ns) | 20 (10 stretch) | 3.6 | 4.2 | 3.3 | extracted | met, stretch met |
-| ToT deviation from a line, 2 to 20 ke- (% of range) | 5 | 2.35 | 1.75 | 2.80 | extracted | met |
+| Dispersion after trim (e- rms) | 50 | 12.0 | 13.8 | 16.2 | extracted | met |
+| Dispersion before trim (e- rms) | printed | 280 | 294 | 260 | extracted | printed |
+| Jitter at 10 ke- (ps) | 150 (80 stretch) | 140 | 124 | 133 | extracted | met, stretch missed |
+| ENC at 110 fF (e- rms) | 200 | 127 | 118 | 135 | extracted | met |
+| Time walk, 2 to 29 ke- (ns) | 20 (10 stretch) | 3.9 | 4.5 | 3.7 | extracted | met, stretch met |
+| ToT deviation from a line, 2 to 20 ke- (% of range) | 5 | 2.65 | 2.04 | 3.09 | extracted | met |
 | Idle power (uW) | 48 | 40.0 | | | extracted | met |
-| CSA phase margin (deg) | 55 | 66.0 | 65.2 | 67.1 | extracted | met |
+| CSA phase margin (deg) | 55 | 66.3 | 65.6 | 67.4 | extracted | met |
 | Bias starts after 1 us and 100 us ramps | started | 1 | 1 | 1 | extracted | met |
-| Model's ToT at 10 ke- against the transistors (%) | 5 | 2.96 | 0.38 | 4.61 | model, extracted | met |
+| Model's ToT at 10 ke- against the transistors (%) | 5 | 2.25 | 0.43 | 2.89 | model, extracted | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model | met |
 | Flow: routing violations, worst slack slow and fast (ns) | 0, 0, 0 | 0, 0.296, 0.124 | | | routed | met |
 | Hits of 1.5, 2, 4, ... 20 ke- not giving exactly one OUT pulse within 1.5 us (own) | 0 | 0 | 0 | 0 | extracted | met |
 | Mismatch samples letting go less than 0.2 ke- above the baseline (own) | 0 of 30 | 0 | 0 | 0 | extracted | met |
 | 1.5 ke- hit 1 us after 29 ke- (own) | fires once | 1 | 1 | 1 | extracted | met |
 | 0.5 ke- hit 1 us after 29 ke- (own) | never fires | 0 | 0 | 0 | extracted | met |
-| Extra or missing OUT edges, three noisy 10 ke- hits (own) | 0 | **1** | 0 | 0 | extracted | pending |
-| VDD step at idle, as charge (e-/mV, own) | 5 | 4.8 | 4.7 | 4.5 | extracted | met |
+| Extra or missing OUT edges, three noisy 10 ke- hits (own) | 0 | 0 | 0 | 0 | extracted | met |
+| Extra or missing OUT edges, two trains of twelve noisy 2 ke- hits (own) | 0 | 0 | 0 | 0 | extracted | met |
+| VDD step at idle, as charge (e-/mV, own) | 5 | 4.8 | 4.6 | 4.5 | extracted | met |
 | Hits from a 20 mV VDD step (own) | 0 | 0 | 0 | 0 | extracted | met |
-| Comparator loop phase margin (deg, own) | 45 | 112 | 146 | 138 | extracted | met |
-| Smallest Vds - Vdsat of sources and cascodes (mV, own) | 50 | 70 | **-38** | **27** | extracted | pending |
-| Discriminator alone, delay for a step from 25 mV below to 15 mV above VTH (ns, own) | 15 | 7.9 | 9.8 | 7.5 | block | met |
+| Comparator loop phase margin (deg, own) | 45 | 112 | 140 | 138 | extracted | met |
+| Smallest Vds - Vdsat of sources and cascodes (mV, own) | 50 | 71 | **-37** | **27** | extracted | pending |
+| Discriminator alone, delay for a step from 25 mV below to 15 mV above VTH (ns, own) | 15 | 9.9 | 11.5 | 8.9 | block | met |
 | Trim DAC alone, full scale over 31 units (own) | 0.97 to 1.03 | 0.993 | 0.982 | 0.980 | block | met |
 | Trim DAC alone, +31 over -31 (own) | 0.97 to 1.03 | 1.000 | 1.000 | 1.000 | block | met |
 
-Printed beside the rows by the same run (extracted). signoff's own table calls the channel's
+Printed beside the rows by the same runs (extracted). signoff's own table calls the channel's
 rows "schematic", because the CSA, the bias and the injection have no layout; its run line names
 them as the only blocks taken from the SPICE netlist.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| VTH above the trip level for a 1 ke- threshold (mV) | 20.0 | 18.1 | 21.4 | |
-| Hysteresis, VTH ramped up from the fired state (mV) | 10.3 | 8.4 | 12.0 | |
-| Release level above the baseline at the 1 ke- threshold (mV) | 9.7 | 9.8 | 9.4 | |
-| CSA rise, 10 to 90 % at 10 ke- (ns) | 2.68 | 2.98 | 2.64 | 5 |
-| CSA slope at the 1 ke- crossing (mV/ns) | 70.0 | 61.1 | 76.1 | 50 |
-| CSA loop crossover (MHz) | 86.9 | 81.3 | 89.7 | 80 |
-| Noise at CSAOUT (mV rms) | 3.22 | 2.77 | 3.67 | 3 |
-| Jitter from CSAOUT alone (ps) | 48.6 | 46.4 | 52.6 | 60 |
-| Delay from CSAOUT crossing VTH to DISC at 10 ke- (ns) | 4.48 | 5.53 | 3.99 | 3 at tt |
-| ToA of the 1.5 ke- hit after CSAOUT crosses VTH (ns) | 8.9 | 11.4 | 8.0 | 15 |
-| Trim LSB (e-) | 46.6 | 36.8 | 59.3 | |
-| ToA of the 4 test-mode pulses after the injecting edge (ns) | 5.31 | 6.54 | 4.71 | |
+| VTH above the trip level for a 1 ke- threshold (mV) | 18.3 | 17.0 | 19.7 | |
+| Hysteresis, VTH ramped up from the fired state (mV) | 10.5 | 9.1 | 11.9 | |
+| Hysteresis spread over 30 mismatch samples (mV rms) | 0.69 | 0.75 | 0.66 | |
+| Release level above the baseline at the 1 ke- threshold (mV) | 7.9 | 7.9 | 7.8 | |
+| CSA rise, 10 to 90 % at 10 ke- (ns) | 2.75 | 2.98 | 2.66 | 5 |
+| CSA slope at the 1 ke- crossing (mV/ns) | 69.9 | 60.9 | 76.0 | 50 |
+| CSA loop crossover (MHz) | 86.2 | 80.7 | 89.0 | 80 |
+| Noise at CSAOUT (mV rms) | 3.22 | 2.77 | 3.66 | 3 |
+| Jitter from CSAOUT alone (ps) | 52.0 | 49.1 | 55.9 | 60 |
+| Delay from CSAOUT crossing VTH to DISC at 10 ke- (ns) | 4.78 | 5.83 | 4.26 | 3 at tt |
+| ToA of the 1.5 ke- hit after CSAOUT crosses VTH (ns) | 10.0 | 12.3 | 9.0 | 15 |
+| ToT at 10 ke- (ns) | 285 | 388 | 227 | |
+| Trim LSB (e-) | 46.5 | 36.8 | 59.2 | |
+| ToA of the 4 test-mode pulses after the injecting edge (ns) | 5.55 | 6.80 | 4.92 | |
 | Krummenacher knee, fitted (mV) | 67.5 | 55.3 | 79.4 | |
 | Baseline shift from 1 nA of leakage (mV) | 3.9 | 4.8 | 3.3 | 10 |
 
 The drawn discriminator passes DRC with no error and matches its schematic in LVS, and the planted
 fault that wires one input-pair finger to the other input fails its LVS. Its configuration and the
-trim DAC's end SIGNOFF PASS. The discriminator covers 668 um2 and the trim DAC 408 um2, against an
+trim DAC's end SIGNOFF PASS. The discriminator covers 673 um2 and the trim DAC 408 um2, against an
 aim of 400 um2 each (pictures: `doc/layout_discriminator.png`, `doc/layout_trim_dac.png`, made by
 `make plots` from the built GDS).
 
@@ -115,24 +120,24 @@ The planted slip of the Krummenacher's leakage mirror (1:2) fails the model row,
 early end of the burst counter fails the logic bench, as both must.
 
 With the CSA's noise added in the transient, `make release-noise` counted no second OUT edge in 96
-hits of 2 ke- at tt, ss_cold, ff_hot and ff 1.08 V 70 C, and none in 84 at ff 1.32 V -20 C, where
-the solver stopped in one of the eight trains (`doc/release_noise.md`, extracted). The retrigger
-bench in CI runs two of those trains and three 10 ke- hits at each corner.
-
-The last clean-clone run of this design failed the release_clear row in one of 30 mismatch samples at each corner, whose hysteresis reads about 15 mV (see the design notes), so the channel is not signed off and the results table below dates from the design before it.
+hits of 2 ke- at each of tt, ss_cold, ff_hot, ff 1.08 V 70 C and ff 1.32 V -20 C
+(`doc/release_noise.md`, extracted, commit 711564d). The retrigger bench in CI runs two of those
+trains and three 10 ke- hits at each corner.
 
 Open items, each with its figure in `signoff/pending`: several current sources and cascodes of the
 discriminator keep less than 50 mV of headroom at ss_cold and ff_hot; the jitter misses the 80 ps
-stretch figure; the noisy release at ff 1.32 V -20 C has no signed figure; and the plan's budgets
-for the discriminator's delay (3 ns at tt), ENC (120 e-), the noise at CSAOUT (3 mV), the ToT
-deviation at ff_hot and the Krummenacher current, and the 400 um2 area aim of both drawn blocks,
-are missed. `doc/design_notes.md` records the attempts on each. The crossings of the supply,
-temperature and passive corners are in `doc/crossings.md`, which dates from the discriminator with
-its hysteresis at the folded node and has not been rerun since.
+stretch figure; and the plan's budgets for the discriminator's delay (3 ns at tt), ENC (120 e-),
+the noise at CSAOUT (3 mV), the ToT deviation at tt and ff_hot and the Krummenacher current, and
+the 400 um2 area aim of both drawn blocks, are missed. `doc/design_notes.md` records the attempts
+on each. The crossings of the supply, temperature and passive corners are in `doc/crossings.md`,
+which dates from the discriminator with its hysteresis at the folded node and has not been rerun
+since; the noisy release at two of those crossings is in `doc/release_noise.md`.
 
-The whole of `.ci/run` (which calls `make test`) took 15 min 56 s of wall time and 98 min of CPU
-time (5852 s user, 54 s system) on a clean clone with an empty HOME on this 8-core machine, ending
-SIGNOFF OPEN for the channel and SIGNOFF PASS for the discriminator and the trim DAC.
+The whole of `.ci/run` (which calls `make test`) on a clean clone of commit 87b0a4c with an empty
+HOME took 25 min 21 s of wall time and 125 min of CPU time (7417 s user, 65 s system) on this
+8-core machine, and exited 0, ending SIGNOFF OPEN for the channel (its one failing row, headroom,
+stands in `signoff/pending`) and SIGNOFF PASS for the discriminator and the trim DAC. Its figures
+match the tables above.
 
 ## Using it
 

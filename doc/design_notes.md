@@ -554,7 +554,10 @@ at ff_hot: that was XMPHS, off with the switch at the balanced point but carryin
 switch's leakage, above the bench's 0.5 nA floor for a conducting device; the headroom bench now
 leaves the hysteresis source out by its net. The planted Krummenacher-mirror fault also stopped
 the model bench at ss_cold, because its 20 ke- tail did not come within 3 mV of the baseline in
-its record; such a tail is now compared to the record's end, so the fault fails the model row.
+its record; such a tail is now compared to the record's end, so the fault fails the model row. With
+the larger copies, `make release-noise` counted no extra edge in 96 noisy 2 ke- hits at each of tt,
+ss_cold, ff_hot and both ff crossings (commit 711564d, extracted), and the solver stop of the
+earlier run at ff 1.32 V -20 C did not recur.
 
 **The model's discharge rate (fixed).** The faster release put the model's ToT 6.9 % short of the
 transistors at ff_hot (limit 5 %), where it had been 4.6 % short. The release delays of model and
