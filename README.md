@@ -137,7 +137,7 @@ The whole of `.ci/run` (which calls `make test`) on a clean clone of commit 87b0
 HOME took 25 min 21 s of wall time and 125 min of CPU time (7417 s user, 65 s system) on this
 8-core machine, and exited 0, ending SIGNOFF OPEN for the channel (its one failing row, headroom,
 stands in `signoff/pending`) and SIGNOFF PASS for the discriminator and the trim DAC. Its figures
-match the tables above.
+match the rows of the first table above.
 
 ## Using it
 
