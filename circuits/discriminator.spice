@@ -50,7 +50,7 @@ XMP10B follower_p drive_low cmp cmp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.
 XMP11 follower_n follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ W/L 1.5 keeps follower_n about 65 mV above cmp, so MN9 stays saturated
 XMP12A decision follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ two copies, twice the current into decision
 XMP12B decision follower_n VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.6u l=1.2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 0.72 um2 each: while fired these copies carry the hysteresis current and the keep current, so their ratio error spreads the hysteresis (0.9 mV rms at ss_cold); larger copies delay the release and, by this diode's turn-off, the fire
+XMN11 follower_p follower_p VSS VSS sg13_lv_nmos w=0.6u l=1.2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 0.72 um2 each: while fired these copies carry the hysteresis current and the keep current, so their ratio error spreads the hysteresis (0.75 mV rms at ss_cold); larger copies delay the release and, by this diode's turn-off, the fire
 XMN12A decision follower_p VSS VSS sg13_lv_nmos w=0.6u l=1.2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XMN12B decision follower_p VSS VSS sg13_lv_nmos w=0.6u l=1.2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
@@ -62,13 +62,13 @@ XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.0435p as=0.0435p
 
 * hysteresis, sourced into decision while fired
 * While DISC is low the current holds decision up, so the pixel lets go only once the OTA's current
-* has reversed by half of it, through the two decision copies: about 11 mV of CSAOUT at tt (10 mV at
-* ss_cold, 12 mV at ff_hot, since a VBP current over the pair's gm follows kT/q). Its loop runs through
-* XMN14/XMP14 alone, so a release, once DISC begins to rise, completes at decision and leaves the OTA
-* undisturbed. At a 1 ke- threshold VTH sits only 18 to 22 mV above the trip, so a fired pixel still
-* lets go 8 to 10 mV above the baseline, where the tail still falls.
+* has reversed by half of it, through the two decision copies: about 10.5 mV of CSAOUT at tt (9 mV
+* at ss_cold, 12 mV at ff_hot, since a VBP current over the pair's gm follows kT/q). Its loop runs
+* through XMN14/XMP14 alone, so a release, once DISC begins to rise, completes at decision and leaves
+* the OTA undisturbed. At a 1 ke- threshold VTH sits only 17 to 20 mV above the trip, so a fired
+* pixel still lets go about 8 mV above the baseline, where the tail still falls.
 XMPH decision DISC hysteresis_source VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ switch on the decision side, so no charge stored on the source's side leaks into decision after DISC rises
-XMPHS hysteresis_source VBP VDD VDD sg13_lv_pmos w=1u l=2.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ about 0.45 uA at tt, a little under half a VBP unit; small, since its gate couples the switch's edges onto VBP, which the CSA shares (a 2u/4.5u source slowed the CSA's tail while fired)
+XMPHS hysteresis_source VBP VDD VDD sg13_lv_pmos w=1u l=2.25u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ about 0.45 uA at tt, a little under half a VBP unit; small, since its gate couples the switch's edges onto VBP, which the CSA shares
 
 * output inverter
 XMN14 DISC decision VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ low trip level, decision rises on a hit

@@ -1101,9 +1101,8 @@ def draw_hysteresis(drawing, band, nets, switch):
     drawing.rect("cont", x - 0.41, gate_y - 0.08, x - 0.25, gate_y + 0.08)
     drawing.rect("metal1", x - 0.46, gate_y - 0.18, x - 0.20, gate_y + 0.18)
     drawing.via1(x - 0.33, gate_y)
-    riser_x, riser_y = nets["VBP"]
+    riser_x = nets["VBP"][0]
     drawing.via2(riser_x, gate_y)
-    drawing.wire("metal3", riser_x, gate_y, riser_x, riser_y)
     drawing.wire("metal2", riser_x, gate_y, x - 0.33, gate_y)
 
     # well tap below, its buried layer 2.2 um from the pair's well (NBL.d)
@@ -1112,8 +1111,9 @@ def draw_hysteresis(drawing, band, nets, switch):
     drawing.tap("ntap1", tap_x, tap_y)
     drawing.rect("metal1", tap_x + 0.18, tap_y + 1.0, right, source_y)
 
-    # One well from the tap up to the row's top, as wide as the pair's well and the tap allow,
-    # since the extraction puts part of the fringe of metal near a well edge on the substrate.
+    # One well from the tap up to the row's top, as wide as the pair's well and the tap allow and at
+    # least past the device's own well (no notch, NBL.b), since the extraction puts part of the
+    # fringe of metal near a well edge on the substrate.
     drawing.rect("nwell", nets["tail_well"] + 1.82, tap_y - 0.24, max(tap_x + 1.44, right + 0.31),
                  band.p_top + 0.31)
 

@@ -27,7 +27,7 @@ MIRROR_INPUTS = {("csa", "lcomp")}
 # is not fired, so at the balanced point it carries the switch's leakage (0.7 nA at ff_hot, above
 # OFF_CURRENT) with its drain at VDD; it conducts only while fired.
 SWITCHED_SOURCES = {("discriminator", "hysteresis_source")}
-# devices below this current are switched off at the operating point (DAC bits, hysteresis)
+# devices below this current are switched off at the operating point (DAC bits)
 OFF_CURRENT = 0.5e-9
 # trim codes at which the headroom is read: rest, and full scale on either side
 CODES = (0, 31, -31)
@@ -66,7 +66,8 @@ def current_sources(devices):
         ends = {device["drain"], device["source"]}
         if device["gate"] not in gates or device["gate"] in ends:
             continue
-        if any((device["block"], end) in TRIODE_BY_DESIGN | MIRROR_INPUTS | SWITCHED_SOURCES for end in ends):
+        left_out = TRIODE_BY_DESIGN | MIRROR_INPUTS | SWITCHED_SOURCES
+        if any((device["block"], end) in left_out for end in ends):
             continue
         parent = device["path"].rsplit(".", 1)[0]
         stack = [other for other in devices if other["path"].rsplit(".", 1)[0] == parent

@@ -472,8 +472,8 @@ def fit_discharge_scale(tails, baseline, knee, lag, tail_reference, feedback):
     """Scale of IK that makes the model's discharge follow the tails of hits, by golden section.
 
     tails: (time, level) records of hits at HIT_TIME. Each is compared from TAIL_START after its hit
-    to where it first comes within TAIL_END of the baseline, or to its end. feedback is the model's Cf. Returns
-    (scale, rms residual in volts).
+    to where it first comes within TAIL_END of the baseline, or to its end. feedback is the model's
+    Cf. Returns (scale, rms residual in volts).
     """
     pieces = []
     for time, level in tails:

@@ -39,7 +39,7 @@ def test_picks_sources_and_tops_of_stacks():
 
 def test_the_hysteresis_source_is_left_out_and_a_like_source_is_kept():
     disc = """.subckt discriminator DISC decision VBP VDD VSS
-XMPHS hysteresis_source VBP VDD VDD sg13_lv_pmos w=2u l=4.5u
+XMPHS hysteresis_source VBP VDD VDD sg13_lv_pmos w=1u l=2.25u
 XMPH decision DISC hysteresis_source VDD sg13_lv_pmos w=0.15u l=0.13u
 XMKP follower_p VBP VDD VDD sg13_lv_pmos w=0.15u l=3u
 .ends
