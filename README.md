@@ -129,9 +129,9 @@ discriminator keep less than 50 mV of headroom at ss_cold and ff_hot; the jitter
 stretch figure; and the plan's budgets for the discriminator's delay (3 ns at tt), ENC (120 e-),
 the noise at CSAOUT (3 mV), the ToT deviation at tt and ff_hot and the Krummenacher current, and
 the 400 um2 area aim of both drawn blocks, are missed. `doc/design_notes.md` records the attempts
-on each. The crossings of the supply, temperature and passive corners are in `doc/crossings.md`,
-which dates from the discriminator with its hysteresis at the folded node and has not been rerun
-since; the noisy release at two of those crossings is in `doc/release_noise.md`.
+on each. The crossings of the supply, temperature and passive corners are in `doc/crossings.md`
+(`make crossings` on commit 1576621, extracted): every row holds at each of the five crossings but
+the headroom, and the noisy release at two more crossings is in `doc/release_noise.md`.
 
 The whole of `.ci/run` (which calls `make test`) on a clean clone of commit 87b0a4c with an empty
 HOME took 25 min 21 s of wall time and 125 min of CPU time (7417 s user, 65 s system) on this

@@ -9,7 +9,7 @@ Each block's shortest bench was run once at each crossing of the specification's
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_cold_lowv -j 1 --out build/crossings/channel_ss_cold_lowv` (whole channel, injection)
 
 ```
-channel ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, trial_peak=2.3982e-08..1.0811, trial_rest=0.4341..0.43418, iref_ua=0.77315, hits=1, toa_ns=6.7903, tot_ns=331.96, hole_hits=0, injected_hits=1, csa_rise_ns=2.9435, csa_slope_mv_per_ns=65.886, disc_delay_ns=5.4052
+channel ss_cold_lowv: trip_level=0.43273, gain_base=0.43386, gain_peak=0.48392, trial_peak=8.9793e-09..1.0817, trial_rest=0.43411..0.43419, iref_ua=0.77315, hits=1, toa_ns=7.0262, tot_ns=347.81, hole_hits=0, injected_hits=1, csa_rise_ns=2.9486, csa_slope_mv_per_ns=65.851, disc_delay_ns=5.6782
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 ```
@@ -17,21 +17,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_cold
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_cold_lowv -j 1 --out build/crossings/loop_ss_cold_lowv` (csa)
 
 ```
-loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=66.424, unity_gain_mhz=81.534
-row csa_phase_margin, met on the schematic: 66.4241 deg (at least 55) at ss_cold_lowv
+loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=66.84, unity_gain_mhz=80.873
+row csa_phase_margin, met on the schematic: 66.8399 deg (at least 55) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_cold_lowv -j 1 --out build/crossings/comparator_loop_ss_cold_lowv` (discriminator)
 
 ```
-comparator_loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=154.66, unity_gain_mhz=7.3948, dc_loop_gain=1.1094, follower_n_ua=0.13682, follower_p_ua=0.15155, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 154.656 deg (at least 45) at ss_cold_lowv
+comparator_loop ss_cold_lowv: iref_ua=0.77315, phase_margin_deg=147.34, unity_gain_mhz=10.28, dc_loop_gain=1.1752, follower_n_ua=0.15397, follower_p_ua=0.15158, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 147.339 deg (at least 45) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_cold_lowv -j 1 --out build/crossings/threshold_ss_cold_lowv` (trim_dac)
 
 ```
-threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.423, lsb_mv=0.84482, lsb_e=33.231, code=4, untrimmed_e=139.28, trimmed_e=8.6143, branch_ua=0.59235, branch_p31_ua=0.8393, branch_m31_ua=0.86395, hysteresis_mv=8.365, release_clear=1, release_margin_mv=11.148, vth_above_trip_mv=19.513, vth_above_trip_e=767.54, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.55, follower_n_ua=0.4255, follower_p_ua=0.073776
+threshold ss_cold_lowv: iref_ua=0.77315, gain_mv_per_ke=25.412, lsb_mv=0.84492, lsb_e=33.248, code=3, untrimmed_e=105.74, trimmed_e=7.5554, branch_ua=0.58291, branch_p31_ua=0.82713, branch_m31_ua=0.86312, hysteresis_mv=9.256, release_clear=1, release_margin_mv=9.157, vth_above_trip_mv=18.413, vth_above_trip_e=724.57, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=11.596, follower_n_ua=0.46995, follower_p_ua=0.074655
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_cold_lowv
@@ -41,23 +41,23 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_cold_lowv -j 1 --out build/crossings/tot_ss_cold_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_cold_lowv: trip_level=0.43361, gain_base=0.43386, gain_peak=0.4841, trial_peak=2.3982e-08..1.0811, trial_rest=0.4341..0.43418, iref_ua=0.77315, pulse_faults=0, tot_longest_ns=594.57, tot_2ke_ns=110.4, tot_10ke_ns=332.22, tot_20ke_ns=594.57, nonlinearity_pct=1.4697
-row tot_linearity, met on the schematic: 1.46966 % (at most 5) at ss_cold_lowv
+tot ss_cold_lowv: trip_level=0.43273, gain_base=0.43386, gain_peak=0.48392, trial_peak=8.9793e-09..1.0817, trial_rest=0.43411..0.43419, iref_ua=0.77315, pulse_faults=0, tot_longest_ns=610.7, tot_2ke_ns=123.7, tot_10ke_ns=348.08, tot_20ke_ns=610.7, nonlinearity_pct=1.7222
+row tot_linearity, met on the schematic: 1.72215 % (at most 5) at ss_cold_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_cold_lowv -j 1 --out build/crossings/startup_ss_cold_lowv` (bias)
 
 ```
-startup ss_cold_lowv: iref_ua=0.77315, settled_1us_us=24.399, startup_gate_1us_mv=3.7058, settled_100us_us=78.859, startup_gate_100us_mv=3.7058, started=1
+startup ss_cold_lowv: iref_ua=0.77315, settled_1us_us=24.332, startup_gate_1us_mv=3.7058, settled_100us_us=78.85, startup_gate_100us_mv=3.7058, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_cold_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_cold_lowv -j 1 --out build/crossings/headroom_ss_cold_lowv` (every block)
 
 ```
-headroom ss_cold_lowv: iref_ua=0.77315, devices=72, headroom_mv=-43.641, headroom_bias_mv=90.122, headroom_csa_mv=89.921, headroom_discriminator_mv=-43.641, headroom_trim_dac_mv=75.407
-row headroom, missed on the schematic: -43.6405 mV (at least 50) at ss_cold_lowv
+headroom ss_cold_lowv: iref_ua=0.77315, devices=71, headroom_mv=-42.3, headroom_bias_mv=90.122, headroom_csa_mv=89.92, headroom_discriminator_mv=-42.3, headroom_trim_dac_mv=75.822
+row headroom, missed on the schematic: -42.3003 mV (at least 50) at ss_cold_lowv
 ```
 
 ## ff_hot_lowv (ff, 1.08 V, 70 C, passives typical)
@@ -65,7 +65,7 @@ row headroom, missed on the schematic: -43.6405 mV (at least 50) at ss_cold_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_hot_lowv -j 1 --out build/crossings/channel_ff_hot_lowv` (whole channel, injection)
 
 ```
-channel ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.8004e-06..1.0801, trial_rest=0.37373..0.37384, iref_ua=1.1746, hits=1, toa_ns=5.3746, tot_ns=243.3, hole_hits=0, injected_hits=1, csa_rise_ns=2.6136, csa_slope_mv_per_ns=70.77, disc_delay_ns=4.1369
+channel ff_hot_lowv: trip_level=0.37172, gain_base=0.37346, gain_peak=0.42357, trial_peak=2.792e-06..1.08, trial_rest=0.37374..0.37384, iref_ua=1.1746, hits=1, toa_ns=5.5824, tot_ns=263.12, hole_hits=0, injected_hits=1, csa_rise_ns=2.6618, csa_slope_mv_per_ns=70.724, disc_delay_ns=4.4008
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 ```
@@ -73,21 +73,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_hot_
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_hot_lowv -j 1 --out build/crossings/loop_ff_hot_lowv` (csa)
 
 ```
-loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=65.76, unity_gain_mhz=89.099
-row csa_phase_margin, met on the schematic: 65.7596 deg (at least 55) at ff_hot_lowv
+loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=65.782, unity_gain_mhz=88.571
+row csa_phase_margin, met on the schematic: 65.7824 deg (at least 55) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ff_hot_lowv -j 1 --out build/crossings/comparator_loop_ff_hot_lowv` (discriminator)
 
 ```
-comparator_loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=122.75, unity_gain_mhz=18.975, dc_loop_gain=1.4174, follower_n_ua=0.24022, follower_p_ua=0.2277, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 122.754 deg (at least 45) at ff_hot_lowv
+comparator_loop ff_hot_lowv: iref_ua=1.1746, phase_margin_deg=122.69, unity_gain_mhz=19.798, dc_loop_gain=1.4135, follower_n_ua=0.24522, follower_p_ua=0.22435, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 122.689 deg (at least 45) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_hot_lowv -j 1 --out build/crossings/threshold_ff_hot_lowv` (trim_dac)
 
 ```
-threshold ff_hot_lowv: iref_ua=1.1746, gain_mv_per_ke=25.337, lsb_mv=1.7049, lsb_e=67.287, code=4, untrimmed_e=237.36, trimmed_e=-21.865, branch_ua=1.1233, branch_p31_ua=1.6607, branch_m31_ua=1.7053, hysteresis_mv=12.303, release_clear=1, release_margin_mv=7.739, vth_above_trip_mv=20.042, vth_above_trip_e=791.01, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=8.5481, follower_n_ua=0.55757, follower_p_ua=0.14208
+threshold ff_hot_lowv: iref_ua=1.1746, gain_mv_per_ke=25.323, lsb_mv=1.7053, lsb_e=67.34, code=3, untrimmed_e=224.14, trimmed_e=29.143, branch_ua=1.1191, branch_p31_ua=1.6533, branch_m31_ua=1.7048, hysteresis_mv=12.243, release_clear=1, release_margin_mv=6.204, vth_above_trip_mv=18.447, vth_above_trip_e=728.46, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.5045, follower_n_ua=0.56689, follower_p_ua=0.12867
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_hot_lowv
@@ -97,23 +97,23 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ff_hot_lowv -j 1 --out build/crossings/tot_ff_hot_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ff_hot_lowv: trip_level=0.37212, gain_base=0.37346, gain_peak=0.42356, trial_peak=2.8004e-06..1.0801, trial_rest=0.37373..0.37384, iref_ua=1.1746, pulse_faults=0, tot_longest_ns=400.27, tot_2ke_ns=101.28, tot_10ke_ns=243.85, tot_20ke_ns=400.27, nonlinearity_pct=3.3202
-row tot_linearity, met on the schematic: 3.32022 % (at most 5) at ff_hot_lowv
+tot ff_hot_lowv: trip_level=0.37172, gain_base=0.37346, gain_peak=0.42357, trial_peak=2.792e-06..1.08, trial_rest=0.37374..0.37384, iref_ua=1.1746, pulse_faults=0, tot_longest_ns=420.24, tot_2ke_ns=119.29, tot_10ke_ns=263.82, tot_20ke_ns=420.24, nonlinearity_pct=3.6139
+row tot_linearity, met on the schematic: 3.61387 % (at most 5) at ff_hot_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_hot_lowv -j 1 --out build/crossings/startup_ff_hot_lowv` (bias)
 
 ```
-startup ff_hot_lowv: iref_ua=1.1746, settled_1us_us=11.433, startup_gate_1us_mv=3.5778, settled_100us_us=63.114, startup_gate_100us_mv=3.5778, started=1
+startup ff_hot_lowv: iref_ua=1.1746, settled_1us_us=11.433, startup_gate_1us_mv=3.5777, settled_100us_us=63.108, startup_gate_100us_mv=3.5777, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ff_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ff_hot_lowv -j 1 --out build/crossings/headroom_ff_hot_lowv` (every block)
 
 ```
-headroom ff_hot_lowv: iref_ua=1.1746, devices=72, headroom_mv=-10.418, headroom_bias_mv=107.74, headroom_csa_mv=107.49, headroom_discriminator_mv=-10.418, headroom_trim_dac_mv=106.55
-row headroom, missed on the schematic: -10.418 mV (at least 50) at ff_hot_lowv
+headroom ff_hot_lowv: iref_ua=1.1746, devices=71, headroom_mv=-10.232, headroom_bias_mv=107.73, headroom_csa_mv=107.49, headroom_discriminator_mv=-10.232, headroom_trim_dac_mv=106.68
+row headroom, missed on the schematic: -10.232 mV (at least 50) at ff_hot_lowv
 ```
 
 ## ss_hot_lowv (ss, 1.08 V, 70 C, passives typical)
@@ -121,7 +121,7 @@ row headroom, missed on the schematic: -10.418 mV (at least 50) at ff_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_hot_lowv -j 1 --out build/crossings/channel_ss_hot_lowv` (whole channel, injection)
 
 ```
-channel ss_hot_lowv: trip_level=0.45057, gain_base=0.45097, gain_peak=0.50074, trial_peak=7.1755e-08..1.0804, trial_rest=0.45125..0.45134, iref_ua=1.0831, hits=1, toa_ns=6.1609, tot_ns=268.01, hole_hits=0, injected_hits=1, csa_rise_ns=2.8485, csa_slope_mv_per_ns=64.57, disc_delay_ns=4.7922
+channel ss_hot_lowv: trip_level=0.44949, gain_base=0.45097, gain_peak=0.50066, trial_peak=5.814e-08..1.0807, trial_rest=0.45126..0.45135, iref_ua=1.0831, hits=1, toa_ns=6.3633, tot_ns=291.11, hole_hits=0, injected_hits=1, csa_rise_ns=2.8996, csa_slope_mv_per_ns=64.544, disc_delay_ns=5.0531
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
 ```
@@ -129,21 +129,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_hot_
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_hot_lowv -j 1 --out build/crossings/loop_ss_hot_lowv` (csa)
 
 ```
-loop ss_hot_lowv: iref_ua=1.0831, phase_margin_deg=66.397, unity_gain_mhz=81.867
-row csa_phase_margin, met on the schematic: 66.3971 deg (at least 55) at ss_hot_lowv
+loop ss_hot_lowv: iref_ua=1.0831, phase_margin_deg=66.754, unity_gain_mhz=81.117
+row csa_phase_margin, met on the schematic: 66.7544 deg (at least 55) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_hot_lowv -j 1 --out build/crossings/comparator_loop_ss_hot_lowv` (discriminator)
 
 ```
-comparator_loop ss_hot_lowv: iref_ua=1.0831, phase_margin_deg=139.21, unity_gain_mhz=11.525, dc_loop_gain=1.2658, follower_n_ua=0.20204, follower_p_ua=0.21288, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 139.209 deg (at least 45) at ss_hot_lowv
+comparator_loop ss_hot_lowv: iref_ua=1.0831, phase_margin_deg=136.12, unity_gain_mhz=13.07, dc_loop_gain=1.3094, follower_n_ua=0.21915, follower_p_ua=0.20885, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 136.125 deg (at least 45) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_hot_lowv -j 1 --out build/crossings/threshold_ss_hot_lowv` (trim_dac)
 
 ```
-threshold ss_hot_lowv: iref_ua=1.0831, gain_mv_per_ke=24.993, lsb_mv=1.3437, lsb_e=53.761, code=3, untrimmed_e=174.85, trimmed_e=16.965, branch_ua=0.92388, branch_p31_ua=1.3166, branch_m31_ua=1.3469, hysteresis_mv=11.883, release_clear=1, release_margin_mv=7.886, vth_above_trip_mv=19.769, vth_above_trip_e=790.97, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.9388, follower_n_ua=0.49301, follower_p_ua=0.1276
+threshold ss_hot_lowv: iref_ua=1.0831, gain_mv_per_ke=24.983, lsb_mv=1.3437, lsb_e=53.785, code=3, untrimmed_e=133.41, trimmed_e=-24.537, branch_ua=0.91281, branch_p31_ua=1.3026, branch_m31_ua=1.3494, hysteresis_mv=12.432, release_clear=1, release_margin_mv=5.864, vth_above_trip_mv=18.296, vth_above_trip_e=732.35, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.993, follower_n_ua=0.5132, follower_p_ua=0.12571
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_hot_lowv
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_hot_lowv
@@ -153,23 +153,23 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_hot_lowv -j 1 --out build/crossings/tot_ss_hot_lowv` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_hot_lowv: trip_level=0.45057, gain_base=0.45097, gain_peak=0.50074, trial_peak=7.1755e-08..1.0804, trial_rest=0.45125..0.45134, iref_ua=1.0831, pulse_faults=0, tot_longest_ns=442.06, tot_2ke_ns=112.19, tot_10ke_ns=268.45, tot_20ke_ns=442.06, nonlinearity_pct=3.0245
-row tot_linearity, met on the schematic: 3.02451 % (at most 5) at ss_hot_lowv
+tot ss_hot_lowv: trip_level=0.44949, gain_base=0.45097, gain_peak=0.50066, trial_peak=5.814e-08..1.0807, trial_rest=0.45126..0.45135, iref_ua=1.0831, pulse_faults=0, tot_longest_ns=465.24, tot_2ke_ns=133.35, tot_10ke_ns=291.88, tot_20ke_ns=465.24, nonlinearity_pct=3.3794
+row tot_linearity, met on the schematic: 3.3794 % (at most 5) at ss_hot_lowv
 row single_pulse, met on the schematic: 0 (at most 0) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_hot_lowv -j 1 --out build/crossings/startup_ss_hot_lowv` (bias)
 
 ```
-startup ss_hot_lowv: iref_ua=1.0831, settled_1us_us=17.113, startup_gate_1us_mv=2.6875, settled_100us_us=72.346, startup_gate_100us_mv=2.6875, started=1
+startup ss_hot_lowv: iref_ua=1.0831, settled_1us_us=17.073, startup_gate_1us_mv=2.6875, settled_100us_us=72.316, startup_gate_100us_mv=2.6875, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_hot_lowv
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_hot_lowv -j 1 --out build/crossings/headroom_ss_hot_lowv` (every block)
 
 ```
-headroom ss_hot_lowv: iref_ua=1.0831, devices=72, headroom_mv=-41.001, headroom_bias_mv=66.431, headroom_csa_mv=65.205, headroom_discriminator_mv=-41.001, headroom_trim_dac_mv=62.688
-row headroom, missed on the schematic: -41.001 mV (at least 50) at ss_hot_lowv
+headroom ss_hot_lowv: iref_ua=1.0831, devices=71, headroom_mv=-39.592, headroom_bias_mv=66.43, headroom_csa_mv=65.204, headroom_discriminator_mv=-39.592, headroom_trim_dac_mv=63.149
+row headroom, missed on the schematic: -39.592 mV (at least 50) at ss_hot_lowv
 ```
 
 ## ss_passives_bcs (ss, 1.2 V, 27 C, resistors and capacitors bcs)
@@ -177,7 +177,7 @@ row headroom, missed on the schematic: -41.001 mV (at least 50) at ss_hot_lowv
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ss_passives_bcs -j 1 --out build/crossings/channel_ss_passives_bcs` (whole channel, injection)
 
 ```
-channel ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, trial_peak=2.7252e-08..1.2007, trial_rest=0.44868..0.44881, iref_ua=1.011, hits=1, toa_ns=6.0647, tot_ns=251.09, hole_hits=0, injected_hits=1, csa_rise_ns=2.9235, csa_slope_mv_per_ns=69.228, disc_delay_ns=4.727
+channel ss_passives_bcs: trip_level=0.44669, gain_base=0.44828, gain_peak=0.50246, trial_peak=1.8563e-08..1.2009, trial_rest=0.44868..0.44881, iref_ua=1.011, hits=1, toa_ns=6.3183, tot_ns=268, hole_hits=0, injected_hits=1, csa_rise_ns=2.9791, csa_slope_mv_per_ns=69.16, disc_delay_ns=5.0389
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 ```
@@ -185,21 +185,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ss_pass
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ss_passives_bcs -j 1 --out build/crossings/loop_ss_passives_bcs` (csa)
 
 ```
-loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=67.619, unity_gain_mhz=81.433
-row csa_phase_margin, met on the schematic: 67.6191 deg (at least 55) at ss_passives_bcs
+loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=68.011, unity_gain_mhz=80.72
+row csa_phase_margin, met on the schematic: 68.0115 deg (at least 55) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ss_passives_bcs -j 1 --out build/crossings/comparator_loop_ss_passives_bcs` (discriminator)
 
 ```
-comparator_loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=110.13, unity_gain_mhz=26.348, dc_loop_gain=1.7448, follower_n_ua=0.20333, follower_p_ua=0.2141, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 110.13 deg (at least 45) at ss_passives_bcs
+comparator_loop ss_passives_bcs: iref_ua=1.011, phase_margin_deg=109, unity_gain_mhz=27.977, dc_loop_gain=1.76, follower_n_ua=0.21836, follower_p_ua=0.20635, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 108.998 deg (at least 45) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ss_passives_bcs -j 1 --out build/crossings/threshold_ss_passives_bcs` (trim_dac)
 
 ```
-threshold ss_passives_bcs: iref_ua=1.011, gain_mv_per_ke=27.261, lsb_mv=1.0536, lsb_e=38.649, code=3, untrimmed_e=118.78, trimmed_e=4.4386, branch_ua=0.75821, branch_p31_ua=1.0901, branch_m31_ua=1.1168, hysteresis_mv=9.917, release_clear=1, release_margin_mv=11.859, vth_above_trip_mv=21.776, vth_above_trip_e=798.8, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.1064, follower_n_ua=0.54173, follower_p_ua=0.11826
+threshold ss_passives_bcs: iref_ua=1.011, gain_mv_per_ke=27.245, lsb_mv=1.0538, lsb_e=38.68, code=2, untrimmed_e=80.858, trimmed_e=4.5512, branch_ua=0.74634, branch_p31_ua=1.0749, branch_m31_ua=1.1189, hysteresis_mv=10.794, release_clear=1, release_margin_mv=9.16, vth_above_trip_mv=19.954, vth_above_trip_e=732.38, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.021, follower_n_ua=0.56375, follower_p_ua=0.10587
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
 row threshold_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ss_passives_bcs
@@ -209,23 +209,23 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ss_passives_bcs
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ss_passives_bcs -j 1 --out build/crossings/tot_ss_passives_bcs` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ss_passives_bcs: trip_level=0.44778, gain_base=0.44829, gain_peak=0.50267, trial_peak=2.7252e-08..1.2007, trial_rest=0.44868..0.44881, iref_ua=1.011, pulse_faults=0, tot_longest_ns=442.11, tot_2ke_ns=87.689, tot_10ke_ns=251.32, tot_20ke_ns=442.11, nonlinearity_pct=1.855
-row tot_linearity, met on the schematic: 1.85502 % (at most 5) at ss_passives_bcs
+tot ss_passives_bcs: trip_level=0.44669, gain_base=0.44828, gain_peak=0.50246, trial_peak=1.8563e-08..1.2009, trial_rest=0.44868..0.44881, iref_ua=1.011, pulse_faults=0, tot_longest_ns=459.34, tot_2ke_ns=102.75, tot_10ke_ns=268.39, tot_20ke_ns=459.34, nonlinearity_pct=2.0939
+row tot_linearity, met on the schematic: 2.09388 % (at most 5) at ss_passives_bcs
 row single_pulse, met on the schematic: 0 (at most 0) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ss_passives_bcs -j 1 --out build/crossings/startup_ss_passives_bcs` (bias)
 
 ```
-startup ss_passives_bcs: iref_ua=1.011, settled_1us_us=19.778, startup_gate_1us_mv=4.0073, settled_100us_us=69.608, startup_gate_100us_mv=4.0073, started=1
+startup ss_passives_bcs: iref_ua=1.011, settled_1us_us=19.651, startup_gate_1us_mv=4.0072, settled_100us_us=69.566, startup_gate_100us_mv=4.0073, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ss_passives_bcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ss_passives_bcs -j 1 --out build/crossings/headroom_ss_passives_bcs` (every block)
 
 ```
-headroom ss_passives_bcs: iref_ua=1.011, devices=72, headroom_mv=3.844, headroom_bias_mv=39.633, headroom_csa_mv=39.008, headroom_discriminator_mv=3.844, headroom_trim_dac_mv=38.492
-row headroom, missed on the schematic: 3.844 mV (at least 50) at ss_passives_bcs
+headroom ss_passives_bcs: iref_ua=1.011, devices=71, headroom_mv=4.384, headroom_bias_mv=39.633, headroom_csa_mv=39.007, headroom_discriminator_mv=4.384, headroom_trim_dac_mv=39.008
+row headroom, missed on the schematic: 4.384 mV (at least 50) at ss_passives_bcs
 ```
 
 ## ff_passives_wcs (ff, 1.2 V, 27 C, resistors and capacitors wcs)
@@ -233,7 +233,7 @@ row headroom, missed on the schematic: 3.844 mV (at least 50) at ss_passives_bcs
 `signoff sim signoff/crossings/channel_crossings.toml channel --corner ff_passives_wcs -j 1 --out build/crossings/channel_ff_passives_wcs` (whole channel, injection)
 
 ```
-channel ff_passives_wcs: trip_level=0.35441, gain_base=0.35563, gain_peak=0.40243, trial_peak=5.6519e-07..1.2001, trial_rest=0.35584..0.35592, iref_ua=0.94596, hits=1, toa_ns=5.683, tot_ns=291.08, hole_hits=0, injected_hits=1, csa_rise_ns=2.6342, csa_slope_mv_per_ns=65.842, disc_delay_ns=4.437
+channel ff_passives_wcs: trip_level=0.35384, gain_base=0.35562, gain_peak=0.40243, trial_peak=5.5919e-07..1.2001, trial_rest=0.35584..0.35592, iref_ua=0.94596, hits=1, toa_ns=5.922, tot_ns=309.42, hole_hits=0, injected_hits=1, csa_rise_ns=2.6957, csa_slope_mv_per_ns=65.805, disc_delay_ns=4.7382
 row function_typical, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 ```
@@ -241,21 +241,21 @@ row function_corners, met on the schematic: 1 (at least 1, at most 1) at ff_pass
 `signoff sim signoff/crossings/channel_crossings.toml loop --corner ff_passives_wcs -j 1 --out build/crossings/loop_ff_passives_wcs` (csa)
 
 ```
-loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=64.671, unity_gain_mhz=88.513
-row csa_phase_margin, met on the schematic: 64.6709 deg (at least 55) at ff_passives_wcs
+loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=64.674, unity_gain_mhz=88.064
+row csa_phase_margin, met on the schematic: 64.6742 deg (at least 55) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml comparator_loop --corner ff_passives_wcs -j 1 --out build/crossings/comparator_loop_ff_passives_wcs` (discriminator)
 
 ```
-comparator_loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=138.06, unity_gain_mhz=13.69, dc_loop_gain=1.1908, follower_n_ua=0.19615, follower_p_ua=0.18881, vth_above_trip_mv=1
-row comparator_phase_margin, met on the schematic: 138.064 deg (at least 45) at ff_passives_wcs
+comparator_loop ff_passives_wcs: iref_ua=0.94596, phase_margin_deg=139.02, unity_gain_mhz=13.913, dc_loop_gain=1.1807, follower_n_ua=0.20285, follower_p_ua=0.18393, vth_above_trip_mv=1
+row comparator_phase_margin, met on the schematic: 139.021 deg (at least 45) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml threshold --corner ff_passives_wcs -j 1 --out build/crossings/threshold_ff_passives_wcs` (trim_dac)
 
 ```
-threshold ff_passives_wcs: iref_ua=0.94596, gain_mv_per_ke=23.582, lsb_mv=1.3298, lsb_e=56.392, code=4, untrimmed_e=207.45, trimmed_e=-10.177, branch_ua=0.93604, branch_p31_ua=1.3371, branch_m31_ua=1.3755, hysteresis_mv=10.527, release_clear=1, release_margin_mv=7.85, vth_above_trip_mv=18.377, vth_above_trip_e=779.29, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=9.1142, follower_n_ua=0.47759, follower_p_ua=0.11042
+threshold ff_passives_wcs: iref_ua=0.94595, gain_mv_per_ke=23.571, lsb_mv=1.3292, lsb_e=56.393, code=3, untrimmed_e=185.57, trimmed_e=22.146, branch_ua=0.92988, branch_p31_ua=1.3278, branch_m31_ua=1.3755, hysteresis_mv=10.337, release_clear=1, release_margin_mv=6.649, vth_above_trip_mv=16.986, vth_above_trip_e=720.64, hits_1p5ke=1, hits_0p5ke=0, pileup_hits_1p5ke=1, pileup_hits_0p5ke=0, toa_1p5ke_ns=10.26, follower_n_ua=0.47974, follower_p_ua=0.098936
 row threshold_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
 row threshold_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
 row pileup_fires, met on the schematic: 1 (at least 1, at most 1) at ff_passives_wcs
@@ -265,21 +265,21 @@ row pileup_quiet, met on the schematic: 0 (at most 0) at ff_passives_wcs
 `signoff sim signoff/crossings/channel_crossings.toml tot --corner ff_passives_wcs -j 1 --out build/crossings/tot_ff_passives_wcs` (discriminator at the 1 ke- threshold, one pulse a hit and the ToT line)
 
 ```
-tot ff_passives_wcs: trip_level=0.35441, gain_base=0.35563, gain_peak=0.40243, trial_peak=5.6519e-07..1.2001, trial_rest=0.35584..0.35592, iref_ua=0.94596, pulse_faults=0, tot_longest_ns=487.45, tot_2ke_ns=115.9, tot_10ke_ns=291.51, tot_20ke_ns=487.45, nonlinearity_pct=2.8949
-row tot_linearity, met on the schematic: 2.89486 % (at most 5) at ff_passives_wcs
+tot ff_passives_wcs: trip_level=0.35384, gain_base=0.35562, gain_peak=0.40243, trial_peak=5.5919e-07..1.2001, trial_rest=0.35584..0.35592, iref_ua=0.94596, pulse_faults=0, tot_longest_ns=505.93, tot_2ke_ns=131.38, tot_10ke_ns=309.86, tot_20ke_ns=505.93, nonlinearity_pct=3.2579
+row tot_linearity, met on the schematic: 3.25794 % (at most 5) at ff_passives_wcs
 row single_pulse, met on the schematic: 0 (at most 0) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml startup --corner ff_passives_wcs -j 1 --out build/crossings/startup_ff_passives_wcs` (bias)
 
 ```
-startup ff_passives_wcs: iref_ua=0.94596, settled_1us_us=12.813, startup_gate_1us_mv=5.4558, settled_100us_us=56.124, startup_gate_100us_mv=5.4558, started=1
+startup ff_passives_wcs: iref_ua=0.94595, settled_1us_us=12.793, startup_gate_1us_mv=5.4558, settled_100us_us=56.115, startup_gate_100us_mv=5.4558, started=1
 row bias_startup, met on the schematic: 1 (at least 1) at ff_passives_wcs
 ```
 
 `signoff sim signoff/crossings/channel_crossings.toml headroom --corner ff_passives_wcs -j 1 --out build/crossings/headroom_ff_passives_wcs` (every block)
 
 ```
-headroom ff_passives_wcs: iref_ua=0.94596, devices=72, headroom_mv=-32.29, headroom_bias_mv=180.5, headroom_csa_mv=180.83, headroom_discriminator_mv=-32.29, headroom_trim_dac_mv=170.24
-row headroom, missed on the schematic: -32.29 mV (at least 50) at ff_passives_wcs
+headroom ff_passives_wcs: iref_ua=0.94596, devices=71, headroom_mv=-31.994, headroom_bias_mv=180.5, headroom_csa_mv=180.82, headroom_discriminator_mv=-31.994, headroom_trim_dac_mv=170.43
+row headroom, missed on the schematic: -31.994 mV (at least 50) at ff_passives_wcs
 ```

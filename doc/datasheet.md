@@ -253,7 +253,9 @@ centre, and the switches under the array. Both pass DRC and match their schemati
 - The delay from CSAOUT crossing VTH to DISC is 4.8 ns at tt at 10 ke- (3 ns in the plan's budget).
 - Jitter misses the 80 ps stretch figure, and at tt it keeps 10 ps of margin to its 150 ps limit.
 - The noisy release was counted on eight trains of twelve 2 ke- hits at each condition named
-  above, outside CI; CI runs two trains at each corner. The crossings record (`doc/crossings.md`)
-  dates from the discriminator with its hysteresis at the folded node and has not been rerun.
+  above, outside CI; CI runs two trains at each corner.
+- At the crossings of supply, temperature and passives (`doc/crossings.md`, `make crossings` on
+  commit 1576621, extracted) the discriminator keeps down to -42 mV of headroom (ss, 1.08 V,
+  -20 C); every other row of the crossings holds.
 - The discriminator (673 um2) and the trim DAC (408 um2) exceed the 400 um2 that a 55 um pixel
   leaves each of them, and the CSA's gate filters add about 724 um2 of MIM.
