@@ -9,7 +9,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := discriminator trim_dac
 
-.PHONY: channel bench unit test signoff pending crossings release-noise layout plots curves cosim logic flow clean
+.PHONY: channel bench unit test signoff pending crossings release-noise layout ties plots curves cosim logic flow clean
 
 # the main job: one 10 ke- hit through the whole channel
 channel:
@@ -38,6 +38,10 @@ signoff:
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py --out build/gds $(DRAWN)
 
+# latch-up reach (LU.b) from every part of N+ active, which signoff's DRC checks per shape only
+ties: layout
+	$(KLAYOUT_PYTHON) -m measure.tie_reach $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
+
 # pictures of the drawn blocks for doc/
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py --out doc $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
@@ -53,7 +57,7 @@ build/rtl/testmode_cosim.vvp: rtl/test_mode.sv benches/testmode_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s testmode_cosim -o $@ $^
 
-test: unit pending layout cosim signoff
+test: unit pending layout ties cosim signoff
 
 # outside CI: the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 crossings:

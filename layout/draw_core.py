@@ -126,10 +126,12 @@ class Drawing:
         """Metal1 along a source or drain strip, extended to y1..y2."""
         self.rect("metal1", x - 0.08, min(y1, y2), x + 0.08, max(y1, y2))
 
-    def tap(self, kind, x, y, size=1.2):
-        cell = self.layout.create_cell(kind, "SG13_dev", {"w": f"{size:g}u", "l": f"{size:g}u"})
+    def tap(self, kind, x, y, size=1.2, height=None):
+        """A well or substrate tie, size wide and height (or size) tall, its lower left at (x, y)."""
+        height = size if height is None else height
+        cell = self.layout.create_cell(kind, "SG13_dev", {"w": f"{size:g}u", "l": f"{height:g}u"})
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
-        return x + size / 2, y + size / 2
+        return x + size / 2, y + height / 2
 
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
@@ -290,9 +292,13 @@ def draw_dac_array(drawing):
         for finger, finger_edge in reach[pair]:
             drawing.rect("poly", finger[0], finger_edge, finger[1], edge + sign * 0.18)
 
+    # substrate tie along the left end, over all three VSS lines. The tie under the switches lies
+    # up to 28 um from the left chains, and LU.b allows 20 um from any part of N+ active to a tie.
+    tie_left = -0.8
+    drawing.tap("ptap1", tie_left, DAC_SUPPLY[0][0], 0.36, DAC_SUPPLY[-1][1] - DAC_SUPPLY[0][0])
     right = right_strips[-1] + 0.15
     for low, high in DAC_SUPPLY:
-        drawing.rect("metal1", 0.0, low, right, high)
+        drawing.rect("metal1", tie_left + 0.1, low, right, high)
     drawing.label("metal1", 0.5, sum(DAC_SUPPLY[0]) / 2, "VSS")
     # the supply lines join on Metal2 over a VSS strip of the left chains
     vss_x = 7.29

@@ -112,9 +112,14 @@ them as the only blocks taken from the SPICE netlist.
 
 The drawn discriminator passes DRC with no error and matches its schematic in LVS, and the planted
 fault that wires one input-pair finger to the other input fails its LVS. Its configuration and the
-trim DAC's end SIGNOFF PASS. The discriminator covers 673 um2 and the trim DAC 408 um2, against an
-aim of 400 um2 each (pictures: `doc/layout_discriminator.png`, `doc/layout_trim_dac.png`, made by
-`make plots` from the built GDS).
+trim DAC's end SIGNOFF PASS. Every part of N+ active in the drawn blocks lies within 20 um of a
+substrate tie, as LU.b asks (15.7 um at most in the trim DAC and 8.6 um in the discriminator, read
+by `make ties` from the built GDS, since signoff's DRC applies the rule per shape), and a planted
+copy of the layout script without the trim DAC's left tie reads 27.9 um and fails it. The
+discriminator covers 673 um2 and the trim DAC 420 um2 (`signoff run signoff/trim_dac.toml` on the
+commit that added its left tie), against an aim of 400 um2 each. The pictures
+`doc/layout_discriminator.png` and `doc/layout_trim_dac.png` are made by `make plots` from the
+built GDS.
 
 The planted slip of the Krummenacher's leakage mirror (1:2) fails the model row, and the planted
 early end of the burst counter fails the logic bench, as both must.
@@ -146,10 +151,11 @@ match the rows of the first table above.
 | `make` | runs the channel bench (one 10 ke- sensor hit and one 10 ke- injection) at tt and prints ToA and ToT |
 | `make bench BENCH=jitter CORNER=ss_cold` | runs one bench at one corner |
 | `make layout` | draws the discriminator and the trim DAC into `build/gds/` |
+| `make ties` | reads from the built GDS how far each part of N+ active lies from a substrate tie (20 um allowed) |
 | `make cosim` | compiles the test-mode logic for the testmode bench's d_cosim run |
 | `make logic` | runs the logic bench (test_mode and the channel model in Icarus) |
 | `make flow` | runs test_mode through the PDK's stock OpenROAD flow and prints violations and slacks |
-| `make test` | runs the measurement tests, prints `signoff/pending`, draws the layout, compiles the logic, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the measurement tests, prints `signoff/pending`, draws the layout and checks its substrate ties, compiles the logic, and runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.md` (outside CI) |
 | `make release-noise` | runs eight trains of twelve noisy 2 ke- hits at the three corners and at ff 1.08 V 70 C and ff 1.32 V -20 C, and writes `doc/release_noise.md` (outside CI) |
 | `make plots` | writes the pictures of the drawn blocks into `doc/` |
@@ -173,7 +179,7 @@ with its reason. The channel is OPEN today, and the discriminator and the trim D
 | `rtl/` | `test_mode.sv`, the test-mode logic |
 | `model/` | `channel_model.sv`, the real-number model of the channel |
 | `benches/` | ngspice decks, the shared bench frame (sources with real impedance, sensor, next stage), the blocks' own decks, the d_cosim wrapper, the model's and the logic's Icarus testbenches and the crossings script |
-| `measure/` | code that turns simulator output into figures, the command benches (threshold, dispersion, jitter, comparator loop, headroom, model, logic) and the datasheet curves |
+| `measure/` | code that turns simulator output into figures, the command benches (threshold, dispersion, jitter, comparator loop, headroom, model, logic), the datasheet curves and the substrate-tie reach of the drawn blocks |
 | `flow/` | the OpenROAD configuration of `test_mode` and its run script |
 | `layout/` | `draw_core.py`, which draws the discriminator and the trim DAC, and the picture generator |
 | `tests/` | tests of the measurement code, and the planted faults |

@@ -235,12 +235,15 @@ tolerance (133 e- read from the logic bench's bursts of 64, against 146 e- in th
 
 ## Layout
 
-The discriminator (30.9 x 21.8 um, 673 um2) and the trim DAC (29.5 x 13.8 um, 408 um2) are drawn
+The discriminator (30.9 x 21.8 um, 673 um2) and the trim DAC (30.3 x 13.8 um, 420 um2) are drawn
 by `layout/draw_core.py` from the PDK's PCells. The input pair is a common-centroid ABBA array with
 dummies at both ends, and the OTA's mirror devices stand side by side on a shared VDD strip, each
 under its own cascode. The DAC's units, diodes and dummies share one array of 2u/2u fingers in four
 rows, with the 16-unit bit on the outer pair of every row and the other bits mirrored through the
-centre, and the switches under the array. Both pass DRC and match their schematics in LVS.
+centre, and the switches under the array. Substrate ties sit along the array's left end and
+under the switches, so that no part of N+ active in either block lies more than 20 um from a tie
+(15.7 um at most in the trim DAC and 8.6 um in the discriminator, `make ties`). Both pass DRC and
+match their schematics in LVS.
 
 ![Discriminator](layout_discriminator.png)
 
@@ -257,5 +260,5 @@ centre, and the switches under the array. Both pass DRC and match their schemati
 - At the crossings of supply, temperature and passives (`doc/crossings.md`, `make crossings` on
   commit 1576621, extracted) the discriminator keeps down to -42 mV of headroom (ss, 1.08 V,
   -20 C); every other row of the crossings holds.
-- The discriminator (673 um2) and the trim DAC (408 um2) exceed the 400 um2 that a 55 um pixel
+- The discriminator (673 um2) and the trim DAC (420 um2) exceed the 400 um2 that a 55 um pixel
   leaves each of them, and the CSA's gate filters add about 724 um2 of MIM.

@@ -374,7 +374,7 @@ stay inside the active on the pad's side, and a via on such a pad sits 0.45 um f
 **Rules met while drawing (DRC).** Metal1 area (a lone 0.16 x 0.3 um strip is 0.048 um2 against
 0.09), Metal1 space from a via pad to a strip end (0.176 against 0.18 um), Metal2 notches between
 vias of one net closer than 0.6 um (filled), latch-up distance from every device to a well or
-substrate tie (20 um, ties added along the DAC array and the stack), Gat.b between mirror and
+substrate tie (20 um), Gat.b between mirror and
 cascode poly endcaps (0.14 against 0.18 um), and the buried layer of ntap1 ties closer than 1.5 um.
 
 **LVS.** The ABBA mirror's two outer drains were not joined until a Metal2 strap tied them, and the
@@ -385,12 +385,23 @@ refuses, so a block loses them once drawn.
 beside a single long array. The units, diodes and dummies now sit in four rows of two six-finger
 chains, neighbours sharing a drain strip, with the 16-unit bit on the outer pair of every row and
 every other bit mirrored through the centre (bit 0 and one diode swap places beside it), and the
-switches under the array beside the VBP stack. It covers 408 um2 (29.5 x 13.8 um), passes DRC and
-LVS, and keeps dac_fullscale and dac_sign as before. With 30 samples at tt on the extracted DAC, the
+switches under the array beside the VBP stack. As first drawn it covered 408 um2 (29.5 x 13.8 um), passed DRC and
+LVS, and kept dac_fullscale and dac_sign as before. With 30 samples at tt on the extracted DAC, the
 LSB stays at 48.9 e- and the trimmed dispersion reads 13.3 e- against 11.2 e- before, close to the
 LSB over the square root of 12. A first shared gate bar shorted the reference to VSS through a
 centre dummy's contact, and the bare ITRIM strips were below the Metal1 area rule. Reaching 400 um2
 would need narrower end dummies or no centre break, which the matching rules forbid.
+
+**Latch-up reach of the compact trim DAC (fixed).** The compact drawing kept only the substrate tie
+under the switches, 28 um from the far end of the left chains, while LU.b allows 20 um from any
+part of N+ active to a tie. The kit's deck, as `signoff run` applies it, passes an active shape
+that reaches the 20 um ring anywhere, so the long chain shapes went through. A tie now runs along
+the array's left end over all three VSS lines, which puts every part of N+ active within 15.7 um
+of a tie, and the block grows to 30.3 x 13.8 um (420 um2). The extracted netlist differs from the
+one before by 0.004 fF on the VBP reference and a dummy's source area. `make ties`
+(`measure/tie_reach.py`) measures the reach from every part of N+ active of both drawn blocks
+(15.7 um in the trim DAC, 8.6 um in the discriminator), and a planted copy of the layout script
+without the new tie reads 27.9 um and fails it.
 
 # Third design
 
