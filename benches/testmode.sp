@@ -92,7 +92,7 @@ alter @vinject_level[pwl] = [ 0 0 $&step_at 0 $&step_done 0 1 0 ]
 * hits on the sensor, 2 ke- for the gain and 1.0 ke- in every trial slot
 * Every hit has corners every 0.1 ns through the pulse and every 0.2 ns through the CSA's rise, as
 * the trials of the other benches have. Each corner is a breakpoint, so the step stays short there.
-* Under the run's 10 ns ceiling the CSA's peak read 3 % high.
+* Under a 10 ns ceiling alone the CSA's peak read 3 % high.
 * The list outgrows a shell variable, so it is built as a vector.
 let gain_current = 2000 * $electron / 1n
 let trial_current = 1000 * $electron / 1n
@@ -132,7 +132,8 @@ alter @isignal[pwl] = signal_shape
 * The first pause repeats the operating point's iteration-limit message from before gmin stepping
 * converged. It is stale, and the run goes on.
 stop when time > $&rest
-tran 0.2n $&burst_stop 0 10n
+* A 10 ns step ceiling stopped the solver in a trial slot at tt on the extracted blocks.
+tran 0.2n $&burst_stop 0 2n
 
 * bias, baseline and CINJ at rest
 meas tran rest_vdd find v(vdd) at=$&rest
