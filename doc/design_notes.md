@@ -357,6 +357,13 @@ at ss_cold (745 ns), under the bench's 10 ns step ceiling. With a 2 ns ceiling t
 through in 16 s, and the bench now uses it for every charge. The cause inside the solver was not
 found, as for the other stops of this kind.
 
+**Solver stop in the testmode bench (worked round).** After the trim DAC gained its left substrate
+tie, which moved its extracted netlist by 0.004 fF, the clean-clone run stopped the testmode bench
+at tt with "timestep too small" at 36.18 us, in a trial slot whose hit had fired, under the 10 ns
+ceiling. With a 2 ns ceiling it gives 4 of 4 pulses at every corner with ToA 5.55 / 6.80 / 4.92 ns
+as before, and each corner takes about 110 s instead of about 60. The cause inside the solver was
+not found.
+
 **Dispersion time.** Each round of the trim search is now one transient that changes code and ramp
 at stop points, and the codes searched are predicted from each sign's own step: 18 to 23 s a sample,
 where the first cut took about 70.
