@@ -298,7 +298,7 @@ def draw_dac_array(drawing):
     drawing.tap("ptap1", tie_left, DAC_SUPPLY[0][0], 0.36, DAC_SUPPLY[-1][1] - DAC_SUPPLY[0][0])
     right = right_strips[-1] + 0.15
     for low, high in DAC_SUPPLY:
-        drawing.rect("metal1", tie_left + 0.1, low, right, high)
+        drawing.rect("metal1", tie_left + 0.1, low, right, high)  # from the tie's Metal1
     drawing.label("metal1", 0.5, sum(DAC_SUPPLY[0]) / 2, "VSS")
     # the supply lines join on Metal2 over a VSS strip of the left chains
     vss_x = 7.29

@@ -113,11 +113,11 @@ them as the only blocks taken from the SPICE netlist.
 The drawn discriminator passes DRC with no error and matches its schematic in LVS, and the planted
 fault that wires one input-pair finger to the other input fails its LVS. Its configuration and the
 trim DAC's end SIGNOFF PASS. Every part of N+ active in the drawn blocks lies within 20 um of a
-substrate tie, as LU.b asks (15.7 um at most in the trim DAC and 8.6 um in the discriminator, read
-by `make ties` from the built GDS, since signoff's DRC applies the rule per shape), and a planted
-copy of the layout script without the trim DAC's left tie reads 27.9 um and fails it. The
-discriminator covers 673 um2 and the trim DAC 420 um2 (`signoff run signoff/trim_dac.toml` on the
-commit that added its left tie), against an aim of 400 um2 each. The pictures
+substrate tie, as LU.b asks (15.7 um at most in the trim DAC and 8.6 um in the discriminator,
+`make ties` on the drawn layout of commit 6821b05, since signoff's DRC applies the rule per shape),
+and a planted copy of the layout script without the trim DAC's left tie reads 27.9 um and fails it
+(`tests/test_tie_reach.py`). The discriminator covers 673 um2 and the trim DAC 420 um2 (`signoff
+run` of each on commit 6821b05, drawn layout), against an aim of 400 um2 each. The pictures
 `doc/layout_discriminator.png` and `doc/layout_trim_dac.png` are made by `make plots` from the
 built GDS.
 
@@ -138,9 +138,9 @@ on each. The crossings of the supply, temperature and passive corners are in `do
 (`make crossings` on commit 1576621, extracted): every row holds at each of the five crossings but
 the headroom, and the noisy release at two more crossings is in `doc/release_noise.md`.
 
-The whole of `.ci/run` (which calls `make test`) on a clean clone of commit 87b0a4c with an empty
-HOME took 25 min 21 s of wall time and 125 min of CPU time (7417 s user, 65 s system) on this
-8-core machine, and exited 0, ending SIGNOFF OPEN for the channel (its one failing row, headroom,
+The whole of `.ci/run` (which calls `make test`) on a clean clone of commit 6912428 with an empty
+HOME took 28 min 31 s of wall time and 139 min of CPU time (8256 s user, 74 s system) on this
+8-core machine, against a budget of 140, and exited 0, ending SIGNOFF OPEN for the channel (its one failing row, headroom,
 stands in `signoff/pending`) and SIGNOFF PASS for the discriminator and the trim DAC. Its figures
 match the rows of the first table above.
 

@@ -242,8 +242,8 @@ under its own cascode. The DAC's units, diodes and dummies share one array of 2u
 rows, with the 16-unit bit on the outer pair of every row and the other bits mirrored through the
 centre, and the switches under the array. Substrate ties sit along the array's left end and
 under the switches, so that no part of N+ active in either block lies more than 20 um from a tie
-(15.7 um at most in the trim DAC and 8.6 um in the discriminator, `make ties`). Both pass DRC and
-match their schematics in LVS.
+(15.7 um at most in the trim DAC and 8.6 um in the discriminator, `make ties` on the drawn layout
+of commit 6821b05). Both pass DRC and match their schematics in LVS.
 
 ![Discriminator](layout_discriminator.png)
 

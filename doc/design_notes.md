@@ -361,7 +361,8 @@ found, as for the other stops of this kind.
 tie, which moved its extracted netlist by 0.004 fF, the clean-clone run stopped the testmode bench
 at tt with "timestep too small" at 36.18 us, in a trial slot whose hit had fired, under the 10 ns
 ceiling. With a 2 ns ceiling it gives 4 of 4 pulses at every corner with ToA 5.55 / 6.80 / 4.92 ns
-as before, and each corner takes about 110 s instead of about 60. The cause inside the solver was
+as before (`signoff sim` of the testmode bench at the three corners, extracted, on the bench of
+commit 6912428), and each corner takes about 110 s instead of about 60. The cause inside the solver was
 not found.
 
 **Dispersion time.** Each round of the trim search is now one transient that changes code and ramp
@@ -392,8 +393,8 @@ refuses, so a block loses them once drawn.
 beside a single long array. The units, diodes and dummies now sit in four rows of two six-finger
 chains, neighbours sharing a drain strip, with the 16-unit bit on the outer pair of every row and
 every other bit mirrored through the centre (bit 0 and one diode swap places beside it), and the
-switches under the array beside the VBP stack. As first drawn it covered 408 um2 (29.5 x 13.8 um), passed DRC and
-LVS, and kept dac_fullscale and dac_sign as before. With 30 samples at tt on the extracted DAC, the
+switches under the array beside the VBP stack. As first drawn it covered 408 um2 (29.5 x 13.8 um),
+passed DRC and LVS, and kept dac_fullscale and dac_sign as before. With 30 samples at tt on the extracted DAC, the
 LSB stays at 48.9 e- and the trimmed dispersion reads 13.3 e- against 11.2 e- before, close to the
 LSB over the square root of 12. A first shared gate bar shorted the reference to VSS through a
 centre dummy's contact, and the bare ITRIM strips were below the Metal1 area rule. Reaching 400 um2
@@ -404,11 +405,11 @@ under the switches, 28 um from the far end of the left chains, while LU.b allows
 part of N+ active to a tie. The kit's deck, as `signoff run` applies it, passes an active shape
 that reaches the 20 um ring anywhere, so the long chain shapes went through. A tie now runs along
 the array's left end over all three VSS lines, which puts every part of N+ active within 15.7 um
-of a tie, and the block grows to 30.3 x 13.8 um (420 um2). The extracted netlist differs from the
-one before by 0.004 fF on the VBP reference and a dummy's source area. `make ties`
-(`measure/tie_reach.py`) measures the reach from every part of N+ active of both drawn blocks
-(15.7 um in the trim DAC, 8.6 um in the discriminator), and a planted copy of the layout script
-without the new tie reads 27.9 um and fails it.
+of a tie, and the block grows to 30.3 x 13.8 um (420 um2). The extracted netlist (`signoff
+extract` before and after) differs by 0.004 fF on the VBP reference and a dummy's source area.
+`make ties` (`measure/tie_reach.py`) measures the reach from every part of N+ active of both drawn
+blocks (15.7 um in the trim DAC, 8.6 um in the discriminator, drawn layout of commit 6821b05), and
+a planted copy of the layout script without the new tie reads 27.9 um and fails it.
 
 # Third design
 
